@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Largest square in each butterfly lobe, from the curves that snm.sp wrote."""
+import math
+import os
+import sys
+
+
+def read_curve(path):
+    points = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            try:
+                points.append((float(fields[0]), float(fields[1])))
+            except (ValueError, IndexError):
+                continue
+    if not points:
+        sys.exit(f"no data in {path}")
+    return points
+
+
+def rotate(points):
+    # u runs along the anti-diagonal, v along the diagonal (1, 1)
+    rotated = sorted(((x - y) / math.sqrt(2), (x + y) / math.sqrt(2)) for x, y in points)
+    return rotated
+
+
+def interpolate(curve, u):
+    if u < curve[0][0] or u > curve[-1][0]:
+        return None
+    low, high = 0, len(curve) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if curve[middle][0] <= u:
+            low = middle
+        else:
+            high = middle
+    (u0, v0), (u1, v1) = curve[low], curve[high]
+    if u1 == u0:
+        return max(v0, v1)
+    return v0 + (v1 - v0) * (u - u0) / (u1 - u0)
+
+
+def largest_square(upper, lower):
+    """Side of the largest square with its lower-left corner on lower and upper-right on upper."""
+    best = 0.0
+    grid = sorted({u for u, _ in upper} | {u for u, _ in lower})
+    for u in grid:
+        v_upper, v_lower = interpolate(upper, u), interpolate(lower, u)
+        if v_upper is None or v_lower is None:
+            continue
+        best = max(best, (v_upper - v_lower) / math.sqrt(2))
+    return best
+
+
+folder = os.environ.get("SIGNOFF_DIR", ".")
+schmitt_up = read_curve(os.path.join(folder, "snm_schmitt_up.txt"))
+schmitt_down = read_curve(os.path.join(folder, "snm_schmitt_down.txt"))
+inverter = read_curve(os.path.join(folder, "snm_inverter.txt"))
+
+# Schmitt curves are QB(Q); the inverter's sweep is Q(QB), so swap it into (Q, QB)
+inverter_q_qb = [(q, qb) for qb, q in inverter]
+
+# lobe of the stored '0' (Q low, QB high): Schmitt rising branch lies above
+lobe_zero = largest_square(rotate(schmitt_up), rotate(inverter_q_qb))
+# lobe of the stored '1' (Q high, QB low): Schmitt falling branch lies below
+lobe_one = largest_square(rotate(inverter_q_qb), rotate(schmitt_down))
+
+print(f"rsnm0_mv = {lobe_zero * 1000:.1f}")
+print(f"rsnm1_mv = {lobe_one * 1000:.1f}")
+print(f"rsnm_mv = {min(lobe_zero, lobe_one) * 1000:.1f}")

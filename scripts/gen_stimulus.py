@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Type out the input waveforms and expected reads of the whole-core benches.
+
+Each bench gets benches/stim/NAME.spice (PWL sources on the bench inputs,
+ahead of the kit input buffers) and benches/stim/NAME.expect (one line an
+operation: kind, cycle, row, data word in hex).
+"""
+
+import argparse
+import pathlib
+import random
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 10.0
+EDGE_NS = 0.1
+WORD_BITS = 16
+CALIBRATION_ROW = 16
+
+
+def checkerboard(row):
+    return 0x5555 if row % 2 == 0 else 0xAAAA
+
+
+def mixed_word(row):
+    # neighbouring rows differ in at least six bits, and every column holds both values
+    return ((row * 0x2F1B) ^ 0x5A3C ^ (row << 11) ^ (row << 4)) & 0xFFFF
+
+
+def sequence_sim():
+    ops = [("write", row, mixed_word(row)) for row in range(16)]
+    ops += [("read", row, mixed_word(row)) for row in range(16)]
+    return ops
+
+
+def sequence_macro():
+    ops = []
+    for invert in (False, True):
+        words = [checkerboard(row) ^ (0xFFFF if invert else 0) for row in range(16)]
+        ops += [("write", row, words[row]) for row in range(16)]
+        ops += [("read", row, words[row]) for row in range(16)]
+    return ops
+
+
+def sequence_leak():
+    ops = []
+    for word in (0x0000, 0xFFFF):
+        ops += [("write", row, word) for row in range(CALIBRATION_ROW + 1)]
+        ops += [("stop", 0, 0)]
+    return ops
+
+
+def sequence_power():
+    ops = []
+    for row in range(12):
+        word = mixed_word(row)
+        ops += [("write", row, word), ("read", row, word)]
+    return ops
+
+
+SEQUENCES = {
+    "sim": sequence_sim,
+    "macro": sequence_macro,
+    "leak": sequence_leak,
+    "power": sequence_power,
+}
+
+# a stopped clock stays low for this long: 50 ns settling plus two ripple periods
+STOP_NS = 50.0 + 2 * 137.0 + 16.0
+
+
+class Waveform:
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def set(self, time_ns, level):
+        last_time, last_level = self.points[-1]
+        if level == last_level:
+            return
+        self.points.append((time_ns, last_level))
+        self.points.append((time_ns + EDGE_NS, level))
+
+    def pwl(self, name, node):
+        body = " ".join(f"{t:.2f}n {'{vdd}' if v else '0'}" for t, v in self.points)
+        return f"v{name} {node} 0 pwl({body})"
+
+
+def build(ops):
+    """Return the input waveforms, the expected operations and the stop windows."""
+    names = ["clk", "cen", "wen", "calsel"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(WORD_BITS)]
+    waves = {name: Waveform(0) for name in names}
+    waves["cen"] = Waveform(1)
+    waves["wen"] = Waveform(1)
+    expect = []
+    stops = []
+    time = 0.0
+    cycle = 0
+
+    # one idle cycle first
+    edge = FIRST_EDGE_NS
+    waves["clk"].set(edge, 1)
+    waves["clk"].set(edge + PERIOD_NS / 2, 0)
+    time = edge + PERIOD_NS / 2
+    for kind, row, word in ops:
+        if kind == "stop":
+            # inputs go idle and the clock stays low
+            waves["cen"].set(time, 1)
+            stops.append((time, time + STOP_NS))
+            time += STOP_NS
+            continue
+        cycle += 1
+        # inputs change at the falling edge ahead of their capturing edge
+        waves["cen"].set(time, 0)
+        waves["wen"].set(time, 0 if kind == "write" else 1)
+        waves["calsel"].set(time, 1 if row == CALIBRATION_ROW else 0)
+        for bit in range(4):
+            waves[f"a{bit}"].set(time, (row >> bit) & 1 if row < 16 else 0)
+        if kind == "write":
+            for bit in range(WORD_BITS):
+                waves[f"d{bit}"].set(time, (word >> bit) & 1)
+        edge = time + PERIOD_NS / 2
+        waves["clk"].set(edge, 1)
+        waves["clk"].set(edge + PERIOD_NS / 2, 0)
+        expect.append((kind, edge, row, word))
+        time = edge + PERIOD_NS / 2
+    # one idle cycle last
+    waves["cen"].set(time, 1)
+    edge = time + PERIOD_NS / 2
+    waves["clk"].set(edge, 1)
+    waves["clk"].set(edge + PERIOD_NS / 2, 0)
+    end = edge + PERIOD_NS
+    return waves, expect, stops, end
+
+
+def write_bench(name, directory):
+    waves, expect, stops, end = build(SEQUENCES[name]())
+    lines = [f"* stimulus for bench {name}: written by scripts/gen_stimulus.py, do not edit"]
+    for signal, wave in waves.items():
+        lines.append(wave.pwl(signal, f"in_{signal}"))
+    lines.append(f".param t_end={end:.2f}n")
+    for index, (start, stop) in enumerate(stops):
+        lines.append(f".param t_stop{index}={start:.2f}n")
+    (directory / f"{name}.spice").write_text("\n".join(lines) + "\n")
+
+    lines = [f"# expected operations of bench {name}: written by scripts/gen_stimulus.py",
+             "# kind edge_ns row word"]
+    lines += [f"{kind} {edge:.2f} {row} {word:04x}" for kind, edge, row, word in expect]
+    (directory / f"{name}.expect").write_text("\n".join(lines) + "\n")
+
+
+def write_initial_state(directory):
+    """Power-up state: a fixed pseudo-random pattern in the user rows, 1s in the
+    calibration row, and every sense register holding an output of 1.
+
+    The DC operating point otherwise leaves symmetric cells metastable, and a
+    transient with silent devices never resolves them.
+    """
+    generator = random.Random(7)
+    lines = ["* power-up state: written by scripts/gen_stimulus.py, do not edit"]
+    for row in range(CALIBRATION_ROW + 1):
+        for column in range(WORD_BITS):
+            value = 1 if row == CALIBRATION_ROW else generator.randint(0, 1)
+            cell = f"xcore.xarray.xr{row}c{column}"
+            high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
+    for column in range(WORD_BITS):
+        # slave node high gives a register output of 0, so the macro output reads 1
+        lines.append(f".ic v(xcore.xcol{column}.xsense.s)={{vdd}}")
+    (directory / "init.spice").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="benches/stim", type=pathlib.Path)
+    parser.add_argument("benches", nargs="*", default=sorted(SEQUENCES))
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
+    for name in args.benches:
+        write_bench(name, args.out)
+    write_initial_state(args.out)
+
+
+if __name__ == "__main__":
+    main()

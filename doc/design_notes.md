@@ -1,0 +1,77 @@
+# Design notes
+
+Each entry is a design failure met while building TULSE: what failed, its
+cause and the fix. Figures are schematic figures from `signoff sim` block or
+whole-core runs, named with the bench and corner that made them.
+
+## Cell
+
+- **Write '1' margin of 27-32 mV at ss and fs with the first sizes.** In a
+  write '1', Q only rises to WL minus the body-affected threshold of N6
+  (about 0.78 V at ss), while the Schmitt inverter's write trip sat near
+  0.8 V, and the hvt P1 regenerates slowly at -20 C. We widened N6 to
+  1.26 um, made N3 an nfet_01v8_lvt (1.26 um) and lengthened P2 to 0.30 um.
+  Lengthening P2 further (0.5 um) left QB stuck mid-rail at ss, so it stays
+  at 0.30 um.
+- **wm1 mean minus 3 sigma of 67-98 mV at ss with a nominal near 200 mV.**
+  Sigma is about 40 mV, set by N6 and P1 mismatch. The wider N6 and N3 above
+  brought it to 121 mV (wm1, ss, 40 samples).
+- **Cell leakage with Q = 0 of 0.158 nA at ff 85 C, over the 0.15 nA
+  budget, with P1 at 0.84 um.** The hvt P1's off current dominates. P1 is
+  0.64 um, giving 0.135 nA. Lengthening P1 instead cost write margin.
+- **The first leakage deck missed the bitline's share.** With BL on its own
+  source, the current from the bitline into Q through N6 was not counted.
+  The deck ties BL and WWL to the cell's VDDA source.
+- **Calibration ratio of 0.86-0.98 with a longer N6 alone.** A longer N6
+  tracked poorly across corners. The calibration cell keeps N6 and narrows
+  N2 and N1 to 0.57 um, giving r = 0.635-0.675 over the five corners
+  (cellread).
+
+## Column
+
+- **Bitline stuck at 0.16 V after a write, against the precharge.** The
+  write-enable delay chain of L = 1 um inverters released the driver 2.2 ns
+  after WE fell at tt, so driver and precharge fought. The chain uses
+  L = 0.5 um (0.6-1.3 ns release).
+- **An hvt PMOS delay chain at L = 0.5 um never switched at ss.** The hvt
+  threshold at long length and -20 C leaves it nearly off. The chain uses
+  plain pfet_01v8 at L = 0.5 um, which leaks about as little as hvt.
+- **The skewed inverter's trip is 0.41-0.56 VDD, not the 0.65-0.75 VDD of
+  the plan.** At a 0.7 VDD input the PMOS has only 0.3 VDD (0.49-0.59 V) of
+  gate drive, below the threshold of any 1.8 V PMOS allowed here, so the
+  trip sits near VDD - |Vtp| however weak the NMOS is made (an NMOS of
+  0.42/8 um moves it by less than 0.01 VDD; tripvar scratch runs at five
+  corners). We keep the inverter (hvt PMOS 2/0.15, NMOS 0.42/1) and its
+  lower trip. The replica detector is the same subcircuit, so it still
+  tracks. Because the trip follows VDD - |Vtp|, it moves almost one for one
+  with the supply, which the model must carry.
+
+## Whole core
+
+- **Cells metastable at the operating point.** The first sim run started
+  with every cell of rows 0-15 at Q = 0.86 V, QB = 0.76 V, drawing 0.7 mA
+  from VDDA, and a transient with silent devices never resolves such a
+  point. The benches start from a fixed power-up state
+  (`benches/stim/init.spice`): a seeded pattern in rows 0-15, 1s in the
+  calibration row and every sense register giving an output of 1.
+- **A 690 ns sim run took over 25 minutes at tt.** `.tran 20p` sets the
+  largest time step to 20 ps. With `.tran 0.5n` the step is left to the
+  truncation-error control and the same run takes 9.5 minutes, with the
+  same result (0 errors, access 2.23 ns, fast.sim scratch run at tt).
+- **The first sim pattern left column 0 at 0 in every row**, so a stuck
+  column could pass. The pattern is now checked by a test
+  (`tests/test_stimulus.py`) to hold both values in every column.
+
+## Open design question for the calibration
+
+The final cell reads 173 uA at tt (cellread), so a bitline of 31 fF
+(cap scratch run at tt) reaches the sense trip in about 0.17 ns, and a
+calibration cell (r = 0.66) in about 0.25 ns. The chain from the replica
+detector to SAE and the sense register's setup take about 0.5 ns, so in
+the sim run at code 3 every '0' bitline is at 0.12-0.15 V when SAE rises.
+Under the plan's firing equation a calibration row then passes at every
+code, because the chain alone exceeds its time to trip, and the start-up
+calibration would always end at code 7 with CLAMP raised. The calibration
+work has to slow the read (for example a lower read wordline level, which
+also helps read stability) or shorten the chain before r and the load
+ratio can be chosen for the margin. This is listed in `signoff/pending`.
