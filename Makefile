@@ -15,9 +15,9 @@ PYTHON := $(VENV)/bin/python
 
 CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := $(foreach b,sim macro leak power,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice
+STIMULI := $(foreach b,sim macro leak power ripple,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice
 
-.PHONY: all netlists venv sim margins cellread plot test unit signoff-all clean check-corner check-code
+.PHONY: all netlists venv sim margins cellread ripple-window plot test unit signoff-all clean check-corner check-code
 
 all: netlists
 
@@ -64,6 +64,11 @@ margins: check-corner netlists venv
 # read currents of the three cells and the calibration ratio
 cellread: check-corner netlists
 	signoff sim $(CONFIG) cellread --corner $(CORNER)
+
+# a read of '0' with the ripple's falling edge stepped from 0.5 to 3.5 ns after the clock edge
+RIPPLE_STEPS := 70.5n,71n,71.5n,72n,72.5n,73n,73.5n
+ripple-window: check-corner netlists venv
+	signoff sim $(CONFIG) ripplewin --corner $(CORNER) -j 4 --at ripple_delay=$(RIPPLE_STEPS)
 
 # read waveforms of one sim run at tt, for the design notes
 plot: netlists venv

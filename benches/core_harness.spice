@@ -1,10 +1,10 @@
 * TULSE core in its bench surroundings: supplies with ripple, kit input buffers, kit flop loads
 
 * supplies: 100 mV peak-to-peak square ripple, 200 ps edges, 7.3 MHz, not related to the clock
-.param ripple=0.1 ripple_period={1/7.3e6}
-vvdd vdd_source 0 pulse({vdd+ripple/2} {vdd-ripple/2} 13n 200p 200p {ripple_period/2-200p} {ripple_period})
-vvdda vdda_source 0 pulse({vdd+ripple/2} {vdd-ripple/2} 13n 200p 200p {ripple_period/2-200p} {ripple_period})
-vvddx vddx_source 0 pulse({vdd+ripple/2} {vdd-ripple/2} 13n 200p 200p {ripple_period/2-200p} {ripple_period})
+.param ripple=0.1 ripple_period={1/7.3e6} ripple_delay=13n
+vvdd vdd_source 0 pulse({vdd+ripple/2} {vdd-ripple/2} {ripple_delay} 200p 200p {ripple_period/2-200p} {ripple_period})
+vvdda vdda_source 0 pulse({vdd+ripple/2} {vdd-ripple/2} {ripple_delay} 200p 200p {ripple_period/2-200p} {ripple_period})
+vvddx vddx_source 0 pulse({vdd+ripple/2} {vdd-ripple/2} {ripple_delay} 200p 200p {ripple_period/2-200p} {ripple_period})
 rvdd vdd_source vdd 0.5
 rvdda vdda_source vdda 0.5
 rvddx vddx_source vddx 0.5

@@ -62,7 +62,7 @@ xdwlload DWL VSS tulse_wl_load
 cw_dwl DWL VSS 8f
 
 * write enable, held until the dummy wordline is low
-* The detector trips low, near 0.35 VDD, so that every real wordline is well off before WE falls.
+* The detector trips low, so that every real wordline is well off before WE falls.
 xdwlo DWL dwl_off VDD VSS tulse_inv wn=1 wp=0.42 len_p=0.3 $ low trip
 xwe dwl_off wr_n WE VDD VSS tulse_nand2 wn=3 wp=3 $ 16 write drivers, decoder, 15 fF
 
@@ -78,7 +78,7 @@ xdwwlload DWWL VSS tulse_wwl_load
 cw_dwwl DWWL VSS 16f
 
 * precharge off while a cycle runs, on again after SAE, or after the dummy WWL is high
-* The dummy WWL detector trips high, near 0.65 VDD, so that PRE_N waits for a WWL that is nearly up.
+* The dummy WWL detector trips high, so that PRE_N waits for a WWL that is nearly up.
 xdwwlo DWWL dwwl_low VDD VSS tulse_inv wn=0.42 wp=2 len_n=0.3 $ high trip
 xdwwd1 dwwl_low dwwd1 VDD VSS tulse_inv $ margin
 xdwwd2 dwwd1 dwwl_wait VDD VSS tulse_inv $ margin

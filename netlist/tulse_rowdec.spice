@@ -1,4 +1,4 @@
-* tulse_rowdec: 17 wordline and WWL drivers behind a two-way 2:4 NAND predecode
+* tulse_rowdec: two 2:4 NAND predecoders, 17 wordline drivers and 17 WWL stages
 .subckt tulse_rowdec A0 A1 A2 A3 CALSEL WLEN WE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WL16
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16

@@ -57,11 +57,18 @@ def sequence_power():
     return ops
 
 
+def sequence_ripple():
+    # the read at 70 ns is the one whose window the ripple edge is stepped through
+    return [("write", 0, 0x0000), ("write", 1, 0xFFFF),
+            ("read", 0, 0x0000), ("read", 1, 0xFFFF), ("read", 0, 0x0000)]
+
+
 SEQUENCES = {
     "sim": sequence_sim,
     "macro": sequence_macro,
     "leak": sequence_leak,
     "power": sequence_power,
+    "ripple": sequence_ripple,
 }
 
 # a stopped clock stays low for this long: 50 ns settling plus two ripple periods
