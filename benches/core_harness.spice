@@ -87,6 +87,6 @@ cw_q15 q15 0 10f
 * its input ramped slowly so that the trip can be read off where output equals input
 vtrip_low trip_supply_low 0 {vdd-ripple/2}
 vtrip_high trip_supply_high 0 {vdd+ripple/2}
-vtrip_in trip_in 0 pwl(0 {0.45*vdd} {t_end} {0.95*vdd})
+vtrip_in trip_in 0 pwl(0 {0.1*vdd} {t_end} {0.9*vdd})
 xtrip_low trip_in trip_out_low trip_supply_low 0 tulse_senseinv
 xtrip_high trip_in trip_out_high trip_supply_high 0 tulse_senseinv

@@ -5,17 +5,27 @@ import os
 import sys
 
 
+class CurveError(Exception):
+    pass
+
+
 def read_curve(path):
+    """Points of a two-column wrdata file whose first line names the vectors."""
     points = []
     with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            try:
-                points.append((float(fields[0]), float(fields[1])))
-            except (ValueError, IndexError):
-                continue
-    if not points:
-        sys.exit(f"no data in {path}")
+        lines = handle.read().splitlines()
+    if not lines or not lines[0].split() or lines[0].split()[0].lower() != "v-sweep":
+        raise CurveError(f"{path}: no vector names on the first line")
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            points.append((float(fields[0]), float(fields[1])))
+        except ValueError as error:
+            raise CurveError(f"{path}:{number}: cannot read '{line}'") from error
+    if len(points) < 10:
+        raise CurveError(f"{path}: only {len(points)} points")
     return points
 
 
@@ -53,19 +63,32 @@ def largest_square(upper, lower):
     return best
 
 
-folder = os.environ.get("SIGNOFF_DIR", ".")
-schmitt_up = read_curve(os.path.join(folder, "snm_schmitt_up.txt"))
-schmitt_down = read_curve(os.path.join(folder, "snm_schmitt_down.txt"))
-inverter = read_curve(os.path.join(folder, "snm_inverter.txt"))
+def lobes(schmitt_up, schmitt_down, inverter):
+    """Square sides of the stored-'0' and stored-'1' lobes, in volts."""
+    # Schmitt curves are QB(Q); the inverter's sweep is Q(QB), so swap it into (Q, QB)
+    inverter_q_qb = [(q, qb) for qb, q in inverter]
 
-# Schmitt curves are QB(Q); the inverter's sweep is Q(QB), so swap it into (Q, QB)
-inverter_q_qb = [(q, qb) for qb, q in inverter]
+    # lobe of the stored '0' (Q low, QB high): Schmitt rising branch lies above
+    lobe_zero = largest_square(rotate(schmitt_up), rotate(inverter_q_qb))
+    # lobe of the stored '1' (Q high, QB low): Schmitt falling branch lies below
+    lobe_one = largest_square(rotate(inverter_q_qb), rotate(schmitt_down))
+    return lobe_zero, lobe_one
 
-# lobe of the stored '0' (Q low, QB high): Schmitt rising branch lies above
-lobe_zero = largest_square(rotate(schmitt_up), rotate(inverter_q_qb))
-# lobe of the stored '1' (Q high, QB low): Schmitt falling branch lies below
-lobe_one = largest_square(rotate(inverter_q_qb), rotate(schmitt_down))
 
-print(f"rsnm0_mv = {lobe_zero * 1000:.1f}")
-print(f"rsnm1_mv = {lobe_one * 1000:.1f}")
-print(f"rsnm_mv = {min(lobe_zero, lobe_one) * 1000:.1f}")
+def main(folder):
+    try:
+        schmitt_up = read_curve(os.path.join(folder, "snm_schmitt_up.txt"))
+        schmitt_down = read_curve(os.path.join(folder, "snm_schmitt_down.txt"))
+        inverter = read_curve(os.path.join(folder, "snm_inverter.txt"))
+    except (CurveError, OSError) as error:
+        print(f"snm: {error}", file=sys.stderr)
+        return 1
+    lobe_zero, lobe_one = lobes(schmitt_up, schmitt_down, inverter)
+    print(f"rsnm0_mv = {lobe_zero * 1000:.1f}")
+    print(f"rsnm1_mv = {lobe_one * 1000:.1f}")
+    print(f"rsnm_mv = {min(lobe_zero, lobe_one) * 1000:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))

@@ -101,3 +101,47 @@ First review
      - minor
      - A CLAMP output flags both endings.
      - Not yet built (tulse_cal and caltb).
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - 1
+     - A supply edge after the replica bitline has crossed the detector but
+       before SAE lowers the sense trip while the firing time is already
+       fixed, and no bench or model covers that window.
+     - serious
+     - A short transistor read with the falling ripple edge stepped through
+       the window (bench ripplewin, ``make ripple-window``); the model is to
+       take the supply at the RBL crossing and at SAE apart. The case holds
+       for this design too, and more strongly than the plan assumed: the
+       skewed inverter's trip follows VDD - abs(Vtp), so it moves almost one
+       for one with the supply.
+     - ripplewin is built and run outside CI (design notes). Not yet part of
+       macro.bl_margin_mv or the model, so it stays listed.
+   * - 2
+     - r covers 30 C or 90 mV of drift, while a die calibrated at 1.98 V and
+       85 C can be read at 1.62 V and -20 C, and the planned cross-check
+       changes the process instead.
+     - serious
+     - r for the full supply and temperature range; cross runs with the
+       process fixed, calibrating at one extreme and reading at the other,
+       held to 150 mV.
+     - Not yet built (calibration logic and cross runs); listed.
+   * - 3
+     - A CAL_REQ held until READY returns starts a second calibration at the
+       next edge and the user's first write is lost.
+     - serious
+     - CAL_REQ starts one calibration per rising edge sampled on CLK and is
+       ignored until it has been low again; caltb gets a request held past
+       READY followed by a write.
+     - Not yet built (tulse_cal, caltb); the rule stands in the pending
+       description of the calibration logic.

@@ -46,6 +46,25 @@ whole-core runs, named with the bench and corner that made them.
   tracks. Because the trip follows VDD - |Vtp|, it moves almost one for one
   with the supply, which the model must carry.
 
+## Decoder and control
+
+- **A gate parameter named `ln` broke the deck.** ngspice reads it as the
+  natural-log function. The gate lengths are `len_n` and `len_p`.
+- **A possible WLEN and RWL pulse at the start of a write after a read.**
+  The read select went through an inverter and a NOR after its register and
+  changed only 48 ps before the delayed clock at tt. CEN and WEN are now
+  also registered inverted, so the selects come straight from register
+  outputs (0.17-0.26 ns of margin, ctrl block bench at tt, ss, ff).
+- **RWL of the calibration row 0.11 ns behind its WL, against 0.03 ns for
+  the other rows.** Row 16's predecode lines carried one row's load instead
+  of four. They carry three dummy gate loads and matching wire.
+- **RWL fell 0.75 ns after SAE.** The read-end latch and the WLEN buffer
+  added six stages. A NOR latch now takes SAE directly and WLEN comes from
+  one NAND (0.66 ns at tt).
+- **PRE_N rose only 40 ps before WL in a read.** It was driven from the
+  heavily loaded WLEN. It uses an unloaded copy and leads WL by 0.19 ns at
+  tt.
+
 ## Whole core
 
 - **Cells metastable at the operating point.** The first sim run started
