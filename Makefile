@@ -4,6 +4,9 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 25
 CODE ?= 3
+# a whole-core ngspice run holds about 3.3 GB (the kit's per-instance models), so signoff
+# runs at most six at once on the 24 GB machine
+SIGNOFF_JOBS ?= 6
 
 CORNERS := tt ss ff sf fs
 PDK_ROOT ?= /opt/pdk
@@ -15,7 +18,7 @@ PYTHON := $(VENV)/bin/python
 
 CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := $(foreach b,sim macro leak power ripple,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice
+STIMULI := $(foreach b,sim macro leak power ripple,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
 
 .PHONY: all netlists venv sim margins cellread ripple-window plot test unit signoff-all clean check-corner check-code
 
@@ -68,7 +71,7 @@ cellread: check-corner netlists
 # a read of '0' with the ripple's falling edge stepped from 0.5 to 3.5 ns after the clock edge
 RIPPLE_STEPS := 70.5n,71n,71.5n,72n,72.5n,73n,73.5n
 ripple-window: check-corner netlists venv
-	signoff sim $(CONFIG) ripplewin --corner $(CORNER) -j 4 --at ripple_delay=$(RIPPLE_STEPS)
+	signoff sim $(CONFIG) ripplewin --corner $(CORNER) -j 4 --at find_window=0 --at ripple_delay=$(RIPPLE_STEPS)
 
 # read waveforms of one sim run at tt, for the design notes
 plot: netlists venv
@@ -83,7 +86,7 @@ test: unit
 	@mkdir -p build
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	done; \

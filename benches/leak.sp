@@ -1,5 +1,5 @@
-* TULSE leak: standby current with the clock stopped, data all 0 and then all 1
-.param code=3
+* TULSE leak: standby current with the clock stopped, every cell at 0 and then every cell at 1
+.param code=3 data=0
 
 .include $ROOT/netlist/tulse_gates.spice
 .include $ROOT/netlist/tulse_ctrl.spice
@@ -10,29 +10,36 @@
 .include $ROOT/netlist/tulse_core.spice
 .include $ROOT/benches/core_harness.spice
 .include $ROOT/benches/stim/leak.spice
-.include $ROOT/benches/stim/init.spice
+.include $ROOT/benches/stim/leak_init.spice
 
-* windows of two whole ripple periods, from 50 ns after the clock stops, so that the
-* charge moved by the ripple edges cancels
+* The cells start in the stored state (leak_init.spice, parameter data); the clock stays low
+* and CEN high from 20 ns. The window is two whole ripple periods from 50 ns after the stop,
+* so that the charge moved by the ripple edges into the supply capacitance cancels.
 .param window={2*ripple_period}
-.param from0={t_stop0+50n} to0={t_stop0+50n+window}
-.param from1={t_stop1+50n} to1={t_stop1+50n+window}
-.csparam window_s={window}
+.param from={t_stop0+50n} to={t_stop0+50n+window}
+.csparam window_s={window} from_s={from} to_s={to}
 
 .options klu
 .save i(vvdd) i(vvdda)
-.tran 100p {t_end}
-.meas tran charge_array0 integ i(vvdda) from={from0} to={to0}
-.meas tran charge_array1 integ i(vvdda) from={from1} to={to1}
-.meas tran charge_periph0 integ i(vvdd) from={from0} to={to0}
-.meas tran charge_periph1 integ i(vvdd) from={from1} to={to1}
+.tran 0.5n {t_end}
 
 .control
 run
-let array0 = -charge_array0 / window_s * 1e6
-let array1 = -charge_array1 / window_s * 1e6
-let periph0 = -charge_periph0 / window_s * 1e6
-let periph1 = -charge_periph1 / window_s * 1e6
+meas tran charge_array integ i(vvdda) from=$&from_s to=$&to_s
+meas tran charge_periph integ i(vvdd) from=$&from_s to=$&to_s
+let array = -charge_array / window_s * 1e6
+let periph = -charge_periph / window_s * 1e6
+set array0 = "$&array"
+set periph0 = "$&periph"
+alterparam data=1
+reset
+run
+meas tran charge_array integ i(vvdda) from=$&from_s to=$&to_s
+meas tran charge_periph integ i(vvdd) from=$&from_s to=$&to_s
+let array1 = -charge_array / window_s * 1e6
+let periph1 = -charge_periph / window_s * 1e6
+let array0 = $array0
+let periph0 = $periph0
 let array_worst = array0
 if array1 > array0
   let array_worst = array1

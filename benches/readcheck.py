@@ -154,8 +154,16 @@ def check(vectors, ops, vdd, period):
     return figures, reads
 
 
-def margin(vectors, reads, vdd, ripple):
-    """Least read '0' bitline margin below the sense trip at the SAE rising edge, in mV."""
+def selected(clock_edge, edges):
+    """True if a measured clock edge belongs to one of the nominal edges (s), as check() pairs them."""
+    return any(edge - 1e-9 < clock_edge < edge + 10e-9 for edge in edges)
+
+
+def margin(vectors, reads, vdd, ripple, edges=None):
+    """Least read '0' bitline margin below the sense trip at the SAE rising edge, in mV.
+
+    With edges (clock edge times in s), only the reads at those edges count.
+    """
     try:
         time = vectors["time"]
         supply = vectors["v(vdd)"]
@@ -168,6 +176,8 @@ def margin(vectors, reads, vdd, ripple):
     sense_edges = crossings(time, sense, vdd / 2, rising=True)
     worst = None
     for clock_edge, sample, word in reads:
+        if edges is not None and not selected(clock_edge, edges):
+            continue
         found = sense_edges[(sense_edges > clock_edge) & (sense_edges < sample)]
         if len(found) != 1:
             raise CheckError(f"{len(found)} SAE edges in the read at {clock_edge * 1e9:.2f} ns")
@@ -185,6 +195,22 @@ def margin(vectors, reads, vdd, ripple):
     return worst
 
 
+def supply_at_sense(vectors, reads, vdd, edges):
+    """VDD at the SAE rising edge of the reads at the given clock edges, in V (the least)."""
+    time = vectors["time"]
+    sense_edges = crossings(time, vectors["v(xcore.sae)"], vdd / 2, rising=True)
+    levels = []
+    for clock_edge, sample, _ in reads:
+        if selected(clock_edge, edges):
+            found = sense_edges[(sense_edges > clock_edge) & (sense_edges < sample)]
+            if len(found) != 1:
+                raise CheckError(f"{len(found)} SAE edges in the read at {clock_edge * 1e9:.2f} ns")
+            levels.append(value_at(time, vectors["v(vdd)"], found[0]))
+    if not levels:
+        raise CheckError("no read at the window edge")
+    return min(levels)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--raw", required=True, help="raw file, relative to SIGNOFF_DIR if set")
@@ -193,6 +219,8 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=20e-9)
     parser.add_argument("--ripple", type=float, default=0.1)
     parser.add_argument("--margin", action="store_true", help="also print bl_margin_mv")
+    parser.add_argument("--window-edge", type=float, action="append", default=None,
+                        help="clock edge (ns) of a read whose margin is also printed as window_margin_mv")
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
@@ -202,6 +230,10 @@ def main(argv=None):
         figures, reads = check(vectors, ops, vdd, args.period)
         if args.margin:
             figures["bl_margin_mv"] = margin(vectors, reads, vdd, args.ripple)
+        if args.window_edge:
+            edges = [edge * 1e-9 for edge in args.window_edge]
+            figures["window_margin_mv"] = margin(vectors, reads, vdd, args.ripple, edges)
+            figures["window_vdd_at_sae_v"] = supply_at_sense(vectors, reads, vdd, edges)
     except (CheckError, OSError, KeyError, ValueError) as error:
         print(f"readcheck: {error}", file=sys.stderr)
         return 1

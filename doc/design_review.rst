@@ -119,14 +119,15 @@ Second reading of the plan
        before SAE lowers the sense trip while the firing time is already
        fixed, and no bench or model covers that window.
      - serious
-     - A short transistor read with the falling ripple edge stepped through
-       the window (bench ripplewin, ``make ripple-window``); the model is to
-       take the supply at the RBL crossing and at SAE apart. The case holds
-       for this design too, and more strongly than the plan assumed: the
-       skewed inverter's trip follows VDD - abs(Vtp), so it moves almost one
-       for one with the supply.
-     - ripplewin is built and run outside CI (design notes). Not yet part of
-       macro.bl_margin_mv or the model, so it stays listed.
+     - A short transistor read with the falling ripple edge inside the
+       window (bench ripplewin): a first run finds the window between the
+       replica bitline's fall and SAE at each corner, the second puts the
+       edge there. It is the project's own row bl_margin_ripple_window. The
+       model is to take the supply at the RBL crossing and at SAE apart.
+     - ripplewin at tt, ss and fs: 843, 716 and 845 mV against 150 mV
+       (schematic, code 3; the other corners run in CI). The case does not
+       bite here, because the '0' bitlines are at ground by SAE; the edge
+       costs 30 mV at ss. The model's part is not built yet and is listed.
    * - 2
      - r covers 30 C or 90 mV of drift, while a die calibrated at 1.98 V and
        85 C can be read at 1.62 V and -20 C, and the planned cross-check

@@ -42,11 +42,8 @@ def sequence_macro():
 
 
 def sequence_leak():
-    ops = []
-    for word in (0x0000, 0xFFFF):
-        ops += [("write", row, word) for row in range(CALIBRATION_ROW + 1)]
-        ops += [("stop", 0, 0)]
-    return ops
+    # the clock stops at once; the stored data is set by leak_init.spice
+    return [("stop", 0, 0)]
 
 
 def sequence_power():
@@ -175,6 +172,19 @@ def write_initial_state(directory):
     (directory / "init.spice").write_text("\n".join(lines) + "\n")
 
 
+def write_leak_state(directory):
+    """Standby state for the leak bench: every cell of the 17 rows holds the
+    bench parameter data (0 or 1), and every sense register gives an output of 1."""
+    lines = ["* standby state of bench leak: written by scripts/gen_stimulus.py, do not edit"]
+    for row in range(CALIBRATION_ROW + 1):
+        for column in range(WORD_BITS):
+            cell = f"xcore.xarray.xr{row}c{column}"
+            lines.append(f".ic v({cell}.q)={{data*vdd}} v({cell}.qb)={{(1-data)*vdd}}")
+    for column in range(WORD_BITS):
+        lines.append(f".ic v(xcore.xcol{column}.xsense.s)={{vdd}}")
+    (directory / "leak_init.spice").write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="benches/stim", type=pathlib.Path)
@@ -184,6 +194,7 @@ def main():
     for name in args.benches:
         write_bench(name, args.out)
     write_initial_state(args.out)
+    write_leak_state(args.out)
 
 
 if __name__ == "__main__":

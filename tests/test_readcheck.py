@@ -152,3 +152,21 @@ def test_missing_sae_fails_margin(tmp_path, capsys):
     vectors["v(xcore.sae)"] = np.zeros_like(vectors["time"])
     code, figures = run(tmp_path, vectors, reads, capsys, ["--margin"])
     assert code != 0
+
+
+@pytest.mark.parametrize("levels", [[0.9, 1.1], [1.1, 0.9]])
+def test_window_margin_takes_only_the_named_read(tmp_path, capsys, levels):
+    reads = [(10e-9, 0x00FF, 2e-9), (30e-9, 0xFF00, 2e-9)]
+    vectors = bench(reads, bitline_at_sae=levels, trip=1.2)
+    code, figures = run(tmp_path, vectors, reads, capsys, ["--margin", "--window-edge", "30"])
+    assert code == 0
+    assert figures["bl_margin_mv"] == pytest.approx(100, abs=5)
+    assert figures["window_margin_mv"] == pytest.approx(1200 - 1000 * levels[1], abs=5)
+    assert figures["window_vdd_at_sae_v"] == pytest.approx(VDD, abs=1e-3)
+
+
+def test_window_edge_with_no_read_fails(tmp_path, capsys):
+    reads = [(10e-9, 0x00FF, 2e-9), (30e-9, 0xFF00, 2e-9)]
+    code, figures = run(tmp_path, bench(reads), reads, capsys, ["--margin", "--window-edge", "50"])
+    assert code == 1
+    assert "window_margin_mv" not in figures

@@ -1,28 +1,27 @@
 * stimulus for bench leak: written by scripts/gen_stimulus.py, do not edit
-vclk in_clk 0 pwl(0.00n 0 10.00n 0 10.10n {vdd} 20.00n {vdd} 20.10n 0 30.00n 0 30.10n {vdd} 40.00n {vdd} 40.10n 0 50.00n 0 50.10n {vdd} 60.00n {vdd} 60.10n 0 70.00n 0 70.10n {vdd} 80.00n {vdd} 80.10n 0 90.00n 0 90.10n {vdd} 100.00n {vdd} 100.10n 0 110.00n 0 110.10n {vdd} 120.00n {vdd} 120.10n 0 130.00n 0 130.10n {vdd} 140.00n {vdd} 140.10n 0 150.00n 0 150.10n {vdd} 160.00n {vdd} 160.10n 0 170.00n 0 170.10n {vdd} 180.00n {vdd} 180.10n 0 190.00n 0 190.10n {vdd} 200.00n {vdd} 200.10n 0 210.00n 0 210.10n {vdd} 220.00n {vdd} 220.10n 0 230.00n 0 230.10n {vdd} 240.00n {vdd} 240.10n 0 250.00n 0 250.10n {vdd} 260.00n {vdd} 260.10n 0 270.00n 0 270.10n {vdd} 280.00n {vdd} 280.10n 0 290.00n 0 290.10n {vdd} 300.00n {vdd} 300.10n 0 310.00n 0 310.10n {vdd} 320.00n {vdd} 320.10n 0 330.00n 0 330.10n {vdd} 340.00n {vdd} 340.10n 0 350.00n 0 350.10n {vdd} 360.00n {vdd} 360.10n 0 710.00n 0 710.10n {vdd} 720.00n {vdd} 720.10n 0 730.00n 0 730.10n {vdd} 740.00n {vdd} 740.10n 0 750.00n 0 750.10n {vdd} 760.00n {vdd} 760.10n 0 770.00n 0 770.10n {vdd} 780.00n {vdd} 780.10n 0 790.00n 0 790.10n {vdd} 800.00n {vdd} 800.10n 0 810.00n 0 810.10n {vdd} 820.00n {vdd} 820.10n 0 830.00n 0 830.10n {vdd} 840.00n {vdd} 840.10n 0 850.00n 0 850.10n {vdd} 860.00n {vdd} 860.10n 0 870.00n 0 870.10n {vdd} 880.00n {vdd} 880.10n 0 890.00n 0 890.10n {vdd} 900.00n {vdd} 900.10n 0 910.00n 0 910.10n {vdd} 920.00n {vdd} 920.10n 0 930.00n 0 930.10n {vdd} 940.00n {vdd} 940.10n 0 950.00n 0 950.10n {vdd} 960.00n {vdd} 960.10n 0 970.00n 0 970.10n {vdd} 980.00n {vdd} 980.10n 0 990.00n 0 990.10n {vdd} 1000.00n {vdd} 1000.10n 0 1010.00n 0 1010.10n {vdd} 1020.00n {vdd} 1020.10n 0 1030.00n 0 1030.10n {vdd} 1040.00n {vdd} 1040.10n 0 1390.00n 0 1390.10n {vdd} 1400.00n {vdd} 1400.10n 0)
-vcen in_cen 0 pwl(0.00n {vdd} 20.00n {vdd} 20.10n 0 360.00n 0 360.10n {vdd} 700.00n {vdd} 700.10n 0 1040.00n 0 1040.10n {vdd})
-vwen in_wen 0 pwl(0.00n {vdd} 20.00n {vdd} 20.10n 0)
-vcalsel in_calsel 0 pwl(0.00n 0 340.00n 0 340.10n {vdd} 700.00n {vdd} 700.10n 0 1020.00n 0 1020.10n {vdd})
-va0 in_a0 0 pwl(0.00n 0 40.00n 0 40.10n {vdd} 60.00n {vdd} 60.10n 0 80.00n 0 80.10n {vdd} 100.00n {vdd} 100.10n 0 120.00n 0 120.10n {vdd} 140.00n {vdd} 140.10n 0 160.00n 0 160.10n {vdd} 180.00n {vdd} 180.10n 0 200.00n 0 200.10n {vdd} 220.00n {vdd} 220.10n 0 240.00n 0 240.10n {vdd} 260.00n {vdd} 260.10n 0 280.00n 0 280.10n {vdd} 300.00n {vdd} 300.10n 0 320.00n 0 320.10n {vdd} 340.00n {vdd} 340.10n 0 720.00n 0 720.10n {vdd} 740.00n {vdd} 740.10n 0 760.00n 0 760.10n {vdd} 780.00n {vdd} 780.10n 0 800.00n 0 800.10n {vdd} 820.00n {vdd} 820.10n 0 840.00n 0 840.10n {vdd} 860.00n {vdd} 860.10n 0 880.00n 0 880.10n {vdd} 900.00n {vdd} 900.10n 0 920.00n 0 920.10n {vdd} 940.00n {vdd} 940.10n 0 960.00n 0 960.10n {vdd} 980.00n {vdd} 980.10n 0 1000.00n 0 1000.10n {vdd} 1020.00n {vdd} 1020.10n 0)
-va1 in_a1 0 pwl(0.00n 0 60.00n 0 60.10n {vdd} 100.00n {vdd} 100.10n 0 140.00n 0 140.10n {vdd} 180.00n {vdd} 180.10n 0 220.00n 0 220.10n {vdd} 260.00n {vdd} 260.10n 0 300.00n 0 300.10n {vdd} 340.00n {vdd} 340.10n 0 740.00n 0 740.10n {vdd} 780.00n {vdd} 780.10n 0 820.00n 0 820.10n {vdd} 860.00n {vdd} 860.10n 0 900.00n 0 900.10n {vdd} 940.00n {vdd} 940.10n 0 980.00n 0 980.10n {vdd} 1020.00n {vdd} 1020.10n 0)
-va2 in_a2 0 pwl(0.00n 0 100.00n 0 100.10n {vdd} 180.00n {vdd} 180.10n 0 260.00n 0 260.10n {vdd} 340.00n {vdd} 340.10n 0 780.00n 0 780.10n {vdd} 860.00n {vdd} 860.10n 0 940.00n 0 940.10n {vdd} 1020.00n {vdd} 1020.10n 0)
-va3 in_a3 0 pwl(0.00n 0 180.00n 0 180.10n {vdd} 340.00n {vdd} 340.10n 0 860.00n 0 860.10n {vdd} 1020.00n {vdd} 1020.10n 0)
-vd0 in_d0 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd1 in_d1 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd2 in_d2 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd3 in_d3 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd4 in_d4 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd5 in_d5 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd6 in_d6 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd7 in_d7 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd8 in_d8 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd9 in_d9 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd10 in_d10 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd11 in_d11 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd12 in_d12 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd13 in_d13 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd14 in_d14 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-vd15 in_d15 0 pwl(0.00n 0 700.00n 0 700.10n {vdd})
-.param t_end=1410.00n
-.param t_stop0=360.00n
-.param t_stop1=1040.00n
+vclk in_clk 0 pwl(0.00n 0 10.00n 0 10.10n {vdd} 20.00n {vdd} 20.10n 0 370.00n 0 370.10n {vdd} 380.00n {vdd} 380.10n 0)
+vcen in_cen 0 pwl(0.00n {vdd})
+vwen in_wen 0 pwl(0.00n {vdd})
+vcalsel in_calsel 0 pwl(0.00n 0)
+va0 in_a0 0 pwl(0.00n 0)
+va1 in_a1 0 pwl(0.00n 0)
+va2 in_a2 0 pwl(0.00n 0)
+va3 in_a3 0 pwl(0.00n 0)
+vd0 in_d0 0 pwl(0.00n 0)
+vd1 in_d1 0 pwl(0.00n 0)
+vd2 in_d2 0 pwl(0.00n 0)
+vd3 in_d3 0 pwl(0.00n 0)
+vd4 in_d4 0 pwl(0.00n 0)
+vd5 in_d5 0 pwl(0.00n 0)
+vd6 in_d6 0 pwl(0.00n 0)
+vd7 in_d7 0 pwl(0.00n 0)
+vd8 in_d8 0 pwl(0.00n 0)
+vd9 in_d9 0 pwl(0.00n 0)
+vd10 in_d10 0 pwl(0.00n 0)
+vd11 in_d11 0 pwl(0.00n 0)
+vd12 in_d12 0 pwl(0.00n 0)
+vd13 in_d13 0 pwl(0.00n 0)
+vd14 in_d14 0 pwl(0.00n 0)
+vd15 in_d15 0 pwl(0.00n 0)
+.param t_end=390.00n
+.param t_stop0=20.00n

@@ -43,8 +43,9 @@ whole-core runs, named with the bench and corner that made them.
   0.42/8 um moves it by less than 0.01 VDD; tripvar scratch runs at five
   corners). We keep the inverter (hvt PMOS 2/0.15, NMOS 0.42/1) and its
   lower trip. The replica detector is the same subcircuit, so it still
-  tracks. Because the trip follows VDD - |Vtp|, it moves almost one for one
-  with the supply, which the model must carry.
+  tracks. The trip moves with the supply: by 66 mV for the 100 mV ripple
+  step at tt and by 32 mV at ss (trip references of the ripplewin runs),
+  which the model must carry.
 
 ## Decoder and control
 
@@ -80,6 +81,44 @@ whole-core runs, named with the bench and corner that made them.
 - **The first sim pattern left column 0 at 0 in every row**, so a stuck
   column could pass. The pattern is now checked by a test
   (`tests/test_stimulus.py`) to hold both values in every column.
+
+- **The first leak bench never finished inside 30 minutes at ff, and its
+  figures were empty.** It wrote 0s and then 1s into all 17 rows through
+  the port (34 write cycles, 1.41 us) with `.tran 100p`, which caps the time
+  step at 100 ps, and its control block used `.meas` results, which it
+  can't see. With `.tran 0.5n` it ran in 19 minutes and its measures read
+  0.134 uA of array current with 0s and -0.117 uA with 1s (leak, ff), a
+  current flowing back into VDDA; the cause was not isolated, and the
+  window began only 50 ns after the last write. The bench now starts the
+  cells in the stored state by `.ic` (parameter `data`, a second run by
+  alterparam and reset), stops the clock at 20 ns and measures in the
+  control block. It runs in about 5 minutes and gives 0.038 uA with 0s and
+  0.016 uA with 1s (leak, ff, schematic), which agrees with 272 cells times
+  the cell bench's 0.135 and 0.063 nA.
+- **Whole-core runs need about 3.3 GB each.** The kit's continuous models
+  make a model per device instance ("Maximum ngspice program size =
+  3282 MB", leak run at ff). Eight at once would exceed the 24 GB machine,
+  so `make test` gives `signoff run` six cores (`SIGNOFF_JOBS`).
+
+## Ripple edge between the replica trip and SAE (second review, case 1)
+
+- **The first ripplewin runs never put the edge in the window.** Stepping
+  the falling edge in 0.5 ns steps gave the same margin at every step
+  (713.33 mV at ss), because the margin was taken as the least over all
+  reads and a later read at the steady low supply set it. The bench now
+  prints `window_margin_mv` for the read at 70 ns alone.
+- **A window found at the low supply was missed at the high one.** The
+  first search ran with the supply already low, and at the high level
+  before the edge the read is faster, so SAE came before the edge (VDD at
+  SAE 1.67 V at ss). The search run now keeps the supply high through the
+  read; the judged run then has the edge inside the window at tt, ss and
+  fs (for example at ss: replica bitline through VDD/2 at 72.75 ns, edge
+  72.94-73.14 ns, SAE at 73.35 ns, VDD at SAE 1.57 V).
+- Result (ripplewin, schematic, code 3): window margin 843 mV at tt,
+  716 mV at ss, 845 mV at fs, against 150 mV. The case does not bite in
+  this design because every '0' bitline is within 20 mV of ground at SAE
+  (see the next section), so the margin is the trip itself; the edge costs
+  30 mV at ss against a read at the steady high supply (746 mV).
 
 ## Open design question for the calibration
 
