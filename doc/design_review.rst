@@ -31,8 +31,9 @@ First review
        cells (VDD_pre - V_trip)/r of swing. Back-off only absorbs the step.
        N0 = 6.
      - tulse_ccell built (r = 0.635-0.675 over the five corners, cellread
-       block runs, schematic). macro.bl_margin_mv is run at a fixed code; the
-       calibration, the model and its histogram are not yet built.
+       block runs, schematic). macro.bl_margin_mv at a fixed code of 3:
+       least 635 mV (sf), CI run of a276f85, schematic. The calibration, the model and
+       its histogram are not yet built.
    * - 2
      - The column latch was transparent while SAE was high, and SAE fell only
        after precharge began, so a weak '0' bitline recovered through the open
@@ -41,8 +42,10 @@ First review
      - Each column captures its skewed inverter in a register on the SAE
        rising edge. SAE is gated by RWL, WL and RWL fall after the hold time,
        and PRE_N falls after SAE has fallen.
-     - sim.errors at tt (row func_typ_errors), macro.errors at every corner
-       (fixed code), and the read waveform plot in the design notes.
+     - sim.errors 0 at tt (row func_typ_errors) and macro.errors 0 at all
+       five corners, code 3 (CI run of a276f85, schematic). doc/read_waveform.png, from
+       that run's sim raw file, shows Q moving only at the SAE edge and
+       PRE_N falling after SAE.
    * - 3
      - At ff, a driver release or PRE_N that follows the CLK fall while WL is
        still high writes '1' through N6 into a cell just written '0', because
@@ -50,8 +53,9 @@ First review
      - serious
      - Write end order: WL falls (watched on a dummy wordline), then WWL
        rises, then the drivers release and PRE_N falls.
-     - macro checkerboard and inverse at every corner; the sim pattern
-       writes and reads back both values in every column.
+     - macro checkerboard and inverse: 0 errors at all five corners
+       (CI run of a276f85); the sim pattern writes and reads back both values in
+       every column (tests/test_stimulus.py).
    * - 4
      - A DC write '1' margin is meaningless for this cell: with WWL low Q
        drifts up through P1's leakage and every sample reads 0 or VDD, so the
@@ -59,22 +63,27 @@ First review
      - serious
      - wm1 is a transient bench with write pulses of the core's width, the
        amplitude bisected with alterparam and reset.
-     - wm1_mc at every corner. The planted fault n5_drain_vdd fails wm1_mc.
+     - wm1_mc at every corner: least 121 mV (ss), CI run of a276f85. The planted
+       fault n5_drain_vdd fails wm1_mc (faults check passed, same run).
    * - 5
      - I(VDDA) missed part of the array leakage (WWL drivers on VDD), and
        plain pfet_01v8 in P1 and P2 would alone exceed 1 uA at ff.
      - serious
      - WWL output stages on VDDA, the replica wholly on VDD, P1 and P2
        pfet_01v8_hvt, and every periphery PMOS that is off in standby hvt.
-     - leak.array_leak_ua at ff, with leak.periph_leak_ua beside it.
+     - leak.array_leak_ua at ff: 0.038 uA, with leak.periph_leak_ua of
+       0.090 uA beside it (CI run of a276f85, schematic).
    * - 6
      - A leakage window with one unpaired ripple edge reads +-0.25-0.5 uA
        against an expected 0.4-0.7 uA.
      - serious
      - The leak bench integrates over two whole ripple periods from 50 ns
        after the clock stops, the same phase at both ends.
-     - The leak deck itself; it has no measurement script, so the
-       script test of the plan does not apply.
+     - The leak deck: cells start in the stored state, the window is two
+       whole periods from 50 ns after the stop. 0.038 uA with 0s and
+       0.016 uA with 1s at ff (CI run of a276f85), which agrees with 272 times the
+       cell bench's leakage. It has no measurement script, so the script
+       test of the plan does not apply.
    * - 7
      - A start-up calibration drifts with supply, temperature and ripple
        when the detector does not track the sense trip.
@@ -88,7 +97,8 @@ First review
      - serious (CI)
      - sim without calibration, KLU, ripple at 7.3 MHz, short benches for
        faults; the first whole-core run is timed.
-     - Timings are in the design notes.
+     - The whole CI run took 29 min 38 s with six runs at once (design
+       notes).
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor

@@ -53,17 +53,41 @@ and PRE_N.
 
 ## Results
 
-Figures are from the schematic (estimated wire loads, no layout yet), at a
-fixed replica code of 3, from the `signoff run signoff/tulse.toml` of the CI
-run recorded in `doc/design_notes.md`. No figure here comes from the model
-or an extracted layout yet.
+Every figure below comes from one run: `.ci/run` on a clean clone of
+commit a276f85 on 2026-12-25 (`signoff run signoff/tulse.toml`, its
+spec/table.md and spec/values.csv). All are schematic figures (hand-written
+netlists with estimated wire loads, no layout extracted) at a fixed replica
+code of 3: the calibration logic, the model and the replica layout are not
+built, so no figure is "after calibration" or extracted yet, and none comes
+from the model. Corners are those of the specification (tt 1.8 V 25 C,
+ss 1.62 V -20 C, ff 1.98 V 85 C, sf 1.62 V -20 C, fs 1.62 V 85 C).
 
-RESULTS_TABLE
+| row | limit | worst (corner) | status |
+|---|---|---|---|
+| func_typ_errors | 0 bits | 0 (tt) | met |
+| pattern_errors | 0 bits | 0 (all five) | met at code 3, not calibrated |
+| cal_startup | 0 | not measured | pending: no calibration logic |
+| read_access | 6 ns | 4.42 ns (ss); tt 2.47, ff 1.78, sf 3.51, fs 3.12 | met on the schematic, replica not extracted |
+| read_access_stretch | 4 ns | 4.42 ns (ss) | missed (stretch) |
+| bl_margin | 150 mV | 635 mV (sf); ss 681 | met |
+| bl_margin_ripple_window (own row) | 150 mV | 656 mV (sf); ss 716 | met |
+| pattern_errors_1v5 (stretch) | 0 bits | 0 (ss and sf at 1.5 V) | met |
+| rsnm | 220 mV | 303 mV (sf) | met |
+| rsnm_mc, mean - 3 sigma of 40 | 150 mV | 218 mV (sf) | met |
+| wm1_mc, mean - 3 sigma of 40 | 100 mV | 121 mV (ss) | met |
+| leakage (array, ff) | 1 uA | 0.038 uA | met |
+| active_power (tt) | 0.5 mW | 0.280 mW (5.6 pJ a cycle) | met |
+| model_access, bl_margin_model | | not measured | pending: no model |
+| cal_bench, cal_reset | | not measured | pending: no calibration logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | | not measured | pending: no calibration logic |
+
+The periphery draws 0.090 uA more in standby at ff (leak bench, same run).
+The planted fault (N5's drain on VDD) fails wm1_mc in the same run.
 
 Replica: N0 = 6 always-on replica cells plus groups of 1, 2 and 4 switched
 by CODE, so N(code) = 6 + code. The load ratio C_RBL/C_BL is 20 at tt (618 fF
-against 31 fF; 18.3 at ff, 21.3 at ss, measured by a constant-current
-discharge in a block run). The calibration cell reads r = 0.656 of the normal
+against 31 fF; 18.3 at ff, 21.3 at ss, from scratch constant-current
+discharge runs of the schematic, not a committed bench). The calibration cell reads r = 0.656 of the normal
 cell current at tt and 0.635-0.675 over the five corners (`make cellread`).
 The code used is 3, chosen by hand; no calibration has run.
 

@@ -100,6 +100,17 @@ whole-core runs, named with the bench and corner that made them.
   3282 MB", leak run at ff). Eight at once would exceed the 24 GB machine,
   so `make test` gives `signoff run` six cores (`SIGNOFF_JOBS`).
 
+## Run times
+
+- One whole-core transient: the sim bench at tt (690 ns, `.tran 0.5n`)
+  took 8 min 20 s, and the macro bench at ss 15 min 11 s, each on one
+  thread with six runs at once (CI run of a276f85, 2026-12-25).
+- The whole CI run (`.ci/run` on a clean clone of a276f85, with empty HOME)
+  took 29 min 38 s, ending SIGNOFF OPEN with every failure on the pending
+  list.
+- `doc/read_waveform.png` is `scripts/plot_read.py` on the sim raw file of
+  that CI run (the same as `make plot`, which runs sim again).
+
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
 - **The first ripplewin runs never put the edge in the window.** Stepping
