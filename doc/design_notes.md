@@ -137,7 +137,8 @@ The final cell reads 173 uA at tt (cellread), so a bitline of 31 fF
 (cap scratch run at tt) reaches the sense trip in about 0.17 ns, and a
 calibration cell (r = 0.66) in about 0.25 ns. The chain from the replica
 detector to SAE and the sense register's setup take about 0.5 ns, so in
-the sim run at code 3 every '0' bitline is at 0.12-0.15 V when SAE rises.
+the sim run at code 3 every '0' bitline is at 6-27 mV when SAE rises (123
+reads of '0', sim raw file of the CI run of a276f85).
 Under the plan's firing equation a calibration row then passes at every
 code, because the chain alone exceeds its time to trip, and the start-up
 calibration would always end at code 7 with CLAMP raised. The calibration
