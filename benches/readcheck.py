@@ -159,6 +159,20 @@ def selected(clock_edge, edges):
     return any(edge - 1e-9 < clock_edge < edge + 10e-9 for edge in edges)
 
 
+def sense_times(time, sense, reads, vdd, edges=None):
+    """(word, SAE rising edge) of each read, or of the reads at the given clock edges."""
+    sense_edges = crossings(time, sense, vdd / 2, rising=True)
+    found_all = []
+    for clock_edge, sample, word in reads:
+        if edges is not None and not selected(clock_edge, edges):
+            continue
+        found = sense_edges[(sense_edges > clock_edge) & (sense_edges < sample)]
+        if len(found) != 1:
+            raise CheckError(f"{len(found)} SAE edges in the read at {clock_edge * 1e9:.2f} ns")
+        found_all.append((word, found[0]))
+    return found_all
+
+
 def margin(vectors, reads, vdd, ripple, edges=None):
     """Least read '0' bitline margin below the sense trip at the SAE rising edge, in mV.
 
@@ -173,15 +187,8 @@ def margin(vectors, reads, vdd, ripple, edges=None):
         trip_high = trip_voltage(time, vectors["v(trip_in)"], vectors["v(trip_out_high)"])
     except KeyError as error:
         raise CheckError(f"vector {error} missing") from error
-    sense_edges = crossings(time, sense, vdd / 2, rising=True)
     worst = None
-    for clock_edge, sample, word in reads:
-        if edges is not None and not selected(clock_edge, edges):
-            continue
-        found = sense_edges[(sense_edges > clock_edge) & (sense_edges < sample)]
-        if len(found) != 1:
-            raise CheckError(f"{len(found)} SAE edges in the read at {clock_edge * 1e9:.2f} ns")
-        when = found[0]
+    for word, when in sense_times(time, sense, reads, vdd, edges):
         level = value_at(time, supply, when)
         share = (level - (vdd - ripple / 2)) / ripple
         trip = trip_low + share * (trip_high - trip_low)
@@ -197,15 +204,11 @@ def margin(vectors, reads, vdd, ripple, edges=None):
 
 def supply_at_sense(vectors, reads, vdd, edges):
     """VDD at the SAE rising edge of the reads at the given clock edges, in V (the least)."""
-    time = vectors["time"]
-    sense_edges = crossings(time, vectors["v(xcore.sae)"], vdd / 2, rising=True)
-    levels = []
-    for clock_edge, sample, _ in reads:
-        if selected(clock_edge, edges):
-            found = sense_edges[(sense_edges > clock_edge) & (sense_edges < sample)]
-            if len(found) != 1:
-                raise CheckError(f"{len(found)} SAE edges in the read at {clock_edge * 1e9:.2f} ns")
-            levels.append(value_at(time, vectors["v(vdd)"], found[0]))
+    try:
+        time, supply, sense = vectors["time"], vectors["v(vdd)"], vectors["v(xcore.sae)"]
+    except KeyError as error:
+        raise CheckError(f"vector {error} missing") from error
+    levels = [value_at(time, supply, when) for _, when in sense_times(time, sense, reads, vdd, edges)]
     if not levels:
         raise CheckError("no read at the window edge")
     return min(levels)

@@ -151,6 +151,21 @@ def write_bench(name, directory):
     (directory / f"{name}.expect").write_text("\n".join(lines) + "\n")
 
 
+def state_lines(cell_value):
+    """.ic lines that set every cell of the 17 rows, cell_value(row) giving the
+    (Q, QB) levels, and every sense register to an output of 1."""
+    lines = []
+    for row in range(CALIBRATION_ROW + 1):
+        for column in range(WORD_BITS):
+            cell = f"xcore.xarray.xr{row}c{column}"
+            high, low = cell_value(row)
+            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
+    for column in range(WORD_BITS):
+        # slave node high gives a register output of 0, so the macro output reads 1
+        lines.append(f".ic v(xcore.xcol{column}.xsense.s)={{vdd}}")
+    return lines
+
+
 def write_initial_state(directory):
     """Power-up state: a fixed pseudo-random pattern in the user rows, 1s in the
     calibration row, and every sense register holding an output of 1.
@@ -159,16 +174,13 @@ def write_initial_state(directory):
     transient with silent devices never resolves them.
     """
     generator = random.Random(7)
+
+    def value(row):
+        one = row == CALIBRATION_ROW or generator.randint(0, 1)
+        return ("{vdd}", "0") if one else ("0", "{vdd}")
+
     lines = ["* power-up state: written by scripts/gen_stimulus.py, do not edit"]
-    for row in range(CALIBRATION_ROW + 1):
-        for column in range(WORD_BITS):
-            value = 1 if row == CALIBRATION_ROW else generator.randint(0, 1)
-            cell = f"xcore.xarray.xr{row}c{column}"
-            high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
-            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
-    for column in range(WORD_BITS):
-        # slave node high gives a register output of 0, so the macro output reads 1
-        lines.append(f".ic v(xcore.xcol{column}.xsense.s)={{vdd}}")
+    lines += state_lines(value)
     (directory / "init.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -176,12 +188,7 @@ def write_leak_state(directory):
     """Standby state for the leak bench: every cell of the 17 rows holds the
     bench parameter data (0 or 1), and every sense register gives an output of 1."""
     lines = ["* standby state of bench leak: written by scripts/gen_stimulus.py, do not edit"]
-    for row in range(CALIBRATION_ROW + 1):
-        for column in range(WORD_BITS):
-            cell = f"xcore.xarray.xr{row}c{column}"
-            lines.append(f".ic v({cell}.q)={{data*vdd}} v({cell}.qb)={{(1-data)*vdd}}")
-    for column in range(WORD_BITS):
-        lines.append(f".ic v(xcore.xcol{column}.xsense.s)={{vdd}}")
+    lines += state_lines(lambda row: ("{data*vdd}", "{(1-data)*vdd}"))
     (directory / "leak_init.spice").write_text("\n".join(lines) + "\n")
 
 
