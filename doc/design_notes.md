@@ -108,6 +108,9 @@ whole-core runs, named with the bench and corner that made them.
 - The whole CI run (`.ci/run` on a clean clone of a276f85, with empty HOME)
   took 29 min 38 s, ending SIGNOFF OPEN with every failure on the pending
   list.
+  A second CI run, on a clean clone of f003775 (after readcheck and the
+  stimulus script were reworked to share code), took 29 min 32 s and gave
+  the same figures in every row.
 - `doc/read_waveform.png` is `scripts/plot_read.py` on the sim raw file of
   that CI run (the same as `make plot`, which runs sim again).
 
