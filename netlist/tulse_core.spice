@@ -36,7 +36,7 @@ xcol14 BL14 PRE_N WE SAE CLK D14 Q14 VDD VDDA VSS tulse_col
 xcol15 BL15 PRE_N WE SAE CLK D15 Q15 VDD VDDA VSS tulse_col
 
 * replica timing
-xreplica RWL CODE0 CODE1 CODE2 PRE_N SAE VDD VSS tulse_replica
+xreplica RWL CODE0 CODE1 CODE2 SAE VDD VSS tulse_replica
 
 * estimated wire loads across the 16 columns
 cw_sae SAE VSS 15f

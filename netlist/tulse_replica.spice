@@ -1,8 +1,9 @@
 * tulse_replica: replica bitline, code-switched replica cells, detector and SAE driver
-.subckt tulse_replica RWL CODE0 CODE1 CODE2 PRE_N SAE VDD VSS
+.subckt tulse_replica RWL CODE0 CODE1 CODE2 SAE VDD VSS
 
-* RBL precharge, on while PRE_N is low
-xpre RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores 0.6 pF in a few ns at ss
+* RBL precharge, on while RWL is low
+* RWL leads the bitlines' PRE_N in a read, so the replica keeps its own precharge.
+xpre RBL RWL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores the load in a few ns at ss
 
 * wordline gating, one NAND and inverter per group so that every group sees the same delay
 * N0 group (always on) through a NAND with its second input tied high
@@ -59,7 +60,7 @@ xl2 RBL VSS VDD VSS tulse_rcell
 xl3 RBL VSS VDD VSS tulse_rcell
 
 * load capacitor, sets C_RBL/C_BL
-xcload RBL VSS sky130_fd_pr__cap_mim_m3_1 W=17 L=17 $ about 0.6 pF, so that the code sets the firing time
+xcload RBL VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ sets C_RBL/C_BL
 cw_rbl RBL VSS 10f
 
 * detector, the column's own skewed inverter
