@@ -4,58 +4,104 @@ K {}
 V {}
 S {}
 E {}
-T {Schmitt-trigger 8T bitcell} 0 -420 0 0 0.3 0.3 {}
-T {written by scripts/gen_cells.py} 0 -380 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=BL}
-C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=WL}
-C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=WWL}
-C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=VDDA}
-C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=N6 L=0.15 W=1.26 nf=1 mult=1 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'" nrd="'0.29/1.26'" nrs="'0.29/1.26'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l_N6_20_-30 lab=BL}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l_N6_-20_0 lab=WL}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l_N6_20_30 lab=Q}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l_N6_20_0 lab=VSS}
-T {wide access lifts Q in write 1 at ss} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=N2 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -30 0 1 {name=l_N2_340_-30 lab=Q}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l_N2_300_0 lab=QB}
-C {devices/lab_pin.sym} 340 30 0 1 {name=l_N2_340_30 lab=F}
-C {devices/lab_pin.sym} 340 0 0 1 {name=l_N2_340_0 lab=VSS}
-T {pull-down, read 0 stack} 380 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=N1 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 -30 0 1 {name=l_N1_660_-30 lab=F}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l_N1_620_0 lab=WWL}
-C {devices/lab_pin.sym} 660 30 0 1 {name=l_N1_660_30 lab=VSS}
-C {devices/lab_pin.sym} 660 0 0 1 {name=l_N1_660_0 lab=VSS}
-T {footer, read 0 stack} 700 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 0 0 0 {name=P1 L=0.15 W=0.64 nf=1 mult=1 ad="'0.64*0.29'" as="'0.64*0.29'" pd="'2*(0.64+0.29)'" ps="'2*(0.64+0.29)'" nrd="'0.29/0.64'" nrs="'0.29/0.64'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 -30 0 1 {name=l_P1_980_-30 lab=VDDA}
-C {devices/lab_pin.sym} 940 0 0 0 {name=l_P1_940_0 lab=QB}
-C {devices/lab_pin.sym} 980 30 0 1 {name=l_P1_980_30 lab=Q}
-C {devices/lab_pin.sym} 980 0 0 1 {name=l_P1_980_0 lab=VDDA}
-T {hvt, wide for write 1, within leak budget} 1020 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=P2 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l_P2_20_170 lab=VDDA}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l_P2_-20_200 lab=Q}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l_P2_20_230 lab=QB}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l_P2_20_200 lab=VDDA}
-T {hvt, long so the write trip falls} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 200 0 0 {name=N3 L=0.15 W=1.26 nf=1 mult=1 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'" nrd="'0.29/1.26'" nrs="'0.29/1.26'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 340 170 0 1 {name=l_N3_340_170 lab=QB}
-C {devices/lab_pin.sym} 300 200 0 0 {name=l_N3_300_200 lab=Q}
-C {devices/lab_pin.sym} 340 230 0 1 {name=l_N3_340_230 lab=X}
-C {devices/lab_pin.sym} 340 200 0 1 {name=l_N3_340_200 lab=VSS}
-T {lvt lowers write trip, no standby leak} 380 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=N4 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 170 0 1 {name=l_N4_660_170 lab=X}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l_N4_620_200 lab=Q}
-C {devices/lab_pin.sym} 660 230 0 1 {name=l_N4_660_230 lab=VSS}
-C {devices/lab_pin.sym} 660 200 0 1 {name=l_N4_660_200 lab=VSS}
-T {Schmitt stack, min width} 700 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=N5 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 170 0 1 {name=l_N5_980_170 lab=WWL}
-C {devices/lab_pin.sym} 940 200 0 0 {name=l_N5_940_200 lab=QB}
-C {devices/lab_pin.sym} 980 230 0 1 {name=l_N5_980_230 lab=X}
-C {devices/lab_pin.sym} 980 200 0 1 {name=l_N5_980_200 lab=VSS}
-T {feedback, raises read trip} 1020 180 0 0 0.2 0.2 {}
+T {Schmitt-trigger 8T bitcell} 0 -400 0 0 0.4 0.4 {}
+T {wide, so that write 1
+lifts Q at ss} 90 -30 0 1 0.2 0.2 {}
+T {hvt, wide for write 1,
+inside the leakage budget} 330 -260 0 1 0.2 0.2 {}
+T {pull-down of the
+read 0 stack} 330 90 0 1 0.2 0.2 {}
+T {footer of the
+read 0 stack} 330 230 0 1 0.2 0.2 {}
+T {hvt and long,
+lowers the write trip} 740 -230 0 0 0.2 0.2 {}
+T {lvt lowers the write trip,
+no standby leakage} 740 80 0 0 0.2 0.2 {}
+T {Schmitt stack,
+minimum width} 740 230 0 0 0.2 0.2 {}
+T {feedback, raises
+the read trip} 1050 140 0 0 0.2 0.2 {}
+N 0 -130 120 -130 {lab=BL}
+N 120 -130 120 -100 {lab=BL}
+N 0 -200 190 -200 {lab=WL}
+N 190 -200 190 -70 {lab=WL}
+N 160 -70 190 -70 {lab=WL}
+N 120 -40 240 -40 {lab=Q}
+N 240 -40 360 -40 {lab=Q}
+N 360 -140 360 -100 {lab=Q}
+N 360 -100 360 -40 {lab=Q}
+N 360 -40 360 20 {lab=Q}
+N 360 -100 640 -100 {lab=Q}
+N 640 -170 640 -100 {lab=Q}
+N 640 -100 640 50 {lab=Q}
+N 640 50 640 190 {lab=Q}
+N 640 -170 660 -170 {lab=Q}
+N 640 50 660 50 {lab=Q}
+N 640 190 660 190 {lab=Q}
+N 700 -140 700 -10 {lab=QB}
+N 700 -10 700 20 {lab=QB}
+N 540 -10 700 -10 {lab=QB}
+N 430 -10 540 -10 {lab=QB}
+N 430 -170 430 -10 {lab=QB}
+N 430 -10 430 50 {lab=QB}
+N 400 -170 430 -170 {lab=QB}
+N 400 50 430 50 {lab=QB}
+N 700 -10 960 -10 {lab=QB}
+N 960 -10 960 100 {lab=QB}
+N 960 100 980 100 {lab=QB}
+N 360 80 360 120 {lab=F}
+N 360 120 360 160 {lab=F}
+N 700 80 700 130 {lab=X}
+N 700 130 700 160 {lab=X}
+N 700 130 1020 130 {lab=X}
+N 1020 70 1020 40 {lab=WWL}
+N 1020 40 1060 40 {lab=WWL}
+N 0 -280 340 -280 {lab=VDDA}
+N 340 -280 360 -280 {lab=VDDA}
+N 360 -280 700 -280 {lab=VDDA}
+N 700 -280 720 -280 {lab=VDDA}
+N 360 -200 360 -280 {lab=VDDA}
+N 700 -200 700 -280 {lab=VDDA}
+N 360 -170 340 -170 {lab=VDDA}
+N 340 -170 340 -280 {lab=VDDA}
+N 700 -170 720 -170 {lab=VDDA}
+N 720 -170 720 -280 {lab=VDDA}
+N 0 300 100 300 {lab=VSS}
+N 100 300 340 300 {lab=VSS}
+N 340 300 360 300 {lab=VSS}
+N 360 300 700 300 {lab=VSS}
+N 700 300 720 300 {lab=VSS}
+N 720 300 1040 300 {lab=VSS}
+N 120 -70 100 -70 {lab=VSS}
+N 100 -70 100 300 {lab=VSS}
+N 360 50 340 50 {lab=VSS}
+N 340 50 340 190 {lab=VSS}
+N 360 190 340 190 {lab=VSS}
+N 340 190 340 300 {lab=VSS}
+N 360 220 360 300 {lab=VSS}
+N 700 50 720 50 {lab=VSS}
+N 720 50 720 190 {lab=VSS}
+N 700 190 720 190 {lab=VSS}
+N 720 190 720 300 {lab=VSS}
+N 700 220 700 300 {lab=VSS}
+N 1020 100 1040 100 {lab=VSS}
+N 1040 100 1040 300 {lab=VSS}
+C {devices/iopin.sym} 0 -130 0 1 {name=p1 lab=BL}
+C {devices/ipin.sym} 0 -200 0 0 {name=p2 lab=WL}
+C {devices/ipin.sym} 0 230 0 0 {name=p3 lab=WWL}
+C {devices/iopin.sym} 0 -280 0 1 {name=p4 lab=VDDA}
+C {devices/iopin.sym} 0 300 0 1 {name=p5 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 140 -70 0 1 {name=N6 L=0.15 W=1.26 nf=1 mult=1 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'" nrd="'0.29/1.26'" nrs="'0.29/1.26'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 50 0 1 {name=N2 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 190 0 1 {name=N1 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 -170 0 1 {name=P1 L=0.15 W=0.64 nf=1 mult=1 ad="'0.64*0.29'" as="'0.64*0.29'" pd="'2*(0.64+0.29)'" ps="'2*(0.64+0.29)'" nrd="'0.29/0.64'" nrs="'0.29/0.64'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 680 -170 0 0 {name=P2 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 50 0 0 {name=N3 L=0.15 W=1.26 nf=1 mult=1 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'" nrd="'0.29/1.26'" nrs="'0.29/1.26'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 190 0 0 {name=N4 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=N5 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 240 -40 0 0 {name=l1 lab=Q}
+C {devices/lab_wire.sym} 540 -10 0 0 {name=l2 lab=QB}
+C {devices/lab_pin.sym} 360 120 0 1 {name=l3 lab=F}
+C {devices/lab_pin.sym} 700 130 0 0 {name=l4 lab=X}
+C {devices/lab_pin.sym} 400 190 0 1 {name=l5 lab=WWL}
+C {devices/lab_pin.sym} 1060 40 0 1 {name=l6 lab=WWL}
