@@ -8,9 +8,9 @@ T {Replica cell, storage tied to 0} 0 -400 0 0 0.4 0.4 {}
 T {access as in the bitcell} 90 -30 0 1 0.2 0.2 {}
 T {held off, drain load
 as in the bitcell} 330 -260 0 1 0.2 0.2 {}
-T {bitcell pull-down,
+T {calibration cell pull-down,
 gate on VDD} 330 90 0 1 0.2 0.2 {}
-T {bitcell footer,
+T {calibration cell footer,
 gate on VDD} 330 230 0 1 0.2 0.2 {}
 T {gate load on Q
 as in the bitcell} 740 -230 0 0 0.2 0.2 {}
@@ -82,8 +82,8 @@ C {devices/ipin.sym} 0 -200 0 0 {name=p2 lab=RWL}
 C {devices/iopin.sym} 0 -280 0 1 {name=p3 lab=VDD}
 C {devices/iopin.sym} 0 300 0 1 {name=p4 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -70 0 1 {name=N6 L=0.15 W=1.26 nf=1 mult=1 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'" nrd="'0.29/1.26'" nrs="'0.29/1.26'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 50 0 1 {name=N2 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 190 0 1 {name=N1 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 50 0 1 {name=N2 L=0.15 W=0.57 nf=1 mult=1 ad="'0.57*0.29'" as="'0.57*0.29'" pd="'2*(0.57+0.29)'" ps="'2*(0.57+0.29)'" nrd="'0.29/0.57'" nrs="'0.29/0.57'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 190 0 1 {name=N1 L=0.15 W=0.57 nf=1 mult=1 ad="'0.57*0.29'" as="'0.57*0.29'" pd="'2*(0.57+0.29)'" ps="'2*(0.57+0.29)'" nrd="'0.29/0.57'" nrs="'0.29/0.57'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 -170 0 1 {name=P1 L=0.15 W=0.64 nf=1 mult=1 ad="'0.64*0.29'" as="'0.64*0.29'" pd="'2*(0.64+0.29)'" ps="'2*(0.64+0.29)'" nrd="'0.29/0.64'" nrs="'0.29/0.64'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 680 -170 0 0 {name=P2 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 50 0 0 {name=N3 L=0.15 W=1.26 nf=1 mult=1 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'" nrd="'0.29/1.26'" nrs="'0.29/1.26'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

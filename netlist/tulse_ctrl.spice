@@ -36,18 +36,11 @@ cw_wlen WLEN VSS 10f
 xdonen SAE done done_n VDD VSS tulse_nor2
 xdone done_n clkd_n done VDD VSS tulse_nor2
 
-* replica wordline, a copy of one decoder path with a wordline's load
-xrpbn WLEN wen_r cen_n rpb_n VDD VSS tulse_nand3 wn=0.84 wp=0.84 $ as the predecode NAND
-xrpb rpb_n rpb VDD VSS tulse_inv wn=0.84 wp=1.68 $ as the predecode inverter
-xrpl1 rpb VSS rpl1 VDD VSS tulse_nand2 wn=0.84 wp=0.84 $ other three row gates
-xrpl2 rpb VSS rpl2 VDD VSS tulse_nand2 wn=0.84 wp=0.84
-xrpl3 rpb VSS rpl3 VDD VSS tulse_nand2 wn=0.84 wp=0.84
-cw_rpb rpb VSS 5f
-xrwln rpb VDD rwl_n VDD VSS tulse_nand2 wn=0.84 wp=0.84 $ as the row NAND
-xrwl rwl_n RWL VDD VSS tulse_inv wn=1 wp=2 $ as the WL driver
-xrwlload RWL VSS tulse_wl_load
-* The replica adds about 5 fF of its own gates, so the wire here is short of a wordline's.
-cw_rwl RWL VSS 3f
+* replica wordline, launched from the read enable ahead of the decoder
+* RWL leads WL by the predecoder and row driver, about the replica's wordline gates, the
+* SAE driver and the sense register's clock, so that logic cancels logic in the firing time.
+xrwl rd_n RWL VDD VSS tulse_inv wn=1 wp=2 $ replica precharge gate, five gate loads
+cw_rwl RWL VSS 5f
 
 * dummy wordline for the write end, the same copy
 xdpbn WLEN wen_n cen_n dpb_n VDD VSS tulse_nand3 wn=0.84 wp=0.84 $ as the predecode NAND
