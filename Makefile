@@ -18,9 +18,9 @@ PYTHON := $(VENV)/bin/python
 
 CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := $(foreach b,sim macro leak power ripple,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
+STIMULI := $(foreach b,sim macro leak power ripple cal,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
 
-.PHONY: all netlists venv sim margins cellread ripple-window plot test unit signoff-all clean check-corner check-code
+.PHONY: all netlists venv sim cal cross lint cosim margins cellread ripple-window plot test unit signoff-all clean check-corner check-code layout extract layout-png
 
 all: netlists
 
@@ -46,6 +46,59 @@ netlist/tulse_array.spice: scripts/gen_array.py
 $(STIMULI) &: scripts/gen_stimulus.py
 	python3 scripts/gen_stimulus.py
 
+# calibration logic: lint, and the Verilator model that the calibrated benches load through d_cosim.
+# vlnggen lists the wrapper's ports by storage size, so the order that the benches assume is checked.
+COSIM_DIR := build/cal
+COSIM := $(COSIM_DIR)/tulse_cal_cosim.so
+COSIM_PORTS := 'VL_DATA(16,control_in,8,0)' 'VL_DATA(,data_in,31,0)' 'VL_DATA(,status_out,28,0)'
+
+lint:
+	verilator --lint-only -Wall rtl/tulse_cal.sv
+	verilator --lint-only -Wall benches/cal/tulse_cal_cosim.v rtl/tulse_cal.sv
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/tulse_cal.sv benches/cal/tulse_cal_cosim.v
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cp rtl/tulse_cal.sv $(COSIM_DIR)/tulse_cal.v
+	cp benches/cal/tulse_cal_cosim.v $(COSIM_DIR)/
+	cd $(COSIM_DIR) && ngspice vlnggen tulse_cal_cosim.v tulse_cal.v > vlnggen.log 2>&1
+	@test -f $@ || { echo "vlnggen made no $@, see $(COSIM_DIR)/vlnggen.log"; exit 1; }
+	@printf '%s\n' $(COSIM_PORTS) > $(COSIM_DIR)/ports.expected
+	@cat $(COSIM_DIR)/tulse_cal_cosim_obj_dir/inputs.h $(COSIM_DIR)/tulse_cal_cosim_obj_dir/outputs.h \
+	  | grep '^VL_DATA' | cmp -s - $(COSIM_DIR)/ports.expected \
+	  || { rm -f $@; echo "vlnggen ordered the ports of tulse_cal_cosim otherwise than the benches assume"; exit 1; }
+
+# replica path: Magic layout, its LVS schematic, extraction and a picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+REPLICA_CONFIG := signoff/replica.toml
+
+layout: build/layout/tulse_replica.mag build/layout/tulse_replica.spice
+
+build/layout/tulse_replica.mag: layout/tulse_replica.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1 || true
+	@test -f $@ || { grep -i error build/layout/magic.log; echo "Magic wrote no $@, see build/layout/magic.log"; exit 1; }
+	@grep '^tulse_replica:' build/layout/magic.log
+
+# the drawn row ends in two dummy cells, which LVS must see in the schematic too
+build/layout/tulse_replica.spice: netlist/tulse_replica.spice
+	@mkdir -p build/layout
+	{ echo '* tulse_replica as drawn'; \
+	  echo '.include build/cells/tulse_rcell.spice'; \
+	  echo '.include netlist/tulse_senseinv.spice'; \
+	  sed -e '/^xdummy[01] /d' \
+	      -e 's/^\.ends tulse_replica/xdummy0 VSS VSS VDD VSS tulse_rcell\nxdummy1 VSS VSS VDD VSS tulse_rcell\n&/' $<; } >$@
+
+extract: layout netlists
+	signoff extract $(REPLICA_CONFIG) tulse_replica
+
+# KLayout's Python module comes with the system KLayout, not with the venv
+layout-png: layout
+	python3 layout/picture.py build/layout/tulse_replica.mag doc/replica_layout.png
+
 # argument checks
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -56,8 +109,16 @@ check-code:
 	  *) echo "replica code '$(CODE)' is outside 0..7"; exit 2;; esac
 
 # whole macro at one corner, supply, temperature and replica code
-sim: check-corner check-code netlists venv
+sim: check-corner check-code netlists venv layout
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at code=$(CODE)
+
+# start-up calibration alone at one corner, supply and temperature
+cal: check-corner netlists venv layout $(COSIM)
+	signoff sim $(CONFIG) cal --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+
+# calibrate at one end of the supply and temperature range, read at the other, at each process corner
+cross: netlists venv layout $(COSIM)
+	$(PYTHON) scripts/cross.py -j $(SIGNOFF_JOBS)
 
 # read SNM and write '1' margin, 40 fixed-seed mismatch samples
 margins: check-corner netlists venv
@@ -68,21 +129,21 @@ margins: check-corner netlists venv
 cellread: check-corner netlists
 	signoff sim $(CONFIG) cellread --corner $(CORNER)
 
-# a read of '0' with the ripple's falling edge stepped from 0.5 to 3.5 ns after the clock edge
-RIPPLE_STEPS := 70.5n,71n,71.5n,72n,72.5n,73n,73.5n
-ripple-window: check-corner netlists venv
+# a read of '0' after calibration with the ripple's falling edge stepped from 0.5 to 3.5 ns after the clock edge
+RIPPLE_STEPS := 350.5n,351n,351.5n,352n,352.5n,353n,353.5n
+ripple-window: check-corner netlists venv layout $(COSIM)
 	signoff sim $(CONFIG) ripplewin --corner $(CORNER) -j 4 --at find_window=0 --at ripple_delay=$(RIPPLE_STEPS)
 
 # read waveforms of one sim run at tt, for the design notes
-plot: netlists venv
+plot: netlists venv layout
 	signoff sim $(CONFIG) sim --corner tt
 	$(PYTHON) scripts/plot_read.py build/signoff/tulse.sim.sim/spec/sim/tt/sim.raw doc/read_waveform.png
 
 # own tests, then every configuration through signoff
-unit: netlists venv
+unit: netlists venv lint $(COSIM)
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+test: unit layout
 	@mkdir -p build
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \

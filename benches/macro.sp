@@ -1,6 +1,4 @@
-* TULSE macro: checkerboard and its inverse written then read at 50 MHz with ripple, fixed replica code until the calibration logic lands
-.param code=3
-
+* TULSE macro: calibration from reset, then checkerboard and its inverse written and read at 50 MHz with ripple
 .include $ROOT/netlist/tulse_gates.spice
 .include $ROOT/netlist/tulse_ctrl.spice
 .include $ROOT/netlist/tulse_rowdec.spice
@@ -8,12 +6,14 @@
 .include $ROOT/netlist/tulse_replica.spice
 .include $ROOT/netlist/tulse_array.spice
 .include $ROOT/netlist/tulse_core.spice
-.include $ROOT/benches/core_harness.spice
+.include $ROOT/benches/core_common.spice
+.include $ROOT/benches/core_cal.spice
 .include $ROOT/benches/stim/macro.spice
 .include $ROOT/benches/stim/init.spice
 
 .options klu
 .save v(clk) v(vdd) v(xcore.sae) v(trip_in) v(trip_out_low) v(trip_out_high) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.bl0) v(xcore.bl1) v(xcore.bl2) v(xcore.bl3) v(xcore.bl4) v(xcore.bl5) v(xcore.bl6) v(xcore.bl7) v(xcore.bl8) v(xcore.bl9) v(xcore.bl10) v(xcore.bl11) v(xcore.bl12) v(xcore.bl13) v(xcore.bl14) v(xcore.bl15)
+.save v(in_rst_n) v(ready) v(fault) v(clamp) v(cen) v(wen) v(calsel) v(code0) v(code1) v(code2)
 .tran 0.5n {t_end}
 
 .control

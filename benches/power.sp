@@ -1,6 +1,4 @@
-* TULSE power: alternating read and write at 50 MHz with ripple
-.param code=3
-
+* TULSE power: calibration from reset, then alternating read and write at 50 MHz with ripple
 .include $ROOT/netlist/tulse_gates.spice
 .include $ROOT/netlist/tulse_ctrl.spice
 .include $ROOT/netlist/tulse_rowdec.spice
@@ -8,16 +6,19 @@
 .include $ROOT/netlist/tulse_replica.spice
 .include $ROOT/netlist/tulse_array.spice
 .include $ROOT/netlist/tulse_core.spice
-.include $ROOT/benches/core_harness.spice
+.include $ROOT/benches/core_common.spice
+.include $ROOT/benches/core_cal.spice
 .include $ROOT/benches/stim/power.spice
 .include $ROOT/benches/stim/init.spice
 
-* twenty whole clock cycles from the fourth rising edge
-.param from={70n} to={70n+20*20n}
+* twenty whole clock cycles from the third user edge
+.param from={t_first_edge+40n} to={t_first_edge+40n+20*20n}
 .csparam span={20*20n} from_s={from} to_s={to}
 
 .options klu
-.save v(vdd) v(vdda) i(vvdd) i(vvdda)
+.save v(vdd) v(vdda) i(vvdd) i(vvdda) v(xcore.xreplica.rbl)
+.save v(clk) v(in_rst_n) v(ready) v(fault) v(clamp) v(cen) v(wen) v(calsel) v(code0) v(code1) v(code2)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 0.5n {t_end}
 .control
 run
@@ -29,5 +30,11 @@ let power = (energy_periph + energy_array) / span * 1e3
 let energy_pj = (energy_periph + energy_array) / 20 * 1e12
 echo "power_mw = $&power"
 echo "energy_per_cycle_pj = $&energy_pj"
+echo "energy_periph_j = $&energy_periph"
+echo "energy_array_j = $&energy_array"
+echo "window_from_s = $&from_s"
+echo "window_to_s = $&to_s"
+set filetype=binary
+write power.raw
 .endc
 .end

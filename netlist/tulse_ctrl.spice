@@ -27,9 +27,13 @@ xck5 ck4 clkd_n VDD VSS tulse_inv wn=0.42 wp=0.84 len_n=0.3 len_p=0.3 $ long for
 xck6 clkd_n clkd VDD VSS tulse_inv wn=0.84 wp=1.68 $ two gate loads
 
 * cycle enables, the read one cut by done
-xrd clkd cen_n wen_r done_n rd_n VDD VSS tulse_nand4 wn=1.68 wp=1.26 $ drives the 4 um WLEN gate
+xrd clkd cen_n wen_r done_n rd_n VDD VSS tulse_nand4 wn=1.68 wp=1.26 $ RWL inverter and the delay pair
 xwr clkd cen_n wen_n wr_n VDD VSS tulse_nand3 wn=1.5 wp=1.5 $ drives the WLEN and WE gates
-xwlen rd_n wr_n WLEN VDD VSS tulse_nand2 wn=2 wp=2 $ seven NAND3 inputs and 10 fF
+* Reads reach the decoder two long-channel stages after RWL sees the read enable. Without them the
+* chain from RWL to SAE outlasted the lead by 0.17-0.30 ns and no replica load let a code fail at ss.
+xrdd1 rd_n rd_d1 VDD VSS tulse_inv wn=0.42 wp=0.84 len_n=0.3 len_p=0.3 $ long for delay
+xrdd2 rd_d1 rd_dly_n VDD VSS tulse_inv wn=0.84 wp=1.68 $ the 4 um WLEN gate and the PRE_N NAND
+xwlen rd_dly_n wr_n WLEN VDD VSS tulse_nand2 wn=2 wp=2 $ seven NAND3 inputs and 10 fF
 cw_wlen WLEN VSS 10f
 
 * read end latch, set by SAE, cleared while CLK is low
@@ -37,8 +41,8 @@ xdonen SAE done done_n VDD VSS tulse_nor2
 xdone done_n clkd_n done VDD VSS tulse_nor2
 
 * replica wordline, launched from the read enable ahead of the decoder
-* RWL leads WL by the predecoder and row driver, about the replica's wordline gates, the
-* SAE driver and the sense register's clock, so that logic cancels logic in the firing time.
+* RWL leads WL by the delay pair, WLEN, the predecoder and the row driver (0.45 ns at tt, 0.7-0.9 ns
+* at ss), about the replica's wordline gates, detector and SAE driver, so that logic cancels logic.
 xrwl rd_n RWL VDD VSS tulse_inv wn=1 wp=2 $ replica precharge gate, five gate loads
 cw_rwl RWL VSS 5f
 
@@ -75,7 +79,7 @@ cw_dwwl DWWL VSS 16f
 xdwwlo DWWL dwwl_low VDD VSS tulse_inv wn=0.42 wp=2 len_n=0.3 $ high trip
 xdwwd1 dwwl_low dwwd1 VDD VSS tulse_inv $ margin
 xdwwd2 dwwd1 dwwl_wait VDD VSS tulse_inv $ margin
-xpen rd_n wr_n pre_en VDD VSS tulse_nand2 $ unloaded copy of WLEN, so that PRE_N leads the wordlines
+xpen rd_dly_n wr_n pre_en VDD VSS tulse_nand2 $ unloaded copy of WLEN; RWL turns PRE_N off first
 xprd pre_en RWL SAE pre_rd VDD VSS tulse_nor3 wn=0.84 wp=2 $ fast fall starts the cycle
 xpwr WE dwwl_wait pre_wr VDD VSS tulse_nor2
 xpre pre_rd pre_wr PRE_N VDD VSS tulse_nand2 wn=3 wp=4 $ 17 precharge gates and 15 fF

@@ -2,8 +2,9 @@
 """Type out the input waveforms and expected reads of the whole-core benches.
 
 Each bench gets benches/stim/NAME.spice (PWL sources on the bench inputs,
-ahead of the kit input buffers) and benches/stim/NAME.expect (one line an
-operation: kind, cycle, row, data word in hex).
+ahead of the kit input buffers or the calibration logic) and
+benches/stim/NAME.expect (one line an operation: kind, cycle, row, data word
+in hex).
 """
 
 import argparse
@@ -15,6 +16,13 @@ FIRST_EDGE_NS = 10.0
 EDGE_NS = 0.1
 WORD_BITS = 16
 CALIBRATION_ROW = 16
+
+# Cycles from the release of RST_N to the first user operation when no code fails: two to
+# synchronise the reset, eleven commands (write 1s, read, write 0s, reads at codes 0 to 7) and
+# one to sample the last read. READY rises at the falling edge before the first user edge.
+RESET_SYNC_CYCLES = 2
+CALIBRATION_COMMANDS = 3 + 8
+CALIBRATION_CYCLES = RESET_SYNC_CYCLES + CALIBRATION_COMMANDS + 1
 
 
 def checkerboard(row):
@@ -54,8 +62,13 @@ def sequence_power():
     return ops
 
 
+def sequence_cal():
+    return []
+
+
 def sequence_ripple():
-    # the read at 70 ns is the one whose window the ripple edge is stepped through
+    # the first read, two cycles after the first user edge, is the one whose window the ripple edge
+    # is stepped through
     return [("write", 0, 0x0000), ("write", 1, 0xFFFF),
             ("read", 0, 0x0000), ("read", 1, 0xFFFF), ("read", 0, 0x0000)]
 
@@ -66,7 +79,11 @@ SEQUENCES = {
     "leak": sequence_leak,
     "power": sequence_power,
     "ripple": sequence_ripple,
+    "cal": sequence_cal,
 }
+
+# benches whose inputs pass through the calibration logic, which calibrates first
+CALIBRATED = {"macro", "leak", "power", "cal", "ripple"}
 
 # a stopped clock stays low for this long: 50 ns settling plus two ripple periods
 STOP_NS = 50.0 + 2 * 137.0 + 16.0
@@ -88,9 +105,11 @@ class Waveform:
         return f"v{name} {node} 0 pwl({body})"
 
 
-def build(ops):
-    """Return the input waveforms, the expected operations and the stop windows."""
-    names = ["clk", "cen", "wen", "calsel"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(WORD_BITS)]
+def build(ops, calibrated=False):
+    """Return the input waveforms, the expected operations, the stop windows, the end
+    and the first user edge."""
+    names = ["clk", "cen", "wen"] + ["calsel"] * (not calibrated) + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(WORD_BITS)]
+    names += ["rst_n", "cal_req"] * calibrated
     waves = {name: Waveform(0) for name in names}
     waves["cen"] = Waveform(1)
     waves["wen"] = Waveform(1)
@@ -104,6 +123,18 @@ def build(ops):
     waves["clk"].set(edge, 1)
     waves["clk"].set(edge + PERIOD_NS / 2, 0)
     time = edge + PERIOD_NS / 2
+
+    # The logic resets on that first edge, since a model that starts with RST_N low sees no
+    # falling edge of it. RST_N rises at the falling edge, and the calibration runs idle cycles.
+    if calibrated:
+        waves["rst_n"].set(time, 1)
+        for _ in range(CALIBRATION_CYCLES):
+            edge = time + PERIOD_NS / 2
+            waves["clk"].set(edge, 1)
+            waves["clk"].set(edge + PERIOD_NS / 2, 0)
+            time = edge + PERIOD_NS / 2
+    first_edge = time + PERIOD_NS / 2
+
     for kind, row, word in ops:
         if kind == "stop":
             # inputs go idle and the clock stays low
@@ -115,7 +146,8 @@ def build(ops):
         # inputs change at the falling edge ahead of their capturing edge
         waves["cen"].set(time, 0)
         waves["wen"].set(time, 0 if kind == "write" else 1)
-        waves["calsel"].set(time, 1 if row == CALIBRATION_ROW else 0)
+        if not calibrated:
+            waves["calsel"].set(time, 1 if row == CALIBRATION_ROW else 0)
         for bit in range(4):
             waves[f"a{bit}"].set(time, (row >> bit) & 1 if row < 16 else 0)
         if kind == "write":
@@ -132,15 +164,18 @@ def build(ops):
     waves["clk"].set(edge, 1)
     waves["clk"].set(edge + PERIOD_NS / 2, 0)
     end = edge + PERIOD_NS
-    return waves, expect, stops, end
+    return waves, expect, stops, end, first_edge
 
 
 def write_bench(name, directory):
-    waves, expect, stops, end = build(SEQUENCES[name]())
+    calibrated = name in CALIBRATED
+    waves, expect, stops, end, first_edge = build(SEQUENCES[name](), calibrated)
     lines = [f"* stimulus for bench {name}: written by scripts/gen_stimulus.py, do not edit"]
     for signal, wave in waves.items():
         lines.append(wave.pwl(signal, f"in_{signal}"))
     lines.append(f".param t_end={end:.2f}n")
+    if calibrated:
+        lines.append(f".param t_first_edge={first_edge:.2f}n")
     for index, (start, stop) in enumerate(stops):
         lines.append(f".param t_stop{index}={start:.2f}n")
     (directory / f"{name}.spice").write_text("\n".join(lines) + "\n")

@@ -1,0 +1,25 @@
+* TULSE cal: the start-up calibration alone, from reset to READY
+.include $ROOT/netlist/tulse_gates.spice
+.include $ROOT/netlist/tulse_ctrl.spice
+.include $ROOT/netlist/tulse_rowdec.spice
+.include $ROOT/netlist/tulse_col.spice
+.include $ROOT/netlist/tulse_replica.spice
+.include $ROOT/netlist/tulse_array.spice
+.include $ROOT/netlist/tulse_core.spice
+.include $ROOT/benches/core_common.spice
+.include $ROOT/benches/core_cal.spice
+.include $ROOT/benches/stim/cal.spice
+.include $ROOT/benches/stim/init.spice
+
+.options klu
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(in_rst_n) v(ready) v(fault) v(clamp) v(cen) v(wen) v(calsel) v(code0) v(code1) v(code2)
+.save v(xcore.sae) v(xcore.xreplica.rbl) v(xcore.bl0) v(xcore.rwl) v(xcore.wl16)
+.tran 0.5n {t_end}
+
+.control
+set filetype=binary
+run
+write cal.raw
+.endc
+.end

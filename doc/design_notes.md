@@ -134,17 +134,64 @@ whole-core runs, named with the bench and corner that made them.
   (see the next section), so the margin is the trip itself; the edge costs
   30 mV at ss against a read at the steady high supply (746 mV).
 
-## Open design question for the calibration
+## Replica timing and calibration
 
-The final cell reads 173 uA at tt (cellread), so a bitline of 31 fF
-(cap scratch run at tt) reaches the sense trip in about 0.17 ns, and a
-calibration cell (r = 0.66) in about 0.25 ns. The chain from the replica
-detector to SAE and the sense register's setup take about 0.5 ns, so in
-the sim run at code 3 every '0' bitline is at 6-27 mV when SAE rises (123
-reads of '0', sim raw file of the CI run of a276f85).
-Under the plan's firing equation a calibration row then passes at every
-code, because the chain alone exceeds its time to trip, and the start-up
-calibration would always end at code 7 with CLAMP raised. The calibration
-work has to slow the read (for example a lower read wordline level, which
-also helps read stability) or shorten the chain before r and the load
-ratio can be chosen for the margin. This is listed in `signoff/pending`.
+The calibration can only choose a code if, at some code in 2..7, SAE comes
+before the weak calibration row's bitline is well below the sense trip.
+The firing time is the replica's own time plus the chain (wordline gates,
+detector, SAE driver) less the lead of RWL over WL. Each attempt below was
+judged by the first code at which the calibration row reads 1.
+
+1. **First cut: no code can fail.** RWL came through a dummy decoder path
+   with the wordlines, replica cells had the array cell's read stack and
+   the MIM load was 14 x 14 um. Every '0' bitline was at 6-27 mV when SAE
+   rose (sim, code 3, CI run of a276f85, schematic), because a cell of
+   173 uA reaches the trip in about 0.17 ns and the chain took about
+   0.5 ns.
+2. **RWL from the read enable, array read stack in the replica: code 1
+   already fails.** RWL became one inverter on the read enable, leading WL
+   by 0.36 ns at tt and 0.57 ns at ss. The replica cells were then too
+   strong against the calibration cells (a fit of x gave about -0.05 at tt
+   and -0.11 at ss), so the calibration would end at k = 1 with CLAMP
+   (scratch calibration-read bench at tt and ss, schematic).
+3. **Replica cells with the calibration cell's read stack: first failing
+   code 5 at tt, 7 at ss, 4 at ff.** The replica cells' N1 and N2 went to
+   0.57 um, as in tulse_ccell, with a 15 x 15 um MIM (scratch bench,
+   schematic). ss sat at the edge of CLAMP.
+4. **The drawn replica path: CLAMP at all five corners.** With the
+   capacitance-only extraction in place of the schematic, no code failed
+   (cal bench). At code 7 the '0' bitline was at 236 mV (tt), 82 mV (ss),
+   397 mV (ff), 64 mV (sf) and 339 mV (fs) when SAE rose. The drawn
+   bitline carries 58 fF of wiring where the schematic had 10 fF, and the
+   code wordlines carry 6-15 fF each.
+5. **A smaller MIM alone: still CLAMP at tt, ss and ff.** With 13 x 13 and
+   12 x 12 um the code-7 bitline rose only to 354 and 424 mV at tt, 152 and
+   205 mV at ss (cal bench, extracted). A straight-line fit of WL-to-SAE
+   against C_RBL at code 7 leaves 0.17 ns at tt, 0.30 ns at ss and 0.16 ns
+   at ff at zero load. That is chain less lead, more than half of the
+   calibration row's time to the trip (about 0.30, 0.44 and 0.24 ns), and
+   it grows at ss with the logic, so no load puts the first failure inside
+   2..7 at every corner.
+6. **Two more stages of lead: the first failing code no longer depends on
+   the corner.** Reads now reach WLEN two stages (one long-channel
+   inverter and one normal) after RWL sees the read enable, and PRE_N's
+   enable takes the delayed signal too (RWL still turns the precharge off
+   first). The lead grew to 0.45 ns at tt, 0.72-0.88 ns at ss and
+   0.36 ns at ff. With a 10 x 10 um MIM the first failing code was 3 at
+   tt, ss and ff alike (cal bench, extracted). A 9 x 9 um MIM left the
+   drawn MIM's plate unconnected in the extraction, and that run was
+   dropped.
+7. **Chosen: 12 x 12 um MIM.** The first failing code is 5 at tt, sf and
+   fs and 6 at ss and ff, so calibration chooses code 3 or 4 with neither
+   FAULT nor CLAMP (cal bench at the five corners, extracted replica, with
+   the 100 mV ripple running through the calibration). All 16 calibration
+   cells fail at the same code, as expected with nominal devices. At the
+   failing code the calibration bitline was at 631 mV (tt), 416 mV (ss),
+   888 mV (ff), 337 mV (sf) and 724 mV (fs) when SAE rose. A v4 variant
+   that switched the code groups at the replica cells' footers (scratch,
+   tt only, first failure at code 4) was not carried on, because the drawn
+   row already had the gated wordlines.
+
+The ripple runs through the calibration reads, so reads at the low supply
+phase (here codes 1 to 4) and at the high phase (codes 0 and 5 to 7) see
+different timing, which is what a die in the patch would see.
