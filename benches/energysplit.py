@@ -89,7 +89,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        printed = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)\s*$", (folder / args.log).read_text(), re.M))
+        printed = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", (folder / args.log).read_text(), re.M))
         needed = ["energy_periph_j", "energy_array_j", "window_from_s", "window_to_s"]
         missing = [name for name in needed if name not in printed]
         if missing:

@@ -109,7 +109,9 @@ def trip_voltage(time, trip_in, trip_out):
 
 # figures
 
-def check(vectors, ops, vdd, period):
+def check(vectors, ops, vdd, period, slowest=None):
+    """Errors and access of the reads. A dict given as slowest gets the clock edge, row and
+    output time of the slowest read."""
     try:
         time = vectors["time"]
         clock = vectors["v(clk)"]
@@ -144,6 +146,8 @@ def check(vectors, ops, vdd, period):
                 moves = crossings(time[window], outputs[bit][window], half, rising=bool(expected))
                 if len(moves):
                     access.append(moves[-1] - clock_edge)
+                    if slowest is not None and access[-1] >= slowest.get("access", 0.0):
+                        slowest.update(access=access[-1], clock_edge=clock_edge, row=row, output=moves[-1])
         reads.append((clock_edge, sample, word))
         previous = word
     figures = {"errors": errors}
@@ -152,6 +156,28 @@ def check(vectors, ops, vdd, period):
     elif previous is not None:
         raise CheckError("no output changed in any read, so access can't be measured")
     return figures, reads
+
+
+def budget(vectors, slowest, vdd):
+    """CLK to WL, WL to SAE and SAE to Q of the slowest read, in ns."""
+    if "row" not in slowest:
+        raise CheckError("no read changed an output, so there is no access to split")
+    try:
+        time = vectors["time"]
+        wordline = vectors[f"v(xcore.wl{slowest['row']})"]
+        sense = vectors["v(xcore.sae)"]
+    except KeyError as error:
+        raise CheckError(f"vector {error} missing") from error
+    start, end = slowest["clock_edge"], slowest["output"]
+    rises = crossings(time, wordline, vdd / 2, rising=True)
+    rises = rises[(rises > start) & (rises < end)]
+    senses = crossings(time, sense, vdd / 2, rising=True)
+    senses = senses[(senses > start) & (senses < end)]
+    if len(rises) != 1 or len(senses) != 1:
+        raise CheckError(f"{len(rises)} WL and {len(senses)} SAE edges in the slowest read, expected one each")
+    return {"budget_clk_wl_ns": (rises[0] - start) * 1e9,
+            "budget_wl_sae_ns": (senses[0] - rises[0]) * 1e9,
+            "budget_sae_q_ns": (end - senses[0]) * 1e9}
 
 
 def selected(clock_edge, edges):
@@ -222,6 +248,7 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=20e-9)
     parser.add_argument("--ripple", type=float, default=0.1)
     parser.add_argument("--margin", action="store_true", help="also print bl_margin_mv")
+    parser.add_argument("--budget", action="store_true", help="also split the slowest read's access")
     parser.add_argument("--window-edge", type=float, action="append", default=None,
                         help="clock edge (ns) of a read whose margin is also printed as window_margin_mv")
     args = parser.parse_args(argv)
@@ -230,7 +257,10 @@ def main(argv=None):
         raw = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / args.raw
         vectors = read_raw(raw)
         ops = read_expect(args.expect)
-        figures, reads = check(vectors, ops, vdd, args.period)
+        slowest = {}
+        figures, reads = check(vectors, ops, vdd, args.period, slowest)
+        if args.budget:
+            figures.update(budget(vectors, slowest, vdd))
         if args.margin:
             figures["bl_margin_mv"] = margin(vectors, reads, vdd, args.ripple)
         if args.window_edge:

@@ -59,7 +59,8 @@ def test_whole_run(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / "power.raw", {"time": time, "v(vdd)": np.full_like(time, 1.8),
                                        "v(xcore.xreplica.rbl)": bitline})
     (tmp_path / "cells.spice").write_text(NETLIST)
-    (tmp_path / "run.log").write_text("energy_periph_j = 4e-11\nenergy_array_j = 2e-11\n"
+    # ngspice prints the echoed figures with a capital E
+    (tmp_path / "run.log").write_text("energy_periph_j = 4E-11\nenergy_array_j = 2.0E-11\n"
                                       "window_from_s = 0\nwindow_to_s = 4e-07\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert energysplit.main(["--raw", "power.raw"]) == 0

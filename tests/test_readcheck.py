@@ -170,3 +170,48 @@ def test_window_edge_with_no_read_fails(tmp_path, capsys):
     code, figures = run(tmp_path, bench(reads), reads, capsys, ["--margin", "--window-edge", "50"])
     assert code == 1
     assert "window_margin_mv" not in figures
+
+
+def with_wordlines(vectors, rows, delay):
+    """Add a wordline pulse for each (edge_s, row), rising delay after the edge."""
+    time = vectors["time"]
+    for row in range(17):
+        vectors[f"v(xcore.wl{row})"] = np.zeros_like(time)
+    for edge, row in rows:
+        vectors[f"v(xcore.wl{row})"] += step(time, edge + delay, 0, VDD) - step(time, edge + delay + 1e-9, 0, VDD)
+    return vectors
+
+
+def two_reads(first_access, second_access):
+    """Reads of row 3 at 30 ns and row 5 at 50 ns, wordlines 0.6 ns after the edge; returns the
+    vectors and the slowest read that check() found."""
+    vectors = with_wordlines(bench([(30e-9, 0x00FF, first_access), (50e-9, 0xFF00, second_access)]),
+                             [(30e-9, 3), (50e-9, 5)], 0.6e-9)
+    ops = [("read", 30e-9, 3, 0x00FF), ("read", 50e-9, 5, 0xFF00)]
+    slowest = {}
+    readcheck.check(vectors, ops, VDD, 20e-9, slowest)
+    return vectors, slowest
+
+
+def test_budget_splits_the_slowest_read():
+    vectors, slowest = two_reads(2.4e-9, 2.1e-9)
+    assert slowest["row"] == 3
+    split = readcheck.budget(vectors, slowest, VDD)
+    assert split["budget_clk_wl_ns"] == pytest.approx(0.6, abs=0.02)
+    assert split["budget_wl_sae_ns"] == pytest.approx(0.9, abs=0.02)
+    assert split["budget_sae_q_ns"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_budget_picks_the_slowest_in_either_order():
+    vectors, slowest = two_reads(2.1e-9, 2.4e-9)
+    assert slowest["row"] == 5
+    assert readcheck.budget(vectors, slowest, VDD)["budget_sae_q_ns"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_budget_without_wordline_fails():
+    vectors = bench([(30e-9, 0x00FF, 2.4e-9)])
+    ops = [("read", 30e-9, 3, 0x00FF)]
+    slowest = {}
+    readcheck.check(vectors, ops, VDD, 20e-9, slowest)
+    with pytest.raises(readcheck.CheckError):
+        readcheck.budget(vectors, slowest, VDD)

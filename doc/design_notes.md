@@ -195,3 +195,28 @@ judged by the first code at which the calibration row reads 1.
 The ripple runs through the calibration reads, so reads at the low supply
 phase (here codes 1 to 4) and at the high phase (codes 0 and 5 to 7) see
 different timing, which is what a die in the patch would see.
+
+## Replica path as drawn
+
+- **Code steps of 1.0-1.1 % at ff and sf.** Every code group had the same
+  wordline inverter (1.26/0.64 um) whatever its load, so the group of four
+  cells and the N0 group of six rose later than the groups of one and two.
+  From code 3 (groups of one and two) to code 4 (group of four) one cell
+  was added but its wordline came late, and SAE moved by only 1.0 % at sf
+  (replica bench, extracted, replica config). Each group's inverter is now
+  sized for its load, about 0.3 um of PMOS for each cell gate (N0 2.0/1.0,
+  group of one 0.42/0.42, two 0.64/0.42, four 1.26/0.64 um). The least step
+  is now 2.5 % (sf) and the largest 7.2 % (tt, code 0 to 1) in the same run.
+- **A 9 x 9 um MIM came out of the extraction with a floating node.** The
+  scratch run at 9 um reported a singular matrix at a MIM node and had no
+  net named rbl; the cause in the script's MIM wiring was not isolated. The
+  chosen 12 x 12 um MIM passes DRC and LVS.
+
+## Calibration logic in ngspice
+
+- **One input vector could not carry the logic's 41 input bits.** ngspice's
+  Verilator shim (vlnggen) sets an input bit with a shift of a C int, so a
+  port wider than 32 bits loses its upper bits. The wrapper
+  (`benches/cal/tulse_cal_cosim.v`) takes two input vectors, control
+  (9 bits) and data (32 bits), and gives one output vector. The Makefile
+  checks the port order in the headers that vlnggen writes.
