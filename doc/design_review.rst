@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. Each finding below is kept with its failing case,
 its severity, the fix that the plan now carries, and the bench, row or test
 that covers it, with the result so far. The second table holds the cases of a
-later reading of the plan. Figures name the run that made them; "not yet
+later reading of the plan, and the third the findings of a second round,
+held after the first cut. Figures name the run that made them; "not yet
 built" means that the part that carries the fix does not exist yet, and the
 matching row stands in ``signoff/pending``.
 
@@ -31,9 +32,11 @@ First review
        cells (VDD_pre - V_trip)/r of swing. Back-off only absorbs the step.
        N0 = 6.
      - tulse_ccell built (r = 0.635-0.675 over the five corners, cellread
-       block runs, schematic). macro.bl_margin_mv at a fixed code of 3:
-       least 635 mV (sf), CI run of a276f85, schematic. The calibration, the model and
-       its histogram are not yet built.
+       block runs, schematic). After the start-up calibration the macro
+       bench reads with code 3 (code 2 at sf), with neither FAULT nor CLAMP,
+       and macro.bl_margin_mv is least at sf with 608 mV (signoff run of
+       2d6436b, extracted replica). The model and its histogram are not yet
+       built.
    * - 2
      - The column latch was transparent while SAE was high, and SAE fell only
        after precharge began, so a weak '0' bitline recovered through the open
@@ -43,9 +46,9 @@ First review
        rising edge. SAE is gated by RWL, WL and RWL fall after the hold time,
        and PRE_N falls after SAE has fallen.
      - sim.errors 0 at tt (row func_typ_errors) and macro.errors 0 at all
-       five corners, code 3 (CI run of a276f85, schematic). doc/read_waveform.png, from
-       that run's sim raw file, shows Q moving only at the SAE edge and
-       PRE_N falling after SAE.
+       five corners after calibration (signoff run of 2d6436b, extracted
+       replica). doc/read_waveform.png, from that run's sim raw file, shows
+       Q moving only at the SAE edge and PRE_N falling after SAE.
    * - 3
      - At ff, a driver release or PRE_N that follows the CLK fall while WL is
        still high writes '1' through N6 into a cell just written '0', because
@@ -53,9 +56,9 @@ First review
      - serious
      - Write end order: WL falls (watched on a dummy wordline), then WWL
        rises, then the drivers release and PRE_N falls.
-     - macro checkerboard and inverse: 0 errors at all five corners
-       (CI run of a276f85); the sim pattern writes and reads back both values in
-       every column (tests/test_stimulus.py).
+     - macro checkerboard and inverse: 0 errors at all five corners after
+       calibration (signoff run of 2d6436b); the sim pattern writes and reads
+       back both values in every column (tests/test_stimulus.py).
    * - 4
      - A DC write '1' margin is meaningless for this cell: with WWL low Q
        drifts up through P1's leakage and every sample reads 0 or VDD, so the
@@ -63,16 +66,18 @@ First review
      - serious
      - wm1 is a transient bench with write pulses of the core's width, the
        amplitude bisected with alterparam and reset.
-     - wm1_mc at every corner: least 121 mV (ss), CI run of a276f85. The planted
-       fault n5_drain_vdd fails wm1_mc (faults check passed, same run).
+     - wm1_mc at every corner: least 121 mV (ss), signoff run of 2d6436b,
+       schematic. The planted fault n5_drain_vdd fails wm1_mc (faults check
+       passed, same run).
    * - 5
      - I(VDDA) missed part of the array leakage (WWL drivers on VDD), and
        plain pfet_01v8 in P1 and P2 would alone exceed 1 uA at ff.
      - serious
      - WWL output stages on VDDA, the replica wholly on VDD, P1 and P2
        pfet_01v8_hvt, and every periphery PMOS that is off in standby hvt.
-     - leak.array_leak_ua at ff: 0.038 uA, with leak.periph_leak_ua of
-       0.090 uA beside it (CI run of a276f85, schematic).
+     - leak.array_leak_ua at ff after calibration: 0.039 uA, with
+       leak.periph_leak_ua of 0.042 uA beside it (signoff run of 2d6436b,
+       extracted replica).
    * - 6
      - A leakage window with one unpaired ripple edge reads +-0.25-0.5 uA
        against an expected 0.4-0.7 uA.
@@ -80,18 +85,23 @@ First review
      - The leak bench integrates over two whole ripple periods from 50 ns
        after the clock stops, the same phase at both ends.
      - The leak deck: cells start in the stored state, the window is two
-       whole periods from 50 ns after the stop. 0.038 uA with 0s and
-       0.016 uA with 1s at ff (CI run of a276f85), which agrees with 272 times the
-       cell bench's leakage. It has no measurement script, so the script
-       test of the plan does not apply.
+       whole periods from 50 ns after the stop. 0.039 uA with 0s and
+       0.021 uA with 1s at ff (signoff run of 2d6436b), near 272 times the
+       cell bench's 0.135 and 0.063 nA. It has no measurement script, so the
+       script test of the plan does not apply.
    * - 7
      - A start-up calibration drifts with supply, temperature and ripple
        when the detector does not track the sense trip.
      - serious
      - The replica detector is an instance of the column's own skewed
        inverter (tulse_senseinv) on the same supply.
-     - Built. The cross runs outside CI need the calibration logic and are
-       not yet built.
+     - Built. ``make cross`` (process fixed, calibrated at 1.98 V 85 C or
+       1.62 V -20 C and read at the other end, on 2d6436b, extracted
+       replica): 8 of 10 cases pass with 566-781 mV. Two fail: ff
+       calibrated cold and read hot (8 bits) and sf calibrated hot and read
+       cold (26 bits). Their bitline margins stay at 523 and 487 mV, and
+       the bits are lost in the sense capture (design notes). The case
+       stands in ``signoff/pending``.
    * - 8
      - CI time of 38-45 min on 8 cores against a 30 min aim.
      - serious (CI)
@@ -104,13 +114,19 @@ First review
      - minor
      - Calibration writes and reads 1s first. The benches start the sense
        registers at an output of 1 and the calibration row at 1.
-     - The benches' power-up state is built (benches/stim/init.spice). The
+     - The benches' power-up state is built (benches/stim/init.spice), and
+       tulse_cal writes and reads 1s first. In every calibrating bench,
+       calcheck holds the outcome to the rule applied to the reads it saw
+       (cal_mismatch 0 at the five corners, signoff run of 2d6436b). The
        caltb cases are not yet built.
    * - 10
      - A first failure at code 1, or none, is not flagged.
      - minor
      - A CLAMP output flags both endings.
-     - Not yet built (tulse_cal and caltb).
+     - tulse_cal raises CLAMP for both endings. The project's row
+       cal_clamp holds the flag at 0 after calibration at the five corners
+       (signoff run of 2d6436b). The caltb cases for a first failure at
+       code 1 and for none are not yet built.
 
 Second reading of the plan
 --------------------------
@@ -134,10 +150,11 @@ Second reading of the plan
        replica bitline's fall and SAE at each corner, the second puts the
        edge there. It is the project's own row bl_margin_ripple_window. The
        model is to take the supply at the RBL crossing and at SAE apart.
-     - ripplewin at tt, ss and fs: 843, 716 and 845 mV against 150 mV
-       (schematic, code 3; the other corners run in CI). The case does not
-       bite here, because the '0' bitlines are at ground by SAE; the edge
-       costs 30 mV at ss. The model's part is not built yet and is listed.
+     - ripplewin after calibration, with the edge inside the window and
+       VDD at SAE at the ripple's low level: 684 (tt), 627 (ss), 721 (ff),
+       617 (sf) and 660 mV (fs) against 150 mV (signoff run of 2d6436b,
+       extracted replica). CI runs the row at sf and ss, where it is least.
+       The model's part is not built yet and is listed.
    * - 2
      - r covers 30 C or 90 mV of drift, while a die calibrated at 1.98 V and
        85 C can be read at 1.62 V and -20 C, and the planned cross-check
@@ -146,7 +163,9 @@ Second reading of the plan
      - r for the full supply and temperature range; cross runs with the
        process fixed, calibrating at one extreme and reading at the other,
        held to 150 mV.
-     - Not yet built (calibration logic and cross runs); listed.
+     - ``make cross``: 8 of 10 cases pass, ff cold-to-hot and sf
+       hot-to-cold fail (finding 7 above, design notes); listed in
+       ``signoff/pending``.
    * - 3
      - A CAL_REQ held until READY returns starts a second calibration at the
        next edge and the user's first write is lost.
@@ -154,5 +173,58 @@ Second reading of the plan
      - CAL_REQ starts one calibration per rising edge sampled on CLK and is
        ignored until it has been low again; caltb gets a request held past
        READY followed by a write.
-     - Not yet built (tulse_cal, caltb); the rule stands in the pending
-       description of the calibration logic.
+     - tulse_cal takes one calibration per rising edge of CAL_REQ sampled
+       on CLK and ignores the request until it has been low again. The
+       caltb case (a request held past READY, then a write) is not yet
+       built and stands in signoff/pending.
+
+Second round: the revised read timing
+-------------------------------------
+
+A later review worked the firing equation at each corner by arithmetic on
+the first cut's netlists. Both findings concern a read wordline below VDD,
+which the plan dropped, so the fix is the read timing that was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - 11
+     - A read wordline below VDD breaks the 6 ns access at ss: the cell
+       slows several times more than the logic chain from tt to ss and
+       -20 C, so x falls to about 0.1 at ss and the access grows to
+       6.2-8.5 ns.
+     - serious
+     - The read wordline stays at VDD. RWL comes from the read enable and
+       leads WL by two more stages of logic, the replica cells take the
+       calibration cell's read stack, and C_RBL is a 12 x 12 um MIM
+       (design notes, "Replica timing and calibration").
+     - read_access after calibration: 3.79 ns at ss (under the 4 ns
+       stretch) and 2.13 ns at tt, split CLK to WL 2.15 / 1.25 ns, WL to
+       SAE 0.95 / 0.52 ns, SAE to Q 0.69 / 0.36 ns (README). macro.cal_code
+       is 3 at tt, ss, ff and fs and 2 at sf (first failing codes 5, 5, 5,
+       5 and 4), and the project's row cal_clamp is 0 at all five corners.
+       All from the signoff run of 2d6436b, extracted replica.
+   * - 12
+     - A lowered read wordline multiplies the cell's current mismatch about
+       sevenfold at the cold read, so a die calibrated at 1.98 V and 85 C
+       and read at 1.62 V and -20 C at ss leaves its weakest cell about
+       79 mV below the trip after the ripple edge, against 150 mV.
+     - serious
+     - Full-drive reads (finding 11). The cross runs keep the process
+       fixed, calibrate at one end of the supply and temperature range and
+       read at the other, both ways, held to 150 mV.
+     - ``make cross`` at the five process corners, both ways (on 2d6436b,
+       extracted replica): 8 of 10 cases pass with 566-781 mV of bitline
+       margin. ff calibrated at 1.62 V -20 C and read at 1.98 V 85 C
+       misses 8 bits, and sf calibrated at 1.98 V 85 C and read at 1.62 V
+       -20 C misses 26, with the bitline still 523 and 487 mV below the
+       trip. The bits are lost in the capture, which the finding did not
+       foresee, and the case stands in ``signoff/pending``. The model's part (bl_margin_min_mv over 1000 draws with
+       the sigma from a fixed-seed cell run) is not yet built and is
+       listed.

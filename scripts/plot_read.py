@@ -49,7 +49,7 @@ def main(raw_path, png_path, expect_path=ROOT / "benches/stim/sim.expect"):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V")
     axes[1].legend(loc="center right", fontsize=8)
-    figure.suptitle("TULSE sim bench, tt 1.8 V 25 C, code 3 (schematic)", fontsize=10)
+    figure.suptitle("TULSE sim bench, tt 1.8 V 25 C, code 3 (transistors, extracted replica)", fontsize=10)
     figure.tight_layout()
     figure.savefig(png_path, dpi=90)
 

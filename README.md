@@ -69,13 +69,20 @@ touched. The user port is passed straight through once READY rises.
 | mem_cen, mem_wen, mem_a[3:0], mem_d[15:0], mem_calsel, mem_code[2:0] | out | to the macro, launched on the falling edge |
 | ready, fault, clamp | out | calibration status |
 
-A calibration that stops at its first failing code takes 12 or 13 cycles
-after reset at the five corners (cal bench), and 14 when no code fails.
-The benches that calibrate wait 14 cycles before their first user edge.
+A calibration that stops at its first failing code takes 11 or 12 clock
+cycles after reset at the five corners, and 14 when no code fails, so the
+benches that calibrate wait 14 cycles before their first user edge. The
+table gives the first failing code and the chosen code at each corner from
+the macro bench (signoff run of 2d6436b, transistors with the extracted
+replica, 100 mV ripple running through the calibration).
 
 | corner | first failing code | chosen code |
 |---|---|---|
-@CALTABLE@
+| tt | 5 | 3 |
+| ss | 5 | 3 |
+| ff | 5 | 3 |
+| sf | 4 | 2 |
+| fs | 5 | 3 |
 
 ## Files
 
@@ -99,7 +106,91 @@ output vector.
 
 ## Results
 
-@RESULTS@
+Unless a line says otherwise, every figure below comes from one signoff
+run of commit 2d6436b (`signoff run -j 6 signoff/tulse.toml`): transistor
+benches of the whole core with the extracted replica path (capacitance
+only) and the kit's standard cells, or cell benches on the schematic. Every
+whole-core bench calibrates first and then reads at the code it chose, with
+the 100 mV ripple on VDD. Rows hold at all five corners unless the corner
+column names fewer. The ripple-window row ran at all five corners in that
+run; CI now runs it at sf and ss.
+
+| row | limit | worst (corner) | range over its corners | source |
+|---|---|---|---|---|
+| func_typ_errors | 0 bits | 0 (tt) | tt only, fixed code 3 | whole core |
+| pattern_errors | 0 bits | 0 | 0 at all five | whole core |
+| cal_startup (FAULT) | 0 | 0 | 0 at all five | whole core with tulse_cal |
+| cal_clamp (own row) | 0 | 0 | 0 at all five | whole core with tulse_cal |
+| read_access | 6 ns | 3.79 ns (ss) | 1.53-3.79 ns | whole core |
+| read_access_stretch | 4 ns | 3.79 ns (ss), met | 1.53-3.79 ns | whole core |
+| bl_margin | 150 mV | 608 mV (sf) | 608-756 mV | whole core |
+| pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.17 ns at ss | whole core |
+| bl_margin_ripple_window (own row) | 150 mV | 617 mV (sf) | 617-721 mV | whole core |
+| rsnm | 220 mV | 303 mV (sf) | 303-396 mV | cell schematic |
+| rsnm_mc (3 sigma, 40 samples) | 150 mV | 218 mV (sf) | | cell schematic |
+| wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
+| leakage (array) | 1 uA | 0.039 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
+| active_power | 0.5 mW | 0.268 mW (tt) | tt only | whole core |
+| model_access, bl_margin_model | | open | | the model is not built |
+| cal_bench, cal_reset | | open | | the cocotb bench and reset test are not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | | open | | the OpenROAD flow is not built |
+
+The read access of the slowest read in each macro run splits as follows.
+
+| corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | access (ns) |
+|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 1.25 | 0.52 | 0.36 | 2.13 |
+| ss, 1.62 V, -20 C | 2.15 | 0.95 | 0.69 | 3.79 |
+
+At tt a cycle of the power bench takes 5.37 pJ (0.268 mW at 50 MHz): 1.09 pJ
+in the array (VDDA, measured), 0.58 pJ to recharge the replica bitline
+(C_RBL of 353 fF from the extracted MIM and wiring, worked out by
+`benches/energysplit.py`) and 3.69 pJ in the rest of the periphery. The
+first cut's 0.6 pF replica load took about 2 pJ of 5.6 pJ.
+
+### Replica path as drawn
+
+The replica path (`layout/tulse_replica.tcl`, `doc/replica_layout.png`)
+takes 1343 um² (signoff's area figure) and passes DRC and netgen LVS
+(`signoff run signoff/replica.toml` on 2d6436b, SIGNOFF PASS, with the
+planted fault of two swapped code wires failing LVS). On its
+capacitance-only extraction every code fires SAE sooner than the one
+before it at the five corners. The least step is 3.47 % (tt), 3.38 % (ss),
+2.99 % (ff), 2.47 % (sf) and 3.89 % (fs) against the project's 2 %.
+
+### Cross runs and crossings (outside CI)
+
+`make cross` keeps the process corner fixed, calibrates at 1.98 V and 85 C
+or at 1.62 V and -20 C, and reads with that code at the other end (cal and
+sim benches, run on 2d6436b, extracted replica). Each case is held to zero
+errors and 150 mV of bitline margin.
+
+| process | calibrated hot, read cold: code, errors, margin | calibrated cold, read hot: code, errors, margin | result |
+|---|---|---|---|
+| tt | 3, 0, 566 mV | 2, 0, 781 mV | pass |
+| ss | 4, 0, 578 mV | 3, 0, 765 mV | pass |
+| ff | 3, 0, 645 mV | 4, 8 bits, 523 mV | cold to hot fails |
+| sf | 3, 26 bits, 487 mV | 2, 0, 762 mV | hot to cold fails |
+| fs | 3, 0, 601 mV | 3, 0, 704 mV | pass |
+
+Two of the ten cases fail. Their bitlines are still far below the trip at
+SAE, and the bits are lost in the capture by the skewed inverter and the
+sense register, so a die calibrated at one end of the range is not yet
+safe at the other at ff and sf. The case stands in `signoff/pending`, and
+the design notes give the cause and the next lever.
+
+At the crossings of the ranges (ss at 1.98 V and -20 C, ff at 1.62 V and
+85 C) every block's shortest bench works and meets its rows: calibration
+chooses code 4 and 3 with neither FAULT nor CLAMP and the sim bench reads
+with 0 errors (access 2.21 and 2.42 ns, margin 660 and 609 mV, extracted
+replica), the replica's least code step is 3.33 and 3.14 %, and rsnm_mc
+and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
+the full table.
+
+`signoff/pending` lists what is still open: the two failing cross-run
+cases, the model, the calibration logic's cocotb bench, reset test and
+flow, the datasheet, and the two planted faults that wait for the model
+and the logic bench.
 
 ## Use
 
@@ -109,7 +200,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-20 CODE=4
 make cal CORNER=ss VDD=1.62 TEMP=-20   # start-up calibration alone, with every calibration read
 make margins CORNER=sf   # read SNM and write '1' margin, 40 fixed-seed samples
 make layout extract      # replica layout, DRC, LVS and extraction through signoff extract
-make cross               # calibrate at one end of the range, read at the other (about 50 min)
+make cross               # calibrate at one end of the range, read at the other (about 35 min)
 make test                # own tests, then signoff run on every configuration
 ```
 

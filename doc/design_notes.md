@@ -112,7 +112,35 @@ whole-core runs, named with the bench and corner that made them.
   stimulus script were reworked to share code), took 29 min 32 s and gave
   the same figures in every row.
 - `doc/read_waveform.png` is `scripts/plot_read.py` on the sim raw file of
-  that CI run (the same as `make plot`, which runs sim again).
+  the signoff run of 2d6436b (the same as `make plot`, which runs sim
+  again).
+
+### CI time with calibration
+
+CI is budgeted by the simulated time of its whole-core runs, which set its
+length. With calibration added every calibrating bench starts with 310 ns
+of reset and calibration before its first user edge.
+
+| bench | runs in CI | simulated per run (ns) | total (us) |
+|---|---|---|---|
+| sim (fixed code, tt) | 1 | 690 | 0.69 |
+| macro (five corners, ss and sf at 1.5 V) | 7 | 1610 | 11.27 |
+| leak (ff, stored 0s then 1s) | 2 | 670 | 1.34 |
+| power (tt) | 1 | 810 | 0.81 |
+| ripplewin (ss and sf, search run then judged run) | 4 | 430 | 1.72 |
+| total | 15 | | 15.83 |
+
+Running the ripple-window row at all five corners would add 2.58 us
+(18.41 us in all), so CI runs it at sf and ss, where its margin is least
+(617 and 627 mV against 660-721 mV at the other corners, signoff run of
+2d6436b at all five corners). The cal bench (330 ns) is not in CI, because
+no row uses it.
+
+In the signoff run of 2d6436b (`signoff run -j 6 signoff/tulse.toml` in the
+work tree, ripplewin still at five corners) the spec step took 3891 s. A
+macro run took 28-32 minutes with six runs at once and the sim run 9
+minutes, so two waves of macro runs (seven runs on six cores) set the
+length, not the total simulated time.
 
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
@@ -133,6 +161,12 @@ whole-core runs, named with the bench and corner that made them.
   this design because every '0' bitline is within 20 mV of ground at SAE
   (see the next section), so the margin is the trip itself; the edge costs
   30 mV at ss against a read at the steady high supply (746 mV).
+- After calibration, with the replica extracted, the edge still lands
+  between the replica bitline's fall and SAE at every corner (ss: replica
+  bitline through VDD/2 at 352.15 ns, edge centred at 352.36 ns, SAE at
+  352.85 ns), and VDD at SAE is at the ripple's low level. The window
+  margin is 684 (tt), 627 (ss, code 4), 721 (ff), 617 (sf, code 2) and
+  660 mV (fs) (ripplewin, signoff run of 2d6436b). CI keeps sf and ss.
 
 ## Replica timing and calibration
 
@@ -192,6 +226,14 @@ judged by the first code at which the calibration row reads 1.
    tt only, first failure at code 4) was not carried on, because the drawn
    row already had the gated wordlines.
 
+A 10 x 10 um MIM would load the replica bitline less, but its first
+failing code of 3 leaves room for only one code of drift before CLAMP, and
+the cross runs (next section but one) show the first failing code moving by
+one code between the ends of the supply and temperature range at a fixed
+process (tt: 5 at 1.98 V and 85 C, 4 at 1.62 V and -20 C). The 12 x 12 um
+MIM puts the first failure in the middle of the range, at 353 fF of C_RBL
+(power bench).
+
 The ripple runs through the calibration reads, so reads at the low supply
 phase (here codes 1 to 4) and at the high phase (codes 0 and 5 to 7) see
 different timing, which is what a die in the patch would see.
@@ -220,3 +262,69 @@ different timing, which is what a die in the patch would see.
   (`benches/cal/tulse_cal_cosim.v`) takes two input vectors, control
   (9 bits) and data (32 bits), and gives one output vector. The Makefile
   checks the port order in the headers that vlnggen writes.
+
+## Cross runs: calibrated at one end of the range, read at the other
+
+`make cross` (`scripts/cross.py -j 5`, on 2d6436b, extracted replica) runs
+the cal bench at 1.98 V and 85 C and at 1.62 V and -20 C at each process
+corner, then the fixed-code sim bench at the other end with the chosen
+code. Each case is held to zero errors and 150 mV of bitline margin.
+
+| process | calibrated at | code | read at | errors | bl margin (mV) | result |
+|---|---|---|---|---|---|---|
+| tt | 1.98 V, 85 C | 3 | 1.62 V, -20 C | 0 | 566 | pass |
+| tt | 1.62 V, -20 C | 2 | 1.98 V, 85 C | 0 | 781 | pass |
+| ss | 1.98 V, 85 C | 4 | 1.62 V, -20 C | 0 | 578 | pass |
+| ss | 1.62 V, -20 C | 3 | 1.98 V, 85 C | 0 | 765 | pass |
+| ff | 1.98 V, 85 C | 3 | 1.62 V, -20 C | 0 | 645 | pass |
+| ff | 1.62 V, -20 C | 4 | 1.98 V, 85 C | 8 | 523 | FAIL |
+| sf | 1.98 V, 85 C | 3 | 1.62 V, -20 C | 26 | 487 | FAIL |
+| sf | 1.62 V, -20 C | 2 | 1.98 V, 85 C | 0 | 762 | pass |
+| fs | 1.98 V, 85 C | 3 | 1.62 V, -20 C | 0 | 601 | pass |
+| fs | 1.62 V, -20 C | 3 | 1.98 V, 85 C | 0 | 704 | pass |
+
+Eight of ten cases pass. The two failures are recorded as the first
+attempt at this case, and it stays in `signoff/pending`.
+
+- **Calibrated hot, read cold at sf, and calibrated cold, read hot at ff:
+  whole words of '0' read as 1.** At ff every '0' bit of the first read
+  (row 0) was lost, and at sf 26 '0' bits of five reads, at both ripple
+  levels. In those reads the bitline was already far below the trip when
+  SAE rose (bl_margin 523 and 487 mV over the run), so the bits were lost
+  in the capture, not on the bitline. In the read of row 5 at 450 ns at sf,
+  BL4 crossed the trip about 0.25 ns before SAE reached half the supply
+  (BL4 at 0.07 V at that instant), which is not enough for the skewed
+  inverter and the sense register's setup at 1.57 V and -20 C. The
+  calibration row goes through the same capture, so it sees this at its
+  own corner, but the read is then limited by the capture more than by the
+  cell current. Normal cells then fail at about the same code as the weak
+  calibration cells, so r buys no margin, and the two codes of back-off are
+  all that is left to cover the drift between the ends of the range. The
+  bl_margin figure, taken on the bitline at SAE, does not see this. The
+  lever for the next attempt is a fixed delay between the detector and the
+  capture (or a faster capture), so that the weak cells' bitline, not the
+  capture, sets the first failing code. The model will have to carry the
+  capture time as well.
+- `scripts/cross.py` at first gave up on a sim run that missed its row,
+  because signoff exits non-zero then, and printed "did not run" for these
+  two cases. It now reads the errors and margin of a run that finished;
+  the two rows above came from the same raw files through the script's own
+  functions.
+
+## Crossings of the ranges
+
+Each block's shortest bench ran once at slow and cold with the high
+supply (ss, 1.98 V, -20 C) and at fast and hot with the low supply (ff,
+1.62 V, 85 C), on 2d6436b, with `signoff sim` and its own `--out` under
+`build/crossings`.
+
+| block and bench | ss, 1.98 V, -20 C | ff, 1.62 V, 85 C | source |
+|---|---|---|---|
+| cell: rsnm / rsnm_mc / wm1_mc (mV) | 425 / 328 / 496 | 317 / 213 / 556 | schematic, 40 samples |
+| cell: read current, cell / calibration cell (uA) | 197-217 / 123-142 | 131-148 / 87-102 | schematic, 40 samples |
+| whole core: cal bench | code 4 (first failure 6), no FAULT or CLAMP | code 3 (first failure 5), no FAULT or CLAMP | extracted replica |
+| whole core: sim at that code | 0 errors, 2.21 ns, 660 mV | 0 errors, 2.42 ns, 609 mV | extracted replica |
+| replica: code_step | 3.33 % | 3.14 % | extracted |
+
+Every block works and meets its rows there, so no row was added for the
+crossings.
