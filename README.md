@@ -115,6 +115,12 @@ the 100 mV ripple on VDD. Rows hold at all five corners unless the corner
 column names fewer. The ripple-window row ran at all five corners in that
 run; CI now runs it at sf and ss.
 
+The whole-core benches run with ngspice's default truncation tolerance.
+The macro decks of CI at sf and ss, rerun with `.options trtol=1`, gave
+the same figures within 0.02 ns and 1 mV. In two of the cross runs below,
+though, the sim bench at the default tolerance lost bits that a rerun at
+trtol=1 reads correctly. The other CI benches were not rerun at trtol=1.
+
 | row | limit | worst (corner) | range over its corners | source |
 |---|---|---|---|---|
 | func_typ_errors | 0 bits | 0 (tt) | tt only, fixed code 3 | whole core |
@@ -169,15 +175,19 @@ errors and 150 mV of bitline margin.
 |---|---|---|---|
 | tt | 3, 0, 566 mV | 2, 0, 781 mV | pass |
 | ss | 4, 0, 578 mV | 3, 0, 765 mV | pass |
-| ff | 3, 0, 645 mV | 4, 8 bits, 523 mV | cold to hot fails |
-| sf | 3, 26 bits, 487 mV | 2, 0, 762 mV | hot to cold fails |
+| ff | 3, 0, 645 mV | 4, 8 bits, 523 mV | cold to hot fails (passes at trtol=1) |
+| sf | 3, 26 bits, 487 mV | 2, 0, 762 mV | hot to cold fails (passes at trtol=1) |
 | fs | 3, 0, 601 mV | 3, 0, 704 mV | pass |
 
-Two of the ten cases fail. Their bitlines are still far below the trip at
-SAE, and the bits are lost in the capture by the skewed inverter and the
-sense register, so a die calibrated at one end of the range is not yet
-safe at the other at ff and sf. The case stands in `signoff/pending`, and
-the design notes give the cause and the next lever.
+Two of the ten cases fail in that run, with their bitlines still far
+below the trip at SAE. Both failures come from the sim bench's coarse time
+steps through the sense register's capture (default truncation tolerance).
+Rerun with `.options trtol=1` in both the cal and the sim deck, sf
+calibrated hot chooses code 3 again and reads cold with 0 errors and
+585 mV, and ff calibrated cold chooses code 4 again and reads hot with 0
+errors and 668 mV (scratch runs, extracted replica). The benches have not
+taken the tighter tolerance yet and `make cross` has not been rerun, so
+the case stays in `signoff/pending`. The design notes give the diagnosis.
 
 At the crossings of the ranges (ss at 1.98 V and -20 C, ff at 1.62 V and
 85 C) every block's shortest bench works and meets its rows: calibration
@@ -187,8 +197,8 @@ replica), the replica's least code step is 3.33 and 3.14 %, and rsnm_mc
 and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
 the full table.
 
-`signoff/pending` lists what is still open: the two failing cross-run
-cases, the model, the calibration logic's cocotb bench, reset test and
+`signoff/pending` lists what is still open: the cross runs at the
+tighter time-step tolerance, the model, the calibration logic's cocotb bench, reset test and
 flow, the datasheet, and the two planted faults that wait for the model
 and the logic bench.
 

@@ -142,6 +142,16 @@ macro run took 28-32 minutes with six runs at once and the sim run 9
 minutes, so two waves of macro runs (seven runs on six cores) set the
 length, not the total simulated time.
 
+The CI run on a clean clone of 8106b2d (`.ci/run` with an empty HOME, the
+ripple-window row at sf and ss) took 62 min 44 s (3764 s), of which the
+spec step of `signoff run signoff/tulse.toml` took 3475 s and the replica
+configuration's spec step 225 s. It ended SIGNOFF PASS for the replica and
+SIGNOFF OPEN for the macro, with every open row on the pending list. That
+is within the 120 minute cut but twice the 30 minute aim. The two waves of
+30-minute macro runs are the length, so the next saving must come from
+the macro bench's own run time (for example its 310 ns of reset and
+calibration at every corner), not from fewer benches.
+
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
 - **The first ripplewin runs never put the edge in the window.** Stepping
@@ -283,28 +293,45 @@ code. Each case is held to zero errors and 150 mV of bitline margin.
 | fs | 1.98 V, 85 C | 3 | 1.62 V, -20 C | 0 | 601 | pass |
 | fs | 1.62 V, -20 C | 3 | 1.98 V, 85 C | 0 | 704 | pass |
 
-Eight of ten cases pass. The two failures are recorded as the first
-attempt at this case, and it stays in `signoff/pending`.
+Eight of ten cases pass in that run. The two failures turned out to be
+an error of the sim bench's time-step control, not of the circuit.
 
 - **Calibrated hot, read cold at sf, and calibrated cold, read hot at ff:
   whole words of '0' read as 1.** At ff every '0' bit of the first read
   (row 0) was lost, and at sf 26 '0' bits of five reads, at both ripple
-  levels. In those reads the bitline was already far below the trip when
-  SAE rose (bl_margin 523 and 487 mV over the run), so the bits were lost
-  in the capture, not on the bitline. In the read of row 5 at 450 ns at sf,
-  BL4 crossed the trip about 0.25 ns before SAE reached half the supply
-  (BL4 at 0.07 V at that instant), which is not enough for the skewed
-  inverter and the sense register's setup at 1.57 V and -20 C. The
-  calibration row goes through the same capture, so it sees this at its
-  own corner, but the read is then limited by the capture more than by the
-  cell current. Normal cells then fail at about the same code as the weak
-  calibration cells, so r buys no margin, and the two codes of back-off are
-  all that is left to cover the drift between the ends of the range. The
-  bl_margin figure, taken on the bitline at SAE, does not see this. The
-  lever for the next attempt is a fixed delay between the detector and the
-  capture (or a faster capture), so that the weak cells' bitline, not the
-  capture, sets the first failing code. The model will have to carry the
-  capture time as well.
+  levels. Only bits whose output had to fall from 1 failed, and the
+  bitline was already far below the trip when SAE rose (bl_margin 523 and
+  487 mV over the run). Failing and passing reads did not sort by the time
+  from the bitline's trip crossing to SAE (227-312 ps in failing reads,
+  160-300 ps in passing ones at sf), and a replay of the failing read at
+  450 ns (BL, SAE and VDD from the raw file as sources, one skewed
+  inverter and register each) captured correctly.
+- **Cause: time steps of 130-200 ps through the capture.** The sim bench
+  runs `.tran 0.5n` with the default truncation tolerance (trtol 7). A
+  rerun of the sf case with the column's register nodes saved reproduced
+  the failure and showed the solver stepping across SAE's rise in two or
+  three points, with the master node of the register at 0.84 V when its
+  clock rose, after which the keeper pulled it back. The same run with a
+  20 ps step limit (stopped at 475 ns) or with `.options trtol=1` (the
+  whole run) reads every word correctly, and then the register's master has settled about 150 ps
+  before its clock rises. The coarse run also placed SAE about 0.1 ns late
+  in that read.
+- **Both cases pass at the tighter tolerance.** With `.options trtol=1` in
+  both the cal run and the sim run (scratch copies of the make cross
+  decks), sf calibrated at 1.98 V and 85 C again chooses code 3 and reads
+  at 1.62 V and -20 C with 0 errors and 585 mV (access 3.07 ns), and ff
+  calibrated at 1.62 V and -20 C again chooses code 4 and reads at 1.98 V
+  and 85 C with 0 errors and 668 mV (access 1.50 ns).
+- **The macro bench is not affected in the runs checked.** The CI macro
+  decks at sf and ss rerun with `.options trtol=1` gave the same figures
+  as CI within 0.02 ns and 1 mV (sf: code 2, 0 errors, 3.14 ns, 608 mV; ss:
+  code 3, 0 errors, 3.80 ns, 649 mV). The other whole-core benches were
+  not rerun at the tighter tolerance.
+- **Still to do.** The sim and cal benches should take `.options trtol=1`
+  (about 1.5 times the run time in the scratch runs, which ran beside
+  other jobs), and `make cross`
+  must then be rerun and recorded. Until then the case stays in
+  `signoff/pending`.
 - `scripts/cross.py` at first gave up on a sim run that missed its row,
   because signoff exits non-zero then, and printed "did not run" for these
   two cases. It now reads the errors and margin of a run that finished;
