@@ -101,8 +101,11 @@ First review
        calibrated cold and read hot, sf calibrated hot and read cold)
        because the sim bench's coarse time steps mis-resolve the sense
        register. With ``.options trtol=1`` both pass with 668 and 585 mV
-       in scratch runs (design notes). ``make cross`` at that tolerance is
-       not yet rerun and stands in ``signoff/pending``.
+       in scratch runs, and a whole ``make cross`` with the tighter
+       tolerance in the sim and cal decks passes all ten cases with
+       585-844 mV (scratch clone of 7bac64e, design notes). The committed
+       benches do not carry it yet, so the case stands in
+       ``signoff/pending``.
    * - 8
      - CI time of 38-45 min on 8 cores against a 30 min aim.
      - serious (CI)
@@ -229,7 +232,9 @@ which the plan dropped, so the fix is the read timing that was built.
        margin. The other two (ff calibrated at 1.62 V -20 C and read at
        1.98 V 85 C, sf calibrated at 1.98 V 85 C and read at 1.62 V -20 C)
        failed on the sim bench's coarse time steps and pass with
-       ``.options trtol=1`` (668 and 585 mV, scratch runs). The rerun of
-       ``make cross`` at that tolerance stands in ``signoff/pending``. The
+       ``.options trtol=1`` (668 and 585 mV, scratch runs). A whole rerun
+       at that tolerance passes all ten cases with 585-844 mV (scratch
+       clone of 7bac64e); the committed benches do not carry it yet, and
+       the case stands in ``signoff/pending``. The
        model's part (bl_margin_min_mv over 1000 draws with the sigma from
        a fixed-seed cell run) is not yet built and is listed.

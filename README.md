@@ -185,9 +185,12 @@ steps through the sense register's capture (default truncation tolerance).
 Rerun with `.options trtol=1` in both the cal and the sim deck, sf
 calibrated hot chooses code 3 again and reads cold with 0 errors and
 585 mV, and ff calibrated cold chooses code 4 again and reads hot with 0
-errors and 668 mV (scratch runs, extracted replica). The benches have not
-taken the tighter tolerance yet and `make cross` has not been rerun, so
-the case stays in `signoff/pending`. The design notes give the diagnosis.
+errors and 668 mV (scratch runs, extracted replica). A whole rerun of
+`make cross` in a scratch clone whose sim and cal decks carry that option
+passed all ten cases with 585-844 mV, each at the same code as before. The
+committed benches have not taken the tighter tolerance yet, so the case
+stays in `signoff/pending`. The design notes give the diagnosis and the
+table.
 
 At the crossings of the ranges (ss at 1.98 V and -20 C, ff at 1.62 V and
 85 C) every block's shortest bench works and meets its rows: calibration

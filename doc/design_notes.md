@@ -327,11 +327,26 @@ an error of the sim bench's time-step control, not of the circuit.
   as CI within 0.02 ns and 1 mV (sf: code 2, 0 errors, 3.14 ns, 608 mV; ss:
   code 3, 0 errors, 3.80 ns, 649 mV). The other whole-core benches were
   not rerun at the tighter tolerance.
-- **Still to do.** The sim and cal benches should take `.options trtol=1`
-  (about 1.5 times the run time in the scratch runs, which ran beside
-  other jobs), and `make cross`
-  must then be rerun and recorded. Until then the case stays in
-  `signoff/pending`.
+- **All ten cases pass at the tighter tolerance.** `make cross` was rerun
+  (`scripts/cross.py -j 5`, 44 minutes) in a scratch clone of 7bac64e whose
+  sim and cal decks carry `.options trtol=1`. Every case chose the same
+  code as in the first run, and all ten pass:
+
+  | process | calibrated hot, read cold: code, errors, margin | calibrated cold, read hot: code, errors, margin |
+  |---|---|---|
+  | tt | 3, 0, 625 mV | 2, 0, 844 mV |
+  | ss | 4, 0, 617 mV | 3, 0, 820 mV |
+  | ff | 3, 0, 640 mV | 4, 0, 669 mV |
+  | sf | 3, 0, 585 mV | 2, 0, 835 mV |
+  | fs | 3, 0, 669 mV | 3, 0, 762 mV |
+
+  The sim bench's access also came out 0.2-0.3 ns shorter at trtol=1 (tt
+  cold 2.86 against 3.06 ns, ss cold 3.68 against 3.96 ns).
+- **Still to do.** The committed sim and cal benches still run at the
+  default tolerance. They should take `.options trtol=1` (about 1.5 times
+  the run time in the scratch runs, which ran beside other jobs), with a
+  CI run on that change, and `make cross` be recorded on the committed
+  tree. Until then the case stays in `signoff/pending`.
 - `scripts/cross.py` at first gave up on a sim run that missed its row,
   because signoff exits non-zero then, and printed "did not run" for these
   two cases. It now reads the errors and margin of a run that finished;
