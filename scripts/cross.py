@@ -40,10 +40,10 @@ def simulate(config, bench, process, end, out, code=None):
     with open(log, "w") as stream:
         status = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
     raws = sorted(out.glob(f"spec/{bench}/*/{'cal' if bench == 'cal' else 'sim'}.raw"))
-    # a sim run whose reads miss its row exits non-zero but still leaves a whole raw file,
-    # and those errors are the result that the case must record
-    finished = bench == "sim" and "row func_typ_errors, missed" in log.read_text()
-    if (status and not finished) or len(raws) != 1:
+    # a sim run whose reads miss its row exits non-zero, but its check has still run on a
+    # whole raw file, and those errors are the result that the case must record
+    checked = bench == "sim" and any("errors = " in post.read_text() for post in out.glob("spec/sim/*/post.log"))
+    if (status and not checked) or len(raws) != 1:
         raise CheckError(f"signoff sim {bench} at {process} {end} failed (exit {status}, {len(raws)} raw files), see {log}")
     return raws[0]
 
