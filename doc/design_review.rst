@@ -96,16 +96,12 @@ First review
      - The replica detector is an instance of the column's own skewed
        inverter (tulse_senseinv) on the same supply.
      - Built. ``make cross`` (process fixed, calibrated at 1.98 V 85 C or
-       1.62 V -20 C and read at the other end, on 2d6436b, extracted
-       replica): 8 of 10 cases pass with 566-781 mV. Two fail (ff
-       calibrated cold and read hot, sf calibrated hot and read cold)
-       because the sim bench's coarse time steps mis-resolve the sense
-       register. With ``.options trtol=1`` both pass with 668 and 585 mV
-       in scratch runs, and a whole ``make cross`` with the tighter
-       tolerance in the sim and cal decks passes all ten cases with
-       585-844 mV (scratch clone of 7bac64e, design notes). The committed
-       benches do not carry it yet, so the case stands in
-       ``signoff/pending``.
+       1.62 V -20 C and read at the other end, extracted replica) passes
+       all ten cases on 509ac3d with 585-844 mV of bitline margin. On
+       2d6436b two cases had failed (ff calibrated cold and read hot, sf
+       calibrated hot and read cold) because the sim bench's coarse time
+       steps mis-resolved the sense register. The sim and cal decks now
+       run at ``.options trtol=1`` (design notes, cross runs).
    * - 8
      - CI time of 38-45 min on 8 cores against a 30 min aim.
      - serious (CI)
@@ -227,14 +223,10 @@ which the plan dropped, so the fix is the read timing that was built.
      - Full-drive reads (finding 11). The cross runs keep the process
        fixed, calibrate at one end of the supply and temperature range and
        read at the other, both ways, held to 150 mV.
-     - ``make cross`` at the five process corners, both ways (on 2d6436b,
-       extracted replica): 8 of 10 cases pass with 566-781 mV of bitline
-       margin. The other two (ff calibrated at 1.62 V -20 C and read at
-       1.98 V 85 C, sf calibrated at 1.98 V 85 C and read at 1.62 V -20 C)
-       failed on the sim bench's coarse time steps and pass with
-       ``.options trtol=1`` (668 and 585 mV, scratch runs). A whole rerun
-       at that tolerance passes all ten cases with 585-844 mV (scratch
-       clone of 7bac64e); the committed benches do not carry it yet, and
-       the case stands in ``signoff/pending``. The
+     - ``make cross`` at the five process corners, both ways (on
+       509ac3d, extracted replica): all ten cases pass with 585-844 mV of
+       bitline margin and zero errors. On 2d6436b two cases had failed on
+       the sim bench's coarse time steps, which the sim and cal decks now
+       avoid with ``.options trtol=1``. The
        model's part (bl_margin_min_mv over 1000 draws with the sigma from
        a fixed-seed cell run) is not yet built and is listed.

@@ -115,11 +115,12 @@ the 100 mV ripple on VDD. Rows hold at all five corners unless the corner
 column names fewer. The ripple-window row ran at all five corners in that
 run; CI now runs it at sf and ss.
 
-The whole-core benches run with ngspice's default truncation tolerance.
-The macro decks of CI at sf and ss, rerun with `.options trtol=1`, gave
-the same figures within 0.02 ns and 1 mV. In two of the cross runs below,
-though, the sim bench at the default tolerance lost bits that a rerun at
-trtol=1 reads correctly. The other CI benches were not rerun at trtol=1.
+The sim and cal benches run at `.options trtol=1`, because at ngspice's
+default truncation tolerance the sim bench lost bits in two of the cross
+runs below. The other whole-core benches keep the default tolerance. The
+macro decks at sf and ss, rerun at trtol=1, gave the same figures within
+0.02 ns and 1 mV, and the leak, power and ripple-window benches were not
+rerun at trtol=1.
 
 | row | limit | worst (corner) | range over its corners | source |
 |---|---|---|---|---|
@@ -168,29 +169,23 @@ before it at the five corners. The least step is 3.47 % (tt), 3.38 % (ss),
 
 `make cross` keeps the process corner fixed, calibrates at 1.98 V and 85 C
 or at 1.62 V and -20 C, and reads with that code at the other end (cal and
-sim benches, run on 2d6436b, extracted replica). Each case is held to zero
-errors and 150 mV of bitline margin.
+sim benches, run on 509ac3d, extracted replica). Each case is held to zero
+errors and 150 mV of bitline margin, and all ten pass.
 
 | process | calibrated hot, read cold: code, errors, margin | calibrated cold, read hot: code, errors, margin | result |
 |---|---|---|---|
-| tt | 3, 0, 566 mV | 2, 0, 781 mV | pass |
-| ss | 4, 0, 578 mV | 3, 0, 765 mV | pass |
-| ff | 3, 0, 645 mV | 4, 8 bits, 523 mV | cold to hot fails (passes at trtol=1) |
-| sf | 3, 26 bits, 487 mV | 2, 0, 762 mV | hot to cold fails (passes at trtol=1) |
-| fs | 3, 0, 601 mV | 3, 0, 704 mV | pass |
+| tt | 3, 0, 625 mV | 2, 0, 844 mV | pass |
+| ss | 4, 0, 617 mV | 3, 0, 820 mV | pass |
+| ff | 3, 0, 640 mV | 4, 0, 669 mV | pass |
+| sf | 3, 0, 585 mV | 2, 0, 835 mV | pass |
+| fs | 3, 0, 669 mV | 3, 0, 762 mV | pass |
 
-Two of the ten cases fail in that run, with their bitlines still far
-below the trip at SAE. Both failures come from the sim bench's coarse time
-steps through the sense register's capture (default truncation tolerance).
-Rerun with `.options trtol=1` in both the cal and the sim deck, sf
-calibrated hot chooses code 3 again and reads cold with 0 errors and
-585 mV, and ff calibrated cold chooses code 4 again and reads hot with 0
-errors and 668 mV (scratch runs, extracted replica). A whole rerun of
-`make cross` in a scratch clone whose sim and cal decks carry that option
-passed all ten cases with 585-844 mV, each at the same code as before. The
-committed benches have not taken the tighter tolerance yet, so the case
-stays in `signoff/pending`. The design notes give the diagnosis and the
-table.
+A first `make cross` on 2d6436b, with the sim and cal benches at the
+default truncation tolerance, failed two cases (ff calibrated cold and read
+hot lost 8 bits, sf calibrated hot and read cold lost 26) with their
+bitlines far below the trip at SAE. The solver stepped over the sense
+register's capture, and the benches now run at trtol=1. The design notes
+give the diagnosis.
 
 At the crossings of the ranges (ss at 1.98 V and -20 C, ff at 1.62 V and
 85 C) every block's shortest bench works and meets its rows: calibration
@@ -200,9 +195,8 @@ replica), the replica's least code step is 3.33 and 3.14 %, and rsnm_mc
 and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
 the full table.
 
-`signoff/pending` lists what is still open: the cross runs at the
-tighter time-step tolerance, the model, the calibration logic's cocotb bench, reset test and
-flow, the datasheet, and the two planted faults that wait for the model
+`signoff/pending` lists what is still open: the model, the calibration
+logic's cocotb bench, reset test and flow, the datasheet, and the two planted faults that wait for the model
 and the logic bench.
 
 ## Use
@@ -213,7 +207,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-20 CODE=4
 make cal CORNER=ss VDD=1.62 TEMP=-20   # start-up calibration alone, with every calibration read
 make margins CORNER=sf   # read SNM and write '1' margin, 40 fixed-seed samples
 make layout extract      # replica layout, DRC, LVS and extraction through signoff extract
-make cross               # calibrate at one end of the range, read at the other (about 35 min)
+make cross               # calibrate at one end of the range, read at the other (about 40 min)
 make test                # own tests, then signoff run on every configuration
 ```
 

@@ -327,10 +327,12 @@ an error of the sim bench's time-step control, not of the circuit.
   as CI within 0.02 ns and 1 mV (sf: code 2, 0 errors, 3.14 ns, 608 mV; ss:
   code 3, 0 errors, 3.80 ns, 649 mV). The other whole-core benches were
   not rerun at the tighter tolerance.
-- **All ten cases pass at the tighter tolerance.** `make cross` was rerun
-  (`scripts/cross.py -j 5`, 44 minutes) in a scratch clone of 7bac64e whose
-  sim and cal decks carry `.options trtol=1`. Every case chose the same
-  code as in the first run, and all ten pass:
+- **The fix: the sim and cal benches run at trtol=1.** Both decks now
+  carry `.options trtol=1`. `make cross` on 509ac3d, which makes that
+  change (`scripts/cross.py -j 5`, 38 minutes beside other lighter jobs,
+  extracted replica), passes all
+  ten cases, each at the same code as in the first run. The figures equal
+  those of a scratch clone of 7bac64e with the same option:
 
   | process | calibrated hot, read cold: code, errors, margin | calibrated cold, read hot: code, errors, margin |
   |---|---|---|
@@ -340,13 +342,11 @@ an error of the sim bench's time-step control, not of the circuit.
   | sf | 3, 0, 585 mV | 2, 0, 835 mV |
   | fs | 3, 0, 669 mV | 3, 0, 762 mV |
 
-  The sim bench's access also came out 0.2-0.3 ns shorter at trtol=1 (tt
-  cold 2.86 against 3.06 ns, ss cold 3.68 against 3.96 ns).
-- **Still to do.** The committed sim and cal benches still run at the
-  default tolerance. They should take `.options trtol=1` (about 1.5 times
-  the run time in the scratch runs, which ran beside other jobs), with a
-  CI run on that change, and `make cross` be recorded on the committed
-  tree. Until then the case stays in `signoff/pending`.
+  The sim bench's access also comes out 0.2-0.3 ns shorter at trtol=1 (tt
+  cold 2.86 against 3.06 ns, ss cold 3.68 against 3.96 ns). The macro,
+  leak, power and ripple-window benches keep the default tolerance. The
+  macro decks at sf and ss gave the same figures at both tolerances (see
+  above), and the other three were not rerun at trtol=1.
 - `scripts/cross.py` at first gave up on a sim run that missed its row,
   because signoff exits non-zero then, and printed "did not run" for these
   two cases. It now reads the errors and margin of a run that finished;
@@ -369,4 +369,5 @@ supply (ss, 1.98 V, -20 C) and at fast and hot with the low supply (ff,
 | replica: code_step | 3.33 % | 3.14 % | extracted |
 
 Every block works and meets its rows there, so no row was added for the
-crossings.
+crossings. The sim runs there used the default truncation tolerance of
+2d6436b, and they read every word correctly.
