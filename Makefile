@@ -20,7 +20,7 @@ CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := $(foreach b,sim macro leak power ripple cal,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
 
-.PHONY: all netlists venv sim cal cross lint cosim margins cellread ripple-window plot test unit signoff-all clean check-corner check-code layout extract layout-png
+.PHONY: all netlists venv sim cal cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-code layout extract layout-png
 
 all: netlists
 
@@ -69,6 +69,14 @@ $(COSIM): rtl/tulse_cal.sv benches/cal/tulse_cal_cosim.v
 	@cat $(COSIM_DIR)/tulse_cal_cosim_obj_dir/inputs.h $(COSIM_DIR)/tulse_cal_cosim_obj_dir/outputs.h \
 	  | grep '^VL_DATA' | cmp -s - $(COSIM_DIR)/ports.expected \
 	  || { rm -f $@; echo "vlnggen ordered the ports of tulse_cal_cosim otherwise than the benches assume"; exit 1; }
+
+# cocotb testbench and reset test of tulse_cal on Icarus
+caltb: venv
+	$(PYTHON) benches/caltb/run_caltb.py
+
+# tulse_cal through the stock OpenROAD flow, timed at the slow and fast corners (work folder build/flow)
+flow:
+	bash flow/run_flow.sh
 
 # replica path: Magic layout, its LVS schematic, extraction and a picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
