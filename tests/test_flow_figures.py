@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 from flow_figures import ReportError, figures, read_corners, read_route_drc  # noqa: E402
 
 CLEAN = ROOT / "tests" / "fixtures" / "flow" / "clean"
+METAL_SPACING = ROOT / "tests" / "fixtures" / "flow" / "met3_spacing"
 CASES = ROOT / "tests" / "cases" / "flow"
 
 
@@ -52,13 +53,13 @@ def test_negative_slack_is_kept():
     assert slacks[("fast", "hold_slack_ns")] == pytest.approx(-0.25)
 
 
+# a route report of 25 met3 spacing errors, from a run with pins two tracks apart
 def test_drc_violations_are_counted(tmp_path):
-    lines = ["violation type: Metal Spacing", "    srcs: net1 net2",
-             "violation type: Metal Spacing", "    srcs: net3 net4"]
-    metrics = {"detailedroute__route__drc_errors": 2}
-    reports, logs = flow_folders(tmp_path, drc_lines=lines, route_metrics=metrics)
-    assert read_route_drc(reports / "5_route_drc.rpt", logs / "5_2_route.json") == 2
-    assert figures(reports, logs)["violations"] == 2
+    drc_lines = (METAL_SPACING / "5_route_drc.rpt").read_text().splitlines()
+    metrics = {"detailedroute__route__drc_errors": 25}
+    reports, logs = flow_folders(tmp_path, drc_lines=drc_lines, route_metrics=metrics)
+    assert read_route_drc(reports / "5_route_drc.rpt", logs / "5_2_route.json") == 25
+    assert figures(reports, logs)["violations"] == 25
 
 
 # reports that must fail
