@@ -11,6 +11,8 @@ SIGNOFF_JOBS ?= 6
 CORNERS := tt ss ff sf fs
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/tulse.toml
 VENV := .venv

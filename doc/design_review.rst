@@ -125,15 +125,18 @@ First review
        tulse_cal writes and reads 1s first. In every calibrating bench,
        calcheck holds the outcome to the rule applied to the reads it saw
        (cal_mismatch 0 at the five corners, signoff run of 2d6436b). The
-       caltb cases are not yet built.
+       caltb cases read_never_reaches_q and stale_q both end in FAULT at
+       the all-1s read, before any read of the 0s (signoff sim of caltb on
+       436e875, failures 0).
    * - 10
      - A first failure at code 1, or none, is not flagged.
      - minor
      - A CLAMP output flags both endings.
      - tulse_cal raises CLAMP for both endings. The project's row
        cal_clamp holds the flag at 0 after calibration at the five corners
-       (signoff run of 2d6436b). The caltb cases for a first failure at
-       code 1 and for none are not yet built.
+       (signoff run of 2d6436b). The caltb cases first_failure_at_code_one
+       (code 0, CLAMP) and no_code_fails (code 7, CLAMP) pass, as does
+       code_zero_fails (code 0, FAULT) (signoff sim of caltb on 436e875).
 
 Second reading of the plan
 --------------------------
@@ -183,8 +186,10 @@ Second reading of the plan
        READY followed by a write.
      - tulse_cal takes one calibration per rising edge of CAL_REQ sampled
        on CLK and ignores the request until it has been low again. The
-       caltb case (a request held past READY, then a write) is not yet
-       built and stands in signoff/pending.
+       caltb case request_held_past_ready (a request held through a
+       recalibration and past READY, then a write that lands) passes, and
+       request_high_through_reset shows that a request high since reset
+       starts no second calibration (signoff sim of caltb on 436e875).
 
 Second round: the revised read timing
 -------------------------------------

@@ -11,8 +11,9 @@ calibrates that code at start-up against a row of deliberately weak cells.
 This tree holds the whole circuit as transistors, the calibration logic in
 SystemVerilog (run inside ngspice through d_cosim and Verilator) and the
 drawn replica path, whose extracted netlist every whole-core bench
-simulates. The error model, the calibration logic's cocotb bench, reset
-test and OpenROAD flow, and the datasheet are not built yet (see
+simulates. The calibration logic also has a cocotb testbench and a reset
+test on Icarus, and goes through the stock OpenROAD flow on
+sky130_fd_sc_hd. The error model and the datasheet are not built yet (see
 `signoff/pending`).
 
 ## Block diagram
@@ -98,6 +99,8 @@ replica, 100 mV ripple running through the calibration).
 | `rtl/tulse_cal.sv` | calibration logic and port mux |
 | `benches/*.sp` | ngspice benches; `benches/stim/` is written by `scripts/gen_stimulus.py` |
 | `benches/cal/tulse_cal_cosim.v` | tulse_cal behind the vectors that d_cosim takes |
+| `benches/caltb/` | cocotb testbench and reset test of tulse_cal, with the behavioural macro |
+| `flow/` | OpenROAD flow configuration, constraints, corner report and figures of tulse_cal |
 
 ngspice's Verilator shim sets input bits with a C int shift, so no input
 vector may be wider than 32 bits. tulse_cal's 41 input bits therefore reach
@@ -138,8 +141,11 @@ trtol=1 reads correctly. The other CI benches were not rerun at trtol=1.
 | leakage (array) | 1 uA | 0.039 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
 | active_power | 0.5 mW | 0.268 mW (tt) | tt only | whole core |
 | model_access, bl_margin_model | | open | | the model is not built |
-| cal_bench, cal_reset | | open | | the cocotb bench and reset test are not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | | open | | the OpenROAD flow is not built |
+| cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
+| cal_reset | 0 outputs | 0 unknown after reset | no corner | logic, Icarus |
+| flow_violations | 0 | 0 (DRC plus antenna) | | routed logic |
+| flow_setup_slack | 0 ns | 2.177 ns (slow) | 2.177-4.595 ns | routed logic, 5 % derate |
+| flow_hold_slack | 0 ns | 0.110 ns (fast) | 0.110-0.566 ns | routed logic, 5 % derate |
 
 The read access of the slowest read in each macro run splits as follows.
 
@@ -153,6 +159,24 @@ in the array (VDDA, measured), 0.58 pJ to recharge the replica bitline
 (C_RBL of 353 fF from the extracted MIM and wiring, worked out by
 `benches/energysplit.py`) and 3.69 pJ in the rest of the periphery. The
 first cut's 0.6 pF replica load took about 2 pJ of 5.6 pJ.
+
+### Calibration logic
+
+The last five rows above come from `signoff sim signoff/tulse.toml caltb`
+and `signoff sim signoff/tulse.toml flow` on 436e875, not from the signoff
+run of 2d6436b. The testbench runs 14 cases around a behavioural macro
+whose calibration row fails from a given first failing code on, and the
+planted fault of one code of back-off makes 9 of them miss. The routed
+block, timed at ss 100 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
+50 MHz, has the following size.
+
+| figure | value |
+|---|---|
+| standard cells (96 of them tap cells, no fill) | 321 |
+| standard-cell area | 2451 um² |
+| die | 86 x 86 um (7403 um²) |
+
+The design notes list the cases and the failures met on the way.
 
 ### Replica path as drawn
 
@@ -201,9 +225,8 @@ and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
 the full table.
 
 `signoff/pending` lists what is still open: the cross runs at the
-tighter time-step tolerance, the model, the calibration logic's cocotb bench, reset test and
-flow, the datasheet, and the two planted faults that wait for the model
-and the logic bench.
+tighter time-step tolerance, the model, the datasheet, and the planted
+fault that waits for the model.
 
 ## Use
 
@@ -214,12 +237,15 @@ make cal CORNER=ss VDD=1.62 TEMP=-20   # start-up calibration alone, with every 
 make margins CORNER=sf   # read SNM and write '1' margin, 40 fixed-seed samples
 make layout extract      # replica layout, DRC, LVS and extraction through signoff extract
 make cross               # calibrate at one end of the range, read at the other (about 35 min)
+make caltb               # cocotb testbench and reset test of tulse_cal on Icarus
+make flow                # tulse_cal through the stock OpenROAD flow (about 80 s, work folder build/flow)
 make test                # own tests, then signoff run on every configuration
 ```
 
 `make test` is the test command that CI runs. It needs the `signoff`
 sign-off command installed on the machine, with ngspice 45 (and its
-vlnggen), Verilator, xschem, Magic, netgen, KLayout and the SKY130 kit under
+vlnggen), Verilator, Icarus Verilog 13, xschem, Magic, netgen, KLayout, the
+OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 kit under
 `$PDK_ROOT`. The Python packages go into `.venv`. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which `make test`

@@ -370,3 +370,94 @@ supply (ss, 1.98 V, -20 C) and at fast and hot with the low supply (ff,
 
 Every block works and meets its rows there, so no row was added for the
 crossings.
+
+## Calibration logic: testbench and flow
+
+The testbench (`benches/caltb/`, `make caltb`) runs tulse_cal on Icarus 13
+under cocotb 2.0.1, around a behavioural macro written in Python. The macro
+captures its inputs on the rising edge of CLK like the transistors do, keeps
+rows 0-15 and the calibration row 16, and drives Q 3 ns after a read. A read
+of row 16 holding all 0s fails at code c when c is at least the first
+failing code k, and one bit of Q then reads 1 (a different bit at each
+code). k comes from a callable that the macro asks at every calibration
+read, so a draw of the error model can replace the fixed integers that the
+cases use now. The macro can also drop a read on its way to Q, or deliver Q
+one cycle late, for the two broken read paths of the first review's
+finding 9.
+
+| case | k | expected ending |
+|---|---|---|
+| normal_calibration | 2 to 7, one case each | code k - 2, READY, no FAULT or CLAMP, zero reads at codes 0 to k |
+| code_zero_fails | 0 | code 0, FAULT |
+| first_failure_at_code_one | 1 | code 0, CLAMP |
+| no_code_fails | none | code 7, CLAMP |
+| read_never_reaches_q | 5 | FAULT at the all-1s read, no zero read |
+| stale_q | 5 | FAULT at the all-1s read, no zero read |
+| recalibration_keeps_data | 5, then 6 | code 3, then code 4 after a CAL_REQ pulse, all 16 user rows unchanged |
+| request_held_past_ready | 4 | one recalibration, then a user write that lands and reads back |
+| request_high_through_reset | 5 | CAL_REQ high from before reset starts no second calibration |
+
+Every case that reaches READY also writes and reads a user word and checks
+that the read went out at the chosen code. The reset test holds RST_N low
+with the clock stopped, then clocks it in reset, then releases it, with the
+user port and Q left floating, and counts the outputs that are unknown at
+any of those points.
+
+The flow (`flow/run_flow.sh`, `make flow`) runs the stock OpenROAD flow
+scripts on tulse_cal for sky130hd with two threads, reading the RTL through
+Yosys's built-in slang front end. The flow repairs and reports two corners
+together, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), and the
+constraints apply a 5 % derate, early and late, on cells and nets at the
+50 MHz clock. Q is given 6 ns of input delay (the read access row), every
+other input and every output 4 ns. After the flow, `flow/report_corners.tcl`
+loads the final database in the flow's own environment and writes the
+worst setup and hold slack of each corner and the antenna check.
+
+### Failures met
+
+- **The first caltb run missed normal_calibration at k = 2.** The macro
+  found its enable unknown at 0 ns, because the clock and RST_N started at
+  the same instant and the first rising edge came before the asynchronous
+  reset had set the outputs. The bench now holds RST_N low for 5 ns before
+  the clock starts. This was a bench fault; the RTL was not changed.
+- **Hand mutations of the RTL, run against the bench in a scratch copy.**
+  Removing the all-1s check, making CAL_REQ level-sensitive, tying CALSEL
+  low, checking only bit 0 of Q, and resetting FAULT to X were each caught
+  (1 to 13 missed cases, or reset_x = 1). A request synchroniser that resets
+  to 0 instead of 1 passed every case, so request_high_through_reset was
+  added, and it now misses on that mutation.
+- **Detailed routing stalled at 25 met3 spacing errors.** At 30 % core
+  utilization the die was 70.6 um wide and the pin placer put the pins on
+  the right edge two met3 tracks apart (1.36 um). Every error lay between a
+  pin and VSS at that edge, and the router held 25 from its second
+  iteration on. The core utilization is now 20 % and the pins are at least
+  3 um apart (PLACE_PINS_ARGS). Both were changed at once, so which of the
+  two mattered was not isolated. The route then converged in four
+  iterations to no error. The failing run's route report is kept as a test
+  fixture.
+- **report_worst_slack has no corner option in this OpenROAD.** Its timer
+  names corners as scenes, so the corner report takes the worst slack of
+  each scene (`sta::worst_slack_scene`) instead.
+
+### Results
+
+From `signoff sim signoff/tulse.toml caltb` and `signoff sim
+signoff/tulse.toml flow` on 436e875:
+
+| figure | slow | fast | worst |
+|---|---|---|---|
+| setup slack | 2.177 ns | 4.595 ns | 2.177 ns |
+| hold slack | 0.566 ns | 0.110 ns | 0.110 ns |
+| detailed-route DRC plus antenna | | | 0 |
+
+The worst setup path runs from the READY register (falling edge) through
+the port mux to mem_d, against 4 ns of output delay. The routed block has
+321 standard cells of 2451 um² on a die of 86 x 86 um (7403 um²). Of
+these, 96 are tap cells, 30 registers, 117 the synthesised logic and clock
+tree, and 78 buffers that the flow added (69 at the ports, 6 for hold and 3
+in placement). caltb gave failures = 0 over its 14 cases and reset_x = 0. The
+planted fault `tests/faults/backoff_one.patch` raised failures to 9 (the six
+normal calibrations and the three cases that check a chosen code), checked
+by `signoff run --only faults` on a scratch configuration holding this one
+fault and the caltb bench. The whole bench takes under 2 s and the flow
+76 s with two threads.
