@@ -224,8 +224,9 @@ replica), the replica's least code step is 3.33 and 3.14 %, and rsnm_mc
 and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
 the full table.
 
-`signoff/pending` lists what is still open: the cross runs at the
-tighter time-step tolerance, the model, the datasheet, and the planted
+`signoff/pending` still lists the calibration logic's five rows and its
+back-off fault, which are met above. What stays open is the cross runs at
+the tighter time-step tolerance, the model, the datasheet, and the planted
 fault that waits for the model.
 
 ## Use
