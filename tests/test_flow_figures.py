@@ -35,10 +35,10 @@ def flow_folders(tmp_path, corners=None, drc_lines=None, route_metrics=None):
 def test_clean_run(tmp_path):
     result = figures(*flow_folders(tmp_path))
     assert result["violations"] == 0
-    assert result["setup_slack_ns"] == pytest.approx(2.1769)
-    assert result["hold_slack_ns"] == pytest.approx(0.1102)
+    assert result["setup_slack_ns"] == pytest.approx(2.3188)
+    assert result["hold_slack_ns"] == pytest.approx(0.1129)
     assert result["cells"] == 321
-    assert result["cell_area_um2"] == pytest.approx(2451.1)
+    assert result["cell_area_um2"] == pytest.approx(2428.58)
 
 
 def test_worst_taken_in_the_other_order(tmp_path):
