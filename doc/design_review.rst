@@ -127,7 +127,7 @@ First review
        (cal_mismatch 0 at the five corners, signoff run of 2d6436b). The
        caltb cases read_never_reaches_q and stale_q both end in FAULT at
        the all-1s read, before any read of the 0s (signoff sim of caltb on
-       436e875, failures 0).
+       b9d070c, failures 0).
    * - 10
      - A first failure at code 1, or none, is not flagged.
      - minor
@@ -136,7 +136,7 @@ First review
        cal_clamp holds the flag at 0 after calibration at the five corners
        (signoff run of 2d6436b). The caltb cases first_failure_at_code_one
        (code 0, CLAMP) and no_code_fails (code 7, CLAMP) pass, as does
-       code_zero_fails (code 0, FAULT) (signoff sim of caltb on 436e875).
+       code_zero_fails (code 0, FAULT) (signoff sim of caltb on b9d070c).
 
 Second reading of the plan
 --------------------------
@@ -189,7 +189,7 @@ Second reading of the plan
        caltb case request_held_past_ready (a request held through a
        recalibration and past READY, then a write that lands) passes, and
        request_high_through_reset shows that a request high since reset
-       starts no second calibration (signoff sim of caltb on 436e875).
+       starts no second calibration (signoff sim of caltb on b9d070c).
 
 Second round: the revised read timing
 -------------------------------------

@@ -144,8 +144,8 @@ trtol=1 reads correctly. The other CI benches were not rerun at trtol=1.
 | cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
 | cal_reset | 0 outputs | 0 unknown after reset | no corner | logic, Icarus |
 | flow_violations | 0 | 0 (DRC plus antenna) | | routed logic |
-| flow_setup_slack | 0 ns | 2.177 ns (slow) | 2.177-4.595 ns | routed logic, 5 % derate |
-| flow_hold_slack | 0 ns | 0.110 ns (fast) | 0.110-0.566 ns | routed logic, 5 % derate |
+| flow_setup_slack | 0 ns | 2.319 ns (slow) | 2.319-4.753 ns | routed logic, 5 % derate |
+| flow_hold_slack | 0 ns | 0.113 ns (fast) | 0.113-0.565 ns | routed logic, 5 % derate |
 
 The read access of the slowest read in each macro run splits as follows.
 
@@ -163,17 +163,17 @@ first cut's 0.6 pF replica load took about 2 pJ of 5.6 pJ.
 ### Calibration logic
 
 The last five rows above come from `signoff sim signoff/tulse.toml caltb`
-and `signoff sim signoff/tulse.toml flow` on 436e875, not from the signoff
+and `signoff sim signoff/tulse.toml flow` on b9d070c, not from the signoff
 run of 2d6436b. The testbench runs 14 cases around a behavioural macro
 whose calibration row fails from a given first failing code on, and the
 planted fault of one code of back-off makes 9 of them miss. The routed
-block, timed at ss 100 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
+block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 50 MHz, has the following size.
 
 | figure | value |
 |---|---|
 | standard cells (96 of them tap cells, no fill) | 321 |
-| standard-cell area | 2451 um² |
+| standard-cell area | 2429 um² |
 | die | 86 x 86 um (7403 um²) |
 
 The design notes list the cases and the failures met on the way.

@@ -406,12 +406,14 @@ any of those points.
 The flow (`flow/run_flow.sh`, `make flow`) runs the stock OpenROAD flow
 scripts on tulse_cal for sky130hd with two threads, reading the RTL through
 Yosys's built-in slang front end. The flow repairs and reports two corners
-together, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), and the
+together, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V), and the
 constraints apply a 5 % derate, early and late, on cells and nets at the
 50 MHz clock. Q is given 6 ns of input delay (the read access row), every
 other input and every output 4 ns. After the flow, `flow/report_corners.tcl`
-loads the final database in the flow's own environment and writes the
-worst setup and hold slack of each corner and the antenna check.
+loads the final database in the flow's own environment, annotates each
+corner with the flow's extraction, and writes the worst setup and hold
+slack of each corner and the antenna check. Both corners use the
+platform's one set of wire RC, as the flow's extraction gives it.
 
 ### Failures met
 
@@ -419,7 +421,8 @@ worst setup and hold slack of each corner and the antenna check.
   found its enable unknown at 0 ns, because the clock and RST_N started at
   the same instant and the first rising edge came before the asynchronous
   reset had set the outputs. The bench now holds RST_N low for 5 ns before
-  the clock starts. This was a bench fault; the RTL was not changed.
+  the clock starts. The fault was in the bench, and the RTL was not
+  changed.
 - **Hand mutations of the RTL, run against the bench in a scratch copy.**
   Removing the all-1s check, making CAL_REQ level-sensitive, tying CALSEL
   low, checking only bit 0 of Q, and resetting FAULT to X were each caught
@@ -438,26 +441,42 @@ worst setup and hold slack of each corner and the antenna check.
 - **report_worst_slack has no corner option in this OpenROAD.** Its timer
   names corners as scenes, so the corner report takes the worst slack of
   each scene (`sta::worst_slack_scene`) instead.
+- **One read of the extraction annotated the second corner otherwise than
+  the first.** In scratch timing runs on the routed block, a corner's
+  slack depended on its place in the corner list when the SPEF was read
+  once without `-corner` (ss at -40 C gave 2.253 ns of setup slack as the
+  second of three corners and 2.319 ns as the first). Read once for each
+  corner, every corner's figure is the same in any order, so the corner
+  report reads it that way.
+- **The first slow corner was ss at 100 C.** The block routed against it
+  had 2.177 ns of setup slack there but 1.601 ns at ss, -40 C, 1.60 V
+  (scratch timing run with the single read above, so the second figure is
+  not exact). The cold view is now the slow corner and the flow repairs
+  against it. On the block routed that way, with one read per corner, ss
+  at 100 C gives 2.655 ns of setup slack against 2.319 ns at -40 C, and ff
+  at 100 C 1.95 V gives 0.122 ns of hold slack against 0.113 ns at -40 C
+  (scratch timing runs on b9d070c).
 
 ### Results
 
 From `signoff sim signoff/tulse.toml caltb` and `signoff sim
-signoff/tulse.toml flow` on 436e875:
+signoff/tulse.toml flow` on b9d070c:
 
 | figure | slow | fast | worst |
 |---|---|---|---|
-| setup slack | 2.177 ns | 4.595 ns | 2.177 ns |
-| hold slack | 0.566 ns | 0.110 ns | 0.110 ns |
+| setup slack | 2.319 ns | 4.753 ns | 2.319 ns |
+| hold slack | 0.565 ns | 0.113 ns | 0.113 ns |
 | detailed-route DRC plus antenna | | | 0 |
 
 The worst setup path runs from the READY register (falling edge) through
 the port mux to mem_d, against 4 ns of output delay. The routed block has
-321 standard cells of 2451 um² on a die of 86 x 86 um (7403 um²). Of
+321 standard cells of 2429 um² on a die of 86 x 86 um (7403 um²). Of
 these, 96 are tap cells, 30 registers, 117 the synthesised logic and clock
 tree, and 78 buffers that the flow added (69 at the ports, 6 for hold and 3
 in placement). caltb gave failures = 0 over its 14 cases and reset_x = 0. The
 planted fault `tests/faults/backoff_one.patch` raised failures to 9 (the six
-normal calibrations and the three cases that check a chosen code), checked
+normal calibrations and the three request cases, which check the chosen
+code too), checked
 by `signoff run --only faults` on a scratch configuration holding this one
-fault and the caltb bench. The whole bench takes under 2 s and the flow
-76 s with two threads.
+fault and the caltb bench (on b9d070c). The whole bench takes under 2 s
+and the flow 77 s with two threads.
