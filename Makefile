@@ -20,7 +20,7 @@ CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := $(foreach b,sim macro leak power ripple cal,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
 
-.PHONY: all netlists venv sim cal cross lint cosim margins cellread ripple-window plot test unit signoff-all clean check-corner check-code layout extract layout-png
+.PHONY: all netlists venv sim cal cross lint cosim margins cellread ripple-window plot test unit signoff-all clean check-corner check-code check-model-args layout extract layout-png model datasheet
 
 all: netlists
 
@@ -108,6 +108,17 @@ check-code:
 	@case "$(CODE)" in [0-7]) ;; \
 	  *) echo "replica code '$(CODE)' is outside 0..7"; exit 2;; esac
 
+# the model's draw count and ripple in ARGS, before any block run starts
+check-model-args:
+	@set -- $(ARGS); while [ $$# -gt 0 ]; do \
+	  case "$$1" in --draws=*|--ripple=*) name=$${1%%=*}; value=$${1#*=};; \
+	    --draws|--ripple) name=$$1; value=$${2-}; [ $$# -lt 2 ] || shift;; *) shift; continue;; esac; shift; \
+	  case "$$name:$$value" in \
+	    --draws:*[!0-9]*|--draws:|--draws:0) echo "draw count '$$value' is not a positive whole number"; exit 2;; \
+	    --ripple:-*|--ripple:*[!0-9.eE+-]*|--ripple:|--ripple:*.*.*) echo "ripple '$$value' is not a non-negative number of volts"; exit 2;; \
+	  esac; \
+	done
+
 # whole macro at one corner, supply, temperature and replica code
 sim: check-corner check-code netlists venv layout
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at code=$(CODE)
@@ -124,6 +135,23 @@ cross: netlists venv layout $(COSIM)
 margins: check-corner netlists venv
 	signoff sim $(CONFIG) snm --corner $(CORNER) --samples 40
 	signoff sim $(CONFIG) wm1 --corner $(CORNER) --samples 40
+
+# error model at one corner: the model bench's block runs give its parameters, then the numpy model
+MODEL_PARAMS := build/signoff/tulse.sim.model/spec/model/$(CORNER)/params.json
+model: check-corner check-model-args netlists venv layout
+	@test -f model/__main__.py || { echo "the model package (model/) is not in this tree"; exit 2; }
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) -m model --params $(MODEL_PARAMS) $(ARGS) --out build/model/$(CORNER)
+
+# datasheet from the last signoff runs in build/signoff, put down to commit RUN (by default HEAD).
+# Until the model package is in the tree its sections are printed as not built; once it is, a
+# missing model run stops the datasheet.
+RUN ?= HEAD
+DATASHEET_FLAGS := $(if $(wildcard model/__main__.py),,--allow-missing-model)
+datasheet: venv
+	@test -f build/signoff/tulse/report.json -a -f build/signoff/replica/report.json || \
+	  { echo "no signoff run in build/signoff: make test (or signoff run on each configuration) first"; exit 2; }
+	$(PYTHON) scripts/datasheet.py --build build/signoff --run $(RUN) $(DATASHEET_FLAGS)
 
 # read currents of the three cells and the calibration ratio
 cellread: check-corner netlists

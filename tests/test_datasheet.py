@@ -1,0 +1,305 @@
+import hashlib
+import json
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "datasheet"
+ORDER = ["tt", "ss", "ff", "sf", "fs"]
+
+
+# figures printed by benches
+
+def test_figures_known_answer():
+    figures = datasheet.read_figures(CASE / "replica/spec/replica/ss/run.log", ["sae_ps_0", "sae_ps_7"])
+    assert figures == {"sae_ps_0": 1800.0, "sae_ps_7": 1520.0}
+
+
+@pytest.mark.parametrize("text, error", [
+    ("access_ns = 2.1\naccess_ns = 2.2\n", "printed 2 times"),
+    ("errors = 0\n", "printed 0 times"),
+    ("access_ns = nan\n", "access_ns = nan"),
+    ("access_ns = 2.1ns\n", "not a number"),
+])
+def test_figures_garbled(tmp_path, text, error):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(datasheet.InputError, match=error):
+        datasheet.read_figures(path, ["access_ns"])
+
+
+def test_figures_missing_file(tmp_path):
+    with pytest.raises(datasheet.InputError, match="missing"):
+        datasheet.read_figures(tmp_path / "post.log", ["access_ns"])
+
+
+def test_extracted_cells():
+    assert datasheet.extracted_cells(CASE / "tulse/spec/macro/tt/cells.spice") == ["tulse_replica"]
+    assert datasheet.extracted_cells(CASE / "tulse/spec/snm/tt/cells.spice") == []
+
+
+def test_cells_file_garbled(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt tulse_cell BL WL WWL VDDA VSS\n")
+    with pytest.raises(datasheet.InputError, match="not a signoff cells file"):
+        datasheet.extracted_cells(path)
+
+
+# signoff's tables
+
+def test_values_known_answer():
+    records = datasheet.read_values(CASE / "tulse/spec/values.csv")
+    assert datasheet.per_corner(records, "read_access", "max") == {
+        "tt": 2.0, "ss": 3.5, "ff": 1.5, "sf": 3.0, "fs": 4.1}
+
+
+@pytest.mark.parametrize("text, error", [
+    ("row,where,value\nread_access,tt,2.0\n", "header"),
+    ("row,where,value,unit,netlist\nread_access,tt,2.0,ns\n", "4 fields"),
+    ("row,where,value,unit,netlist\nread_access,tt,fast,ns,schematic\n", "not a number"),
+    ("row,where,value,unit,netlist\nread_access,tt,inf,ns,schematic\n", "value inf"),
+])
+def test_values_garbled(tmp_path, text, error):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.InputError, match=error):
+        datasheet.read_values(path)
+
+
+def test_place():
+    assert datasheet.place("ss vdd=1.5") == ("ss", "vdd=1.5")
+    assert datasheet.place("tt, 3sigma of 40 samples") == ("tt", "")
+    assert datasheet.place("ff") == ("ff", "")
+
+
+def test_band_takes_the_side_of_the_limit_in_either_order():
+    # the case lists the lower value first at tt and last at ss and sf
+    records = datasheet.read_values(CASE / "tulse/spec/values.csv")
+    low = datasheet.per_corner(records, "rsnm_mc", "min")
+    high = datasheet.per_corner(records, "rsnm_mc", "max")
+    assert low == {"tt": 180.0, "ss": 290.0, "ff": 230.0, "sf": 210.0, "fs": 300.0}
+    assert high == {"tt": 460.0, "ss": 470.0, "ff": 440.0, "sf": 400.0, "fs": 490.0}
+
+
+@pytest.mark.parametrize("values, side, expected", [
+    ({"tt": 1.0, "ss": 2.0}, "max", ("ss", 2.0)),
+    ({"tt": 2.0, "ss": 1.0}, "max", ("tt", 2.0)),
+    ({"tt": 1.0, "ss": 2.0}, "min", ("tt", 1.0)),
+    ({"tt": 2.0, "ss": 1.0}, "min", ("ss", 1.0)),
+    ({"fs": 5.0, "tt": 5.0}, "max", ("tt", 5.0)),
+])
+def test_worst_in_both_orders(values, side, expected):
+    assert datasheet.worst(values, side, ORDER) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(datasheet.InputError):
+        datasheet.worst({}, "min", ORDER)
+    with pytest.raises(datasheet.InputError):
+        datasheet.worst({"nokit": 1.0}, "min", ORDER)
+
+
+def test_status_table_garbled(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit |\n|---|---|\n| a | b |\n")
+    with pytest.raises(datasheet.InputError, match="Status"):
+        datasheet.read_status_table(path)
+
+
+def test_report_garbled(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"name": "tulse", "verdict": "PASS"')
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_report(path)
+    path.write_text('{"name": "tulse", "verdict": "PASS", "figures": {}, "checks": {}}')
+    with pytest.raises(datasheet.InputError, match="inputs"):
+        datasheet.read_report(path)
+
+
+# the run's commit
+
+def git(repo, *args):
+    subprocess.run(["git", "-C", str(repo), *args], check=True, capture_output=True)
+
+
+@pytest.fixture
+def repo(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "bench.sp").write_text("first deck\n")
+    git(tmp_path, "add", "bench.sp")
+    git(tmp_path, "-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-m", "first")
+    return tmp_path
+
+
+def test_run_matches_its_commit(repo):
+    report = {"name": "tulse", "inputs": {
+        "bench.sp": hashlib.sha256(b"first deck\n").hexdigest(), "build/cells/x.spice": "0" * 64}}
+    assert datasheet.check_run(report, "HEAD", repo) == (["bench.sp"], ["build/cells/x.spice"])
+
+
+def test_run_of_another_commit_is_refused(repo):
+    report = {"name": "tulse", "inputs": {"bench.sp": hashlib.sha256(b"second deck\n").hexdigest()}}
+    with pytest.raises(datasheet.InputError, match="bench.sp differ"):
+        datasheet.check_run(report, "HEAD", repo)
+
+
+def test_run_with_nothing_tracked_is_refused(repo):
+    report = {"name": "tulse", "inputs": {"build/cells/x.spice": "0" * 64}}
+    with pytest.raises(datasheet.InputError, match="none of"):
+        datasheet.check_run(report, "HEAD", repo)
+
+
+def test_unknown_commit_is_refused(repo):
+    with pytest.raises(datasheet.InputError, match="not a commit"):
+        datasheet.resolve_commit("nokit", repo)
+
+
+# model outputs
+
+def test_histogram_forms():
+    assert datasheet.histogram([0, 0, 1, 5, 3, 1, 0, 0], "case") == [0, 0, 1, 5, 3, 1, 0, 0]
+    assert datasheet.histogram({"3": 9, "2": 1}, "case") == [0, 0, 1, 9, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("value", [
+    [1, 2, 3], {"8": 1}, {"x": 1}, [0, 0, 0, 0, 0, 0, 0, 0], [0, 0, -1, 2, 0, 0, 0, 0], [0.5] * 8, "3",
+])
+def test_histogram_garbled(value):
+    with pytest.raises(datasheet.InputError):
+        datasheet.histogram(value, "case")
+
+
+def test_model_summary(tmp_path):
+    path = tmp_path / "summary.json"
+    with pytest.raises(datasheet.ModelMissing):
+        datasheet.read_model_summary(path)
+    path.write_text("{\"ber\": ")
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_model_summary(path)
+    path.write_text(json.dumps({"ber": True}))
+    with pytest.raises(datasheet.InputError, match="not a number"):
+        datasheet.read_model_summary(path)
+    path.write_text(json.dumps({"bl_margin_min_mv": 400}))
+    with pytest.raises(datasheet.InputError, match="no 'ber'"):
+        datasheet.read_model_summary(path)
+    path.write_text(json.dumps({"ber": 2.5e-6}))
+    assert datasheet.read_model_summary(path) == {"ber": 2.5e-6}
+
+
+# the whole sheet on the case runs
+
+@pytest.fixture
+def sheet_case(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    shutil.copytree(CASE, build)
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    (doc / "replica_layout.png").write_bytes(b"")
+    # the case reports hash no real files, so the run is put down to a fixed commit
+    monkeypatch.setattr(datasheet, "resolve_commit", lambda commit, repo=None: "abc1234")
+    monkeypatch.setattr(datasheet, "check_run",
+                        lambda report, commit, repo=None: (["benches/snm.sp"], ["build/cells/tulse_cell.spice"]))
+    return build, doc
+
+
+def make(build, doc, allow):
+    return datasheet.Sheet(build, "abc1234", doc / "datasheet.md", allow, draws=100, seed=1)
+
+
+def test_sheet_without_model_fails(sheet_case):
+    build, doc = sheet_case
+    with pytest.raises(datasheet.ModelMissing, match="summary.json"):
+        make(build, doc, allow=False).write()
+    assert not (doc / "datasheet.md").exists()
+
+
+def test_sheet_known_answers(sheet_case):
+    build, doc = sheet_case
+    sheet = make(build, doc, allow=True)
+    sheet.write()
+    text = (doc / "datasheet.md").read_text()
+    assert "generated by scripts/datasheet.py" in text
+    assert "signoff run signoff/tulse.toml on abc1234" in text
+    row = next(line for line in text.splitlines() if line.startswith("| read_access |"))
+    assert "4.1 (fs)" in row and "tulse_replica extracted" in row
+    row = next(line for line in text.splitlines() if line.startswith("| rsnm_mc"))
+    assert "180 (tt)" in row
+    assert "| sf, 1.62 V, -20 C | 1 | 3 | 0 | 0 | 11 |" in text
+    assert "| ss | 1.8 | 1.76 | 1.72 |" in text
+    assert "1234.5 um²" in text
+    assert "Shown are tt and the corner of the least margin (ss)" in text
+    assert "no stability or bias start-up row" in text
+    for png in ("datasheet_codes.png", "datasheet_access.png", "datasheet_butterfly.png"):
+        assert (doc / png).stat().st_size > 1000
+    # the model's sections say so plainly and print no figure
+    assert text.count("Not built.") == 2
+    assert "The chosen code across mismatch draws (model): not built." in text
+    assert "- `" in text and "summary.json" in text
+    assert not (doc / "datasheet_ber.png").exists()
+
+
+def write_model(build, corner, summary):
+    folder = build / "tulse" / "spec" / "model" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "summary.json").write_text(json.dumps(summary))
+
+
+def model_summary(**changes):
+    keys = datasheet.MODEL_KEYS
+    summary = {keys["ber"]: 0.0, keys["chosen_hist"]: [0, 0, 10, 80, 10, 0, 0, 0],
+               keys["first_fail_hist"]: [0, 0, 0, 0, 10, 80, 10, 0], keys["margin"]: 420.0,
+               keys["access_model"]: 2.2, keys["access_tran"]: 2.1, keys["access_err"]: 4.76}
+    summary.update(changes)
+    return summary
+
+
+def test_sheet_reads_the_model(sheet_case):
+    build, doc = sheet_case
+    for corner in ORDER:
+        write_model(build, corner, model_summary())
+    make(build, doc, allow=True).write()
+    text = (doc / "datasheet.md").read_text()
+    assert "| tt | 0 | 0 | 10 | 80 | 10 | 0 | 0 | 0 | 0 0 0 0 10 80 10 0 |" in text
+    assert "| fs | 2.2 | 2.1 | 4.76 | 420 | 0 |" in text
+    # the sweep still waits for the model's command line
+    assert text.count("Not built.") == 1
+
+
+def test_sheet_garbled_model_fails_even_when_allowed(sheet_case):
+    build, doc = sheet_case
+    for corner in ORDER:
+        write_model(build, corner, model_summary())
+    write_model(build, "sf", model_summary(**{datasheet.MODEL_KEYS["chosen_hist"]: [1, 2]}))
+    with pytest.raises(datasheet.InputError, match="not 8 counts"):
+        make(build, doc, allow=True).write()
+
+
+def test_sheet_missing_bench_output_fails(sheet_case):
+    build, doc = sheet_case
+    (build / "tulse/spec/macro/ff/post.log").unlink()
+    with pytest.raises(datasheet.InputError, match="ff/post.log: missing"):
+        make(build, doc, allow=True).write()
+
+
+def test_sheet_chosen_code_out_of_range_fails(sheet_case):
+    build, doc = sheet_case
+    log = build / "tulse/spec/macro/tt/post.log"
+    log.write_text(log.read_text().replace("cal_code = 3", "cal_code = 9"))
+    with pytest.raises(datasheet.InputError, match="outside 0..7"):
+        make(build, doc, allow=True).write()
+
+
+def test_same_curve():
+    up = [(0.1 * i, 1.8 - 0.1 * i) for i in range(10)]
+    assert datasheet.same_curve(up, list(reversed(up)))
+    shifted = [(x, y + 0.01) for x, y in up]
+    assert not datasheet.same_curve(up, shifted)
+    assert not datasheet.same_curve(up, [(5.0, 1.0)])
