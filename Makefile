@@ -143,15 +143,15 @@ model: check-corner check-model-args netlists venv layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	$(PYTHON) -m model --params $(MODEL_PARAMS) $(ARGS) --out build/model/$(CORNER)
 
-# datasheet from the last signoff runs in build/signoff, put down to commit RUN (by default HEAD).
-# Until the model package is in the tree its sections are printed as not built; once it is, a
-# missing model run stops the datasheet.
-RUN ?= HEAD
-DATASHEET_FLAGS := $(if $(wildcard model/__main__.py),,--allow-missing-model)
+# datasheet from the last signoff runs in build/signoff, at the commit that make test recorded beside
+# each report, or at RUN for a run made otherwise. Until the model package is in the tree its sections
+# are printed as not built; once it is, a missing model run stops the datasheet.
+RUN ?=
+DATASHEET_FLAGS := $(if $(RUN),--run $(RUN)) $(if $(wildcard model/__main__.py),,--allow-missing-model)
 datasheet: venv
 	@test -f build/signoff/tulse/report.json -a -f build/signoff/replica/report.json || \
 	  { echo "no signoff run in build/signoff: make test (or signoff run on each configuration) first"; exit 2; }
-	$(PYTHON) scripts/datasheet.py --build build/signoff --run $(RUN) $(DATASHEET_FLAGS)
+	$(PYTHON) scripts/datasheet.py --build build/signoff $(DATASHEET_FLAGS)
 
 # read currents of the three cells and the calibration ratio
 cellread: check-corner netlists
@@ -174,10 +174,20 @@ unit: netlists venv lint $(COSIM)
 test: unit layout
 	@mkdir -p build
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  commit=$$(git rev-parse HEAD 2>/dev/null || echo none); \
+	  tree=clean; git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && tree=modified; \
+	  rm -f build/signoff/$$name.run; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/$$name.signoff.log; \
+	  last=$$(tail -n 1 build/$$name.signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	  [ "$$(git rev-parse HEAD 2>/dev/null || echo none)" = "$$commit" ] || tree=modified; \
+	  git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && tree=modified; \
+	  if [ -f build/signoff/$$name/report.json ]; then \
+	    printf 'commit %s\ntree %s\nreport %s\n' $$commit $$tree \
+	      $$(sha256sum build/signoff/$$name/report.json | cut -d' ' -f1) > build/signoff/$$name.run; \
+	  fi; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

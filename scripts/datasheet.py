@@ -238,6 +238,46 @@ def dirty(paths, repo=ROOT):
     return [line[3:] for line in shown.stdout.splitlines()]
 
 
+RECORD_KEYS = ("commit", "tree", "report")
+
+
+def read_record(path):
+    """The run record that make test writes beside a report: commit, tree state, report digest."""
+    path = pathlib.Path(path)
+    record = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        key, _, value = line.partition(" ")
+        if key not in RECORD_KEYS or not value or key in record:
+            raise InputError(f"{path}:{number}: cannot read '{line}'")
+        record[key] = value.strip()
+    if set(record) != set(RECORD_KEYS):
+        raise InputError(f"{path}: needs {', '.join(RECORD_KEYS)}")
+    if record["tree"] not in ("clean", "modified"):
+        raise InputError(f"{path}: tree '{record['tree']}'")
+    return record
+
+
+def commit_of_run(report_path, record_path, given=None, repo=ROOT):
+    """(commit, how it is known) of the run that wrote a report: from make test's record, else from given."""
+    report_path, record_path = pathlib.Path(report_path), pathlib.Path(record_path)
+    if record_path.is_file():
+        record = read_record(record_path)
+        if hashlib.sha256(report_path.read_bytes()).hexdigest() != record["report"]:
+            raise InputError(f"{report_path} is not the report recorded in {record_path}; "
+                             "a later run replaced it")
+        if record["tree"] != "clean":
+            raise InputError(f"{record_path}: the run was made on a work tree with uncommitted changes, "
+                             "so its figures belong to no commit")
+        commit = resolve_commit(record["commit"], repo)
+        if given and resolve_commit(given, repo) != commit:
+            raise InputError(f"RUN={given} but {record_path} records {commit}")
+        return commit, "recorded by make test"
+    if not given:
+        raise InputError(f"no record of the commit of {report_path} ({record_path} is written by make test); "
+                         "name the commit with RUN=")
+    return resolve_commit(given, repo), f"given as RUN={given}"
+
+
 # configuration
 
 def read_config(path):
@@ -306,13 +346,13 @@ def read_model_summary(path, keys=("ber",)):
     return figures
 
 
-def run_model(params, ripple, draws, seed, out, python=sys.executable):
+def run_model(params, ripple, draws, seed, out, root=ROOT):
     """One call of the model's command line; returns its bit-error rate."""
-    if not (ROOT / "model" / "__main__.py").is_file():
-        raise ModelMissing(ROOT / "model" / "__main__.py", "the model package is not in this tree")
-    command = [python, "-m", "model", "--params", str(params), "--ripple", f"{ripple:g}",
+    if not (root / "model" / "__main__.py").is_file():
+        raise ModelMissing(root / "model" / "__main__.py", "the model package is not in this tree")
+    command = [sys.executable, "-m", "model", "--params", str(params), "--ripple", f"{ripple:g}",
                "--draws", str(draws), "--seed", str(seed), "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if done.returncode:
         raise InputError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
     return read_model_summary(pathlib.Path(out) / "summary.json")["ber"]
@@ -456,22 +496,16 @@ class Sheet:
         self.status = read_status_table(self.spec / "table.md")
         self.replica_status = read_status_table(self.replica_spec / "table.md")
 
-        self.commit = resolve_commit(commit)
+        self.commit, self.how = commit_of_run(self.build / "tulse" / "report.json",
+                                              self.build / "tulse.run", commit)
+        self.replica_commit, self.replica_how = commit_of_run(self.build / "replica" / "report.json",
+                                                              self.build / "replica.run", commit)
         self.checked, self.untracked = check_run(self.report, self.commit)
-        replica_checked, replica_untracked = check_run(self.replica_report, self.commit)
+        replica_checked, replica_untracked = check_run(self.replica_report, self.replica_commit)
         self.checked = sorted(set(self.checked + replica_checked))
         self.untracked = sorted(set(self.untracked + replica_untracked))
-
-        # Without a commit named, the run is put down to HEAD, so a tree that ran with edits is refused.
-        # The reports hash the decks and netlists only, so the configurations and benches count too.
-        if commit == "HEAD":
-            changed = dirty(self.checked + ["signoff", "benches"])
-            if changed:
-                raise InputError("the work tree differs from HEAD in " + ", ".join(changed)
-                                 + ", so the run can't be put down to HEAD; commit first or name the "
-                                 "run's commit with RUN=")
         self.run = f"signoff run {CONFIG} on {self.commit}"
-        self.replica_run = f"signoff run {REPLICA_CONFIG} on {self.commit}"
+        self.replica_run = f"signoff run {REPLICA_CONFIG} on {self.replica_commit}"
 
     def say(self, *lines):
         self.lines.extend(lines)
@@ -517,16 +551,18 @@ class Sheet:
         self.say(
             "## Runs",
             "",
-            table(["run", "configuration", "verdict"], [
-                [self.run, f"`{CONFIG}` ({self.report['name']})", self.report["verdict"]],
+            table(["run", "configuration", "verdict", "commit known from"], [
+                [self.run, f"`{CONFIG}` ({self.report['name']})", self.report["verdict"], self.how],
                 [self.replica_run, f"`{REPLICA_CONFIG}` ({self.replica_report['name']})",
-                 self.replica_report["verdict"]],
+                 self.replica_report["verdict"], self.replica_how],
             ]),
             "",
-            "Signoff's reports record neither the commit nor the time of a run. The commit above is the one "
-            f"given to the generator (`make datasheet RUN={self.commit_given}`). Without RUN it takes HEAD "
-            "and refuses a work tree whose configurations, benches or netlists differ from HEAD. Either way "
-            f"it refuses to write unless each of the {tracked} inputs that the reports hash and that git "
+            "Signoff's reports record neither the commit nor the time of a run, so `make test` writes a "
+            "record beside each report (`build/signoff/NAME.run`: the commit, whether the work tree had "
+            "uncommitted changes, and the report's SHA-256). The generator takes the commit from that "
+            "record, and refuses a report that differs from the recorded one or a run on a modified tree. "
+            "A run made otherwise is named with `make datasheet RUN=COMMIT`. Either way the generator "
+            f"refuses to write unless each of the {tracked} inputs that the reports hash and that git "
             "tracks equals that commit's file. Built inputs are not in git and were not compared: "
             + ", ".join(f"`{name}`" for name in self.untracked) + ".",
             "",
@@ -946,7 +982,7 @@ class Sheet:
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=ROOT / "build" / "signoff", type=pathlib.Path)
-    parser.add_argument("--run", default="HEAD", help="commit of the signoff runs in --build")
+    parser.add_argument("--run", help="commit of the signoff runs in --build, where make test left no record")
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet.md", type=pathlib.Path)
     parser.add_argument("--draws", default=1000, type=int)
     parser.add_argument("--seed", default=1, type=int)

@@ -162,6 +162,66 @@ def test_unknown_commit_is_refused(repo):
         datasheet.resolve_commit("nokit", repo)
 
 
+def head(repo):
+    return subprocess.run(["git", "-C", str(repo), "rev-parse", "HEAD"], capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def write_run(repo, tree="clean", report=b'{"name": "tulse"}', recorded=None):
+    (repo / "report.json").write_bytes(report)
+    digest = hashlib.sha256(recorded if recorded is not None else report).hexdigest()
+    (repo / "tulse.run").write_text(f"commit {head(repo)}\ntree {tree}\nreport {digest}\n")
+    return repo / "report.json", repo / "tulse.run"
+
+
+def test_commit_from_the_record(repo):
+    report, record = write_run(repo)
+    commit, how = datasheet.commit_of_run(report, record, None, repo)
+    assert head(repo).startswith(commit) and how == "recorded by make test"
+    assert datasheet.commit_of_run(report, record, "HEAD", repo)[0] == commit
+
+
+def test_commit_given_without_a_record(repo):
+    (repo / "report.json").write_text("{}")
+    commit, how = datasheet.commit_of_run(repo / "report.json", repo / "tulse.run", "HEAD", repo)
+    assert head(repo).startswith(commit) and how == "given as RUN=HEAD"
+
+
+def test_no_record_and_no_commit_is_refused(repo):
+    (repo / "report.json").write_text("{}")
+    with pytest.raises(datasheet.InputError, match="RUN="):
+        datasheet.commit_of_run(repo / "report.json", repo / "tulse.run", None, repo)
+
+
+def test_replaced_report_is_refused(repo):
+    report, record = write_run(repo, recorded=b'{"name": "earlier"}')
+    with pytest.raises(datasheet.InputError, match="a later run replaced it"):
+        datasheet.commit_of_run(report, record, None, repo)
+
+
+def test_run_on_a_modified_tree_is_refused(repo):
+    report, record = write_run(repo, tree="modified")
+    with pytest.raises(datasheet.InputError, match="uncommitted changes"):
+        datasheet.commit_of_run(report, record, None, repo)
+
+
+def test_commit_against_the_record_is_refused(repo):
+    report, record = write_run(repo)
+    (repo / "bench.sp").write_text("second deck\n")
+    git(repo, "-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-am", "second")
+    with pytest.raises(datasheet.InputError, match="records"):
+        datasheet.commit_of_run(report, record, "HEAD", repo)
+
+
+@pytest.mark.parametrize("text", ["commit abc\ntree clean\n", "commit abc\ntree dirty\nreport 00\n",
+                                  "commit abc\ncommit abd\ntree clean\nreport 00\n", "abc\n"])
+def test_record_garbled(tmp_path, text):
+    path = tmp_path / "tulse.run"
+    path.write_text(text)
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_record(path)
+
+
 # model outputs
 
 def test_histogram_forms():
@@ -194,6 +254,30 @@ def test_model_summary(tmp_path):
     assert datasheet.read_model_summary(path) == {"ber": 2.5e-6}
 
 
+MODEL_STUB = """import argparse, json, pathlib
+parser = argparse.ArgumentParser()
+for name in ("--params", "--ripple", "--draws", "--seed", "--out"):
+    parser.add_argument(name)
+args = parser.parse_args()
+if float(args.ripple) > 0.3:
+    raise SystemExit("ripple out of range")
+out = pathlib.Path(args.out)
+out.mkdir(parents=True, exist_ok=True)
+(out / "summary.json").write_text(json.dumps({"ber": float(args.ripple) * 1e-3}))
+"""
+
+
+def test_model_command_line(tmp_path):
+    with pytest.raises(datasheet.ModelMissing):
+        datasheet.run_model(tmp_path / "params.json", 0.1, 10, 1, tmp_path / "out", root=tmp_path)
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "__main__.py").write_text(MODEL_STUB)
+    rate = datasheet.run_model(tmp_path / "params.json", 0.2, 10, 1, tmp_path / "out", root=tmp_path)
+    assert rate == pytest.approx(2e-4)
+    with pytest.raises(datasheet.InputError, match="failed"):
+        datasheet.run_model(tmp_path / "params.json", 0.5, 10, 1, tmp_path / "out", root=tmp_path)
+
+
 # the whole sheet on the case runs
 
 @pytest.fixture
@@ -204,7 +288,7 @@ def sheet_case(tmp_path, monkeypatch):
     doc.mkdir()
     (doc / "replica_layout.png").write_bytes(b"")
     # the case reports hash no real files, so the run is put down to a fixed commit
-    monkeypatch.setattr(datasheet, "resolve_commit", lambda commit, repo=None: "abc1234")
+    monkeypatch.setattr(datasheet, "commit_of_run", lambda report, record, given, repo=None: ("abc1234", "given"))
     monkeypatch.setattr(datasheet, "check_run",
                         lambda report, commit, repo=None: (["benches/snm.sp"], ["build/cells/tulse_cell.spice"]))
     return build, doc

@@ -214,7 +214,7 @@ make cal CORNER=ss VDD=1.62 TEMP=-20   # start-up calibration alone, with every 
 make margins CORNER=sf   # read SNM and write '1' margin, 40 fixed-seed samples
 make layout extract      # replica layout, DRC, LVS and extraction through signoff extract
 make cross               # calibrate at one end of the range, read at the other (about 35 min)
-make datasheet           # doc/datasheet.md from the signoff runs in build/signoff, made on commit RUN (default HEAD)
+make datasheet           # doc/datasheet.md from the signoff runs of make test (RUN=COMMIT names a run made otherwise)
 make test                # own tests, then signoff run on every configuration
 ```
 
