@@ -422,13 +422,19 @@ def plot_codes(plt, path, codes, model_hists, order):
 
 def plot_ber(plt, path, ripples, rates, draws):
     figure, axis = plt.subplots(figsize=(4, 2.8))
-    floor = 0.1 / draws
-    shown = [rate if rate > 0 else floor for rate in rates]
-    axis.semilogy([1000 * r for r in ripples], shown, color="tab:red")
-    axis.semilogy([1000 * r for r, rate in zip(ripples, rates) if rate > 0],
-                  [rate for rate in rates if rate > 0], "o", color="tab:red", label="errors seen")
-    axis.semilogy([1000 * r for r, rate in zip(ripples, rates) if rate == 0],
-                  [floor for rate in rates if rate == 0], "v", mfc="none", color="tab:red",
+    millivolts = [1000 * ripple for ripple in ripples]
+    seen = [(mv, rate) for mv, rate in zip(millivolts, rates) if rate > 0]
+    none = [mv for mv, rate in zip(millivolts, rates) if rate == 0]
+    if seen:
+        # a rate of zero has no place on a log axis, so those points sit at the floor, unconnected
+        floor = min(rate for _, rate in seen) / 10
+        axis.semilogy([mv for mv, _ in seen], [rate for _, rate in seen], "o-", color="tab:red",
+                      label="errors seen")
+        axis.set_ylim(bottom=floor / 2)
+    else:
+        floor = 0
+    if none:
+        axis.plot(none, [floor] * len(none), "v", mfc="none", color="tab:red",
                   label=f"no error in {draws} draws")
     axis.set_xlabel("ripple, peak to peak (mV)")
     axis.set_ylabel("bit-error rate")
@@ -577,8 +583,8 @@ class Sheet:
         self.say(
             "## Pins",
             "",
-            "The macro is tulse_cal (port mux and calibration) in front of tulse_core. Inputs are captured on "
-            "the rising edge of CLK.",
+            "The macro is tulse_cal (port mux and calibration) in front of tulse_core. Digital pins swing "
+            "between VSS and VDD, and inputs are captured on the rising edge of CLK.",
             "",
             table(["pin", "type", "direction", "function and limits"], [
                 ["CLK", "digital", "in", "clock, 50 MHz in every bench, rising edge active"],
@@ -590,7 +596,8 @@ class Sheet:
                 ["A[3:0]", "digital", "in", "word address"],
                 ["D[15:0]", "digital", "in", "write data"],
                 ["Q[15:0]", "digital", "out", "read data; changes only when a read's sense enable fires, "
-                 "holds until the next read"],
+                 "holds until the next read; loaded in the benches by a sky130_fd_sc_hd__dfxtp_1 D pin and "
+                 "10 fF"],
                 ["READY", "digital", "out", "high once calibration has set the code; the user port is passed "
                  "through from then on"],
                 ["FAULT", "digital", "out", "high if the 1s of the calibration row do not read back or code 0 "
@@ -867,12 +874,15 @@ class Sheet:
             self.say("Not built. The model and its parameters from the model bench at tt are not in this "
                      "tree yet.", "")
             return
-        head = dirty(["model"])
+        changed = dirty(["model"])
+        if changed:
+            raise InputError(f"the model's code differs from HEAD ({', '.join(changed)}), so the sweep would "
+                             "belong to no commit; commit it first")
         plot_ber(self.plt, self.doc / "datasheet_ber.png", MODEL_RIPPLES, rates, self.draws)
         self.say(
             f"The model at tt with its parameters from the model bench ({self.run}), run by the generator "
             f"with {self.draws} draws and seed {self.seed} at each ripple (`python -m model`, model code of "
-            f"{resolve_commit('HEAD')}{' with uncommitted changes' if head else ''}).",
+            f"{resolve_commit('HEAD')}).",
             "",
             "![bit-error rate against ripple](datasheet_ber.png)",
             "",

@@ -19,7 +19,7 @@ The whole-core benches simulate every block as transistors from its netlist, wit
 
 ## Pins
 
-The macro is tulse_cal (port mux and calibration) in front of tulse_core. Inputs are captured on the rising edge of CLK.
+The macro is tulse_cal (port mux and calibration) in front of tulse_core. Digital pins swing between VSS and VDD, and inputs are captured on the rising edge of CLK.
 
 | pin | type | direction | function and limits |
 |---|---|---|---|
@@ -30,7 +30,7 @@ The macro is tulse_cal (port mux and calibration) in front of tulse_core. Inputs
 | WEN | digital | in | low writes, high reads |
 | A[3:0] | digital | in | word address |
 | D[15:0] | digital | in | write data |
-| Q[15:0] | digital | out | read data; changes only when a read's sense enable fires, holds until the next read |
+| Q[15:0] | digital | out | read data; changes only when a read's sense enable fires, holds until the next read; loaded in the benches by a sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF |
 | READY | digital | out | high once calibration has set the code; the user port is passed through from then on |
 | FAULT | digital | out | high if the 1s of the calibration row do not read back or code 0 already fails |
 | CLAMP | digital | out | high if calibration pinned the code at 0 or 7 |
