@@ -238,6 +238,16 @@ def dirty(paths, repo=ROOT):
     return [line[3:] for line in shown.stdout.splitlines()]
 
 
+def last_change(path, commit="HEAD", repo=ROOT):
+    shown = subprocess.run(["git", "-C", str(repo), "log", "-1", "--format=%h", commit, "--", path],
+                           capture_output=True, text=True)
+    return shown.stdout.strip() if shown.returncode == 0 else ""
+
+
+def is_ancestor(older, newer, repo=ROOT):
+    return subprocess.run(["git", "-C", str(repo), "merge-base", "--is-ancestor", older, newer]).returncode == 0
+
+
 RECORD_KEYS = ("commit", "tree", "report")
 
 
@@ -393,6 +403,25 @@ def plot_access(plt, path, delays, access, codes, order):
     plt.close(figure)
 
 
+def plot_rows(plt, path, panels, order):
+    """One bar chart a row: its figure at each corner against its limit."""
+    columns = 4
+    lines = (len(panels) + columns - 1) // columns
+    figure, axes = plt.subplots(lines, columns, figsize=(8, 2.1 * lines), squeeze=False)
+    for axis, (title, unit, values, side, limit) in zip(axes.flat, panels):
+        corners = [corner for corner in order if corner in values]
+        axis.bar(corners, [values[corner] for corner in corners], color="tab:blue")
+        axis.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
+        axis.set_title(f"{title} ({'min' if side == 'min' else 'max'} {number(limit)} {unit})", fontsize=7)
+        axis.set_ylabel(unit)
+        axis.tick_params(labelsize=6)
+    for axis in list(axes.flat)[len(panels):]:
+        axis.axis("off")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_codes(plt, path, codes, model_hists, order):
     panels = 2 if model_hists else 1
     figure, axes = plt.subplots(1, panels, figsize=(5 if panels == 2 else 3, 2.8), squeeze=False)
@@ -486,7 +515,6 @@ class Sheet:
         self.allow_missing_model = allow_missing_model
         self.draws = draws
         self.seed = seed
-        self.commit_given = commit
         self.missing_model = []
         self.lines = []
 
@@ -621,9 +649,10 @@ class Sheet:
         self.say(
             "### Timing",
             "",
-            "Read access runs from the CLK rising edge at the macro's clock pin to Q, for the slowest read of "
-            "the checkerboard pattern after calibration, with the 100 mV ripple on the supplies. Calibration "
-            "takes the cycles given after RST_N rises. Set-up and hold times of the inputs are not "
+            "Read access runs from the rising edge of CLK at the core's clock pin to the last Q bit that "
+            "crosses VDD/2, taken over every read of the checkerboard and its inverse after calibration, "
+            "with the 100 mV ripple on the supplies. The calibration column counts the clock cycles from "
+            "the release of RST_N until READY rises. Set-up and hold times of the inputs are not "
             "characterized.",
             "",
             table(["corner", "CLK to Q (ns)", "CLK to WL (ns)", "WL to SAE (ns)", "SAE to Q (ns)",
@@ -643,8 +672,8 @@ class Sheet:
         self.say(
             "## Operating conditions",
             "",
-            "The supply range is 1.62 to 1.98 V and the temperature range -20 to 85 C, with 1.8 V devices "
-            "only. Every row is judged at the five corners below unless it names fewer.",
+            "The specification's ranges are 1.62 to 1.98 V and -20 to 85 C, with 1.8 V devices only. Every "
+            "row is judged at the five corners below unless it names fewer.",
             "",
             table(["corner", "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"], rows),
             "",
@@ -657,7 +686,7 @@ class Sheet:
 
     def results(self):
         header = ["row", "limit"] + self.order + ["worst", "signoff status", "source"]
-        rows, open_rows = [], []
+        rows, open_rows, panels = [], [], []
         items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
         for row in self.config["spec"]:
             side, limit = limit_of(row)
@@ -674,6 +703,9 @@ class Sheet:
             if item.get("pending"):
                 status = f"open: {item['pending']}"
                 open_rows.append(row["name"])
+            if len(values) > 1 and unit not in ("bits", "flag"):
+                panels.append((row["name"] + (", mean - 3 sigma" if row.get("statistic") else ""), unit,
+                               values, side, limit))
             if values:
                 corner, value = worst(values, side, self.order)
                 worst_text = f"{number(value, 4)} ({corner})"
@@ -713,15 +745,22 @@ class Sheet:
             side, limit = limit_of(row)
             values = per_corner(self.replica_values, row["name"], side)
             corner, value = worst(values, side, self.order)
+            panels.append((row["name"], row.get("unit", ""), values, side, limit))
             replica_rows.append([row["name"], f"{'at least' if side == 'min' else 'at most'} "
                                  f"{number(limit)} {row.get('unit', '')} (project)"]
                                 + [number(values.get(name), 4) for name in self.order]
                                 + [f"{number(value, 4)} ({corner})",
                                    self.replica_status.get(row.get("about", ""), ""), "extracted layout"])
+        plot_rows(self.plt, self.doc / "datasheet_rows.png", panels, self.order)
         self.say(
             f"The replica configuration holds one row of its own ({self.replica_run}):",
             "",
             table(header, replica_rows),
+            "",
+            "The rows measured at more than one corner, each against its limit (dashed), with the sources "
+            "and runs of the tables above:",
+            "",
+            "![rows against their limits](datasheet_rows.png)",
             "",
             "TULSE has no feedback amplifier and no bias circuit, so no stability or bias start-up row "
             "applies. The start-up shown is the calibration after reset (row cal_startup, with cal_clamp "
@@ -956,9 +995,20 @@ class Sheet:
                 ["LVS", lvs],
             ]),
             "",
-            f"Source: extracted layout, {self.replica_run}. The picture is the Magic layout as drawn.",
+            f"Source: extracted layout, {self.replica_run}. {self.picture_text()}",
             "",
         )
+
+    def picture_text(self):
+        picture = last_change("doc/replica_layout.png")
+        script = last_change("layout/tulse_replica.tcl", self.replica_commit)
+        if not picture or not script or dirty(["doc/replica_layout.png"]):
+            return "The picture (`make layout-png`) is not the committed one, so its commit is unknown."
+        if is_ancestor(script, picture):
+            return (f"The picture (`make layout-png`) was committed in {picture}, with or after the last change "
+                    f"of the layout script before the run ({script}).")
+        return (f"The picture (`make layout-png`) was committed in {picture}, before the layout script's last "
+                f"change ({script}), so it may not show the layout that was run.")
 
     def missing(self):
         if not self.missing_model:

@@ -321,7 +321,7 @@ def test_sheet_known_answers(sheet_case):
     assert "1234.5 um²" in text
     assert "Shown are tt and the corner of the least margin (ss)" in text
     assert "no stability or bias start-up row" in text
-    for png in ("datasheet_codes.png", "datasheet_access.png", "datasheet_butterfly.png"):
+    for png in ("datasheet_codes.png", "datasheet_access.png", "datasheet_butterfly.png", "datasheet_rows.png"):
         assert (doc / png).stat().st_size > 1000
     # the model's sections say so plainly and print no figure
     assert text.count("Not built.") == 2

@@ -40,7 +40,7 @@ The macro is tulse_cal (port mux and calibration) in front of tulse_core. Digita
 
 ### Timing
 
-Read access runs from the CLK rising edge at the macro's clock pin to Q, for the slowest read of the checkerboard pattern after calibration, with the 100 mV ripple on the supplies. Calibration takes the cycles given after RST_N rises. Set-up and hold times of the inputs are not characterized.
+Read access runs from the rising edge of CLK at the core's clock pin to the last Q bit that crosses VDD/2, taken over every read of the checkerboard and its inverse after calibration, with the 100 mV ripple on the supplies. The calibration column counts the clock cycles from the release of RST_N until READY rises. Set-up and hold times of the inputs are not characterized.
 
 | corner | CLK to Q (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | calibration (cycles) |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Source: macro bench, transistors, whole core with tulse_cal, tulse_replica extra
 
 ## Operating conditions
 
-The supply range is 1.62 to 1.98 V and the temperature range -20 to 85 C, with 1.8 V devices only. Every row is judged at the five corners below unless it names fewer.
+The specification's ranges are 1.62 to 1.98 V and -20 to 85 C, with 1.8 V devices only. Every row is judged at the five corners below unless it names fewer.
 
 | corner | process | VDD (V) | temperature (C) | resistors | capacitors |
 |---|---|---|---|---|---|
@@ -103,6 +103,10 @@ The replica configuration holds one row of its own (signoff run signoff/replica.
 | row | limit | tt | ss | ff | sf | fs | worst | signoff status | source |
 |---|---|---|---|---|---|---|---|---|---|
 | code_step | at least 2 % (project) | 3.472 | 3.376 | 2.995 | 2.466 | 3.885 | 2.466 (sf) | met | extracted layout |
+
+The rows measured at more than one corner, each against its limit (dashed), with the sources and runs of the tables above:
+
+![rows against their limits](datasheet_rows.png)
 
 TULSE has no feedback amplifier and no bias circuit, so no stability or bias start-up row applies. The start-up shown is the calibration after reset (row cal_startup, with cal_clamp beside it).
 
@@ -175,7 +179,7 @@ The replica path (replica cells in binary groups, load, code switches, detector 
 | DRC | pass |
 | LVS | pass |
 
-Source: extracted layout, signoff run signoff/replica.toml on 2d6436b. The picture is the Magic layout as drawn.
+Source: extracted layout, signoff run signoff/replica.toml on 2d6436b. The picture (`make layout-png`) was committed in 8153de5, with or after the last change of the layout script before the run (8153de5).
 
 ## Not built
 
