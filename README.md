@@ -233,6 +233,7 @@ make layout extract      # replica layout, DRC, LVS and extraction through signo
 make cross               # calibrate at one end of the range, read at the other (about 40 min)
 make caltb               # cocotb testbench and reset test of tulse_cal on Icarus
 make flow                # tulse_cal through the stock OpenROAD flow (about 80 s, work folder build/flow)
+make datasheet           # doc/datasheet.md from the signoff runs of make test (RUN=COMMIT names a run made otherwise)
 make test                # own tests, then signoff run on every configuration
 ```
 
