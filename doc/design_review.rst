@@ -111,7 +111,9 @@ First review
        calibration in every whole-core bench and the extracted replica,
        the CI run of 8106b2d simulates 15.83 us of whole-core time (under
        the 16 us budget) and took 62 min 44 s, inside the 120 minute cut
-       but over the 30 minute aim (design notes).
+       but over the 30 minute aim. With the sim and cal benches at the
+       tighter time-step tolerance, the CI run of 6902f44 took 57 min 1 s
+       (design notes).
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor

@@ -26,6 +26,16 @@ whole-core runs, named with the bench and corner that made them.
   tracked poorly across corners. The calibration cell keeps N6 and narrows
   N2 and N1 to 0.57 um, giving r = 0.635-0.675 over the five corners
   (cellread).
+- **The butterfly's falling sweep shows no hysteresis.** In the snm bench
+  the Schmitt inverter's falling DC sweep gives the same curve as its
+  rising one, to 1e-10 V (signoff run of 2d6436b, tt). ngspice's dc
+  analysis does not keep the state across the snap. A scratch transient
+  ramp of one cell at tt (100 ns each way, Q driven) switches QB at 1.12 V
+  rising and at 0.67 V falling, against 1.02 V in the dc sweep. The lobe of
+  a stored '1' is therefore judged on the rising branch, which can only
+  make it smaller, so rsnm and rsnm_mc as printed are lower bounds. The
+  bench still has to sweep the falling branch in a way that holds the
+  state, and the item stands in `signoff/pending`.
 
 ## Column
 
@@ -151,6 +161,17 @@ is within the 120 minute cut but twice the 30 minute aim. The two waves of
 30-minute macro runs are the length, so the next saving must come from
 the macro bench's own run time (for example its 310 ns of reset and
 calibration at every corner), not from fewer benches.
+
+With the sim and cal benches at `.options trtol=1`, the CI run on a clean
+clone of 6902f44 (`.ci/run` with an empty HOME) took 57 min 1 s (3421 s),
+of which the spec step of `signoff run signoff/tulse.toml` took 3184 s and
+the replica configuration's 181 s. It ran beside other, lighter jobs on the
+machine. The sim run took about 12 minutes, against 9 minutes at the
+default tolerance, and is still shorter than a macro run, so the tighter
+tolerance does not lengthen CI. It ended SIGNOFF PASS for the replica and
+SIGNOFF OPEN for the macro, with every open row on the pending list, and
+the sim bench's access at tt came out 2.13 ns (2.31 ns at the default
+tolerance).
 
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
