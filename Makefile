@@ -18,7 +18,7 @@ PYTHON := $(VENV)/bin/python
 
 CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := $(foreach b,sim macro leak power ripple cal,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
+STIMULI := $(foreach b,sim macro leak power ripple cal model,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
 
 .PHONY: all netlists venv sim cal cross lint cosim margins cellread ripple-window plot test unit signoff-all clean check-corner check-code layout extract layout-png
 

@@ -66,6 +66,11 @@ def sequence_cal():
     return []
 
 
+def sequence_model():
+    # the model bench's transistor read: every bit of the output falls from its power-up 1
+    return [("write", 0, 0x0000), ("read", 0, 0x0000)]
+
+
 def sequence_ripple():
     # the first read, two cycles after the first user edge, is the one whose window the ripple edge
     # is stepped through
@@ -80,6 +85,7 @@ SEQUENCES = {
     "power": sequence_power,
     "ripple": sequence_ripple,
     "cal": sequence_cal,
+    "model": sequence_model,
 }
 
 # benches whose inputs pass through the calibration logic, which calibrates first

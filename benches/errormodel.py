@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the error model over many draws, and one transistor read."""
+
+import json
+import os
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import readcheck  # noqa: E402
+from model import blocks, firing, report  # noqa: E402
+
+RIPPLE_V = 0.1
+DRAWS = 1000
+SEED = 1
+CORE = ["netlist/tulse_array.spice", "netlist/tulse_core.spice", "benches/core_common.spice",
+        "benches/core_drive.spice", "benches/stim/model.spice", "benches/stim/init.spice"]
+EXPECT = ROOT / "benches" / "stim" / "model.expect"
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in
+                ("dir", "header", "netlist", "vdd", "corner", "process", "temp")}
+    except KeyError as error:
+        raise blocks.BlockError(f"{error.args[0]} is not set: run this bench through signoff") from error
+
+
+def transistor_read(corner, code, vdd):
+    """The whole core at the code: errors, access and margin of the read of 0s."""
+    includes = [corner.kit_cells] + corner.periphery + [ROOT / path for path in CORE]
+    text = blocks.render(blocks.DECKS / "read.sp", corner.header, corner.netlist, {"code": code}, includes=includes)
+    blocks.run(corner.directory, "read", text)
+    vectors = blocks.raw(corner.directory, "read.raw")
+    try:
+        ops = readcheck.read_expect(EXPECT)
+        figures, reads = readcheck.check(vectors, ops, vdd, 20e-9)
+        figures["bl_margin_mv"] = readcheck.margin(vectors, reads, vdd, RIPPLE_V)
+    except readcheck.CheckError as error:
+        raise blocks.BlockError(f"transistor read: {error}") from error
+    if "access_ns" not in figures:
+        raise blocks.BlockError("transistor read: no output changed, so there is no access")
+    return figures, float(vectors["time"][-1])
+
+
+def main():
+    started = time.monotonic()
+    env = environment()
+    directory = pathlib.Path(env["dir"])
+    vdd = float(env["vdd"])
+    corner = blocks.Corner(directory, env["header"], env["netlist"], vdd, RIPPLE_V)
+
+    values = blocks.parameters(corner, env["corner"], env["process"], float(env["temp"]))
+    (directory / "params.json").write_text(json.dumps(values, indent=1) + "\n")
+    blocks_done = time.monotonic()
+
+    model = firing.Model(firing.Parameters(values))
+    result = model.run(DRAWS, SEED)
+    code = result.mode_code()
+    # the transistor read falls in the ripple's low phase, so the model is timed there too
+    access_model = model.access(code, vdd - RIPPLE_V / 2) * 1e9
+
+    tran, simulated = transistor_read(corner, code, vdd)
+    access_tran = tran["access_ns"]
+    error_pct = abs(access_model - access_tran) / access_tran * 100
+
+    summary = result.summary()
+    summary.update({
+        "source": "model (numpy draws on block-run parameters), except the entries marked transistors",
+        "corner": env["corner"], "ripple_v": RIPPLE_V, "seed": SEED,
+        "code_for_access": code,
+        "access_model_ns": access_model,
+        "access_tran_ns": access_tran,
+        "access_err_pct": error_pct,
+        "transistors": {"errors": tran["errors"], "access_ns": access_tran,
+                        "bl_margin_mv": tran["bl_margin_mv"], "simulated_ns": simulated * 1e9},
+        "wall_s": {"blocks": blocks_done - started, "total": time.monotonic() - started},
+    })
+    (directory / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    report.histograms(result, directory, f"model, {env['corner']}, {RIPPLE_V * 1e3:.0f} mV ripple")
+
+    print(f"# model bench at {env['corner']}: figures from the model ({DRAWS} draws, seed {SEED}) on block-run")
+    print("# parameters, except access_tran_ns and the tran_ lines, which come from the whole-core transistor read")
+    lines = {
+        "access_model_ns": access_model,
+        "access_tran_ns": access_tran,
+        "access_err_pct": error_pct,
+        "bl_margin_min_mv": summary["least_margin_mv"]["min"],
+        "ber": result.ber,
+        "chosen_code": code,
+        "first_fail_code": int(max(range(firing.CODES + 1), key=lambda k: summary["first_failing_code_histogram"][k])),
+        "fault_dies": summary["fault_dies"],
+        "clamp_dies": summary["clamp_dies"],
+        "tran_errors": tran["errors"],
+        "tran_bl_margin_mv": tran["bl_margin_mv"],
+        "tran_simulated_ns": simulated * 1e9,
+        "c_bl_ff": values["c_bl_f"] * 1e15,
+        "c_rbl_ff": sum(values["c_rbl_mean_f"]) / len(values["c_rbl_mean_f"]) * 1e15,
+        "trip_v": values["trip_v"][1],
+        "cell_sigma_pct": values["cell_sigma_rel"] * 100,
+        "wall_s": time.monotonic() - started,
+    }
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blocks.BlockError, firing.ModelError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Error model of the TULSE read: firing equation, mismatch, ripple and calibration."""

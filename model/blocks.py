@@ -1,0 +1,397 @@
+"""Block runs that give the model its parameters: decks, their figures and the fits."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+sys.path.insert(0, str(ROOT / "benches"))
+
+from readcheck import CheckError, read_raw, trip_voltage  # noqa: E402
+
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PERIPHERY = ["netlist/tulse_gates.spice", "netlist/tulse_ctrl.spice", "netlist/tulse_rowdec.spice",
+             "netlist/tulse_col.spice"]
+KIT_USED = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfxtp_1")
+ARRAY = "netlist/tulse_array.spice"
+CODES = 8
+REPLICA_N0 = 6
+REPLICA_GROUPS = [1, 2, 4]
+SAMPLES = 40
+BITLINE_STEP_V = 0.01
+# bitline levels of the two-point C_BL measure, as shares of the supply
+UPPER_SHARE = 0.9
+LOWER_SHARE = 0.4
+
+_MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s|$)", re.I)
+_FAILED = re.compile(r"^\s*(?:error:\s*measure\s+(\S+)|(\S+)\s*=\s*failed|.*meas\S*\s+\S+\s+(\S+).*failed)", re.I)
+_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                    r"unable to open|could not find include|undefined parameter|too (few|many) parameters", re.I)
+
+
+class BlockError(Exception):
+    pass
+
+
+# decks
+
+def render(template, header, netlist, values, includes=(), samples=0, mismatch=False, inline=(),
+           calibration_cell="tulse_ccell"):
+    """Deck text: the template's title, the corner's header and cells, our includes, the given
+    .param values, any inlined circuit files and the template's body, its sample section repeated
+    `samples` times. @CALCELL@ stands for the cell that the calibration row is built of."""
+    lines = pathlib.Path(template).read_text().splitlines()
+    if not lines:
+        raise BlockError(f"{template} is empty")
+    title, body = lines[0], lines[1:]
+    for path in inline:
+        body = pathlib.Path(path).read_text().splitlines() + body
+    body = [line.replace("@CALCELL@", calibration_cell) for line in body]
+    if "* for each sample" in body:
+        start, end = body.index("* for each sample"), body.index("* end of sample")
+        section = body[start + 1:end]
+        if samples < 1:
+            raise BlockError(f"{template} repeats a sample section but no sample count was given")
+        repeated = [line.replace("@N@", str(index)) for index in range(samples) for line in section]
+        body = body[:start] + repeated + body[end + 1:]
+    deck = [title, f".include {header}"]
+    if mismatch:
+        # The corner header turns mismatch off; this deck draws it on purpose, with the header's seed.
+        deck.append(".param MC_MM_SWITCH=1")
+    deck.append(f".include {netlist}")
+    deck += [f".include {path}" for path in includes]
+    if values:
+        deck.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()))
+    deck += body
+    deck.append(".end")
+    return "\n".join(deck) + "\n"
+
+
+def run(directory, name, text):
+    """Run one deck in ngspice; returns its output, or raises BlockError on any error."""
+    directory = pathlib.Path(directory)
+    deck = directory / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (directory / f"{name}.log").write_text(output)
+    problems = errors(output)
+    if done.returncode != 0 or problems:
+        detail = "; ".join(problems[:3]) or f"exit code {done.returncode}"
+        raise BlockError(f"ngspice failed on {name}: {detail} (see {name}.log)")
+    return output
+
+
+def errors(output):
+    return [line.strip() for line in output.splitlines() if _ERROR.search(line) and not _FAILED.match(line)]
+
+
+def measures(output, names):
+    """The named .meas results printed in an ngspice log. A failed or missing one raises."""
+    found = {}
+    for line in output.splitlines():
+        failed = _FAILED.match(line)
+        if failed:
+            name = next(group for group in failed.groups() if group).lower()
+            if name in names:
+                raise BlockError(f"measure {name} failed")
+            continue
+        match = _MEASURE.match(line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockError(f"no value printed for {', '.join(missing)}")
+    return found
+
+
+def raw(directory, name):
+    try:
+        return read_raw(pathlib.Path(directory) / name)
+    except (CheckError, OSError) as error:
+        raise BlockError(str(error)) from error
+
+
+def vector(vectors, name):
+    try:
+        return vectors[name]
+    except KeyError as error:
+        raise BlockError(f"vector {name} missing from the raw file") from error
+
+
+# figures from the runs
+
+def current_table(vectors, kind, grid, start=1e-9):
+    """Read current (A) of one cell at the grid's bitline levels, from a slow bitline ramp."""
+    time = vector(vectors, "time")
+    level = vector(vectors, f"v(bl_{kind})")
+    current = -vector(vectors, f"i(vbl_{kind})")
+    ramp = time >= start
+    level, current = level[ramp][::-1], current[ramp][::-1]
+    if len(level) < 2 or np.any(np.diff(level) < 0):
+        raise BlockError(f"the {kind} bitline does not fall steadily")
+    if grid[-1] > level[-1] + 1e-9 or grid[0] < level[0] - 1e-9:
+        raise BlockError(f"the {kind} ramp does not cover {grid[0]:.2f}-{grid[-1]:.2f} V")
+    return np.interp(grid, level, current)
+
+
+def integral(grid, current, top, bottom):
+    """int_bottom^top dV / I(V) on the tabulated current, in V/A."""
+    keep = (grid > bottom) & (grid < top)
+    volts = np.concatenate([[bottom], grid[keep], [top]])
+    amps = np.interp(volts, grid, current)
+    if np.any(amps <= 0):
+        raise BlockError("read current is not positive over the bitline's swing")
+    return float(trapezoid(1 / amps, volts))
+
+
+def fit_replica(rwl_to_rbl, cells, rbl_integral):
+    """t(c) = t_gate + C_RBL G / N(c) over the codes: t_gate, the mean C_RBL and each code's C_RBL.
+
+    Each code's own C_RBL reproduces its measured time exactly with the common t_gate.
+    """
+    times = np.asarray(rwl_to_rbl, dtype=float)
+    inverse = rbl_integral / np.asarray(cells, dtype=float)
+    slope, gate = np.polyfit(inverse, times, 1)
+    if slope <= 0:
+        raise BlockError("the replica bitline does not fall faster with more cells")
+    per_code = (times - gate) / inverse
+    return float(gate), float(slope), per_code
+
+
+def bitline_capacitance(upper_time, lower_time, upper_integral, lower_integral):
+    """C_BL from the times (after WL) at which the bitline passes two levels, and the delay from
+    WL to the start of the discharge."""
+    if lower_integral <= upper_integral:
+        raise BlockError("the lower bitline level must lie below the upper one")
+    capacitance = (lower_time - upper_time) / (lower_integral - upper_integral)
+    if capacitance <= 0:
+        raise BlockError("the bitline did not fall between the two levels")
+    return capacitance, upper_time - capacitance * upper_integral
+
+
+def kit_subset(library, path, cells=KIT_USED):
+    """Copy the kit cells that the decks use out of the kit's library, which is slow to parse."""
+    try:
+        lines = pathlib.Path(library).read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"can't read the kit's standard cells: {error}") from error
+    kept, inside, found = [], False, set()
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in cells:
+            inside = True
+            found.add(words[1])
+        if inside:
+            kept.append(line)
+            if words and words[0].lower() == ".ends":
+                inside = False
+    missing = sorted(set(cells) - found)
+    if missing:
+        raise BlockError(f"{', '.join(missing)} not in {library}")
+    pathlib.Path(path).write_text("\n".join([f"* from {library}"] + kept) + "\n")
+    return pathlib.Path(path)
+
+
+def calibration_cell(array_text, row=16):
+    """The cell that the array netlist builds the calibration row of."""
+    names = {line.split()[-1] for line in array_text.splitlines() if re.match(rf"x?r{row}c\d+\s", line.strip(), re.I)}
+    if len(names) != 1:
+        raise BlockError(f"the array netlist builds row {row} of {len(names)} kinds of cell, expected one")
+    return names.pop()
+
+
+def header_seed(text):
+    """The mismatch seed that a signoff header sets (.option seed=N)."""
+    found = re.findall(r"^\s*\.options?\s+.*\bseed\s*=\s*(\d+)", text, re.I | re.M)
+    if len(found) != 1:
+        raise BlockError(f"the header sets {len(found)} seeds, expected one")
+    return int(found[0])
+
+
+# the runs at one corner
+
+class Corner:
+    def __init__(self, directory, header, netlist, vdd, ripple):
+        self.directory = pathlib.Path(directory)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.ripple = ripple
+        self.supplies = [vdd - ripple / 2, vdd, vdd + ripple / 2]
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise BlockError("PDK_ROOT is not set, so the kit's standard cells can't be found")
+        self.kit_cells = kit_subset(pathlib.Path(pdk) / KIT_CELLS, self.directory / "kit_cells.spice")
+        self.periphery = [ROOT / path for path in PERIPHERY]
+        self.seed = header_seed(pathlib.Path(header).read_text())
+        self.calibration_cell = calibration_cell((ROOT / ARRAY).read_text())
+
+    def deck(self, template, name, values, **options):
+        text = render(DECKS / template, self.header, self.netlist, values,
+                      calibration_cell=self.calibration_cell, **options)
+        return run(self.directory, name, text)
+
+    def cells(self):
+        top = self.supplies[-1] + 0.05
+        grid = np.arange(0, top + BITLINE_STEP_V / 2, BITLINE_STEP_V)
+        tables = {kind: [] for kind in ("cell", "ccell", "rcell")}
+        trips = []
+        for index, supply in enumerate(self.supplies):
+            name = f"cells_s{index}"
+            self.deck("cells.sp", name, {"vs": supply, "vtop": top + 0.01})
+            vectors = raw(self.directory, "cells.raw")
+            os.replace(self.directory / "cells.raw", self.directory / f"{name}.raw")
+            for kind in tables:
+                tables[kind].append(current_table(vectors, kind, grid))
+            try:
+                trips.append(trip_voltage(vector(vectors, "time"), vector(vectors, "v(trip_in)"),
+                                          vector(vectors, "v(trip_out)")))
+            except CheckError as error:
+                raise BlockError(f"sense trip at {supply:.3f} V: {error}") from error
+        return grid, {kind: np.array(rows) for kind, rows in tables.items()}, np.array(trips)
+
+    def mismatch(self):
+        self.deck("mismatch.sp", "mismatch", {"vs": self.vdd}, samples=SAMPLES, mismatch=True)
+        vectors = raw(self.directory, "mismatch.raw")
+        time = vector(vectors, "time")
+        at = np.searchsorted(time, 5e-9)
+        figures = {}
+        for kind in ("cell", "ccell", "rcell"):
+            currents = np.array([-vector(vectors, f"i(vbl_{kind}{index})")[at] for index in range(SAMPLES)])
+            if np.ptp(currents) <= 0:
+                raise BlockError(f"every {kind} drew the same current, so mismatch was not applied")
+            figures[f"{kind}_mean_a"] = float(currents.mean())
+            figures[f"{kind}_sigma_rel"] = float(currents.std(ddof=1) / currents.mean())
+        trips = []
+        for index in range(SAMPLES):
+            try:
+                trips.append(trip_voltage(time, vector(vectors, "v(trip_in)"), vector(vectors, f"v(trip_out{index})")))
+            except CheckError as error:
+                raise BlockError(f"sense trip of sample {index}: {error}") from error
+        figures["trip_sigma_v"] = float(np.std(trips, ddof=1))
+        return figures
+
+    def replica(self, trips):
+        """RWL to the replica bitline's crossing of the trip and to SAE (s), by supply and code."""
+        to_rbl, to_sae = [], []
+        for index, (supply, trip) in enumerate(zip(self.supplies, trips)):
+            names = [f"rwl_to_{end}_{code}" for end in ("rbl", "sae") for code in range(CODES)]
+            output = self.deck("replica.sp", f"replica_s{index}", {"vs": supply, "vdet": trip},
+                               includes=[self.kit_cells])
+            found = measures(output, names)
+            for name, value in found.items():
+                if not 0 < value < 5e-9:
+                    raise BlockError(f"{name} = {value:g} at {supply:.3f} V: the measure failed")
+            to_rbl.append([found[f"rwl_to_rbl_{code}"] for code in range(CODES)])
+            to_sae.append([found[f"rwl_to_sae_{code}"] for code in range(CODES)])
+        return np.array(to_rbl), np.array(to_sae)
+
+    def column(self):
+        """Row 0's read: bitline times at the two levels after WL, and SAE to Q (s), by supply."""
+        names = ["bl_upper", "bl_lower", "sae_to_q"]
+        results = []
+        for index, supply in enumerate(self.supplies):
+            values = {"vs": supply, "vupper": UPPER_SHARE * supply, "vlower": LOWER_SHARE * supply,
+                      "row_cal": 0, "sae_delay": 2.5e-9}
+            output = self.deck("column.sp", f"column_s{index}", values, **self.column_options())
+            results.append(measures(output, names))
+        return results
+
+    def sense(self, trips):
+        """Least time from the bitline's crossing of the trip to SAE that still captures a 0 (s),
+        for a cell of row 0 and of the calibration row, by supply."""
+        results = {"cell": [], "ccell": []}
+        for index, (supply, trip) in enumerate(zip(self.supplies, trips)):
+            values = {"vs": supply, "vtrip": trip, "row_cal": 0, "sae_delay": 0.6e-9}
+            output = self.deck("sense.sp", f"sense_s{index}", values, **self.column_options())
+            for row, kind in ((0, "cell"), (1, "ccell")):
+                names = [f"{name}_{row}" for name in ("sense_setup", "q_passing", "sae_delay_passing",
+                                                       "sae_delay_failing")]
+                found = measures(output, names)
+                if found[names[1]] > supply / 2 or not 0 < found[names[2]] < 1.2e-9:
+                    raise BlockError(f"the SAE search for the {kind} at {supply:.3f} V found no capture in 0-1.2 ns")
+                if found[names[3]] <= 0:
+                    raise BlockError(f"the column captured the {kind} with SAE at its wordline at {supply:.3f} V")
+                results[kind].append(found[names[0]])
+        return results
+
+    def column_options(self):
+        return {"includes": [self.kit_cells] + self.periphery, "inline": [DECKS / "column_circuit.spice"]}
+
+    def access(self):
+        names = ["clk_to_wl", "clk_to_rwl", "clk_to_sae"]
+        results = []
+        for index, supply in enumerate(self.supplies):
+            output = self.deck("access.sp", f"access_s{index}", {"vs": supply, "code": 3},
+                               includes=[self.kit_cells] + self.periphery)
+            results.append(measures(output, names))
+        return results
+
+
+def parameters(corner, name, process, temp):
+    """Every block run at the corner, reduced to the model's parameters (SI units)."""
+    grid, currents, trips = corner.cells()
+    spread = corner.mismatch()
+    to_rbl, to_sae = corner.replica(trips)
+    column = corner.column()
+    sense = corner.sense(trips)
+    access = corner.access()
+
+    cells = [REPLICA_N0 + sum(size for bit, size in enumerate(REPLICA_GROUPS) if (code >> bit) & 1)
+             for code in range(CODES)]
+    gates, c_rbl, c_rbl_mean = [], [], []
+    for index, supply in enumerate(corner.supplies):
+        rbl = integral(grid, currents["rcell"][index], supply, trips[index])
+        gate, mean, per_code = fit_replica(to_rbl[index], cells, rbl)
+        gates.append(gate)
+        c_rbl.append(per_code.tolist())
+        c_rbl_mean.append(mean)
+
+    c_bl, wl_on = [], []
+    for index, supply in enumerate(corner.supplies):
+        upper = integral(grid, currents["cell"][index], supply, UPPER_SHARE * supply)
+        lower = integral(grid, currents["cell"][index], supply, LOWER_SHARE * supply)
+        capacitance, delay = bitline_capacitance(column[index]["bl_upper"], column[index]["bl_lower"], upper, lower)
+        c_bl.append(capacitance)
+        wl_on.append(delay)
+
+    slope = np.polyfit(corner.supplies, trips, 1)[0]
+    return {
+        "source": "block runs of the model bench (schematic cells, extracted replica path)",
+        "calibration_cell": corner.calibration_cell,
+        "corner": name, "process": process, "vdd": corner.vdd, "temp": temp, "ripple_v": corner.ripple,
+        "supplies_v": corner.supplies,
+        "bitline_v": grid.tolist(),
+        "cell_current_a": currents["cell"].tolist(),
+        "ccell_current_a": currents["ccell"].tolist(),
+        "rcell_current_a": currents["rcell"].tolist(),
+        "trip_v": trips.tolist(),
+        "trip_slope": float(slope),
+        "mismatch_samples": SAMPLES,
+        "mismatch_seed": corner.seed,
+        **spread,
+        "c_bl_f": float(np.mean(c_bl)),
+        "c_bl_by_supply_f": c_bl,
+        "t_wl_on_s": wl_on,
+        "replica_n0": REPLICA_N0,
+        "replica_groups": REPLICA_GROUPS,
+        "t_gate_s": gates,
+        "c_rbl_f": c_rbl,
+        "c_rbl_mean_f": c_rbl_mean,
+        "rwl_to_rbl_s": to_rbl.tolist(),
+        "rwl_to_sae_s": to_sae.tolist(),
+        "t_detect_s": (to_sae - to_rbl).tolist(),
+        "t_clk_wl_s": [row["clk_to_wl"] for row in access],
+        "t_lead_s": [row["clk_to_wl"] - row["clk_to_rwl"] for row in access],
+        "t_clk_sae_block_s": [row["clk_to_sae"] for row in access],
+        "t_sae_q_s": [row["sae_to_q"] for row in column],
+        "t_sense_cell_s": sense["cell"],
+        "t_sense_ccell_s": sense["ccell"],
+    }
