@@ -20,7 +20,7 @@ CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := $(foreach b,sim macro leak power ripple cal model,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
 
-.PHONY: all netlists venv sim cal cross lint cosim margins cellread ripple-window plot test unit signoff-all clean check-corner check-code layout extract layout-png
+.PHONY: all netlists venv sim cal cross lint cosim margins cellread ripple-window model plot test unit signoff-all clean check-corner check-code layout extract layout-png
 
 all: netlists
 
@@ -133,6 +133,16 @@ cellread: check-corner netlists
 RIPPLE_STEPS := 350.5n,351n,351.5n,352n,352.5n,353n,353.5n
 ripple-window: check-corner netlists venv layout $(COSIM)
 	signoff sim $(CONFIG) ripplewin --corner $(CORNER) -j 4 --at find_window=0 --at ripple_delay=$(RIPPLE_STEPS)
+
+# error model at one corner: the model bench (block runs, 1000 draws, a short transistor read), then
+# the model again on that bench's parameters with ARGS, for example ARGS='--ripple 0.1 --draws 1000'
+MODEL_RUN := build/signoff/tulse.sim.model/spec/model/$(CORNER)
+model: check-corner netlists venv layout
+	@$(PYTHON) -m model --check-args $(ARGS)
+	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
+	  test -f $(MODEL_RUN)/params.json || { echo "the model bench left no $(MODEL_RUN)/params.json"; exit 1; }; \
+	  $(PYTHON) -m model --params $(MODEL_RUN)/params.json --out build/model/$(CORNER) $(ARGS) || exit $$?; \
+	  exit $$status
 
 # read waveforms of one sim run at tt, for the design notes
 plot: netlists venv layout

@@ -6,6 +6,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .firing import CODES  # noqa: E402
@@ -19,6 +20,7 @@ def histograms(result, directory, title):
     figure, (errors, margins) = plt.subplots(1, 2, figsize=(10, 4))
     most = int(result.errors.max())
     errors.hist(result.errors, bins=np.arange(-0.5, most + 1.5, 1), color="tab:red")
+    errors.xaxis.set_major_locator(MaxNLocator(integer=True))
     errors.set_xlabel("bit errors per die (256 reads of 0)")
     errors.set_ylabel("dies")
     errors.set_title(f"BER {result.ber:.3g} over {result.draws} dies")

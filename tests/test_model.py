@@ -1,0 +1,349 @@
+import json
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, cli, firing  # noqa: E402
+
+VDD = 1.8
+SUPPLIES = [1.75, 1.8, 1.85]
+I_CELL, I_CAL, I_REP = 170e-6, 110e-6, 110e-6
+C_BL, C_RBL = 31e-15, 360e-15
+T_GATE, T_DETECT, T_LEAD = 0.2e-9, 0.35e-9, 0.45e-9
+
+
+def parameters(**changes):
+    """Block-run parameters with constant read currents, so every time has a closed form."""
+    grid = np.round(np.arange(0, 1.95, 0.01), 4).tolist()
+    data = {
+        "corner": "test", "vdd": VDD, "ripple_v": 0.1, "supplies_v": SUPPLIES, "bitline_v": grid,
+        "cell_current_a": [[I_CELL] * len(grid)] * 3,
+        "ccell_current_a": [[I_CAL] * len(grid)] * 3,
+        "rcell_current_a": [[I_REP] * len(grid)] * 3,
+        "trip_v": [0.9, 0.9, 0.9],
+        "cell_sigma_rel": 0.0, "ccell_sigma_rel": 0.0, "rcell_sigma_rel": 0.0, "trip_sigma_v": 0.0,
+        "c_bl_f": C_BL, "t_wl_on_s": [0.0] * 3,
+        "t_gate_s": [T_GATE] * 3, "c_rbl_f": [[C_RBL] * 8] * 3, "t_detect_s": [[T_DETECT] * 8] * 3,
+        "t_clk_wl_s": [1.1e-9] * 3, "t_lead_s": [T_LEAD] * 3, "t_sae_q_s": [0.26e-9] * 3,
+        "t_sense_cell_s": [0.1e-9] * 3, "t_sense_ccell_s": [0.1e-9] * 3,
+        "replica_n0": 6, "replica_groups": [1, 2, 4],
+    }
+    data.update(changes)
+    return data
+
+
+def model(**changes):
+    return firing.Model(firing.Parameters(parameters(**changes)))
+
+
+def steady_sense(code, vdd=VDD):
+    """WL to SAE with constant currents: t_gate + C_RBL (VDD - V_det) / (N I_rep) + t_detect - t_lead."""
+    return T_GATE + C_RBL * (vdd - 0.9) / ((6 + code) * I_REP) + T_DETECT - T_LEAD
+
+
+def calibration_slack(code):
+    """SAE less the calibration cell's crossing of the trip, at a code."""
+    return steady_sense(code) - C_BL * (VDD - 0.9) / I_CAL
+
+
+# firing equation
+
+def test_sense_time_has_the_closed_form():
+    steady = firing._steady(model(), VDD)
+    for code in (0, 3, 7):
+        sense, v1, v2 = steady.sense_time(code, 6 + code, 0.0, 0.0)
+        assert float(sense) == pytest.approx(steady_sense(code), rel=2e-3)
+        assert float(v1) == float(v2) == VDD
+
+
+def test_more_replica_cells_fire_sooner():
+    steady = firing._steady(model(), VDD)
+    times = [float(steady.sense_time(code, 6 + code, 0.0, 0.0)[0]) for code in range(8)]
+    assert all(later < earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_bitline_falls_at_i_over_c():
+    m = model()
+    level = m.bitline_at(m.cell, 0.1e-9, 1.0, VDD)
+    assert float(level) == pytest.approx(VDD - I_CELL * 0.1e-9 / C_BL, abs=2e-3)
+    # a cell twice as strong discharges twice as far
+    level = m.bitline_at(m.cell, 0.1e-9, 2.0, VDD)
+    assert float(level) == pytest.approx(VDD - 2 * I_CELL * 0.1e-9 / C_BL, abs=2e-3)
+
+
+def test_margin_is_trip_less_bitline_and_capture_needs_the_setup():
+    m = model()
+    crossing = C_BL * (VDD - 0.9) / I_CELL
+    margin, captured = m.read(m.cell, 0.1e-9, VDD, VDD, 1.0, 0.0)
+    assert float(margin) == pytest.approx(0.9 - (VDD - I_CELL * 0.1e-9 / C_BL), abs=2e-3)
+    assert float(margin) < 0 and not captured
+    _, captured = m.read(m.cell, crossing + 0.1e-9 + 5e-12, VDD, VDD, 1.0, 0.0)
+    assert captured
+    # below the trip at SAE, but too late for the register
+    margin, captured = m.read(m.cell, crossing + 0.1e-9 - 5e-12, VDD, VDD, 1.0, 0.0)
+    assert float(margin) > 0 and not captured
+
+
+def test_column_trip_offset_moves_the_margin_with_its_sign():
+    m = model()
+    base, _ = m.read(m.cell, 0.3e-9, VDD, VDD, 1.0, 0.0)
+    raised, _ = m.read(m.cell, 0.3e-9, VDD, VDD, 1.0, 0.02)
+    assert float(raised - base) == pytest.approx(0.02, abs=1e-6)
+
+
+def test_falling_edge_between_crossing_and_sae_costs_the_trip_step():
+    m = model(trip_v=[0.87, 0.9, 0.93])
+    dies = firing.Dies.nominal(m.p)
+    chosen = np.array([3])
+    sense = steady_sense(3, 1.85)
+    # the window from the replica bitline's crossing to SAE is t_detect long
+    inside = np.full((1, 16), sense - T_DETECT / 2 - firing.RIPPLE_EDGE_S / 2)
+    after = np.full((1, 16), sense + 1e-9)
+    margin_inside, _ = m.read_rows(dies, chosen, inside, np.ones((1, 16), bool))
+    margin_after, _ = m.read_rows(dies, chosen, after, np.ones((1, 16), bool))
+    assert float((margin_after - margin_inside).max()) == pytest.approx(0.06, abs=2e-3)
+    assert float((margin_after - margin_inside).min()) == pytest.approx(0.06, abs=2e-3)
+
+
+# calibration rule
+
+def calibrate_with_slack_between(code):
+    """A model whose calibration cells just fail at the given code (8: at none)."""
+    if code == 0:
+        setup = calibration_slack(0) + 20e-12
+    elif code == 8:
+        setup = calibration_slack(7) - 20e-12
+    else:
+        setup = (calibration_slack(code) + calibration_slack(code - 1)) / 2
+    m = model(t_sense_ccell_s=[setup] * 3, ripple_v=0.1)
+    m.ripple = 0.0
+    return m
+
+
+@pytest.mark.parametrize("first, chosen, fault, clamp", [(5, 3, False, False), (2, 0, False, False),
+                                                         (0, 0, True, False), (1, 0, False, True),
+                                                         (8, 7, False, True)])
+def test_calibration_rule(first, chosen, fault, clamp):
+    m = calibrate_with_slack_between(first)
+    dies = firing.Dies.nominal(m.p)
+    found_first, found_chosen = m.calibrate(dies, np.zeros(1))
+    result = firing.Result(found_first, found_chosen, np.zeros(1), np.zeros(1, int))
+    assert (int(found_first[0]), int(found_chosen[0])) == (first, chosen)
+    assert (bool(result.fault[0]), bool(result.clamp[0])) == (fault, clamp)
+
+
+@pytest.mark.parametrize("column", [0, 15])
+def test_one_weak_calibration_cell_fails_the_read_in_any_column(column):
+    m = calibrate_with_slack_between(5)
+    dies = firing.Dies.nominal(m.p)
+    dies.calibration[0, column] = 0.8
+    first, chosen = m.calibrate(dies, np.zeros(1))
+    assert int(first[0]) < 5
+
+
+@pytest.mark.parametrize("row, column", [(0, 0), (15, 15)])
+def test_weakest_user_cell_sets_the_least_margin_wherever_it_is(row, column):
+    m = model()
+    m.ripple = 0.0
+    dies = firing.Dies.nominal(m.p)
+    late = np.full((1, 16), 1e-6)
+    nominal, _ = m.read_rows(dies, np.array([7]), late, np.zeros((1, 16), bool))
+    dies.user[0, row, column] = 0.5
+    weak, _ = m.read_rows(dies, np.array([7]), late, np.zeros((1, 16), bool))
+    assert float(weak.min()) < float(nominal.min()) - 0.05
+    assert np.unravel_index(int(weak[0].argmin()), (16, 16)) == (row, column)
+
+
+@pytest.mark.parametrize("order", [[0.5, 0.3], [0.3, 0.5]])
+def test_summary_takes_the_least_margin_in_either_order(order):
+    result = firing.Result(np.array([5, 5]), np.array([3, 3]), np.array(order), np.array([0, 2]))
+    summary = result.summary()
+    assert summary["least_margin_mv"]["min"] == pytest.approx(300)
+    assert summary["ber"] == pytest.approx(2 / 512)
+    assert summary["chosen_code_histogram"][3] == 2
+
+
+def test_draws_with_mismatch_are_repeatable_and_spread():
+    m = model(cell_sigma_rel=0.03, ccell_sigma_rel=0.03, rcell_sigma_rel=0.03, trip_sigma_v=0.007,
+              t_sense_ccell_s=[(calibration_slack(4) + calibration_slack(5)) / 2] * 3)
+    first = m.run(200, seed=3)
+    again = m.run(200, seed=3)
+    assert np.array_equal(first.chosen, again.chosen)
+    assert np.array_equal(first.least_margin, again.least_margin)
+    assert len(set(first.first_fail.tolist())) > 1
+
+
+# inputs that must fail
+
+def test_missing_parameter_fails():
+    data = parameters()
+    del data["c_bl_f"]
+    with pytest.raises(firing.ModelError, match="c_bl_f"):
+        firing.Parameters(data)
+
+
+@pytest.mark.parametrize("key, value", [("c_bl_f", "31f"), ("trip_v", [0.9, 0.9]), ("t_lead_s", [1, None, 2]),
+                                        ("cell_current_a", [[0.0] * 195] * 3), ("supplies_v", [1.8, 1.75, 1.85])])
+def test_garbled_parameter_fails(key, value):
+    with pytest.raises(firing.ModelError):
+        firing.Parameters(parameters(**{key: value}))
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(firing.ModelError, match="can't read"):
+        firing.load(CASES / "model_params_garbled.json")
+
+
+def test_supply_outside_the_block_runs_fails():
+    m = model()
+    with pytest.raises(firing.ModelError, match="outside"):
+        m.p.at(m.p.trip, 1.9)
+
+
+# command line
+
+def write_parameters(tmp_path, **changes):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(parameters(**changes)))
+    return path
+
+
+def test_cli_writes_summary_and_histograms(tmp_path, capsys):
+    params = write_parameters(tmp_path, t_sense_ccell_s=[(calibration_slack(4) + calibration_slack(5)) / 2] * 3)
+    out = tmp_path / "out"
+    assert cli.main(["--params", str(params), "--ripple", "0.1", "--draws", "20", "--seed", "1", "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    assert "ber = 0" in printed and "from the model" in printed
+    summary = json.loads((out / "summary.json").read_text())
+    assert summary["draws"] == 20 and summary["chosen_code_histogram"][3] == 20
+    assert (out / "bit_errors.png").stat().st_size > 0 and (out / "codes.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("arguments", [["--draws", "0"], ["--draws", "-5"], ["--draws", "ten"],
+                                       ["--ripple", "abc"], ["--ripple", "-0.1"], ["--ripple", "nan"]])
+def test_cli_refuses_bad_arguments(arguments, tmp_path):
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["--params", str(write_parameters(tmp_path)), "--out", str(tmp_path), *arguments])
+    assert stopped.value.code == 2
+
+
+def test_cli_refuses_more_ripple_than_the_block_runs_cover(tmp_path, capsys):
+    assert cli.main(["--params", str(write_parameters(tmp_path)), "--ripple", "0.2", "--out", str(tmp_path)]) == 2
+    assert "ripple" in capsys.readouterr().err
+
+
+def test_cli_refuses_a_missing_parameter_file(tmp_path, capsys):
+    assert cli.main(["--params", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 2
+    assert "can't read" in capsys.readouterr().err
+
+
+def test_module_runs_from_the_shell(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "model", "--check-args", "--draws", "0"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and "at least 1" in done.stderr
+
+
+# block-run output
+
+def test_measures_reads_values_and_refuses_failed_or_missing_ones():
+    log = (CASES / "model_meas.log").read_text()
+    found = blocks.measures(log, ["bl_upper", "bl_lower", "sae_to_q", "rwl_to_rbl_0"])
+    assert found == {"bl_upper": 3.832615e-11, "bl_lower": 2.071672e-10, "sae_to_q": 2.589942e-10,
+                     "rwl_to_rbl_0": 7.07222e-10}
+    with pytest.raises(blocks.BlockError, match="cross"):
+        blocks.measures(log, ["bl_upper", "cross"])
+    with pytest.raises(blocks.BlockError, match="no value"):
+        blocks.measures(log, ["clk_to_wl"])
+
+
+def test_errors_in_a_log_are_found():
+    assert blocks.errors("Error: unknown subckt: xfoo\nbl_upper = 1e-11\n") == ["Error: unknown subckt: xfoo"]
+    assert blocks.errors((CASES / "model_meas.log").read_text()) == []
+
+
+def test_render_repeats_the_sample_section_and_draws_mismatch(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("Title\nv1 a 0 1\n* for each sample\nx@N@ a b@N@ @CALCELL@\n* end of sample\n.tran 1n 2n\n")
+    text = blocks.render(template, "/h.spice", "/n.spice", {"vs": 1.8}, samples=2, mismatch=True,
+                         calibration_cell="tulse_cell")
+    lines = text.splitlines()
+    assert lines[0] == "Title" and lines[-1] == ".end"
+    assert lines.index(".include /h.spice") < lines.index(".param MC_MM_SWITCH=1") < lines.index(".include /n.spice")
+    assert "x0 a b0 tulse_cell" in lines and "x1 a b1 tulse_cell" in lines and ".param vs=1.8" in lines
+    with pytest.raises(blocks.BlockError):
+        blocks.render(template, "/h.spice", "/n.spice", {})
+
+
+def test_calibration_cell_comes_from_the_array_netlist():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_array.py")], capture_output=True, text=True)
+    assert blocks.calibration_cell(done.stdout) == "tulse_ccell"
+    assert blocks.calibration_cell(done.stdout, row=3) == "tulse_cell"
+    mixed = done.stdout.replace("xr16c5 BL5 WL16 WWL16 VDDA VSS tulse_ccell", "xr16c5 BL5 WL16 WWL16 VDDA VSS tulse_cell")
+    with pytest.raises(blocks.BlockError, match="2 kinds"):
+        blocks.calibration_cell(mixed)
+    with pytest.raises(blocks.BlockError):
+        blocks.calibration_cell("* empty\n")
+
+
+def test_header_seed():
+    assert blocks.header_seed(".param vdd=1.8\n.option seed=7 \n.temp 25\n") == 7
+    with pytest.raises(blocks.BlockError):
+        blocks.header_seed(".temp 25\n")
+
+
+def test_kit_subset_copies_only_the_named_cells(tmp_path):
+    path = blocks.kit_subset(CASES / "kit_cells_sample.spice", tmp_path / "kit.spice", ["sky130_fd_sc_hd__buf_2"])
+    text = path.read_text()
+    assert ".subckt sky130_fd_sc_hd__buf_2 " in text and "inv_1" not in text and text.count(".ends") == 1
+    with pytest.raises(blocks.BlockError, match="buf_4"):
+        blocks.kit_subset(CASES / "kit_cells_sample.spice", tmp_path / "kit.spice", ["sky130_fd_sc_hd__buf_4"])
+
+
+def ramp_vectors(current):
+    time = np.linspace(0, 41e-9, 2051)
+    level = np.interp(time, [0, 1e-9, 41e-9], [1.91, 1.91, 0.0])
+    return {"time": time, "v(bl_cell)": level, "i(vbl_cell)": -current(level)}
+
+
+def test_current_table_samples_the_ramp():
+    vectors = ramp_vectors(lambda level: 100e-6 * level)
+    grid = np.arange(0, 1.91, 0.01)
+    assert blocks.current_table(vectors, "cell", grid) == pytest.approx(100e-6 * grid, abs=1e-9)
+    with pytest.raises(blocks.BlockError, match="cover"):
+        blocks.current_table(vectors, "cell", np.arange(0, 2.0, 0.01))
+    with pytest.raises(blocks.BlockError, match="missing"):
+        blocks.current_table(vectors, "ccell", grid)
+
+
+def test_integral_of_a_constant_current():
+    grid = np.arange(0, 1.91, 0.01)
+    assert blocks.integral(grid, np.full(len(grid), 100e-6), 1.8, 0.9) == pytest.approx(0.9 / 100e-6, rel=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.integral(grid, np.zeros(len(grid)), 1.8, 0.9)
+
+
+def test_replica_fit_recovers_gate_delay_and_load():
+    cells = np.array([6, 7, 8, 9, 10, 11, 12, 13])
+    times = 0.2e-9 + 360e-15 * 8000.0 / cells
+    gate, mean, per_code = blocks.fit_replica(times, cells, 8000.0)
+    assert gate == pytest.approx(0.2e-9, rel=1e-6) and mean == pytest.approx(360e-15, rel=1e-6)
+    assert per_code == pytest.approx(np.full(8, 360e-15), rel=1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_replica(times[::-1], cells, 8000.0)
+
+
+def test_bitline_capacitance_from_two_crossings():
+    upper, lower = 0.18 / 170e-6, 1.08 / 170e-6
+    capacitance, delay = blocks.bitline_capacitance(10e-12 + 31e-15 * upper, 10e-12 + 31e-15 * lower, upper, lower)
+    assert capacitance == pytest.approx(31e-15, rel=1e-9) and delay == pytest.approx(10e-12, rel=1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.bitline_capacitance(0.2e-9, 0.1e-9, upper, lower)
+    with pytest.raises(blocks.BlockError):
+        blocks.bitline_capacitance(0.1e-9, 0.2e-9, lower, upper)

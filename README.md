@@ -11,7 +11,9 @@ calibrates that code at start-up against a row of deliberately weak cells.
 This tree holds the whole circuit as transistors, the calibration logic in
 SystemVerilog (run inside ngspice through d_cosim and Verilator) and the
 drawn replica path, whose extracted netlist every whole-core bench
-simulates. The error model, the calibration logic's cocotb bench, reset
+simulates. An error model in Python works the read's firing equation over
+many dies, with mismatch, ripple and the calibration, on parameters from
+block runs at the same corner. The calibration logic's cocotb bench, reset
 test and OpenROAD flow, and the datasheet are not built yet (see
 `signoff/pending`).
 
@@ -98,6 +100,8 @@ replica, 100 mV ripple running through the calibration).
 | `rtl/tulse_cal.sv` | calibration logic and port mux |
 | `benches/*.sp` | ngspice benches; `benches/stim/` is written by `scripts/gen_stimulus.py` |
 | `benches/cal/tulse_cal_cosim.v` | tulse_cal behind the vectors that d_cosim takes |
+| `model/` | error model: firing equation, draws, calibration rule, histograms, `python -m model` |
+| `benches/errormodel.py`, `benches/model/*.sp` | the model bench: its block decks, the model's draws and its transistor read |
 
 ngspice's Verilator shim sets input bits with a C int shift, so no input
 vector may be wider than 32 bits. tulse_cal's 41 input bits therefore reach
@@ -214,6 +218,7 @@ make cal CORNER=ss VDD=1.62 TEMP=-20   # start-up calibration alone, with every 
 make margins CORNER=sf   # read SNM and write '1' margin, 40 fixed-seed samples
 make layout extract      # replica layout, DRC, LVS and extraction through signoff extract
 make cross               # calibrate at one end of the range, read at the other (about 35 min)
+make model CORNER=ss ARGS='--ripple 0.1 --draws 1000'   # model bench, then the model on its parameters
 make test                # own tests, then signoff run on every configuration
 ```
 

@@ -370,3 +370,122 @@ supply (ss, 1.98 V, -20 C) and at fast and hot with the low supply (ff,
 
 Every block works and meets its rows there, so no row was added for the
 crossings.
+
+## Error model
+
+The error model (`model/`, numpy and scipy) works the read's firing
+equation over many dies, with every device's mismatch and the supply
+ripple, and runs the calibration's rule on each die. Its parameters come
+from block runs that the model bench (`benches/errormodel.py`) makes at
+the same corner. Every figure in this section comes from the model unless
+it says transistors.
+
+A read of 0 discharges its bitline from the supply. For a cell of current
+factor a (its own mismatch draw, 1 for a nominal cell), the bitline passes
+a level V at
+
+    t_BL(V) = t_on + (C_BL / a) * integral from V to VDD of dV / I_cell(V)
+
+after WL, with I_cell(V) the cell's read current against its bitline level
+from a block run, so the cell leaving saturation near ground is included.
+The replica fires SAE at
+
+    t_SAE(c) = t_gate + (C_RBL(c) / A(c)) * integral from V_det to VDD of dV / I_rep(V) + t_detect(c) - t_lead
+
+where A(c) sums the current factors of the N(c) = 6 + c replica cells
+switched in and V_det is the detector's trip with its own offset. A column
+captures a 0 only if its bitline crossed that column's own trip at least
+t_sense before SAE. The margin that the specification's row judges is the
+column's trip less the bitline at SAE.
+
+The ripple enters as two supply values. The supply at the replica
+bitline's crossing (V1) sets the precharge level, every read current,
+t_gate, t_lead and the trips at the crossing, and the supply at SAE (V2)
+sets t_detect and the trip that the margin is taken against. Both come from
+the bench's square ripple (100 mV, 7.3 MHz, 200 ps edges), found in three
+fixed-point steps. A falling edge between the crossing and SAE therefore
+costs the trip's step, about 63 mV at tt (the trip moves 0.63 V/V there).
+
+Each die draws its 256 user cells, its 16 calibration cells, its 13
+replica cells, its detector and the 16 columns' sense inverters. The
+calibration reads its row at codes 0 to 7 one cycle apart, on a ripple
+phase drawn for the die, and keeps k - 2 for a first failing code k (FAULT
+if code 0 fails, CLAMP if k is 1 or no code fails). Every user cell is
+then read as 0 at the chosen code. Each row's read gets one ripple edge,
+falling or rising, drawn uniformly from 200 ps before RWL rises to 200 ps
+after SAE, so the bit-error rate is that of reads with an edge in them, a
+stress rather than the patch's rate. Not modelled: reads of 1, the
+calibration's first read of 1s, drift between calibration and use (the
+cross runs cover it), and mismatch of the logic delays.
+
+### Block runs
+
+The bench simulates each block through the corner's header and netlist from
+signoff, at the corner's supply and 50 mV either side, and writes what it
+finds to `params.json`. The calibration row's cell is taken from the array
+netlist, so a change to the array generator reaches the model.
+
+| deck (`benches/model/`) | what it gives |
+|---|---|
+| cells.sp | read current against bitline level of the cell, the calibration row's cell and the replica cell, sense trip |
+| mismatch.sp | 40 instances of each cell and of the sense inverter, each its own mismatch draw with the header's fixed seed: current sigma, trip sigma |
+| replica.sp | the extracted replica path at each code: RWL to the replica bitline's crossing of the trip and to SAE, fitted to t_gate and C_RBL(c), t_detect |
+| column.sp | one column with its 17 cells: C_BL from two bitline crossings, t_on, SAE to Q |
+| sense.sp | SAE bisected against a cell of row 0 and of row 16: t_sense of each |
+| access.sp | control block and decoder with their loads: CLK to WL and t_lead (RWL to WL) |
+| read.sp | the whole core at the model's code, a write of 0s and a read of them (90 ns) |
+
+The header turns mismatch off at a corner run (MC_MM_SWITCH = 0) and sets
+`.option seed=1`. The mismatch deck sets MC_MM_SWITCH = 1 after the header,
+so each of its instances draws its own sample from that fixed seed. The
+model's access is CLK to WL, plus t_SAE at the code, plus SAE to Q, at the
+ripple's low level, where the transistor read falls. The transistor read
+runs at `.options trtol=1`, because the default tolerance moved the sense
+register's capture in the cross runs.
+
+### Failures met
+
+- **No code failed at tt (CLAMP on every die), while the macro bench's
+  calibration fails at code 5.** The first model counted a read as failed
+  only when the bitline was still above the trip at SAE. The skewed
+  inverter and the sense register need the bitline to cross the trip well
+  before SAE, so the transistors fail a calibration read with the
+  calibration bitline at 631 mV, about 270 mV below the trip (replica
+  section above). The sense deck now bisects SAE against each kind of cell
+  and finds that it must come 0.142 ns after a calibration cell's bitline
+  crosses the trip at tt, and 0.107 ns for a normal cell. The model then
+  puts the first failure at code 5 on 728 of 1000 dies and at 4 on 269
+  (model bench at tt), as the macro bench's calibration (code 5).
+- **The replica runs took 9 s a code, 3.7 minutes a corner.** Each deck
+  parsed the kit's whole standard-cell library and ran at a 2 ps step cap.
+  The bench now copies the three kit cells that it uses into its run
+  folder and runs every code in one deck by alterparam, at a 20 ps cap.
+  Against the 2 ps cap, a 50 ps cap moved the crossing and SAE times by
+  less than 3 ps (tt, code 3, scratch runs).
+- **A calibration row of normal cells does not bring the model's margin
+  under 150 mV.** With the planted fault (the calibration row built of
+  tulse_cell, `tests/faults/calibration_row_normal.patch`) applied to a
+  scratch copy, the block runs and the model at the five corners (no
+  transistor read) end the calibration at code 7 with CLAMP on 999 or
+  1000 of 1000 dies, and the bit-error rate rises to 0.023 % (ss),
+  0.13 % (ff), 0.45 % (tt), 9.7 % (fs) and 10.9 % (sf). The least margin
+  stays at 476 (tt), 530 (ss), 507 (ff), 469 (sf) and 317 mV (fs). Even at
+  code 7, SAE comes so long after a normal cell's bitline crosses the trip
+  that the bitline is far below it at SAE. What fails is the capture,
+  which needs the crossing t_sense before SAE, and the voltage at SAE does
+  not show it. The row bl_margin_model therefore cannot catch this fault.
+  The fault entry stays, and stands in `signoff/pending`. The model's
+  CLAMP count (`clamp_dies`) and bit errors, which the bench prints, do
+  move with it.
+
+### Results
+
+Model bench at the five corners (`signoff sim signoff/tulse.toml model
+--corner C` on this tree, one run at a time): 1000 draws with seed 1 and
+100 mV of ripple, and one transistor read of 0s after a write at the
+code that most dies chose (90 ns of whole core, schematic array with the
+extracted replica path). The access and margin of the last two columns
+come from that transistor read, all the others from the model.
+
+| corner | chosen code (dies) | first failing code | BER | least margin (mV) | access, model (ns) | access, transistors (ns) | error (%) | margin, transistors (mV) | wall (s) |
+|---|---|---|---|---|---|---|---|---|---|
