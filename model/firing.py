@@ -79,19 +79,24 @@ class Parameters:
         self.groups = [int(size) for size in _array(data, "replica_groups")]
         self.ripple = float(_array(data, "ripple_v"))
         self.vdd = float(_array(data, "vdd"))
-        if min(self.c_bl, self.c_rbl.min(), self.trip_sigma + 1, min(self.sigma.values()) + 1) <= 0:
-            raise ModelError("a capacitance or sigma is not positive")
+        if self.c_bl <= 0 or np.any(self.c_rbl <= 0):
+            raise ModelError("a bitline capacitance is not positive")
+        if self.trip_sigma < 0 or min(self.sigma.values()) < 0:
+            raise ModelError("a mismatch sigma is negative")
 
     def cells(self, code):
         """Replica cells switched in at a code: N0 plus the groups of its set bits."""
         return self.n0 + sum(size for bit, size in enumerate(self.groups) if (code >> bit) & 1)
 
+    def check_supply(self, supply):
+        supply = np.asarray(supply, dtype=float)
+        if np.any(supply < self.supplies[0] - 1e-9) or np.any(supply > self.supplies[-1] + 1e-9):
+            raise ModelError(f"supply outside the block runs' {self.supplies[0]:.3f}-{self.supplies[-1]:.3f} V")
+        return supply
+
     def at(self, table, supply):
         """A supply-indexed table interpolated at the given supplies (arrays broadcast)."""
-        supply = np.asarray(supply, dtype=float)
-        low, high = self.supplies[0] - 1e-9, self.supplies[-1] + 1e-9
-        if np.any(supply < low) or np.any(supply > high):
-            raise ModelError(f"supply outside the block runs' {self.supplies[0]:.3f}-{self.supplies[-1]:.3f} V")
+        supply = self.check_supply(supply)
         table = np.asarray(table)
         index = np.clip(np.searchsorted(self.supplies, supply) - 1, 0, len(self.supplies) - 2)
         weight = (supply - self.supplies[index]) / (self.supplies[index + 1] - self.supplies[index])
@@ -123,8 +128,7 @@ class Discharge:
             self.integral.append((volts, rising[-1] - rising))
 
     def level_index(self, supply):
-        supply = np.asarray(supply, dtype=float)
-        self.parameters.at(self.parameters.trip, supply)
+        supply = self.parameters.check_supply(supply)
         return np.clip(np.rint((supply - self.levels[0]) / LEVEL_STEP_V).astype(int), 0, len(self.levels) - 1)
 
     def integral_to(self, supply, level):

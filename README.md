@@ -141,7 +141,8 @@ trtol=1 reads correctly. The other CI benches were not rerun at trtol=1.
 | wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
 | leakage (array) | 1 uA | 0.039 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
 | active_power | 0.5 mW | 0.268 mW (tt) | tt only | whole core |
-| model_access, bl_margin_model | | open | | the model is not built |
+| model_access | 10 % | 3.9 % (ss) | 1.9-3.9 % | model against the model bench's own transistor read |
+| bl_margin_model | 150 mV | 620 mV (sf) | 620-779 mV | model, 1000 dies with mismatch and ripple |
 | cal_bench, cal_reset | | open | | the cocotb bench and reset test are not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | | open | | the OpenROAD flow is not built |
 
@@ -204,10 +205,19 @@ replica), the replica's least code step is 3.33 and 3.14 %, and rsnm_mc
 and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
 the full table.
 
+The model rows come from the model bench (`signoff sim signoff/tulse.toml
+model --corner C`, one run at each corner between commit 69f0d64 and the
+one that records them, over which the model changed only in its input
+checks and plot labels), not yet from a CI run. The model's access is CLK to WL and SAE to Q from
+block runs plus its own WL to SAE, against one 90 ns whole-core read at
+the code that the model chose. The design notes give the per-corner table,
+the chosen and first failing codes, and how the model is built.
+
 `signoff/pending` lists what is still open: the cross runs at the
-tighter time-step tolerance, the model, the calibration logic's cocotb bench, reset test and
-flow, the datasheet, and the two planted faults that wait for the model
-and the logic bench.
+tighter time-step tolerance, the calibration logic's cocotb bench, reset
+test and flow, the datasheet, the planted logic fault that waits for the
+logic bench, and the planted calibration-row fault, which the model's
+margin row does not catch (the design notes give the figures).
 
 ## Use
 

@@ -128,10 +128,11 @@ of reset and calibration before its first user edge.
 | leak (ff, stored 0s then 1s) | 2 | 670 | 1.34 |
 | power (tt) | 1 | 810 | 0.81 |
 | ripplewin (ss and sf, search run then judged run) | 4 | 430 | 1.72 |
-| total | 15 | | 15.83 |
+| model (five corners, five reruns with the planted fault) | 10 | 90 | 0.90 |
+| total | 25 | | 16.73 |
 
 Running the ripple-window row at all five corners would add 2.58 us
-(18.41 us in all), so CI runs it at sf and ss, where its margin is least
+(19.31 us in all, with the model), so CI runs it at sf and ss, where its margin is least
 (617 and 627 mV against 660-721 mV at the other corners, signoff run of
 2d6436b at all five corners). The cal bench (330 ns) is not in CI, because
 no row uses it.
@@ -484,8 +485,27 @@ Model bench at the five corners (`signoff sim signoff/tulse.toml model
 --corner C` on this tree, one run at a time): 1000 draws with seed 1 and
 100 mV of ripple, and one transistor read of 0s after a write at the
 code that most dies chose (90 ns of whole core, schematic array with the
-extracted replica path). The access and margin of the last two columns
-come from that transistor read, all the others from the model.
+extracted replica path). The columns marked transistors come from that
+read, the others from the model. The wall time is that of the whole bench
+at one corner, on one core beside other jobs.
 
-| corner | chosen code (dies) | first failing code | BER | least margin (mV) | access, model (ns) | access, transistors (ns) | error (%) | margin, transistors (mV) | wall (s) |
+| corner | chosen code (dies) | first failing code (dies) | BER | least margin (mV) | access, model (ns) | access, transistors (ns) | access error (%) | margin, transistors (mV) | wall (s) |
 |---|---|---|---|---|---|---|---|---|---|
+| tt | 2 (269), 3 (728), 4 (3) | 4 (269), 5 (728), 6 (3) | 0 | 720 | 1.99 | 2.04 | 2.8 | 691 | 341 |
+| ss | 2 (3), 3 (335), 4 (660), 5 (2) | 4 (3), 5 (335), 6 (660), 7 (2) | 0 | 689 | 3.33 | 3.46 | 3.9 | 651 | 395 |
+| ff | 2 (171), 3 (827), 4 (2) | 4 (171), 5 (827), 6 (2) | 0 | 779 | 1.45 | 1.49 | 2.5 | 732 | 388 |
+| sf | 2 (6), 3 (573), 4 (419), 5 (2) | 4 (6), 5 (573), 6 (419), 7 (2) | 0 | 620 | 2.79 | 2.85 | 1.9 | 607 | 371 |
+| fs | 1 (13), 2 (982), 3 (5) | 3 (13), 4 (982), 5 (5) | 0 | 735 | 2.65 | 2.75 | 3.5 | 747 | 344 |
+
+Both rows hold at every corner: the model's access lies within 1.9-3.9 %
+of the transistors' (row 10 %), always a little short, and its least
+margin over 1000 dies is 620-779 mV (row 150 mV). No die raised FAULT or
+CLAMP, and no read of 0 failed. The transistor reads had no errors. On
+most dies the model's first failing code is the macro bench's (5) at tt
+and ff. At ss it is 6 (the macro run gave 5, the cal bench 6), at sf 5
+against 4 and at fs 4 against 5, so the chosen code differs by one there.
+
+Of the bench's wall time, the block runs take 175-190 s a corner and the
+transistor read the rest. With five corners and the planted fault's five
+reruns, CI gains ten such runs of 6-7 minutes on one core each, 0.90 us
+of whole core in all (see the CI time table above).
