@@ -7,6 +7,8 @@ import pathlib
 import sys
 import time
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -92,7 +94,7 @@ def main():
         "bl_margin_min_mv": summary["least_margin_mv"]["min"],
         "ber": result.ber,
         "chosen_code": code,
-        "first_fail_code": int(max(range(firing.CODES + 1), key=lambda k: summary["first_failing_code_histogram"][k])),
+        "first_fail_code": int(np.argmax(summary["first_failing_code_histogram"])),
         "fault_dies": summary["fault_dies"],
         "clamp_dies": summary["clamp_dies"],
         "tran_errors": tran["errors"],
