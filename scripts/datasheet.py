@@ -24,9 +24,9 @@ CODES = range(8)
 # model is one edit. Histograms are a list of counts indexed by code, or a {code: count} map.
 MODEL_KEYS = {
     "ber": "ber",
-    "chosen_hist": "chosen_code_hist",
-    "first_fail_hist": "first_fail_code_hist",
-    "margin": "bl_margin_min_mv",
+    "chosen_hist": "chosen_code_histogram",
+    "first_fail_hist": "first_failing_code_histogram",
+    "margin": "least_margin_mv",
     "access_model": "access_model_ns",
     "access_tran": "access_tran_ns",
     "access_err": "access_err_pct",
@@ -314,8 +314,8 @@ def limit_of(row):
 
 # model outputs
 
-def histogram(value, where):
-    """Counts by code 0..7 from a list or a {code: count} map."""
+def histogram(value, where, extra=0):
+    """Counts by code 0..7 from a list or a {code: count} map, plus `extra` trailing counts in a list."""
     if isinstance(value, dict):
         try:
             counts = {int(code): count for code, count in value.items()}
@@ -324,8 +324,8 @@ def histogram(value, where):
         if not set(counts) <= set(CODES):
             raise InputError(f"{where}: histogram codes {sorted(counts)} outside 0..7")
         value = [counts.get(code, 0) for code in CODES]
-    if not isinstance(value, list) or len(value) != len(CODES):
-        raise InputError(f"{where}: histogram is not 8 counts")
+    if not isinstance(value, list) or len(value) != len(CODES) + extra:
+        raise InputError(f"{where}: histogram is not {len(CODES) + extra} counts")
     if any(not isinstance(count, (int, float)) or count < 0 or count != int(count) for count in value):
         raise InputError(f"{where}: histogram counts {value} are not whole numbers")
     if sum(value) == 0:
@@ -347,9 +347,12 @@ def read_model_summary(path, keys=("ber",)):
         if name not in summary:
             raise InputError(f"{path}: no '{name}'")
         if key.endswith("_hist"):
-            figures[key] = histogram(summary[name], f"{path}: {name}")
+            # the first failing code has a ninth count, for dies on which no code failed
+            figures[key] = histogram(summary[name], f"{path}: {name}", 1 if key == "first_fail_hist" else 0)
             continue
         value = summary[name]
+        if key == "margin" and isinstance(value, dict):
+            value = value.get("min")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise InputError(f"{path}: {name} = {value!r} is not a number")
         figures[key] = float(value)
@@ -832,9 +835,10 @@ class Sheet:
         if model_hists:
             self.say(
                 "Across mismatch draws the model chooses the codes below (counts of draws by chosen code, "
-                f"and of first failing code from 0 to 7). Source: model, bench {MODEL_BENCH}; {self.run}.",
+                f"and of first failing code from 0 to 7, then the dies on which no code failed). Source: model, "
+                f"bench {MODEL_BENCH}; {self.run}.",
                 "",
-                table(["corner"] + [f"code {code}" for code in CODES] + ["first failing code 0..7"],
+                table(["corner"] + [f"code {code}" for code in CODES] + ["first failing code 0..7, none"],
                       model_rows),
                 "",
             )

@@ -339,7 +339,8 @@ def write_model(build, corner, summary):
 def model_summary(**changes):
     keys = datasheet.MODEL_KEYS
     summary = {keys["ber"]: 0.0, keys["chosen_hist"]: [0, 0, 10, 80, 10, 0, 0, 0],
-               keys["first_fail_hist"]: [0, 0, 0, 0, 10, 80, 10, 0], keys["margin"]: 420.0,
+               keys["first_fail_hist"]: [0, 0, 0, 0, 10, 80, 10, 0, 0],
+               keys["margin"]: {"min": 420.0, "median": 600.0},
                keys["access_model"]: 2.2, keys["access_tran"]: 2.1, keys["access_err"]: 4.76}
     summary.update(changes)
     return summary
@@ -351,7 +352,7 @@ def test_sheet_reads_the_model(sheet_case):
         write_model(build, corner, model_summary())
     make(build, doc, allow=True).write()
     text = (doc / "datasheet.md").read_text()
-    assert "| tt | 0 | 0 | 10 | 80 | 10 | 0 | 0 | 0 | 0 0 0 0 10 80 10 0 |" in text
+    assert "| tt | 0 | 0 | 10 | 80 | 10 | 0 | 0 | 0 | 0 0 0 0 10 80 10 0 0 |" in text
     assert "| fs | 2.2 | 2.1 | 4.76 | 420 | 0 |" in text
     # the sweep still waits for the model's command line
     assert text.count("Not built.") == 1

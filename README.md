@@ -11,10 +11,12 @@ calibrates that code at start-up against a row of deliberately weak cells.
 This tree holds the whole circuit as transistors, the calibration logic in
 SystemVerilog (run inside ngspice through d_cosim and Verilator) and the
 drawn replica path, whose extracted netlist every whole-core bench
-simulates. The calibration logic also has a cocotb testbench and a reset
-test on Icarus, and goes through the stock OpenROAD flow on
-sky130_fd_sc_hd. The error model and the datasheet are not built yet (see
-`signoff/pending`).
+simulates. An error model in Python works the read's firing equation over
+many dies, with mismatch, ripple and the calibration, on parameters from
+block runs at the same corner. The calibration logic also has a cocotb
+testbench and a reset test on Icarus, and goes through the stock OpenROAD
+flow on sky130_fd_sc_hd. What is still open stands in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -101,6 +103,8 @@ replica, 100 mV ripple running through the calibration).
 | `benches/cal/tulse_cal_cosim.v` | tulse_cal behind the vectors that d_cosim takes |
 | `benches/caltb/` | cocotb testbench and reset test of tulse_cal, with the behavioural macro |
 | `flow/` | OpenROAD flow configuration, constraints, corner report and figures of tulse_cal |
+| `model/` | error model: firing equation, draws, calibration rule, histograms, `python -m model` |
+| `benches/errormodel.py`, `benches/model/*.sp` | the model bench: its block decks, the model's draws and its transistor read |
 
 ngspice's Verilator shim sets input bits with a C int shift, so no input
 vector may be wider than 32 bits. tulse_cal's 41 input bits therefore reach
@@ -141,7 +145,8 @@ rerun at trtol=1.
 | wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
 | leakage (array) | 1 uA | 0.039 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
 | active_power | 0.5 mW | 0.268 mW (tt) | tt only | whole core |
-| model_access, bl_margin_model | | open | | the model is not built |
+| model_access | 10 % | 3.9 % (ss) | 1.9-3.9 % | model against the model bench's own transistor read |
+| bl_margin_model | 150 mV | 620 mV (sf) | 620-779 mV | model, 1000 dies with mismatch and ripple |
 | cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
 | cal_reset | 0 outputs | 0 unknown after reset | no corner | logic, Icarus |
 | flow_violations | 0 | 0 (DRC plus antenna) | | routed logic |
@@ -219,8 +224,17 @@ replica), the replica's least code step is 3.33 and 3.14 %, and rsnm_mc
 and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
 the full table.
 
-`signoff/pending` lists what is still open: the model, the datasheet, and
-the planted fault that waits for the model.
+The model rows come from the model bench (`signoff sim signoff/tulse.toml
+model --corner C`, one run at each corner between commit 69f0d64 and the
+one that records them, over which the model changed only in its input
+checks and plot labels), not yet from a CI run. The model's access is CLK to WL and SAE to Q from
+block runs plus its own WL to SAE, against one 90 ns whole-core read at
+the code that the model chose. The design notes give the per-corner table,
+the chosen and first failing codes, and how the model is built.
+
+`signoff/pending` lists what is still open: the datasheet, the snm bench's
+falling sweep, and the planted calibration-row fault, which the model's
+margin row does not catch (the design notes give the figures).
 
 ## Use
 
@@ -234,6 +248,7 @@ make cross               # calibrate at one end of the range, read at the other 
 make caltb               # cocotb testbench and reset test of tulse_cal on Icarus
 make flow                # tulse_cal through the stock OpenROAD flow (about 80 s, work folder build/flow)
 make datasheet           # doc/datasheet.md from the signoff runs of make test (RUN=COMMIT names a run made otherwise)
+make model CORNER=ss ARGS='--ripple 0.1 --draws 1000'   # model bench, then the model on its parameters
 make test                # own tests, then signoff run on every configuration
 ```
 
