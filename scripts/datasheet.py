@@ -32,7 +32,8 @@ MODEL_KEYS = {
     "access_err": "access_err_pct",
 }
 MODEL_BENCH = "model"
-MODEL_RIPPLES = (0.0, 0.05, 0.1, 0.15, 0.2)
+# the block runs cover VDD +- 50 mV, and the model refuses a wider ripple
+MODEL_RIPPLES = (0.0, 0.025, 0.05, 0.075, 0.1)
 
 # how each bench simulates the macro, beyond what its run folder says
 BENCH_KIND = {
@@ -389,7 +390,7 @@ def plot_setup():
 
 
 def plot_access(plt, path, delays, access, codes, order):
-    figure, axis = plt.subplots(figsize=(5, 3.2))
+    figure, axis = plt.subplots(figsize=(6.2, 3.2))
     for corner in order:
         line, = axis.plot(list(CODES), [delays[corner][code] for code in CODES], marker="o", markersize=3,
                           label=f"{corner}, RWL to SAE")
@@ -400,7 +401,7 @@ def plot_access(plt, path, delays, access, codes, order):
     axis.set_ylabel("ns")
     axis.set_xticks(list(CODES))
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=6, ncol=2)
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1))
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -415,7 +416,7 @@ def plot_rows(plt, path, panels, order):
         corners = [corner for corner in order if corner in values]
         axis.bar(corners, [values[corner] for corner in corners], color="tab:blue")
         axis.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
-        axis.set_title(f"{title} ({'min' if side == 'min' else 'max'} {number(limit)} {unit})", fontsize=7)
+        axis.set_title(f"{title} ({'min' if side == 'min' else 'max'} {number(limit)} {unit})", fontsize=6)
         axis.set_ylabel(unit)
         axis.tick_params(labelsize=6)
     for axis in list(axes.flat)[len(panels):]:
@@ -925,7 +926,9 @@ class Sheet:
         self.say(
             f"The model at tt with its parameters from the model bench ({self.run}), run by the generator "
             f"with {self.draws} draws and seed {self.seed} at each ripple (`python -m model`, model code of "
-            f"{resolve_commit('HEAD')}).",
+            f"{resolve_commit('HEAD')}). The block runs take the supply 50 mV either side of the corner's, "
+            "so the sweep ends at 100 mV peak to peak. Every read of a draw carries one ripple edge inside "
+            "its window, so these rates are a stress figure, not the rate of a die in the field.",
             "",
             "![bit-error rate against ripple](datasheet_ber.png)",
             "",
@@ -938,12 +941,13 @@ class Sheet:
         values = per_corner(self.values, "rsnm", "min")
         weakest, _ = worst(values, "min", self.order)
         shown = ["tt"] + ([weakest] if weakest != "tt" else [])
-        curves, rows = {}, []
+        curves, rows, zero_binds = {}, [], True
         for corner in self.order:
             folder = self.spec / "snm" / corner
             lobes = read_figures(folder / "post.log", ["rsnm0_mv", "rsnm1_mv", "rsnm_mv"])
             rows.append([corner, number(lobes["rsnm0_mv"], 4), number(lobes["rsnm1_mv"], 4),
                          number(lobes["rsnm_mv"], 4)])
+            zero_binds = zero_binds and lobes["rsnm0_mv"] <= lobes["rsnm1_mv"]
             if corner in shown:
                 try:
                     curves[corner] = (snm.read_curve(folder / "snm_schmitt_up.txt"),
@@ -956,7 +960,12 @@ class Sheet:
         same_text = ""
         if same:
             same_text = (f" At {' and '.join(same)} the two sweep directions of the Schmitt inverter gave the "
-                         "same curve within 1 mV.")
+                         "same curve within 1 mV, because ngspice's dc analysis does not hold the state across "
+                         "the snap. A transient ramp shows the hysteresis, so the stored '1' lobe, judged on the "
+                         "rising branch, is understated.")
+            if zero_binds:
+                same_text += (" At every corner the read SNM rests on the stored '0' lobe, which the rising "
+                              "branch bounds correctly.")
         self.say(
             "## Read stability",
             "",
