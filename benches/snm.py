@@ -14,7 +14,8 @@ def read_curve(path):
     points = []
     with open(path) as handle:
         lines = handle.read().splitlines()
-    if not lines or not lines[0].split() or lines[0].split()[0].lower() != "v-sweep":
+    # a dc sweep names its input v-sweep, and the falling branch's ramp q_sweep
+    if not lines or not lines[0].split() or lines[0].split()[0].lower() not in ("v-sweep", "q_sweep"):
         raise CurveError(f"{path}: no vector names on the first line")
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()

@@ -53,3 +53,25 @@ def test_garbled_line_fails(tmp_path, capsys):
 def test_missing_curve_fails(tmp_path, capsys):
     write_curve(tmp_path / "snm_schmitt_up.txt", step_curve(0.9))
     assert snm.main(str(tmp_path)) != 0
+
+
+def test_falling_ramp_reads_like_a_sweep(tmp_path, capsys):
+    # the falling branch comes from a transient: q_sweep runs downwards and repeats its first level
+    write_curve(tmp_path / "snm_schmitt_up.txt", step_curve(0.9))
+    ramp = [(TOP, 0.0)] * 3 + step_curve(0.6)[::-1]
+    lines = [" q_sweep         v(x1.qb)"] + [f" {x:.10e}  {y:.10e}" for x, y in ramp]
+    (tmp_path / "snm_schmitt_down.txt").write_text("\n".join(lines) + "\n")
+    write_curve(tmp_path / "snm_inverter.txt", step_curve(0.9))
+    assert snm.main(str(tmp_path)) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # stored '1' lobe: inverter trip 0.9 over a falling trip of 0.6 leaves 0.9 V, so the '0' lobe binds
+    assert float(figures["rsnm1_mv"]) == pytest.approx(900, abs=10)
+    assert float(figures["rsnm_mv"]) == pytest.approx(900, abs=10)
+
+
+def test_unknown_sweep_name_fails(tmp_path):
+    path = tmp_path / "curve.txt"
+    lines = [" time            v(x1.qb)"] + [f" {x:.10e}  {y:.10e}" for x, y in step_curve(0.9)]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(snm.CurveError):
+        snm.read_curve(path)

@@ -26,16 +26,18 @@ whole-core runs, named with the bench and corner that made them.
   tracked poorly across corners. The calibration cell keeps N6 and narrows
   N2 and N1 to 0.57 um, giving r = 0.635-0.675 over the five corners
   (cellread).
-- **The butterfly's falling sweep shows no hysteresis.** In the snm bench
-  the Schmitt inverter's falling DC sweep gives the same curve as its
-  rising one, to 1e-10 V (signoff run of 2d6436b, tt). ngspice's dc
-  analysis does not keep the state across the snap. A scratch transient
-  ramp of one cell at tt (100 ns each way, Q driven) switches QB at 1.12 V
-  rising and at 0.67 V falling, against 1.02 V in the dc sweep. The lobe of
-  a stored '1' is therefore judged on the rising branch, which can only
-  make it smaller, so rsnm and rsnm_mc as printed are lower bounds. The
-  bench still has to sweep the falling branch in a way that holds the
-  state, and the item stands in `signoff/pending`.
+- **The butterfly's falling sweep showed no hysteresis.** In the snm
+  bench the Schmitt inverter's falling DC sweep gave the same curve as its
+  rising one, to 1e-10 V (signoff run of 2d6436b, tt), because ngspice's
+  dc analysis does not keep the state across the snap. A transient ramp of
+  one cell at tt (100 ns each way, Q driven) switches QB at 1.12 V rising
+  and 0.67 V falling (scratch run). The falling branch is now a 20 us ramp
+  from the stored '1' (a 2 us ramp moved its trip by 9 mV). With it the
+  stored '1' lobe grows from 554.5 to 555.4 mV at sf and from 704.7 to
+  709.7 mV at tt, and rsnm, which the stored '0' lobe sets, keeps 303.3 and
+  372.5 mV; rsnm_mc at sf keeps 217.7 mV (`signoff sim signoff/tulse.toml
+  snm --corner sf`, 40 samples, and at tt). The falling trip is 0.73 V at
+  tt and 0.54 V at sf, against 0.90 and 0.55 V rising.
 
 ## Column
 
@@ -138,8 +140,13 @@ of reset and calibration before its first user edge.
 | leak (ff, stored 0s then 1s) | 2 | 670 | 1.34 |
 | power (tt) | 1 | 810 | 0.81 |
 | ripplewin (ss and sf, search run then judged run) | 4 | 430 | 1.72 |
-| model (five corners, five reruns with the planted fault) | 10 | 90 | 0.90 |
-| total | 25 | | 16.73 |
+| model (five corners, two fault entries at five corners each) | 15 | 90 | 1.35 |
+| total | 30 | | 17.18 |
+
+The model bench takes the whole-core total over the 16 us budget, by
+1.18 us. Its runs are short and fit beside the macro runs, so the wall
+time, which two waves of macro runs set, is what the CI run below
+records.
 
 Running the ripple-window row at all five corners would add 2.58 us
 (19.31 us in all, with the model), so CI runs it at sf and ss, where its margin is least
@@ -607,9 +614,12 @@ register's capture in the cross runs.
   that the bitline is far below it at SAE. What fails is the capture,
   which needs the crossing t_sense before SAE, and the voltage at SAE does
   not show it. The row bl_margin_model therefore cannot catch this fault.
-  The fault entry stays, and stands in `signoff/pending`. The model's
+  The fault entry stays as a listed miss in `signoff/pending`. The model's
   CLAMP count (`clamp_dies`) and bit errors, which the bench prints, do
-  move with it.
+  move with it. So the model comes with a row of the project's own,
+  cal_clamp_model (`model.clamp_dies` at most 0 at every corner, the
+  model's counterpart of cal_clamp), and a second entry of the same patch
+  (`calibration_row_normal_clamp`) is aimed at that row.
 
 ### Results
 
@@ -638,6 +648,6 @@ and ff. At ss it is 6 (the macro run gave 5, the cal bench 6), at sf 5
 against 4 and at fs 4 against 5, so the chosen code differs by one there.
 
 Of the bench's wall time, the block runs take 175-190 s a corner and the
-transistor read the rest. With five corners and the planted fault's five
-reruns, CI gains ten such runs of 6-7 minutes on one core each, 0.90 us
-of whole core in all (see the CI time table above).
+transistor read the rest. With five corners and the two fault entries'
+five reruns each, CI gains fifteen such runs of 6-7 minutes on one core
+each, 1.35 us of whole core in all (see the CI time table above).
