@@ -22,9 +22,12 @@ CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := $(foreach b,sim macro leak power ripple cal model,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
 
-.PHONY: all netlists venv sim cal cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-code check-model-args layout extract layout-png model datasheet
+.PHONY: all setup netlists venv sim cal cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-code check-model-args layout extract layout-png model datasheet
 
 all: netlists
+
+# what a fresh clone needs before any make target below: netlists, stimuli, venv, replica layout, cosim model
+setup: netlists venv layout $(COSIM)
 
 venv: $(VENV)/.done
 

@@ -35,8 +35,10 @@ First review
        block runs, schematic). After the start-up calibration the macro
        bench reads with code 3 (code 2 at sf), with neither FAULT nor CLAMP,
        and macro.bl_margin_mv is least at sf with 608 mV (signoff run of
-       2d6436b, extracted replica). The model and its histogram are not yet
-       built.
+       2d6436b, extracted replica). The model bench's 1000 dies choose
+       codes 2-4 at tt (first failing code 5 on 728 dies), and its least
+       margin over the draws is 620-779 mV against 150 mV (row
+       bl_margin_model, model bench at each corner, design notes).
    * - 2
      - The column latch was transparent while SAE was high, and SAE fell only
        after precharge began, so a weak '0' bitline recovered through the open
@@ -162,7 +164,9 @@ Second reading of the plan
        VDD at SAE at the ripple's low level: 684 (tt), 627 (ss), 721 (ff),
        617 (sf) and 660 mV (fs) against 150 mV (signoff run of 2d6436b,
        extracted replica). CI runs the row at sf and ss, where it is least.
-       The model's part is not built yet and is listed.
+       The model takes the supply at the replica bitline's crossing and at
+       SAE apart and draws the edge's time across each read, from 200 ps
+       before RWL to 200 ps after SAE (design notes, error model).
    * - 2
      - r covers 30 C or 90 mV of drift, while a die calibrated at 1.98 V and
        85 C can be read at 1.62 V and -20 C, and the planned cross-check
@@ -234,6 +238,8 @@ which the plan dropped, so the fix is the read timing that was built.
        509ac3d, extracted replica): all ten cases pass with 585-844 mV of
        bitline margin and zero errors. On 2d6436b two cases had failed on
        the sim bench's coarse time steps, which the sim and cal decks now
-       avoid with ``.options trtol=1``. The
-       model's part (bl_margin_min_mv over 1000 draws with the sigma from
-       a fixed-seed cell run) is not yet built and is listed.
+       avoid with ``.options trtol=1``. The model's part,
+       bl_margin_min_mv over 1000 draws with the cell sigma from a
+       fixed-seed run of 40 cells, is 620-779 mV at the five corners
+       (model bench). The model does not cover drift between calibration
+       and use, which the cross runs cover.

@@ -238,7 +238,14 @@ margin row does not catch (the design notes give the figures).
 
 ## Use
 
+A fresh clone is set up once with `make setup` (netlists from the xschem
+cells, stimuli, the Python venv, the replica layout and the Verilator
+model of tulse_cal). The targets below then run at one corner each. A bad
+argument (an unknown corner, a code outside 0..7, a draw count that is not
+a positive whole number) stops with a message before any simulation.
+
 ```
+make setup               # once, on a fresh clone
 make sim                 # whole macro, tt 1.8 V 25 C, code 3
 make sim CORNER=ss VDD=1.62 TEMP=-20 CODE=4
 make cal CORNER=ss VDD=1.62 TEMP=-20   # start-up calibration alone, with every calibration read
