@@ -76,7 +76,7 @@ A calibration that stops at its first failing code takes 11 or 12 clock
 cycles after reset at the five corners, and 14 when no code fails, so the
 benches that calibrate wait 14 cycles before their first user edge. The
 table gives the first failing code and the chosen code at each corner from
-the macro bench (signoff run of 2d6436b, transistors with the extracted
+the macro bench (CI run of a8f12cf, transistors with the extracted
 replica, 100 mV ripple running through the calibration).
 
 | corner | first failing code | chosen code |
@@ -113,14 +113,15 @@ output vector.
 
 ## Results
 
-Unless a line says otherwise, every figure below comes from one signoff
-run of commit 2d6436b (`signoff run -j 6 signoff/tulse.toml`): transistor
-benches of the whole core with the extracted replica path (capacitance
-only) and the kit's standard cells, or cell benches on the schematic. Every
-whole-core bench calibrates first and then reads at the code it chose, with
-the 100 mV ripple on VDD. Rows hold at all five corners unless the corner
-column names fewer. The ripple-window row ran at all five corners in that
-run; CI now runs it at sf and ss.
+Unless a line says otherwise, every figure below comes from the CI run of
+commit a8f12cf (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+on each configuration): transistor benches of the whole core with the
+extracted replica path (capacitance only) and the kit's standard cells,
+cell benches on the schematic, the model bench, and the logic's bench and
+flow. Every whole-core bench calibrates first and then reads at the code
+it chose, with the 100 mV ripple on VDD. Rows hold at all five corners
+unless the corner column names fewer. The datasheet (`doc/datasheet.md`,
+written by `make datasheet` from that run) gives every row per corner.
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -147,6 +148,7 @@ rerun at trtol=1.
 | active_power | 0.5 mW | 0.268 mW (tt) | tt only | whole core |
 | model_access | 10 % | 3.9 % (ss) | 1.9-3.9 % | model against the model bench's own transistor read |
 | bl_margin_model | 150 mV | 620 mV (sf) | 620-779 mV | model, 1000 dies with mismatch and ripple |
+| cal_clamp_model (own row) | 0 dies | 0 | 0 at all five | model, 1000 dies |
 | cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
 | cal_reset | 0 outputs | 0 unknown after reset | no corner | logic, Icarus |
 | flow_violations | 0 | 0 (DRC plus antenna) | | routed logic |
@@ -168,11 +170,10 @@ first cut's 0.6 pF replica load took about 2 pJ of 5.6 pJ.
 
 ### Calibration logic
 
-The last five rows above come from `signoff sim signoff/tulse.toml caltb`
-and `signoff sim signoff/tulse.toml flow` on b9d070c, not from the signoff
-run of 2d6436b. The testbench runs 14 cases around a behavioural macro
+The testbench runs 14 cases around a behavioural macro
 whose calibration row fails from a given first failing code on, and the
-planted fault of one code of back-off makes 9 of them miss. The routed
+planted fault of one code of back-off makes 9 of them miss (CI run of
+a8f12cf). The routed
 block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 50 MHz, has the following size.
 
@@ -188,7 +189,7 @@ The design notes list the cases and the failures met on the way.
 
 The replica path (`layout/tulse_replica.tcl`, `doc/replica_layout.png`)
 takes 1343 um² (signoff's area figure) and passes DRC and netgen LVS
-(`signoff run signoff/replica.toml` on 2d6436b, SIGNOFF PASS, with the
+(`signoff run signoff/replica.toml` in the CI run of a8f12cf, SIGNOFF PASS, with the
 planted fault of two swapped code wires failing LVS). On its
 capacitance-only extraction every code fires SAE sooner than the one
 before it at the five corners. The least step is 3.47 % (tt), 3.38 % (ss),
@@ -224,17 +225,38 @@ replica), the replica's least code step is 3.33 and 3.14 %, and rsnm_mc
 and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
 the full table.
 
-The model rows come from the model bench (`signoff sim signoff/tulse.toml
-model --corner C`, one run at each corner between commit 69f0d64 and the
-one that records them, over which the model changed only in its input
-checks and plot labels), not yet from a CI run. The model's access is CLK to WL and SAE to Q from
-block runs plus its own WL to SAE, against one 90 ns whole-core read at
-the code that the model chose. The design notes give the per-corner table,
-the chosen and first failing codes, and how the model is built.
+### Error model
 
-`signoff/pending` lists what is still open: the datasheet, the snm bench's
-falling sweep, and the planted calibration-row fault, which the model's
-margin row does not catch (the design notes give the figures).
+The model (`model/`, bench `model`) works the read's firing equation over
+1000 dies at each corner, with every cell's, detector's and sense
+inverter's mismatch and one ripple edge drawn across each read, on
+parameters from block runs that the bench makes at that corner. Its
+access is CLK to WL and SAE to Q from block runs plus its own WL to SAE,
+against one 90 ns whole-core read at the code that most dies chose. The
+figures below come from the model except the transistor column (CI run
+of a8f12cf).
+
+| corner | chosen code (most dies) | bit-error rate | least margin (mV) | access, model / transistors (ns) |
+|---|---|---|---|---|
+| tt | 3 | 0 | 720 | 1.99 / 2.04 |
+| ss | 4 | 0 | 689 | 3.33 / 3.46 |
+| ff | 3 | 0 | 779 | 1.45 / 1.49 |
+| sf | 3 | 0 | 620 | 2.79 / 2.85 |
+| fs | 2 | 0 | 735 | 2.65 / 2.75 |
+
+The model's first failing code is the macro bench's at tt and ff and one
+code off at ss, sf and fs. With the planted fault that builds the
+calibration row of normal cells, every die ends its calibration at code 7
+with CLAMP, which the project's row cal_clamp_model catches. The
+specification's margin row does not catch it, because the failing reads
+fail on the sense register's capture time while their bitline is still
+317-530 mV below the trip at SAE. That fault entry stays in
+`signoff/pending` as a listed miss. `make model` runs the bench and then
+the model again with other ripple or draw counts, and the datasheet plots
+its bit-error rate against ripple.
+
+`signoff/pending` lists what is still open: the planted calibration-row
+fault on the margin row.
 
 ## Use
 
