@@ -5,7 +5,8 @@ VDD ?= 1.8
 TEMP ?= 25
 CODE ?= 3
 # a whole-core ngspice run holds about 3.3 GB (the kit's per-instance models), so signoff
-# runs at most six at once on the 24 GB machine
+# runs at most six at once on the 24 GB machine; the replica configuration, whose runs are small,
+# runs beside the macro's in make test
 SIGNOFF_JOBS ?= 6
 
 CORNERS := tt ss ff sf fs
@@ -22,7 +23,7 @@ CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := $(foreach b,sim macro leak power ripple cal model,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
 
-.PHONY: all setup netlists venv sim cal cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-code check-model-args layout extract layout-png model datasheet
+.PHONY: all setup netlists venv sim cal cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-code check-model-args layout extract layout-png model datasheet release
 
 all: netlists
 
@@ -140,6 +141,11 @@ sim: check-corner check-code netlists venv layout
 cal: check-corner netlists venv layout $(COSIM)
 	signoff sim $(CONFIG) cal --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
+# the whole macro configuration with the release bars (nothing may be open), which adds the fault
+# entries marked release = true, too long for a CI fault run
+release: netlists venv layout $(COSIM)
+	signoff run -j $(SIGNOFF_JOBS) signoff/tulse.toml --release
+
 # calibrate at one end of the supply and temperature range, read at the other, at each process corner
 cross: netlists venv layout $(COSIM)
 	$(PYTHON) scripts/cross.py -j $(SIGNOFF_JOBS)
@@ -189,13 +195,20 @@ unit: netlists venv lint $(COSIM)
 
 test: unit layout
 	@mkdir -p build
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	@commit=$$(git rev-parse HEAD 2>/dev/null || echo none); \
+	tree=clean; git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && tree=modified; \
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	echo "== signoff run on $$(echo $$configs), all at once (each log follows when all have ended)"; \
+	for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/signoff/$$name.run; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/$$name.signoff.log 2>&1 & \
+	done; \
+	wait; \
+	status=0; for config in $$configs; do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  commit=$$(git rev-parse HEAD 2>/dev/null || echo none); \
-	  tree=clean; git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && tree=modified; \
-	  rm -f build/signoff/$$name.run; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/$$name.signoff.log; \
+	  cat build/$$name.signoff.log; \
 	  last=$$(tail -n 1 build/$$name.signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	  [ "$$(git rev-parse HEAD 2>/dev/null || echo none)" = "$$commit" ] || tree=modified; \

@@ -40,13 +40,35 @@ def transistor_read(corner, code, vdd):
     vectors = blocks.raw(corner.directory, "read.raw")
     try:
         ops = readcheck.read_expect(EXPECT)
+        simulated = float(vectors["time"][-1])
         figures, reads = readcheck.check(vectors, ops, vdd, 20e-9)
         figures["bl_margin_mv"] = readcheck.margin(vectors, reads, vdd, RIPPLE_V)
-    except readcheck.CheckError as error:
+    except readcheck.NoAccess as error:
+        # The simulation ran but the circuit did not read: a result, printed as such, not a failed run.
+        return {"failed": f"transistor read: {error}"}, simulated
+    except (readcheck.CheckError, KeyError) as error:
         raise blocks.BlockError(f"transistor read: {error}") from error
-    if "access_ns" not in figures:
-        raise blocks.BlockError("transistor read: no output changed, so there is no access")
-    return figures, float(vectors["time"][-1])
+    return figures, simulated
+
+
+def access_error_pct(access_model, access_tran):
+    """Model access against the transistor read's, in % of the latter."""
+    return abs(access_model - access_tran) / access_tran * 100
+
+
+def figure_lines(model_lines, tran, access_model, simulated):
+    """The bench's "name = value" lines: the model's figures, and the transistor read's where it
+    read (a read that moved no output prints none of them, so that rows on them get no value)."""
+    lines = dict(model_lines)
+    if "failed" not in tran:
+        lines.update({
+            "access_tran_ns": tran["access_ns"],
+            "access_err_pct": access_error_pct(access_model, tran["access_ns"]),
+            "tran_errors": tran["errors"],
+            "tran_bl_margin_mv": tran["bl_margin_mv"],
+        })
+    lines["tran_simulated_ns"] = simulated * 1e9
+    return [f"{name} = {value:.6g}" for name, value in lines.items()]
 
 
 def main():
@@ -67,8 +89,6 @@ def main():
     access_model = model.access(code, vdd - RIPPLE_V / 2) * 1e9
 
     tran, simulated = transistor_read(corner, code, vdd)
-    access_tran = tran["access_ns"]
-    error_pct = abs(access_model - access_tran) / access_tran * 100
 
     summary = result.summary()
     summary.update({
@@ -76,38 +96,35 @@ def main():
         "corner": env["corner"], "ripple_v": RIPPLE_V, "seed": SEED,
         "code_for_access": code,
         "access_model_ns": access_model,
-        "access_tran_ns": access_tran,
-        "access_err_pct": error_pct,
-        "transistors": {"errors": tran["errors"], "access_ns": access_tran,
-                        "bl_margin_mv": tran["bl_margin_mv"], "simulated_ns": simulated * 1e9},
+        "transistors": dict(tran, simulated_ns=simulated * 1e9),
         "wall_s": {"blocks": blocks_done - started, "total": time.monotonic() - started},
     })
+    if "failed" not in tran:
+        summary["access_tran_ns"] = tran["access_ns"]
+        summary["access_err_pct"] = access_error_pct(access_model, tran["access_ns"])
     (directory / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     report.histograms(result, directory, f"model, {env['corner']}, {RIPPLE_V * 1e3:.0f} mV ripple")
 
     print(f"# model bench at {env['corner']}: figures from the model ({DRAWS} draws, seed {SEED}) on block-run")
     print("# parameters, except access_tran_ns and the tran_ lines, which come from the whole-core transistor read")
-    lines = {
+    if "failed" in tran:
+        print(f"# {tran['failed']} at code {code}: access_tran_ns, access_err_pct and the tran_ lines are not printed")
+    model_lines = {
         "access_model_ns": access_model,
-        "access_tran_ns": access_tran,
-        "access_err_pct": error_pct,
         "bl_margin_min_mv": summary["least_margin_mv"]["min"],
         "ber": result.ber,
         "chosen_code": code,
         "first_fail_code": int(np.argmax(summary["first_failing_code_histogram"])),
         "fault_dies": summary["fault_dies"],
         "clamp_dies": summary["clamp_dies"],
-        "tran_errors": tran["errors"],
-        "tran_bl_margin_mv": tran["bl_margin_mv"],
-        "tran_simulated_ns": simulated * 1e9,
         "c_bl_ff": values["c_bl_f"] * 1e15,
         "c_rbl_ff": sum(values["c_rbl_mean_f"]) / len(values["c_rbl_mean_f"]) * 1e15,
         "trip_v": values["trip_v"][1],
         "cell_sigma_pct": values["cell_sigma_rel"] * 100,
-        "wall_s": time.monotonic() - started,
     }
-    for name, value in lines.items():
-        print(f"{name} = {value:.6g}")
+    for line in figure_lines(model_lines, tran, access_model, simulated):
+        print(line)
+    print(f"wall_s = {time.monotonic() - started:.6g}")
     return 0
 
 

@@ -20,6 +20,10 @@ class CheckError(Exception):
     pass
 
 
+class NoAccess(CheckError):
+    """The run was read, but no read moved an output: the circuit failed to read."""
+
+
 # raw file
 
 def read_raw(path):
@@ -154,7 +158,7 @@ def check(vectors, ops, vdd, period, slowest=None):
     if access:
         figures["access_ns"] = max(access) * 1e9
     elif previous is not None:
-        raise CheckError("no output changed in any read, so access can't be measured")
+        raise NoAccess("no output changed in any read, so access can't be measured")
     return figures, reads
 
 

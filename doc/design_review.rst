@@ -115,7 +115,15 @@ First review
        the 16 us budget) and took 62 min 44 s, inside the 120 minute cut
        but over the 30 minute aim. With the sim and cal benches at the
        tighter time-step tolerance, the CI run of 6902f44 took 57 min 1 s
-       (design notes).
+       (design notes). Open: with the error model and its fault entries,
+       the CI run of 1d3ded9 took 2 h 40 min on a slower machine (macro
+       runs of 42-49 min, a fault run of the model's five corners one at a
+       time), over the 120 minutes that a CI run may take. The listed-miss
+       fault entry now runs only with ``--release`` and the whole-core
+       decks skip the operating point's failed first Newton attempt; the
+       next CI run is estimated at about 1 h 55 min on that machine, with
+       no margin to the 120 minutes, so this finding stays open (design
+       notes, "CI run of 1d3ded9").
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor

@@ -48,6 +48,18 @@ BENCH_KIND = {
 }
 
 
+def verdict_text(report):
+    """The verdict, with the checks that did not pass and their items that did not pass."""
+    missed = []
+    for name, check in report["checks"].items():
+        if check.get("status") in ("pass", "n/a"):
+            continue
+        items = [f"{item['name']} {item['status']}" for item in check.get("items", [])
+                 if item.get("status") != "pass"]
+        missed.append(f"{name} {check.get('status')}" + (f" ({', '.join(items)})" if items else ""))
+    return report["verdict"] + ("; " + "; ".join(missed) if missed else "")
+
+
 class InputError(Exception):
     pass
 
@@ -590,9 +602,9 @@ class Sheet:
             "## Runs",
             "",
             table(["run", "configuration", "verdict", "commit known from"], [
-                [self.run, f"`{CONFIG}` ({self.report['name']})", self.report["verdict"], self.how],
+                [self.run, f"`{CONFIG}` ({self.report['name']})", verdict_text(self.report), self.how],
                 [self.replica_run, f"`{REPLICA_CONFIG}` ({self.replica_report['name']})",
-                 self.replica_report["verdict"], self.replica_how],
+                 verdict_text(self.replica_report), self.replica_how],
             ]),
             "",
             "Signoff's reports record neither the commit nor the time of a run, so `make test` writes a "

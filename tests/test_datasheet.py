@@ -388,3 +388,15 @@ def test_same_curve():
     shifted = [(x, y + 0.01) for x, y in up]
     assert not datasheet.same_curve(up, shifted)
     assert not datasheet.same_curve(up, [(5.0, 1.0)])
+
+
+def test_verdict_names_what_did_not_pass():
+    report = {"verdict": "FAIL", "checks": {
+        "spec": {"status": "pass", "items": [{"name": "a", "status": "pass"}]},
+        "lock": {"status": "n/a", "items": []},
+        "faults": {"status": "fail", "items": [{"name": "x", "status": "pass"}, {"name": "y", "status": "fail"},
+                                               {"name": "z", "status": "error"}]}}}
+    assert datasheet.verdict_text(report) == "FAIL; faults fail (y fail, z error)"
+    report["checks"]["faults"] = {"status": "pass", "items": []}
+    report["verdict"] = "PASS"
+    assert datasheet.verdict_text(report) == "PASS"

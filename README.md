@@ -76,7 +76,7 @@ A calibration that stops at its first failing code takes 11 or 12 clock
 cycles after reset at the five corners, and 14 when no code fails, so the
 benches that calibrate wait 14 cycles before their first user edge. The
 table gives the first failing code and the chosen code at each corner from
-the macro bench (CI run of a8f12cf, transistors with the extracted
+the macro bench (CI run of 1d3ded9, transistors with the extracted
 replica, 100 mV ripple running through the calibration).
 
 | corner | first failing code | chosen code |
@@ -114,7 +114,7 @@ output vector.
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of
-commit a8f12cf (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+commit 1d3ded9 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
 on each configuration): transistor benches of the whole core with the
 extracted replica path (capacitance only) and the kit's standard cells,
 cell benches on the schematic, the model bench, and the logic's bench and
@@ -122,6 +122,22 @@ flow. Every whole-core bench calibrates first and then reads at the code
 it chose, with the 100 mV ripple on VDD. Rows hold at all five corners
 unless the corner column names fewer. The datasheet (`doc/datasheet.md`,
 written by `make datasheet` from that run) gives every row per corner.
+
+That CI run did not pass. It took 2 h 40 min, over the 120 minutes that a
+CI run may take, and `signoff run signoff/tulse.toml` ended SIGNOFF FAIL:
+its spec step passed all 20 items, but its faults step caught 2 of 4
+planted faults. The calibration-row fault aimed at cal_clamp_model was not
+caught because the model bench exited at ff and sf when its own transistor
+read moved no output, and the entry aimed at bl_margin_model (a listed
+miss) ran out of the 60 minutes of a fault run. Both are mended in this
+tree (the bench now prints the model's figures when its read fails, and
+the listed miss runs with `make release`), but no CI run has shown
+it yet. The whole-core decks now skip the operating point's first Newton
+attempt, which failed anyway (`.options noopiter`, same operating point,
+about 4 minutes less a run), and `make test` runs the two configurations
+at once, but on this machine a CI run is still expected to take close to
+the 120 minutes. The design notes ("CI run of
+1d3ded9") give the times and their causes.
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -173,7 +189,7 @@ first cut's 0.6 pF replica load took about 2 pJ of 5.6 pJ.
 The testbench runs 14 cases around a behavioural macro
 whose calibration row fails from a given first failing code on, and the
 planted fault of one code of back-off makes 9 of them miss (CI run of
-a8f12cf). The routed
+1d3ded9). The routed
 block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 50 MHz, has the following size.
 
@@ -189,7 +205,7 @@ The design notes list the cases and the failures met on the way.
 
 The replica path (`layout/tulse_replica.tcl`, `doc/replica_layout.png`)
 takes 1343 um² (signoff's area figure) and passes DRC and netgen LVS
-(`signoff run signoff/replica.toml` in the CI run of a8f12cf, SIGNOFF PASS, with the
+(`signoff run signoff/replica.toml` in the CI run of 1d3ded9, SIGNOFF PASS, with the
 planted fault of two swapped code wires failing LVS). On its
 capacitance-only extraction every code fires SAE sooner than the one
 before it at the five corners. The least step is 3.47 % (tt), 3.38 % (ss),
@@ -234,7 +250,7 @@ parameters from block runs that the bench makes at that corner. Its
 access is CLK to WL and SAE to Q from block runs plus its own WL to SAE,
 against one 90 ns whole-core read at the code that most dies chose. The
 figures below come from the model except the transistor column (CI run
-of a8f12cf).
+of 1d3ded9).
 
 | corner | chosen code (most dies) | bit-error rate | least margin (mV) | access, model / transistors (ns) |
 |---|---|---|---|---|
@@ -247,16 +263,18 @@ of a8f12cf).
 The model's first failing code is the macro bench's at tt and ff and one
 code off at ss, sf and fs. With the planted fault that builds the
 calibration row of normal cells, every die ends its calibration at code 7
-with CLAMP, which the project's row cal_clamp_model catches. The
+with CLAMP (clamp_dies of 999-1000 at tt, ss and fs in the CI run of
+1d3ded9, and 1000 at ff with the mended bench, `signoff sim` on a patched
+copy), which the project's row cal_clamp_model is there to catch. The
 specification's margin row does not catch it, because the failing reads
 fail on the sense register's capture time while their bitline is still
 317-530 mV below the trip at SAE. That fault entry stays in
-`signoff/pending` as a listed miss. `make model` runs the bench and then
+`signoff/pending` as a listed miss, and runs only with `--release`. `make model` runs the bench and then
 the model again with other ripple or draw counts, and the datasheet plots
 its bit-error rate against ripple.
 
 `signoff/pending` lists what is still open: the planted calibration-row
-fault on the margin row.
+fault on the margin row. The CI time over 120 minutes is open too (above).
 
 ## Use
 
@@ -277,8 +295,9 @@ make cross               # calibrate at one end of the range, read at the other 
 make caltb               # cocotb testbench and reset test of tulse_cal on Icarus
 make flow                # tulse_cal through the stock OpenROAD flow (about 80 s, work folder build/flow)
 make datasheet           # doc/datasheet.md from the signoff runs of make test (RUN=COMMIT names a run made otherwise)
+make release             # signoff run --release: the release bars, and the fault entries too long for CI
 make model CORNER=ss ARGS='--ripple 0.1 --draws 1000'   # model bench, then the model on its parameters
-make test                # own tests, then signoff run on every configuration
+make test                # own tests, then signoff run on every configuration, all at once
 ```
 
 `make test` is the test command that CI runs. It needs the `signoff`

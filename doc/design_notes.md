@@ -140,11 +140,12 @@ of reset and calibration before its first user edge.
 | leak (ff, stored 0s then 1s) | 2 | 670 | 1.34 |
 | power (tt) | 1 | 810 | 0.81 |
 | ripplewin (ss and sf, search run then judged run) | 4 | 430 | 1.72 |
-| model (five corners, two fault entries at five corners each) | 15 | 90 | 1.35 |
-| total | 30 | | 17.18 |
+| model (five corners, one fault entry at five corners) | 10 | 90 | 0.90 |
+| total | 25 | | 16.73 |
 
 The model bench takes the whole-core total over the 16 us budget, by
-1.18 us. Its runs are short and fit beside the macro runs, so the wall
+0.73 us. (With the fault entry on bl_margin_model, which now runs only with
+`--release`, it was 15 runs and 17.18 us.) Its runs are short and fit beside the macro runs, so the wall
 time, which two waves of macro runs set, is what the CI run below
 records.
 
@@ -180,6 +181,80 @@ tolerance does not lengthen CI. It ended SIGNOFF PASS for the replica and
 SIGNOFF OPEN for the macro, with every open row on the pending list, and
 the sim bench's access at tt came out 2.13 ns (2.31 ns at the default
 tolerance).
+
+### CI run of 1d3ded9: over the CI time, and a fault not caught
+
+- **The CI run on a clean clone of 1d3ded9 took 2 h 40 min (9615 s) and
+  failed.** (`.ci/run` with an empty HOME, started 01:06 on 2026-12-26, the
+  only job on the machine.) The replica configuration ended SIGNOFF PASS.
+  In `signoff run signoff/tulse.toml` the spec step passed 20 of 20 items
+  in 5576 s, with the figures that the README and the datasheet give, and
+  the faults step took 3604 s and failed 2 of 4 entries, so the run ended
+  SIGNOFF FAIL. Two earlier CI runs (of a8f12cf, and a first one of
+  1d3ded9) were cut off when the machine was shut down and gave nothing.
+- **The machine is slower than the one of the runs above.** A macro run
+  took 42-49 minutes (28-32 minutes in the run of 2d6436b) and the sim run
+  21 minutes (12 in the run of 6902f44), with six runs at once as before.
+  Each whole-core run holds 3.1-4.3 GB (the kit's continuous models give
+  every device instance its own binned models), so `SIGNOFF_JOBS` stays at
+  six, and seven macro runs on six slots make two waves of about 45
+  minutes each, 88 minutes at least for the spec step.
+- **Where a whole-core run's fixed cost goes.** The model bench's read deck
+  at tt, cut to 1 ns of transient and run alone with signoff's
+  `.spiceinit` (one thread, `ng_nomodcheck`, `ngbehavior=hsa`), took
+  7 min 47 s: 44 s of parsing, 84 s of subcircuit and parameter expansion
+  (every device instance gets its own copy of the kit's binned models),
+  380 s of device loads in the 186 iterations of the DC operating point
+  (with gmin stepping), and 3.3 s for the 133 iterations of 1 ns of
+  transient. So the operating point, not the transient, is most of a short
+  whole-core run, and a few minutes of every long one. Without signoff's
+  `.spiceinit` the same deck spent 524 s in the expansion (no
+  `ng_nomodcheck`) and 45 s in the operating point (ngspice's default
+  threads), which is why a bare `ngspice` run of a bench deck says little
+  about CI.
+- **The operating point's first Newton attempt is wasted.** It ran its
+  100 iterations without converging before ngspice went to gmin stepping.
+  With `.options noopiter` the same 1 ns deck went straight to gmin
+  stepping: 218 iterations and 156 s of device loads against 319 and
+  380 s, and every saved vector equal at 0 and at 1 ns (scratch runs with
+  signoff's `.spiceinit`). Every whole-core deck (sim, macro, leak, power,
+  ripplewin, cal and the model bench's read) now carries `noopiter`, about
+  4 minutes less per run. The macro and sim benches at tt with it:
+  MACRO_SIM_PLACEHOLDER
+- **calibration_row_normal_clamp was not caught.** Under the patch the
+  model bench chose code 7 at every corner and printed clamp_dies = 999 or
+  1000 at tt, ss and fs, but at ff and sf its own transistor read moved no
+  output, and the bench exited 1 ("no output changed in any read"), so
+  signoff had no value at those corners and counted no catch. Cause: the
+  bench took a read that does not read as a failed simulation. Fix: a read
+  that moves no output is now a result (readcheck's NoAccess), the bench
+  prints the model's figures and leaves out access_tran_ns,
+  access_err_pct and the tran_ lines, so that model_access gets no value
+  there and cal_clamp_model is judged. Under the patch at ff
+  (`signoff sim signoff/tulse.toml model --corner ff` on a patched copy of
+  this tree) it now prints clamp_dies = 1000, which misses the row, and
+  model_access is "not measured". Not yet seen in a CI run.
+- **calibration_row_normal ran out of time.** Each fault entry is one
+  `signoff run --only =spec` with `-j 1` when six jobs are shared among
+  four entries, so its five model runs (13-16 minutes each under the
+  patch) run one after another, and the entry on bl_margin_model did not
+  finish in the 60 minutes that signoff gives a fault run. It is a listed
+  miss (the margin stays 317-530 mV under the patch), so it now carries
+  `release = true` and runs with `make release` (`signoff run
+  --release`, the whole configuration with the release bars), not in CI. With three entries
+  in CI, each fault run gets two jobs.
+- **Still at the CI time.** On this machine the next CI run is expected
+  to take about 7 minutes of set-up and the replica configuration, 80-85
+  minutes of spec step (two waves of macro runs of about 40 minutes) and
+  25-30 minutes of faults (the clamp entry's five model runs, two at a
+  time): about 1 h 55 min, at the 120 minutes that a CI run may take, with
+  no margin. This is an estimate from the run times above, not a run.
+  Every whole-core row is the specification's or guards a finding of the
+  review, so further savings must come from the cost of a whole-core run
+  (the kit models' memory, which sets how many runs fit at once, and their
+  expansion), or from a faster machine. `make test` now starts the replica
+  configuration (about 6 minutes of small runs) beside the macro's instead
+  of before it, which the estimate above does not yet count.
 
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
