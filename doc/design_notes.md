@@ -219,8 +219,8 @@ tolerance).
   380 s, and every saved vector equal at 0 and at 1 ns (scratch runs with
   signoff's `.spiceinit`). Every whole-core deck (sim, macro, leak, power,
   ripplewin, cal and the model bench's read) now carries `noopiter`, about
-  4 minutes less per run. The macro and sim benches at tt with it:
-  MACRO_SIM_PLACEHOLDER
+  4 minutes less per run. The whole-core benches at the corners with it
+  are not yet compared with the CI run of 1d3ded9.
 - **calibration_row_normal_clamp was not caught.** Under the patch the
   model bench chose code 7 at every corner and printed clamp_dies = 999 or
   1000 at tt, ss and fs, but at ff and sf its own transistor read moved no
