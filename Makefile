@@ -5,8 +5,8 @@ VDD ?= 1.8
 TEMP ?= 25
 CODE ?= 3
 # a whole-core ngspice run holds about 3.3 GB (the kit's per-instance models), so signoff
-# runs at most six at once on the 24 GB machine; the replica configuration, whose runs are small,
-# runs beside the macro's in make test
+# runs at most six at once on the 24 GB machine, and make test runs one configuration at a time
+# (a replica run holds 2.8 GB too)
 SIGNOFF_JOBS ?= 6
 
 CORNERS := tt ss ff sf fs
@@ -195,20 +195,13 @@ unit: netlists venv lint $(COSIM)
 
 test: unit layout
 	@mkdir -p build
-	@commit=$$(git rev-parse HEAD 2>/dev/null || echo none); \
-	tree=clean; git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && tree=modified; \
-	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
-	echo "== signoff run on $$(echo $$configs), all at once (each log follows when all have ended)"; \
-	for config in $$configs; do \
-	  name=$$(basename $$config .toml); \
-	  rm -f build/signoff/$$name.run; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config > build/$$name.signoff.log 2>&1 & \
-	done; \
-	wait; \
-	status=0; for config in $$configs; do \
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  cat build/$$name.signoff.log; \
+	  commit=$$(git rev-parse HEAD 2>/dev/null || echo none); \
+	  tree=clean; git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && tree=modified; \
+	  rm -f build/signoff/$$name.run; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/$$name.signoff.log; \
 	  last=$$(tail -n 1 build/$$name.signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	  [ "$$(git rev-parse HEAD 2>/dev/null || echo none)" = "$$commit" ] || tree=modified; \

@@ -134,9 +134,8 @@ tree (the bench now prints the model's figures when its read fails, and
 the listed miss runs with `make release`), but no CI run has shown
 it yet. The whole-core decks now skip the operating point's first Newton
 attempt, which failed anyway (`.options noopiter`, same operating point,
-about 4 minutes less a run), and `make test` runs the two configurations
-at once, but on this machine a CI run is still expected to take close to
-the 120 minutes. The design notes ("CI run of
+about 4 minutes less a run), but on this machine a CI run is still
+expected to take close to the 120 minutes. The design notes ("CI run of
 1d3ded9") give the times and their causes.
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
@@ -297,7 +296,7 @@ make flow                # tulse_cal through the stock OpenROAD flow (about 80 s
 make datasheet           # doc/datasheet.md from the signoff runs of make test (RUN=COMMIT names a run made otherwise)
 make release             # signoff run --release: the release bars, and the fault entries too long for CI
 make model CORNER=ss ARGS='--ripple 0.1 --draws 1000'   # model bench, then the model on its parameters
-make test                # own tests, then signoff run on every configuration, all at once
+make test                # own tests, then signoff run on every configuration
 ```
 
 `make test` is the test command that CI runs. It needs the `signoff`

@@ -252,9 +252,12 @@ tolerance).
   Every whole-core row is the specification's or guards a finding of the
   review, so further savings must come from the cost of a whole-core run
   (the kit models' memory, which sets how many runs fit at once, and their
-  expansion), or from a faster machine. `make test` now starts the replica
-  configuration (about 6 minutes of small runs) beside the macro's instead
-  of before it, which the estimate above does not yet count.
+  expansion), or from a faster machine.
+- **The two configurations at once ran out of memory.** Started together
+  in `make test` (a scratch CI run of 9df09d7), the replica
+  configuration's runs held 2.8 GB each beside the macro's six whole-core
+  runs of 3.3 GB, and the kernel killed five ngspice runs within four
+  minutes. `make test` runs one configuration at a time again.
 
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
