@@ -268,9 +268,9 @@ copy), which the project's row cal_clamp_model is there to catch. The
 specification's margin row does not catch it, because the failing reads
 fail on the sense register's capture time while their bitline is still
 317-530 mV below the trip at SAE. That fault entry stays in
-`signoff/pending` as a listed miss, and runs only with `--release`. `make model` runs the bench and then
-the model again with other ripple or draw counts, and the datasheet plots
-its bit-error rate against ripple.
+`signoff/pending` as a listed miss, and runs only with `--release`.
+`make model` runs the bench and then the model again with other ripple or
+draw counts, and the datasheet plots its bit-error rate against ripple.
 
 `signoff/pending` lists what is still open: the planted calibration-row
 fault on the margin row. The CI time over 120 minutes is open too (above).
