@@ -115,15 +115,16 @@ First review
        the 16 us budget) and took 62 min 44 s, inside the 120 minute cut
        but over the 30 minute aim. With the sim and cal benches at the
        tighter time-step tolerance, the CI run of 6902f44 took 57 min 1 s
-       (design notes). Open: with the error model and its fault entries,
-       the CI run of 1d3ded9 took 2 h 40 min on a slower machine (macro
-       runs of 42-49 min, a fault run of the model's five corners one at a
-       time), over the 120 minutes that a CI run may take. The listed-miss
-       fault entry now runs only with ``--release`` and the whole-core
-       decks skip the operating point's failed first Newton attempt; the
-       next CI run is estimated at about 1 h 55 min on that machine, with
-       no margin to the 120 minutes, so this finding stays open (design
-       notes, "CI run of 1d3ded9").
+       (design notes). With the error model and its fault entries, the CI
+       run of 1d3ded9 took 2 h 40 min (macro runs of 42-49 min, a fault run
+       of the model's five corners one at a time), over the 120 minute cut.
+       The listed-miss fault entry now runs only with ``--release`` and the
+       whole-core decks skip the operating point's failed first Newton
+       attempt; the CI run of ba85a44 then passed in 96 min (spec step
+       63 min, faults 28 min), inside the cut. The 30 minute aim is still
+       missed by a factor of three: the seven macro runs of about half an
+       hour on six slots set the spec step (design notes, "CI run of
+       ba85a44").
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor

@@ -76,7 +76,7 @@ A calibration that stops at its first failing code takes 11 or 12 clock
 cycles after reset at the five corners, and 14 when no code fails, so the
 benches that calibrate wait 14 cycles before their first user edge. The
 table gives the first failing code and the chosen code at each corner from
-the macro bench (CI run of 1d3ded9, transistors with the extracted
+the macro bench (CI run of ba85a44, transistors with the extracted
 replica, 100 mV ripple running through the calibration).
 
 | corner | first failing code | chosen code |
@@ -114,7 +114,7 @@ output vector.
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of
-commit 1d3ded9 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+commit ba85a44 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
 on each configuration): transistor benches of the whole core with the
 extracted replica path (capacitance only) and the kit's standard cells,
 cell benches on the schematic, the model bench, and the logic's bench and
@@ -123,20 +123,17 @@ it chose, with the 100 mV ripple on VDD. Rows hold at all five corners
 unless the corner column names fewer. The datasheet (`doc/datasheet.md`,
 written by `make datasheet` from that run) gives every row per corner.
 
-That CI run did not pass. It took 2 h 40 min, over the 120 minutes that a
-CI run may take, and `signoff run signoff/tulse.toml` ended SIGNOFF FAIL:
-its spec step passed all 20 items, but its faults step caught 2 of 4
-planted faults. The calibration-row fault aimed at cal_clamp_model was not
-caught because the model bench exited at ff and sf when its own transistor
-read moved no output, and the entry aimed at bl_margin_model (a listed
-miss) ran out of the 60 minutes of a fault run. Both are mended in this
-tree (the bench now prints the model's figures when its read fails, and
-the listed miss runs with `make release`), but no CI run has shown
-it yet. The whole-core decks now skip the operating point's first Newton
-attempt, which failed anyway (`.options noopiter`, same operating point,
-about 4 minutes less a run), but on this machine a CI run is still
-expected to take close to the 120 minutes. The design notes ("CI run of
-1d3ded9") give the times and their causes.
+That CI run passed in 96 minutes: both configurations ended SIGNOFF PASS,
+the spec step of `signoff/tulse.toml` passed all 20 items in 63 minutes and
+its faults step caught the three planted faults that CI runs in 28
+minutes. That is inside the 120 minutes at which CI is cut, but over the
+30 minute aim. The fault entry aimed at bl_margin_model is a listed miss
+(`signoff/pending`) and runs only with `make release`, which was not run.
+The CI run of 1d3ded9 before it took 2 h 40 min and failed on two fault
+entries; the design notes ("CI run of 1d3ded9" and "CI run of ba85a44")
+give the times, the causes and the fixes. Every figure of the two runs is
+the same to the digits given here, except the array leakage (0.039 uA in
+the run of 1d3ded9).
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -159,7 +156,7 @@ rerun at trtol=1.
 | rsnm | 220 mV | 303 mV (sf) | 303-396 mV | cell schematic |
 | rsnm_mc (3 sigma, 40 samples) | 150 mV | 218 mV (sf) | | cell schematic |
 | wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
-| leakage (array) | 1 uA | 0.039 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
+| leakage (array) | 1 uA | 0.041 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
 | active_power | 0.5 mW | 0.268 mW (tt) | tt only | whole core |
 | model_access | 10 % | 3.9 % (ss) | 1.9-3.9 % | model against the model bench's own transistor read |
 | bl_margin_model | 150 mV | 620 mV (sf) | 620-779 mV | model, 1000 dies with mismatch and ripple |
@@ -188,7 +185,7 @@ first cut's 0.6 pF replica load took about 2 pJ of 5.6 pJ.
 The testbench runs 14 cases around a behavioural macro
 whose calibration row fails from a given first failing code on, and the
 planted fault of one code of back-off makes 9 of them miss (CI run of
-1d3ded9). The routed
+ba85a44). The routed
 block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 50 MHz, has the following size.
 
@@ -204,7 +201,7 @@ The design notes list the cases and the failures met on the way.
 
 The replica path (`layout/tulse_replica.tcl`, `doc/replica_layout.png`)
 takes 1343 um² (signoff's area figure) and passes DRC and netgen LVS
-(`signoff run signoff/replica.toml` in the CI run of 1d3ded9, SIGNOFF PASS, with the
+(`signoff run signoff/replica.toml` in the CI run of ba85a44, SIGNOFF PASS, with the
 planted fault of two swapped code wires failing LVS). On its
 capacitance-only extraction every code fires SAE sooner than the one
 before it at the five corners. The least step is 3.47 % (tt), 3.38 % (ss),
@@ -249,7 +246,7 @@ parameters from block runs that the bench makes at that corner. Its
 access is CLK to WL and SAE to Q from block runs plus its own WL to SAE,
 against one 90 ns whole-core read at the code that most dies chose. The
 figures below come from the model except the transistor column (CI run
-of 1d3ded9).
+of ba85a44).
 
 | corner | chosen code (most dies) | bit-error rate | least margin (mV) | access, model / transistors (ns) |
 |---|---|---|---|---|
@@ -262,9 +259,8 @@ of 1d3ded9).
 The model's first failing code is the macro bench's at tt and ff and one
 code off at ss, sf and fs. With the planted fault that builds the
 calibration row of normal cells, every die ends its calibration at code 7
-with CLAMP (clamp_dies of 999-1000 at tt, ss and fs in the CI run of
-1d3ded9, and 1000 at ff with the mended bench, `signoff sim` on a patched
-copy), which the project's row cal_clamp_model is there to catch. The
+with CLAMP (clamp_dies of 999-1000 at the five corners in the CI run of
+ba85a44), which the project's row cal_clamp_model catches. The
 specification's margin row does not catch it, because the failing reads
 fail on the sense register's capture time while their bitline is still
 317-530 mV below the trip at SAE. That fault entry stays in
@@ -273,7 +269,8 @@ fail on the sense register's capture time while their bitline is still
 draw counts, and the datasheet plots its bit-error rate against ripple.
 
 `signoff/pending` lists what is still open: the planted calibration-row
-fault on the margin row. The CI time over 120 minutes is open too (above).
+fault on the margin row. The CI time of 96 minutes, over the 30 minute aim,
+is written down above and in the design notes.
 
 ## Use
 

@@ -219,8 +219,8 @@ tolerance).
   380 s, and every saved vector equal at 0 and at 1 ns (scratch runs with
   signoff's `.spiceinit`). Every whole-core deck (sim, macro, leak, power,
   ripplewin, cal and the model bench's read) now carries `noopiter`, about
-  4 minutes less per run. The whole-core benches at the corners with it
-  are not yet compared with the CI run of 1d3ded9.
+  4 minutes less per run. The CI run of ba85a44 (next section) gave the
+  same figures with it at every corner, except the array leakage (below).
 - **calibration_row_normal_clamp was not caught.** Under the patch the
   model bench chose code 7 at every corner and printed clamp_dies = 999 or
   1000 at tt, ss and fs, but at ff and sf its own transistor read moved no
@@ -233,7 +233,8 @@ tolerance).
   there and cal_clamp_model is judged. Under the patch at ff
   (`signoff sim signoff/tulse.toml model --corner ff` on a patched copy of
   this tree) it now prints clamp_dies = 1000, which misses the row, and
-  model_access is "not measured". Not yet seen in a CI run.
+  model_access is "not measured". In the CI run of ba85a44 the entry
+  failed cal_clamp_model at all five corners (next section).
 - **calibration_row_normal ran out of time.** Each fault entry is one
   `signoff run --only =spec` with `-j 1` when six jobs are shared among
   four entries, so its five model runs (13-16 minutes each under the
@@ -248,7 +249,8 @@ tolerance).
   minutes of spec step (two waves of macro runs of about 40 minutes) and
   25-30 minutes of faults (the clamp entry's five model runs, two at a
   time): about 1 h 55 min, at the 120 minutes that a CI run may take, with
-  no margin. This is an estimate from the run times above, not a run.
+  no margin. This was an estimate from the run times above; the CI run of
+  ba85a44 took 96 minutes (next section).
   Every whole-core row is the specification's or guards a finding of the
   review, so further savings must come from the cost of a whole-core run
   (the kit models' memory, which sets how many runs fit at once, and their
@@ -258,6 +260,44 @@ tolerance).
   configuration's runs held 2.8 GB each beside the macro's six whole-core
   runs of 3.3 GB, and the kernel killed five ngspice runs within four
   minutes. `make test` runs one configuration at a time again.
+
+### CI run of ba85a44: green in 96 minutes
+
+- **The CI run on a clean clone of ba85a44 passed in 96 min 3 s
+  (5763 s, exit 0).** (`.ci/run` with an empty HOME, started 04:48 on
+  2026-12-26, the only job on the machine, which had been restarted
+  17 minutes before.) The replica configuration ended SIGNOFF PASS; in
+  `signoff run signoff/tulse.toml` the spec step passed 20 of 20 items in
+  3806 s and the faults step 3 of 3 entries in 1703 s, so it ended SIGNOFF
+  PASS, and `signoff/pending` printed one row, the listed miss
+  calibration_row_normal_margin. Set-up, the lint and unit steps and the
+  replica configuration took the other 254 s.
+- **Where the time went.** The five macro runs at the corners started
+  together with the sim run and took 29-33 minutes each (42-49 in the run
+  of 1d3ded9), the sim run 14 minutes (21). The spec step took 63 minutes
+  against 93. How much of this is `noopiter` (about 4 minutes a run by the
+  scratch runs above) and how much is the machine was not separated: no
+  run of 1d3ded9's tree was repeated on the restarted machine, and the
+  machine's speed in the two runs was not measured.
+- **The faults.** backoff_one failed cal_bench (9 of 14 cases missed, 1 s);
+  n5_drain_vdd failed wm1_mc (-500 mV at ss, 201 s);
+  calibration_row_normal_clamp failed cal_clamp_model at all five corners
+  (999-1000 dies of 1000 with CLAMP) in 1700 s, its five model runs in
+  two slots. The entry on bl_margin_model was not run (it runs with
+  `make release`, not run in this session).
+- **Figures.** Every row gave the figure of the run of 1d3ded9 to the
+  digits the datasheet prints, except the array leakage at ff and 85 C,
+  0.0413 uA against 0.0394 uA (periphery 0.0416 against 0.042 uA), both
+  far below the 1 uA limit. The leak bench integrates a charge of about
+  -6 fC over its 274 ns window, and a change of 0.5 fC in it moves the
+  figure by that much; its cause (the changed operating point's start of
+  the transient, or the integration of the ripple's displacement current)
+  was not looked into. The datasheet and the README now give the figures
+  of this run.
+- **CI time stays over the aim.** 96 minutes is inside the 120 minutes at
+  which CI is cut and three times the 30 minute aim. The spec step
+  (63 minutes, set by the seven macro runs of about half an hour on six
+  slots) and the clamp entry's five model runs (28 minutes) are most of it.
 
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
