@@ -11,9 +11,6 @@
 .include $ROOT/benches/stim/cal.spice
 .include $ROOT/benches/stim/init.spice
 
-* noopiter: the operating point goes straight to gmin stepping, where the first Newton attempt
-* failed anyway; same operating point, about 4 minutes less (design notes, CI run of 1d3ded9)
-.options klu noopiter
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(in_rst_n) v(ready) v(fault) v(clamp) v(cen) v(wen) v(calsel) v(code0) v(code1) v(code2)
 .save v(xcore.sae) v(xcore.xreplica.rbl) v(xcore.bl0) v(xcore.rwl) v(xcore.wl16)

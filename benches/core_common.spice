@@ -1,5 +1,10 @@
 * TULSE core in its bench surroundings: supplies with ripple, clock buffer, kit flop loads, trip reference
 
+* solver options of every whole-core run: KLU for the large sparse matrix; noopiter sends the
+* operating point straight to gmin stepping, where the first Newton attempt failed anyway (same
+* operating point, about 4 minutes less a run; design notes, CI run of 1d3ded9)
+.options klu noopiter
+
 * supplies: 100 mV peak-to-peak square ripple, 200 ps edges, 7.3 MHz, not related to the clock
 .param ripple=0.1 ripple_period={1/7.3e6} ripple_delay=13n
 vvdd vdd_source 0 pulse({vdd+ripple/2} {vdd-ripple/2} {ripple_delay} 200p 200p {ripple_period/2-200p} {ripple_period})

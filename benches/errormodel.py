@@ -56,19 +56,22 @@ def access_error_pct(access_model, access_tran):
     return abs(access_model - access_tran) / access_tran * 100
 
 
-def figure_lines(model_lines, tran, access_model, simulated):
-    """The bench's "name = value" lines: the model's figures, and the transistor read's where it
-    read (a read that moved no output prints none of them, so that rows on them get no value)."""
-    lines = dict(model_lines)
-    if "failed" not in tran:
-        lines.update({
-            "access_tran_ns": tran["access_ns"],
-            "access_err_pct": access_error_pct(access_model, tran["access_ns"]),
-            "tran_errors": tran["errors"],
-            "tran_bl_margin_mv": tran["bl_margin_mv"],
-        })
-    lines["tran_simulated_ns"] = simulated * 1e9
-    return [f"{name} = {value:.6g}" for name, value in lines.items()]
+def transistor_figures(tran, access_model):
+    """The transistor read's figures beside the model's access. A read that moved no output gives
+    none, so that the rows on them get no value."""
+    if "failed" in tran:
+        return {}
+    return {
+        "access_tran_ns": tran["access_ns"],
+        "access_err_pct": access_error_pct(access_model, tran["access_ns"]),
+        "tran_errors": tran["errors"],
+        "tran_bl_margin_mv": tran["bl_margin_mv"],
+    }
+
+
+def figure_lines(figures):
+    """The bench's "name = value" lines."""
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
 
 
 def main():
@@ -89,6 +92,7 @@ def main():
     access_model = model.access(code, vdd - RIPPLE_V / 2) * 1e9
 
     tran, simulated = transistor_read(corner, code, vdd)
+    tran_figures = transistor_figures(tran, access_model)
 
     summary = result.summary()
     summary.update({
@@ -99,9 +103,7 @@ def main():
         "transistors": dict(tran, simulated_ns=simulated * 1e9),
         "wall_s": {"blocks": blocks_done - started, "total": time.monotonic() - started},
     })
-    if "failed" not in tran:
-        summary["access_tran_ns"] = tran["access_ns"]
-        summary["access_err_pct"] = access_error_pct(access_model, tran["access_ns"])
+    summary.update({name: tran_figures[name] for name in ("access_tran_ns", "access_err_pct") if name in tran_figures})
     (directory / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     report.histograms(result, directory, f"model, {env['corner']}, {RIPPLE_V * 1e3:.0f} mV ripple")
 
@@ -122,7 +124,7 @@ def main():
         "trip_v": values["trip_v"][1],
         "cell_sigma_pct": values["cell_sigma_rel"] * 100,
     }
-    for line in figure_lines(model_lines, tran, access_model, simulated):
+    for line in figure_lines({**model_lines, **tran_figures, "tran_simulated_ns": simulated * 1e9}):
         print(line)
     print(f"wall_s = {time.monotonic() - started:.6g}")
     return 0

@@ -21,9 +21,6 @@
 .param from={t_stop0+50n} to={t_stop0+50n+window}
 .csparam window_s={window} from_s={from} to_s={to} half={vdd/2}
 
-* noopiter: the operating point goes straight to gmin stepping, where the first Newton attempt
-* failed anyway; same operating point, about 4 minutes less (design notes, CI run of 1d3ded9)
-.options klu noopiter
 .save i(vvdd) i(vvdda) v(ready) v(fault) v(clamp) v(code0) v(code1) v(code2)
 .tran 0.5n {t_end}
 

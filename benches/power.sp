@@ -15,9 +15,6 @@
 .param from={t_first_edge+40n} to={t_first_edge+40n+20*20n}
 .csparam span={20*20n} from_s={from} to_s={to}
 
-* noopiter: the operating point goes straight to gmin stepping, where the first Newton attempt
-* failed anyway; same operating point, about 4 minutes less (design notes, CI run of 1d3ded9)
-.options klu noopiter
 .save v(vdd) v(vdda) i(vvdd) i(vvdda) v(xcore.xreplica.rbl)
 .save v(clk) v(in_rst_n) v(ready) v(fault) v(clamp) v(cen) v(wen) v(calsel) v(code0) v(code1) v(code2)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

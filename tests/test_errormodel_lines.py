@@ -27,17 +27,18 @@ def test_access_error_is_taken_against_the_transistor_read():
 
 def test_a_read_prints_the_transistor_lines():
     tran = {"errors": 0, "access_ns": 2.0, "bl_margin_mv": 700.0}
-    lines = parsed(errormodel.figure_lines(MODEL, tran, 2.2, 90e-9))
+    lines = parsed(errormodel.figure_lines({**MODEL, **errormodel.transistor_figures(tran, 2.2)}))
     assert lines["access_err_pct"] == pytest.approx(10.0)
     assert lines["access_tran_ns"] == pytest.approx(2.0)
     assert lines["tran_bl_margin_mv"] == pytest.approx(700.0)
     assert lines["clamp_dies"] == 0
-    assert lines["tran_simulated_ns"] == pytest.approx(90.0)
 
 
 def test_a_read_that_moved_no_output_prints_the_model_alone():
     tran = {"failed": "transistor read: no output changed in any read"}
-    lines = parsed(errormodel.figure_lines({"bl_margin_min_mv": 476.0, "clamp_dies": 1000}, tran, 1.8, 90e-9))
+    assert errormodel.transistor_figures(tran, 1.8) == {}
+    lines = parsed(errormodel.figure_lines({"bl_margin_min_mv": 476.0, "clamp_dies": 1000,
+                                            **errormodel.transistor_figures(tran, 1.8)}))
     assert lines["clamp_dies"] == 1000
     assert "access_err_pct" not in lines and "access_tran_ns" not in lines and "tran_errors" not in lines
 

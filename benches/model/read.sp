@@ -2,9 +2,7 @@ Model bench: whole core at the model's code, a write of 0s to row 0 and a read o
 * The circuit and its surroundings are the sim bench's. The run is at the tighter truncation
 * tolerance, because the default one moved the sense register's capture in the cross runs.
 
-* noopiter: the operating point goes straight to gmin stepping, where the first Newton attempt
-* failed anyway; same operating point, about 4 minutes less (design notes, CI run of 1d3ded9)
-.options klu trtol=1 noopiter
+.options trtol=1
 .save v(clk) v(vdd) v(xcore.sae) v(trip_in) v(trip_out_low) v(trip_out_high)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xcore.bl0) v(xcore.bl1) v(xcore.bl2) v(xcore.bl3) v(xcore.bl4) v(xcore.bl5) v(xcore.bl6) v(xcore.bl7)
