@@ -120,11 +120,11 @@ First review
        of the model's five corners one at a time), over the 120 minute cut.
        The listed-miss fault entry now runs only with ``--release`` and the
        whole-core decks skip the operating point's failed first Newton
-       attempt; the CI run of ba85a44 then passed in 96 min (spec step
-       63 min, faults 28 min), inside the cut. The 30 minute aim is still
-       missed by a factor of three: the seven macro runs of about half an
-       hour on six slots set the spec step (design notes, "CI run of
-       ba85a44").
+       attempt; the CI runs of ba85a44 and 38d5452 then passed in 96 and
+       95 min (spec step 63 and 62 min, faults 28 and 29 min), inside the
+       cut. The 30 minute aim is still missed by a factor of three: the
+       seven macro runs of about half an hour on six slots set the spec
+       step (design notes, "CI runs of ba85a44 and 38d5452").
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor

@@ -76,7 +76,7 @@ A calibration that stops at its first failing code takes 11 or 12 clock
 cycles after reset at the five corners, and 14 when no code fails, so the
 benches that calibrate wait 14 cycles before their first user edge. The
 table gives the first failing code and the chosen code at each corner from
-the macro bench (CI run of ba85a44, transistors with the extracted
+the macro bench (CI run of 38d5452, transistors with the extracted
 replica, 100 mV ripple running through the calibration).
 
 | corner | first failing code | chosen code |
@@ -114,7 +114,7 @@ output vector.
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of
-commit ba85a44 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+commit 38d5452 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
 on each configuration): transistor benches of the whole core with the
 extracted replica path (capacitance only) and the kit's standard cells,
 cell benches on the schematic, the model bench, and the logic's bench and
@@ -123,17 +123,18 @@ it chose, with the 100 mV ripple on VDD. Rows hold at all five corners
 unless the corner column names fewer. The datasheet (`doc/datasheet.md`,
 written by `make datasheet` from that run) gives every row per corner.
 
-That CI run passed in 96 minutes: both configurations ended SIGNOFF PASS,
-the spec step of `signoff/tulse.toml` passed all 20 items in 63 minutes and
-its faults step caught the three planted faults that CI runs in 28
+That CI run passed in 95 minutes: both configurations ended SIGNOFF PASS,
+the spec step of `signoff/tulse.toml` passed all 20 items in 62 minutes and
+its faults step caught the three planted faults that CI runs in 29
 minutes. That is inside the 120 minutes at which CI is cut, but over the
 30 minute aim. The fault entry aimed at bl_margin_model is a listed miss
 (`signoff/pending`) and runs only with `make release`, which was not run.
-The CI run of 1d3ded9 before it took 2 h 40 min and failed on two fault
-entries; the design notes ("CI run of 1d3ded9" and "CI run of ba85a44")
-give the times, the causes and the fixes. Every figure of the two runs is
-the same to the digits given here, except the array leakage (0.039 uA in
-the run of 1d3ded9).
+The CI run of ba85a44 before it (96 minutes) gave the same figures in
+every row; the one of 1d3ded9 took 2 h 40 min and failed on two fault
+entries. The design notes ("CI run of 1d3ded9" and "CI runs of ba85a44
+and 38d5452") give the times, the causes and the fixes. Every figure of
+these runs is the same to the digits given here, except the array leakage
+(0.039 uA in the run of 1d3ded9).
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -185,7 +186,7 @@ first cut's 0.6 pF replica load took about 2 pJ of 5.6 pJ.
 The testbench runs 14 cases around a behavioural macro
 whose calibration row fails from a given first failing code on, and the
 planted fault of one code of back-off makes 9 of them miss (CI run of
-ba85a44). The routed
+38d5452). The routed
 block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 50 MHz, has the following size.
 
@@ -201,7 +202,7 @@ The design notes list the cases and the failures met on the way.
 
 The replica path (`layout/tulse_replica.tcl`, `doc/replica_layout.png`)
 takes 1343 um² (signoff's area figure) and passes DRC and netgen LVS
-(`signoff run signoff/replica.toml` in the CI run of ba85a44, SIGNOFF PASS, with the
+(`signoff run signoff/replica.toml` in the CI run of 38d5452, SIGNOFF PASS, with the
 planted fault of two swapped code wires failing LVS). On its
 capacitance-only extraction every code fires SAE sooner than the one
 before it at the five corners. The least step is 3.47 % (tt), 3.38 % (ss),
@@ -246,7 +247,7 @@ parameters from block runs that the bench makes at that corner. Its
 access is CLK to WL and SAE to Q from block runs plus its own WL to SAE,
 against one 90 ns whole-core read at the code that most dies chose. The
 figures below come from the model except the transistor column (CI run
-of ba85a44).
+of 38d5452).
 
 | corner | chosen code (most dies) | bit-error rate | least margin (mV) | access, model / transistors (ns) |
 |---|---|---|---|---|
@@ -260,7 +261,7 @@ The model's first failing code is the macro bench's at tt and ff and one
 code off at ss, sf and fs. With the planted fault that builds the
 calibration row of normal cells, every die ends its calibration at code 7
 with CLAMP (clamp_dies of 999-1000 at the five corners in the CI run of
-ba85a44), which the project's row cal_clamp_model catches. The
+38d5452), which the project's row cal_clamp_model catches. The
 specification's margin row does not catch it, because the failing reads
 fail on the sense register's capture time while their bitline is still
 317-530 mV below the trip at SAE. That fault entry stays in
@@ -269,7 +270,7 @@ fail on the sense register's capture time while their bitline is still
 draw counts, and the datasheet plots its bit-error rate against ripple.
 
 `signoff/pending` lists what is still open: the planted calibration-row
-fault on the margin row. The CI time of 96 minutes, over the 30 minute aim,
+fault on the margin row. The CI time of 95 minutes, over the 30 minute aim,
 is written down above and in the design notes.
 
 ## Use

@@ -261,7 +261,7 @@ tolerance).
   runs of 3.3 GB, and the kernel killed five ngspice runs within four
   minutes. `make test` runs one configuration at a time again.
 
-### CI run of ba85a44: green in 96 minutes
+### CI runs of ba85a44 and 38d5452: green in 96 and 95 minutes
 
 - **The CI run on a clean clone of ba85a44 passed in 96 min 3 s
   (5763 s, exit 0).** (`.ci/run` with an empty HOME, started 04:48 on
@@ -271,7 +271,9 @@ tolerance).
   3806 s and the faults step 3 of 3 entries in 1703 s, so it ended SIGNOFF
   PASS, and `signoff/pending` printed one row, the listed miss
   calibration_row_normal_margin. Set-up, the lint and unit steps and the
-  replica configuration took the other 254 s.
+  replica configuration took the other 254 s. A CI run of c4d19dd,
+  started 04:25 the same day, was cut off when the machine was restarted
+  and gave nothing.
 - **Where the time went.** The five macro runs at the corners started
   together with the sim run and took 29-33 minutes each (42-49 in the run
   of 1d3ded9), the sim run 14 minutes (21). The spec step took 63 minutes
@@ -292,9 +294,25 @@ tolerance).
   -6 fC over its 274 ns window, and a change of 0.5 fC in it moves the
   figure by that much; its cause (the changed operating point's start of
   the transient, or the integration of the ripple's displacement current)
-  was not looked into. The datasheet and the README now give the figures
-  of this run.
-- **CI time stays over the aim.** 96 minutes is inside the 120 minutes at
+  was not looked into.
+- **The CI run of 38d5452 passed in 94 min 49 s (5689 s, exit 0)**, on a
+  clean clone with an empty HOME, started 06:28 on 2026-12-26, the only
+  job on the machine. It differs from ba85a44 in two mends and the docs:
+  the solver options (`klu noopiter`), which each whole-core deck carried
+  with the same comment, now stand once in the shared bench surroundings
+  (`benches/core_common.spice`), which every whole-core deck includes (a
+  scratch ngspice deck showed that an `.options` line in an included file
+  takes effect: 30 operating-point iterations with `noopiter` in the deck
+  or in an include, 7 without), and the model bench works out its
+  transistor figures once for its summary and its printed lines. Replica
+  configuration SIGNOFF PASS; tulse: spec 20 of 20 in 3699 s, faults 3 of
+  3 in 1715 s (backoff_one 9 cases, n5_drain_vdd -500 mV at ss,
+  calibration_row_normal_clamp 999-1000 dies at all five corners),
+  SIGNOFF PASS; `signoff/pending` printed the one listed miss. Its
+  `values.csv` and results table are the same as ba85a44's to the last
+  digit, the leakage of 0.0413 uA included. The README and the datasheet
+  give the figures of this run.
+- **CI time stays over the aim.** 95-96 minutes is inside the 120 minutes at
   which CI is cut and three times the 30 minute aim. The spec step
   (63 minutes, set by the seven macro runs of about half an hour on six
   slots) and the clamp entry's five model runs (28 minutes) are most of it.
