@@ -4,10 +4,13 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 25
 CODE ?= 3
-# a whole-core ngspice run holds about 3.3 GB (the kit's per-instance models), so signoff
-# runs at most six at once on the 24 GB machine, and make test runs one configuration at a time
-# (a replica run holds 2.8 GB too)
-SIGNOFF_JOBS ?= 6
+# signoff's job count from the machine: at most one a core, and one for every 3.8 GB of memory,
+# the most that a whole-core ngspice run held (3.74 GB, of which the kit's models are 2.8 GB).
+# make test runs one configuration at a time, because a replica run holds 2.8 GB too.
+CORES := $(shell nproc 2>/dev/null || echo 1)
+MEMORY_MB := $(shell awk '/^MemTotal:/ {print int($$2 / 1024)}' /proc/meminfo 2>/dev/null || echo 0)
+RUN_MB := 3800
+SIGNOFF_JOBS ?= $(shell n=$$(( $(MEMORY_MB) / $(RUN_MB) )); [ $$n -gt $(CORES) ] && n=$(CORES); [ $$n -lt 1 ] && n=1; echo $$n)
 
 CORNERS := tt ss ff sf fs
 PDK_ROOT ?= /opt/pdk
@@ -23,12 +26,16 @@ CELLS := tulse_cell tulse_ccell tulse_rcell
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := $(foreach b,sim macro leak power ripple cal model,benches/stim/$(b).spice benches/stim/$(b).expect) benches/stim/init.spice benches/stim/leak_init.spice
 
-.PHONY: all setup netlists venv sim cal cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-code check-model-args layout extract layout-png model datasheet release
+COSIM_DIR := build/cal
+COSIM := $(COSIM_DIR)/tulse_cal_cosim.so
+
+.PHONY: all setup netlists venv sim cal leak cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-supply check-code check-model-args layout extract layout-png model datasheet release
 
 all: netlists
 
 # what a fresh clone needs before any make target below: netlists, stimuli, venv, replica layout, cosim model
 setup: netlists venv layout $(COSIM)
+
 
 venv: $(VENV)/.done
 
@@ -54,8 +61,6 @@ $(STIMULI) &: scripts/gen_stimulus.py
 
 # calibration logic: lint, and the Verilator model that the calibrated benches load through d_cosim.
 # vlnggen lists the wrapper's ports by storage size, so the order that the benches assume is checked.
-COSIM_DIR := build/cal
-COSIM := $(COSIM_DIR)/tulse_cal_cosim.so
 COSIM_PORTS := 'VL_DATA(16,control_in,8,0)' 'VL_DATA(,data_in,31,0)' 'VL_DATA(,status_out,28,0)'
 
 lint:
@@ -118,6 +123,14 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
 
+# The 1.8 V devices are run up to 1.98 V (the specification's top, 1.8 V + 10 %); below 1.2 V no
+# bench or margin of the macro has been run. Temperatures are held to -40..125 C.
+check-supply:
+	@echo "$(VDD)" | grep -Eq '^[0-9]+(\.[0-9]+)?$$' && awk 'BEGIN { exit !($(VDD) >= 1.2 && $(VDD) <= 1.98) }' || \
+	  { echo "supply VDD=$(VDD) is outside 1.2..1.98 V, the range of the kit's 1.8 V devices that the macro is run in"; exit 2; }
+	@echo "$(TEMP)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' && awk 'BEGIN { exit !($(TEMP) >= -40 && $(TEMP) <= 125) }' || \
+	  { echo "temperature TEMP=$(TEMP) is outside -40..125 C"; exit 2; }
+
 check-code:
 	@case "$(CODE)" in [0-7]) ;; \
 	  *) echo "replica code '$(CODE)' is outside 0..7"; exit 2;; esac
@@ -134,11 +147,11 @@ check-model-args:
 	done
 
 # whole macro at one corner, supply, temperature and replica code
-sim: check-corner check-code netlists venv layout
+sim: check-corner check-supply check-code netlists venv layout
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at code=$(CODE)
 
 # start-up calibration alone at one corner, supply and temperature
-cal: check-corner netlists venv layout $(COSIM)
+cal: check-corner check-supply netlists venv layout $(COSIM)
 	signoff sim $(CONFIG) cal --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 # the whole macro configuration with the release bars (nothing may be open), which adds the fault
@@ -164,6 +177,11 @@ datasheet: venv
 	@test -f build/signoff/tulse/report.json -a -f build/signoff/replica/report.json || \
 	  { echo "no signoff run in build/signoff: make test (or signoff run on each configuration) first"; exit 2; }
 	$(PYTHON) scripts/datasheet.py --build build/signoff $(DATASHEET_FLAGS)
+
+# standby leakage after calibration, array and periphery apart, for example at body temperature:
+# make leak CORNER=tt TEMP=37
+leak: check-corner check-supply netlists venv layout $(COSIM)
+	signoff sim $(CONFIG) leak --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 # read currents of the three cells and the calibration ratio
 cellread: check-corner netlists
@@ -195,6 +213,7 @@ unit: netlists venv lint $(COSIM)
 
 test: unit layout
 	@mkdir -p build
+	@echo "== signoff runs $(SIGNOFF_JOBS) jobs at once ($(CORES) cores, $(MEMORY_MB) MB)"
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \

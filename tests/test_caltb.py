@@ -1,5 +1,6 @@
 import sys
 import pathlib
+import xml.etree.ElementTree as ElementTree
 
 import pytest
 
@@ -69,3 +70,10 @@ def test_reset_record_missing_or_garbled_fails(tmp_path):
         read_reset_record(CASES / "reset_no_list.json", [])
     with pytest.raises(BenchError):
         read_reset_record(CASES / "truncated.xml", [])
+
+
+# the recorded results name files relative to their own tree, never a machine's folders
+@pytest.mark.parametrize("name", ["calibration_pass.xml", "calibration_backoff_one.xml"])
+def test_recorded_results_carry_no_absolute_path(name):
+    files = [case.get("file") for case in ElementTree.parse(FIXTURES / name).iter("testcase")]
+    assert files and all(path and not path.startswith("/") for path in files)

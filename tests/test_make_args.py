@@ -32,6 +32,18 @@ def make(*args):
     (["ripple-window", "CORNER=nokit"], "unknown corner 'nokit'"),
     (["model", "CORNER=nokit"], "unknown corner 'nokit'"),
     (["model", "ARGS=--ripple 0.1 --draws -1000"], "draw count '-1000' is not a positive whole number"),
+    (["check-supply", "VDD=5"], "supply VDD=5 is outside 1.2..1.98 V"),
+    (["check-supply", "VDD=1.99"], "supply VDD=1.99 is outside 1.2..1.98 V"),
+    (["check-supply", "VDD=1.1"], "supply VDD=1.1 is outside 1.2..1.98 V"),
+    (["check-supply", "VDD=-1.8"], "supply VDD=-1.8 is outside 1.2..1.98 V"),
+    (["check-supply", "VDD=1.8V"], "supply VDD=1.8V is outside 1.2..1.98 V"),
+    (["check-supply", "TEMP=126"], "temperature TEMP=126 is outside -40..125 C"),
+    (["check-supply", "TEMP=-41"], "temperature TEMP=-41 is outside -40..125 C"),
+    (["check-supply", "TEMP=hot"], "temperature TEMP=hot is outside -40..125 C"),
+    (["sim", "VDD=5"], "supply VDD=5 is outside 1.2..1.98 V"),
+    (["sim", "TEMP=300"], "temperature TEMP=300 is outside -40..125 C"),
+    (["cal", "VDD=5"], "supply VDD=5 is outside 1.2..1.98 V"),
+    (["leak", "TEMP=-100"], "temperature TEMP=-100 is outside -40..125 C"),
 ])
 def test_bad_argument_stops(args, message):
     done = make(*args)
@@ -43,6 +55,9 @@ def test_bad_argument_stops(args, message):
     ["check-corner", "CORNER=sf"],
     ["check-code", "CODE=0"],
     ["check-code", "CODE=7"],
+    ["check-supply", "VDD=1.5", "TEMP=37"],
+    ["check-supply", "VDD=1.98", "TEMP=-40"],
+    ["check-supply", "VDD=1.2", "TEMP=125"],
     ["check-model-args", "ARGS=--ripple 0.1 --draws 1000 --seed 3"],
     ["check-model-args", "ARGS=--ripple=1e-3 --draws=40"],
 ])
