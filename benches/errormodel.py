@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner, the error model over many draws, and one transistor read."""
+"""Model bench: block runs at the corner, the error model over many draws, and one transistor read
+(benches model and draws; draws runs with --no-read and leaves the read out)."""
 
+import argparse
 import json
 import os
 import pathlib
@@ -22,6 +24,14 @@ SEED = 1
 CORE = ["netlist/tulse_array.spice", "netlist/tulse_core.spice", "benches/core_common.spice",
         "benches/core_drive.spice", "benches/stim/model.spice", "benches/stim/init.spice"]
 EXPECT = ROOT / "benches" / "stim" / "model.expect"
+
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/errormodel.py", allow_abbrev=False,
+                                     description="TULSE error model bench, run through signoff")
+    parser.add_argument("--no-read", action="store_true",
+                        help="block runs and the model's draws only, without the whole-core transistor read")
+    return parser.parse_args(argv)
 
 
 def environment():
@@ -69,12 +79,33 @@ def transistor_figures(tran, access_model):
     }
 
 
+def model_figures(result, values, code, access_model):
+    """The lines that come from the model alone, printed by both benches."""
+    summary = result.summary()
+    return {
+        "access_model_ns": access_model,
+        "bl_margin_min_mv": summary["least_margin_mv"]["min"],
+        "timing_margin_ps": summary["timing_margin_ps"],
+        "timing_margin_pct": summary["timing_margin_pct"],
+        "ber": result.ber,
+        "chosen_code": code,
+        "first_fail_code": int(np.argmax(summary["first_failing_code_histogram"])),
+        "fault_dies": summary["fault_dies"],
+        "clamp_dies": summary["clamp_dies"],
+        "c_bl_ff": values["c_bl_f"] * 1e15,
+        "c_rbl_ff": sum(values["c_rbl_mean_f"]) / len(values["c_rbl_mean_f"]) * 1e15,
+        "trip_v": values["trip_v"][1],
+        "cell_sigma_pct": values["cell_sigma_rel"] * 100,
+    }
+
+
 def figure_lines(figures):
     """The bench's "name = value" lines."""
     return [f"{name} = {value:.6g}" for name, value in figures.items()]
 
 
-def main():
+def main(argv=None):
+    args = arguments(argv)
     started = time.monotonic()
     env = environment()
     directory = pathlib.Path(env["dir"])
@@ -91,40 +122,38 @@ def main():
     # the transistor read falls in the ripple's low phase, so the model is timed there too
     access_model = model.access(code, vdd - RIPPLE_V / 2) * 1e9
 
-    tran, simulated = transistor_read(corner, code, vdd)
-    tran_figures = transistor_figures(tran, access_model)
-
     summary = result.summary()
     summary.update({
-        "source": "model (numpy draws on block-run parameters), except the entries marked transistors",
+        "source": "model (numpy draws on block-run parameters)",
         "corner": env["corner"], "ripple_v": RIPPLE_V, "seed": SEED,
         "code_for_access": code,
         "access_model_ns": access_model,
-        "transistors": dict(tran, simulated_ns=simulated * 1e9),
-        "wall_s": {"blocks": blocks_done - started, "total": time.monotonic() - started},
     })
-    summary.update({name: tran_figures[name] for name in ("access_tran_ns", "access_err_pct") if name in tran_figures})
+    figures = model_figures(result, values, code, access_model)
+    header = [f"# {'draws' if args.no_read else 'model'} bench at {env['corner']}: figures from the model "
+              f"({DRAWS} draws, seed {SEED}) on block-run parameters",
+              "# timing_margin_pct is a share of WL to SAE of the read that holds the least slack"]
+
+    if args.no_read:
+        header.append("# no transistor read in this bench (bench model has it)")
+    else:
+        tran, simulated = transistor_read(corner, code, vdd)
+        tran_figures = transistor_figures(tran, access_model)
+        summary["source"] += ", except the entries marked transistors"
+        summary["transistors"] = dict(tran, simulated_ns=simulated * 1e9)
+        summary.update({name: tran_figures[name] for name in ("access_tran_ns", "access_err_pct")
+                        if name in tran_figures})
+        header.append("# access_tran_ns, access_err_pct and the tran_ lines come from the whole-core transistor read")
+        if "failed" in tran:
+            header.append(f"# {tran['failed']} at code {code}: access_tran_ns, access_err_pct and the tran_ lines "
+                          "are not printed")
+        figures.update({**tran_figures, "tran_simulated_ns": simulated * 1e9})
+
+    summary["wall_s"] = {"blocks": blocks_done - started, "total": time.monotonic() - started}
     (directory / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     report.histograms(result, directory, f"model, {env['corner']}, {RIPPLE_V * 1e3:.0f} mV ripple")
 
-    print(f"# model bench at {env['corner']}: figures from the model ({DRAWS} draws, seed {SEED}) on block-run")
-    print("# parameters, except access_tran_ns and the tran_ lines, which come from the whole-core transistor read")
-    if "failed" in tran:
-        print(f"# {tran['failed']} at code {code}: access_tran_ns, access_err_pct and the tran_ lines are not printed")
-    model_lines = {
-        "access_model_ns": access_model,
-        "bl_margin_min_mv": summary["least_margin_mv"]["min"],
-        "ber": result.ber,
-        "chosen_code": code,
-        "first_fail_code": int(np.argmax(summary["first_failing_code_histogram"])),
-        "fault_dies": summary["fault_dies"],
-        "clamp_dies": summary["clamp_dies"],
-        "c_bl_ff": values["c_bl_f"] * 1e15,
-        "c_rbl_ff": sum(values["c_rbl_mean_f"]) / len(values["c_rbl_mean_f"]) * 1e15,
-        "trip_v": values["trip_v"][1],
-        "cell_sigma_pct": values["cell_sigma_rel"] * 100,
-    }
-    for line in figure_lines({**model_lines, **tran_figures, "tran_simulated_ns": simulated * 1e9}):
+    for line in header + figure_lines(figures):
         print(line)
     print(f"wall_s = {time.monotonic() - started:.6g}")
     return 0

@@ -61,6 +61,9 @@ def main(argv=None):
     print("figures from the model")
     print(f"ber = {result.ber:.6g}")
     print(f"bl_margin_min_mv = {summary['least_margin_mv']['min']:.6g}")
+    # the share is of WL to SAE of the read that holds the least slack
+    print(f"timing_margin_ps = {summary['timing_margin_ps']:.6g}")
+    print(f"timing_margin_pct = {summary['timing_margin_pct']:.6g}")
     print(f"chosen_code = {result.mode_code()}")
     print(f"chosen code histogram (codes 0-7): {summary['chosen_code_histogram']}")
     print(f"first failing code histogram (codes 0-7, none): {summary['first_failing_code_histogram']}")

@@ -212,15 +212,24 @@ class Model:
         return discharge.level_after(v1, integral)
 
     def read(self, discharge, sense, v1, v2, strength, trip_offset):
-        """A read of 0: its margin below the sense trip at SAE (V), and whether it is captured.
+        """A read of 0: its margin below the sense trip at SAE (V) and its timing slack (s).
 
         A column captures the 0 when its bitline crossed its own trip at least t_sense before SAE,
-        so a read can fail with the bitline already below the trip at SAE.
+        so a read can fail (slack below 0) with the bitline already below the trip at SAE.
         """
         p = self.p
         margin = p.at(p.trip, v2) + trip_offset - self.bitline_at(discharge, sense, strength, v1)
-        crossing = p.at(p.t_wl_on, v1) + p.c_bl * discharge.integral_to(v1, p.at(p.trip, v1) + trip_offset) / strength
-        return margin, sense - crossing >= p.at(p.t_sense[discharge.kind], v1)
+        return margin, self.slack(discharge, sense, v1, strength, trip_offset)
+
+    def slack(self, discharge, sense, v1, strength, trip_offset):
+        """How much earlier SAE could fire and the column still capture the 0 (s):
+
+            slack = t_SAE - t_BL(V_trip + offset) - t_sense
+        """
+        p = self.p
+        trip = p.at(p.trip, v1) + trip_offset
+        crossing = p.at(p.t_wl_on, v1) + p.c_bl * discharge.integral_to(v1, trip) / strength
+        return sense - crossing - p.at(p.t_sense[discharge.kind], v1)
 
     def access(self, code, supply):
         """Clock-to-Q read access of nominal devices at a steady supply (s)."""
@@ -238,20 +247,23 @@ class Model:
         codes = np.arange(CODES)
         sense, v1, v2 = self.sense_time(codes[None, :], dies.strength(self.p), dies.detector[:, None],
                                         np.asarray(phase, dtype=float)[:, None], codes[None, :] * PERIOD_S)
-        _, captured = self.read(self.ccell, sense[..., None], v1[..., None], v2[..., None],
-                                dies.calibration[:, None, :], dies.trips[:, None, :])
-        fails = ~captured.all(axis=2)
+        _, slack = self.read(self.ccell, sense[..., None], v1[..., None], v2[..., None],
+                             dies.calibration[:, None, :], dies.trips[:, None, :])
+        fails = (slack < 0).any(axis=2)
         first_fail = np.where(fails.any(axis=1), fails.argmax(axis=1), CODES)
         chosen = np.where(first_fail >= CODES, CODES - 1, np.maximum(first_fail - 2, 0))
         return first_fail, chosen
 
     def read_rows(self, dies, chosen, edge, falling):
         """Every user cell read as 0 at each die's code, one ripple edge (start time from WL, falling
-        or rising) for each row. Returns the margins (V) and the captured flags, die x row x column."""
+        or rising) for each row. Returns the margins (V) and slacks (s), die x row x column, and
+        each row's WL to SAE (s), die x row."""
         read_phase = np.where(falling, RIPPLE_PERIOD_S / 2 - edge, -edge)
         strength = np.take_along_axis(dies.strength(self.p), chosen[:, None], 1)
         sense, v1, v2 = self.sense_time(chosen[:, None], strength, dies.detector[:, None], read_phase)
-        return self.read(self.cell, sense[..., None], v1[..., None], v2[..., None], dies.user, dies.trips[:, None, :])
+        margin, slack = self.read(self.cell, sense[..., None], v1[..., None], v2[..., None], dies.user,
+                                  dies.trips[:, None, :])
+        return margin, slack, sense
 
     def run(self, draws, seed):
         """Monte Carlo over dies: calibration on the calibration row, then every user cell read."""
@@ -265,14 +277,23 @@ class Model:
         window = self._edge_window(int(np.bincount(chosen, minlength=CODES).argmax()))
         edge = rng.uniform(*window, (draws, ROWS))
         falling = rng.random((draws, ROWS)) < 0.5
-        margins, captured = self.read_rows(dies, chosen, edge, falling)
-        return Result(first_fail, chosen, margins.min(axis=(1, 2)), (~captured).sum(axis=(1, 2)))
+        margins, slack, sense = self.read_rows(dies, chosen, edge, falling)
+        return Result(first_fail, chosen, margins.min(axis=(1, 2)), (slack < 0).sum(axis=(1, 2)),
+                      *least_slack(slack, sense))
 
     def _edge_window(self, code):
         """Edge start times (from WL) that put the edge anywhere from RWL's rise to just past SAE."""
         p = self.p
         sense, _, _ = _steady(self, p.vdd).sense_time(code, p.cells(code), 0.0, 0.0)
         return (-float(p.at(p.t_lead, p.vdd)) - RIPPLE_EDGE_S, float(sense) + RIPPLE_EDGE_S)
+
+
+def least_slack(slack, sense):
+    """Each die's least slack over its cells (die x row x column), and WL to SAE (die x row) of the
+    row whose read holds it."""
+    row_slack = slack.min(axis=2)
+    worst_row = row_slack.argmin(axis=1)[:, None]
+    return np.take_along_axis(row_slack, worst_row, 1)[:, 0], np.take_along_axis(sense, worst_row, 1)[:, 0]
 
 
 def _steady(model, supply):
@@ -313,13 +334,20 @@ class Dies:
 
 
 class Result:
-    def __init__(self, first_fail, chosen, least_margin, errors):
+    """Each die's calibration, least bitline margin (V), bit errors, least timing slack (s) and
+    WL to SAE (s) of the read that holds that slack."""
+
+    def __init__(self, first_fail, chosen, least_margin, errors, least_slack, least_slack_sense):
         self.first_fail = first_fail
         self.chosen = chosen
         self.fault = first_fail == 0
         self.clamp = (first_fail == 1) | (first_fail >= CODES)
         self.least_margin = least_margin
         self.errors = errors
+        self.least_slack = _per_die(least_slack, len(chosen), "least slack")
+        self.least_slack_sense = _per_die(least_slack_sense, len(chosen), "WL to SAE")
+        if np.any(self.least_slack_sense <= 0):
+            raise ModelError("WL to SAE is not positive")
 
     @property
     def draws(self):
@@ -332,8 +360,15 @@ class Result:
     def mode_code(self):
         return int(np.bincount(self.chosen, minlength=CODES).argmax())
 
+    def timing_margin(self):
+        """The least slack over the dies (s), and as a share of WL to SAE of the read that holds it (%)."""
+        die = int(self.least_slack.argmin())
+        slack = float(self.least_slack[die])
+        return slack, 100 * slack / float(self.least_slack_sense[die])
+
     def summary(self):
         margin_mv = self.least_margin * 1e3
+        slack, share = self.timing_margin()
         return {
             "draws": self.draws,
             "ber": self.ber,
@@ -353,4 +388,20 @@ class Result:
                 "sigma": float(margin_mv.std()),
                 "max": float(margin_mv.max()),
             },
+            "timing_margin_ps": slack * 1e12,
+            "timing_margin_pct": share,
+            "timing_margin_note": "least over the dies' normal cells (rows 0-15) of t_SAE - t_BL(trip) - t_sense "
+                                  "at the die's chosen code; the % is of WL to SAE of the read that holds it",
         }
+
+
+def _per_die(values, draws, name):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{name} is not a number for each die") from error
+    if values.shape != (draws,):
+        raise ModelError(f"{name} has shape {values.shape}, expected one value for each of {draws} dies")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    return values

@@ -32,6 +32,8 @@ MODEL_KEYS = {
     "access_err": "access_err_pct",
 }
 MODEL_BENCH = "model"
+# benches whose rows come from the model alone (draws is the model bench without its transistor read)
+MODEL_ONLY = {MODEL_BENCH, "draws"}
 # the block runs cover VDD +- 50 mV, and the model refuses a wider ripple
 MODEL_RIPPLES = (0.0, 0.025, 0.05, 0.075, 0.1)
 
@@ -728,7 +730,7 @@ class Sheet:
                 source = self.row_source(bench, row)
             else:
                 worst_text = "not measured"
-                source = "model" if bench == MODEL_BENCH else f"{bench} bench, no run"
+                source = "model" if bench in MODEL_ONLY else f"{bench} bench, no run"
                 status = status or "no figure in this run"
             condition = ""
             conditions = {place(record["where"])[1] for record in self.values if record["row"] == row["name"]}
@@ -785,7 +787,7 @@ class Sheet:
         )
 
     def row_source(self, bench, row):
-        if bench == MODEL_BENCH:
+        if bench in MODEL_ONLY:
             return "model"
         folders = []
         for record in self.values:

@@ -400,3 +400,9 @@ def test_verdict_names_what_did_not_pass():
     report["checks"]["faults"] = {"status": "pass", "items": []}
     report["verdict"] = "PASS"
     assert datasheet.verdict_text(report) == "PASS"
+
+
+@pytest.mark.parametrize("bench", ["model", "draws"])
+def test_rows_of_the_model_benches_come_from_the_model(bench):
+    # no run folder is looked at: the draws bench simulates blocks, but its figures are the model's
+    assert datasheet.Sheet.row_source(None, bench, {"name": "cal_clamp_model"}) == "model"

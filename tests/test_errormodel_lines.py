@@ -1,15 +1,21 @@
-"""The model bench's printed lines when its transistor read reads and when it does not."""
+"""The model and draws benches' arguments and printed lines, with and without the transistor read."""
 
-import sys
+import json
+import os
 import pathlib
+import subprocess
+import sys
+import tomllib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import errormodel  # noqa: E402
 import readcheck  # noqa: E402
+import test_model  # noqa: E402
 
 MODEL = {"bl_margin_min_mv": 620.0, "clamp_dies": 0}
 
@@ -45,3 +51,89 @@ def test_a_read_that_moved_no_output_prints_the_model_alone():
 
 def test_no_access_is_a_check_error_for_the_other_benches():
     assert issubclass(readcheck.NoAccess, readcheck.CheckError)
+
+
+# the draws bench: the same script with --no-read
+
+def test_no_read_is_off_unless_asked():
+    assert errormodel.arguments([]).no_read is False
+    assert errormodel.arguments(["--no-read"]).no_read is True
+
+
+@pytest.mark.parametrize("arguments", [["--no-reads"], ["--noread"], ["--no"], ["--no-read=yes"], ["no-read"],
+                                       ["--no-read", "tt"], ["--read"]])
+def test_unknown_or_garbled_arguments_fail(arguments):
+    with pytest.raises(SystemExit) as stopped:
+        errormodel.arguments(arguments)
+    assert stopped.value.code == 2
+
+
+def test_script_refuses_a_garbled_argument_before_any_run():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "errormodel.py"), "--no-raed"], cwd=ROOT,
+                          capture_output=True, text=True, env={"PATH": os.environ["PATH"]})
+    assert done.returncode == 2 and "--no-raed" in done.stderr
+
+
+def test_script_with_no_read_still_needs_signoff():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "errormodel.py"), "--no-read"], cwd=ROOT,
+                          capture_output=True, text=True, env={"PATH": os.environ["PATH"]})
+    assert done.returncode == 1 and "run this bench through signoff" in done.stderr
+
+
+class FakeCorner:
+    def __init__(self, directory, header, netlist, vdd, ripple):
+        self.directory = directory
+
+
+def bench(monkeypatch, tmp_path, argv, read):
+    """The bench's main on the closed-form parameters of test_model, without ngspice."""
+    values = test_model.parameters(c_rbl_mean_f=[test_model.C_RBL] * 3, t_sense_ccell_s=[
+        (test_model.calibration_slack(4) + test_model.calibration_slack(5)) / 2] * 3)
+    for name, value in {"dir": tmp_path, "header": "h.spice", "netlist": "n.spice", "vdd": "1.8", "corner": "tt",
+                        "process": "tt", "temp": "25"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
+    monkeypatch.setattr(errormodel, "DRAWS", 20)
+    monkeypatch.setattr(errormodel.blocks, "Corner", FakeCorner)
+    monkeypatch.setattr(errormodel.blocks, "parameters", lambda *args: values)
+    monkeypatch.setattr(errormodel, "transistor_read", read)
+    assert errormodel.main(argv) == 0
+
+
+def test_draws_bench_prints_the_model_alone(monkeypatch, tmp_path, capsys):
+    def no_read(*args):
+        raise AssertionError("the draws bench ran the transistor read")
+
+    bench(monkeypatch, tmp_path, ["--no-read"], no_read)
+    lines = parsed(line for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    assert lines["clamp_dies"] == 0 and lines["fault_dies"] == 0 and lines["chosen_code"] == 3
+    assert lines["timing_margin_ps"] == pytest.approx(test_model.NOMINAL_SLACK_PS, abs=20)
+    assert {"ber", "first_fail_code", "bl_margin_min_mv", "timing_margin_pct", "access_model_ns"} <= set(lines)
+    assert not [name for name in lines if name.startswith("tran_") or name in ("access_err_pct", "access_tran_ns")]
+    summary = json.loads((tmp_path / "summary.json").read_text())
+    assert "transistors" not in summary and summary["timing_margin_ps"] == pytest.approx(lines["timing_margin_ps"])
+
+
+def test_model_bench_adds_the_transistor_lines(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def read(corner, code, vdd):
+        calls.append(code)
+        return {"errors": 0, "access_ns": 2.0, "bl_margin_mv": 700.0}, 90e-9
+
+    bench(monkeypatch, tmp_path, [], read)
+    lines = parsed(line for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    assert calls == [3]
+    assert lines["tran_bl_margin_mv"] == 700 and lines["tran_simulated_ns"] == pytest.approx(90)
+    assert "timing_margin_ps" in lines and "clamp_dies" in lines
+
+
+def test_the_configuration_runs_the_same_script_for_both_benches():
+    config = tomllib.loads((ROOT / "signoff" / "tulse.toml").read_text())
+    benches = {entry["name"]: entry for entry in config["bench"]}
+    assert benches["draws"]["command"] == benches["model"]["command"] + " --no-read"
+    assert benches["draws"]["cell"] == benches["model"]["cell"]
+    rows = {entry["name"]: entry["figure"] for entry in config["spec"]}
+    assert rows["cal_clamp_model"] == "draws.clamp_dies"
+    limits = tomllib.loads((ROOT / "signoff" / "tulse.limits.toml").read_text())
+    locked = {entry["name"]: entry["figure"] for entry in limits["spec"]}
+    assert locked["model_access"] == "model.access_err_pct" and locked["bl_margin_model"] == "model.bl_margin_min_mv"

@@ -81,14 +81,35 @@ def test_bitline_falls_at_i_over_c():
 def test_margin_is_trip_less_bitline_and_capture_needs_the_setup():
     m = model()
     crossing = C_BL * (VDD - 0.9) / I_CELL
-    margin, captured = m.read(m.cell, 0.1e-9, VDD, VDD, 1.0, 0.0)
+    margin, slack = m.read(m.cell, 0.1e-9, VDD, VDD, 1.0, 0.0)
     assert float(margin) == pytest.approx(0.9 - (VDD - I_CELL * 0.1e-9 / C_BL), abs=2e-3)
-    assert float(margin) < 0 and not captured
-    _, captured = m.read(m.cell, crossing + 0.1e-9 + 5e-12, VDD, VDD, 1.0, 0.0)
-    assert captured
+    assert float(margin) < 0 and slack < 0
+    _, slack = m.read(m.cell, crossing + 0.1e-9 + 5e-12, VDD, VDD, 1.0, 0.0)
+    assert slack >= 0
     # below the trip at SAE, but too late for the register
-    margin, captured = m.read(m.cell, crossing + 0.1e-9 - 5e-12, VDD, VDD, 1.0, 0.0)
-    assert float(margin) > 0 and not captured
+    margin, slack = m.read(m.cell, crossing + 0.1e-9 - 5e-12, VDD, VDD, 1.0, 0.0)
+    assert float(margin) > 0 and slack < 0
+
+
+# constant currents, code 3, steady 1.8 V:
+#   WL to SAE = 0.2 + 360f * 0.9 / (9 * 110u) + 0.35 - 0.45 = 0.42727 ns
+#   crossing  = 31f * 0.9 / 170u                             = 0.16412 ns
+#   slack     = 0.42727 - 0.16412 - 0.1 (t_sense)            = 0.16316 ns, 38.19 % of WL to SAE
+NOMINAL_SLACK_PS = 163.155
+NOMINAL_SLACK_PCT = 38.185
+# a cell of 0.6 crosses at 0.16412 / 0.6 = 0.27353 ns, so its slack is 0.42727 - 0.27353 - 0.1
+WEAK_SLACK_PS = 53.743
+
+
+def test_slack_is_sae_less_crossing_less_setup():
+    m = model()
+    _, nominal = m.read(m.cell, steady_sense(3), VDD, VDD, 1.0, 0.0)
+    assert float(nominal) * 1e12 == pytest.approx(NOMINAL_SLACK_PS, abs=0.5)
+    _, weak = m.read(m.cell, steady_sense(3), VDD, VDD, 0.6, 0.0)
+    assert float(weak) * 1e12 == pytest.approx(WEAK_SLACK_PS, abs=0.5)
+    # a column trip 20 mV higher is crossed 31f * 0.02 / 170u = 3.65 ps sooner
+    _, raised = m.read(m.cell, steady_sense(3), VDD, VDD, 1.0, 0.02)
+    assert float(raised - nominal) * 1e12 == pytest.approx(3.647, abs=0.05)
 
 
 def test_column_trip_offset_moves_the_margin_with_its_sign():
@@ -106,8 +127,8 @@ def test_falling_edge_between_crossing_and_sae_costs_the_trip_step():
     # the window from the replica bitline's crossing to SAE is t_detect long
     inside = np.full((1, 16), sense - T_DETECT / 2 - firing.RIPPLE_EDGE_S / 2)
     after = np.full((1, 16), sense + 1e-9)
-    margin_inside, _ = m.read_rows(dies, chosen, inside, np.ones((1, 16), bool))
-    margin_after, _ = m.read_rows(dies, chosen, after, np.ones((1, 16), bool))
+    margin_inside, _, _ = m.read_rows(dies, chosen, inside, np.ones((1, 16), bool))
+    margin_after, _, _ = m.read_rows(dies, chosen, after, np.ones((1, 16), bool))
     assert float((margin_after - margin_inside).max()) == pytest.approx(0.06, abs=2e-3)
     assert float((margin_after - margin_inside).min()) == pytest.approx(0.06, abs=2e-3)
 
@@ -134,7 +155,7 @@ def test_calibration_rule(first, chosen, fault, clamp):
     m = calibrate_with_slack_between(first)
     dies = firing.Dies.nominal(m.p)
     found_first, found_chosen = m.calibrate(dies, np.zeros(1))
-    result = firing.Result(found_first, found_chosen, np.zeros(1), np.zeros(1, int))
+    result = firing.Result(found_first, found_chosen, np.zeros(1), np.zeros(1, int), np.zeros(1), np.ones(1))
     assert (int(found_first[0]), int(found_chosen[0])) == (first, chosen)
     assert (bool(result.fault[0]), bool(result.clamp[0])) == (fault, clamp)
 
@@ -154,16 +175,83 @@ def test_weakest_user_cell_sets_the_least_margin_wherever_it_is(row, column):
     m.ripple = 0.0
     dies = firing.Dies.nominal(m.p)
     late = np.full((1, 16), 1e-6)
-    nominal, _ = m.read_rows(dies, np.array([7]), late, np.zeros((1, 16), bool))
+    nominal, _, _ = m.read_rows(dies, np.array([7]), late, np.zeros((1, 16), bool))
     dies.user[0, row, column] = 0.5
-    weak, _ = m.read_rows(dies, np.array([7]), late, np.zeros((1, 16), bool))
+    weak, _, _ = m.read_rows(dies, np.array([7]), late, np.zeros((1, 16), bool))
     assert float(weak.min()) < float(nominal.min()) - 0.05
     assert np.unravel_index(int(weak[0].argmin()), (16, 16)) == (row, column)
 
 
+@pytest.mark.parametrize("row, column", [(0, 0), (15, 15)])
+def test_weakest_user_cell_sets_the_least_slack_wherever_it_is(row, column):
+    m = model()
+    m.ripple = 0.0
+    dies = firing.Dies.nominal(m.p)
+    dies.user[0, row, column] = 0.6
+    _, slack, sense = m.read_rows(dies, np.array([3]), np.zeros((1, 16)), np.zeros((1, 16), bool))
+    least, least_sense = firing.least_slack(slack, sense)
+    assert float(least[0]) * 1e12 == pytest.approx(WEAK_SLACK_PS, abs=0.5)
+    assert float(least_sense[0]) == pytest.approx(steady_sense(3), rel=2e-3)
+    assert np.unravel_index(int(slack[0].argmin()), (16, 16)) == (row, column)
+
+
+@pytest.mark.parametrize("rows", [(0, 1), (1, 0)])
+def test_least_slack_takes_wl_to_sae_of_its_own_row(rows):
+    # die 0: the least slack (50 ps) sits in the row whose SAE is at 0.5 ns; die 1 holds 80 ps at 0.3 ns
+    weak, other = rows
+    slack = np.full((2, 2, 2), 300e-12)
+    sense = np.zeros((2, 2))
+    slack[0, weak, 1], slack[0, other, 0] = 50e-12, 70e-12
+    sense[0, weak], sense[0, other] = 0.5e-9, 0.4e-9
+    slack[1, other, 0] = 80e-12
+    sense[1, other], sense[1, weak] = 0.3e-9, 0.6e-9
+    least, least_sense = firing.least_slack(slack, sense)
+    assert least == pytest.approx([50e-12, 80e-12])
+    assert least_sense == pytest.approx([0.5e-9, 0.3e-9])
+
+
+def result_with_slack(slack, sense):
+    count = len(sense)
+    return firing.Result(np.full(count, 5), np.full(count, 3), np.full(count, 0.5), np.zeros(count, int),
+                         np.array(slack), np.array(sense))
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_timing_margin_is_the_least_slack_over_dies_with_its_own_share(order):
+    # 100 ps of 200 ps (50 %) against 120 ps of 600 ps (20 %): the least slack wins, with its own share
+    slack, sense = np.array([100e-12, 120e-12])[order], np.array([200e-12, 600e-12])[order]
+    summary = result_with_slack(slack, sense).summary()
+    assert summary["timing_margin_ps"] == pytest.approx(100)
+    assert summary["timing_margin_pct"] == pytest.approx(50)
+
+
+def test_timing_margin_keeps_its_sign():
+    summary = result_with_slack([-30e-12, 40e-12], [300e-12, 300e-12]).summary()
+    assert summary["timing_margin_ps"] == pytest.approx(-30)
+    assert summary["timing_margin_pct"] == pytest.approx(-10)
+
+
+def test_timing_margin_of_nominal_dies_has_the_closed_form():
+    m = calibrate_with_slack_between(5)
+    summary = m.run(5, seed=1).summary()
+    assert summary["chosen_code_histogram"][3] == 5
+    assert summary["timing_margin_ps"] == pytest.approx(NOMINAL_SLACK_PS, abs=0.5)
+    assert summary["timing_margin_pct"] == pytest.approx(NOMINAL_SLACK_PCT, abs=0.1)
+    assert summary["bit_errors"] == 0
+
+
+def test_negative_slack_is_a_bit_error():
+    m = calibrate_with_slack_between(5)
+    m.p.t_sense["cell"] = np.full(3, NOMINAL_SLACK_PS * 1e-12 + 0.1e-9 + 5e-12)
+    result = m.run(2, seed=1)
+    assert result.timing_margin()[0] * 1e12 == pytest.approx(-5, abs=0.5)
+    assert int(result.errors.sum()) == 2 * 256
+
+
 @pytest.mark.parametrize("order", [[0.5, 0.3], [0.3, 0.5]])
 def test_summary_takes_the_least_margin_in_either_order(order):
-    result = firing.Result(np.array([5, 5]), np.array([3, 3]), np.array(order), np.array([0, 2]))
+    result = firing.Result(np.array([5, 5]), np.array([3, 3]), np.array(order), np.array([0, 2]),
+                           np.array([1e-10, 1e-10]), np.array([4e-10, 4e-10]))
     summary = result.summary()
     assert summary["least_margin_mv"]["min"] == pytest.approx(300)
     assert summary["ber"] == pytest.approx(2 / 512)
@@ -196,6 +284,27 @@ def test_garbled_parameter_fails(key, value):
         firing.Parameters(parameters(**{key: value}))
 
 
+def test_missing_sense_setup_fails():
+    data = parameters()
+    del data["t_sense_cell_s"]
+    with pytest.raises(firing.ModelError, match="t_sense_cell_s"):
+        firing.Parameters(data)
+
+
+@pytest.mark.parametrize("value", ["0.1n", [0.1e-9] * 2, [0.1e-9, float("nan"), 0.1e-9], [[0.1e-9] * 3]])
+def test_garbled_sense_setup_fails(value):
+    with pytest.raises(firing.ModelError, match="t_sense_cell_s"):
+        firing.Parameters(parameters(t_sense_cell_s=value))
+
+
+@pytest.mark.parametrize("slack, sense", [([1e-10], [4e-10, 4e-10]), ([1e-10, float("nan")], [4e-10, 4e-10]),
+                                          (["fast", 1e-10], [4e-10, 4e-10]), ([1e-10, 1e-10], [4e-10, 0.0]),
+                                          (None, [4e-10, 4e-10])])
+def test_garbled_slack_fails(slack, sense):
+    with pytest.raises(firing.ModelError):
+        result_with_slack(slack, sense)
+
+
 def test_garbled_parameter_file_fails():
     with pytest.raises(firing.ModelError, match="can't read"):
         firing.load(CASES / "model_params_garbled.json")
@@ -224,6 +333,17 @@ def test_cli_writes_summary_and_histograms(tmp_path, capsys):
     summary = json.loads((out / "summary.json").read_text())
     assert summary["draws"] == 20 and summary["chosen_code_histogram"][3] == 20
     assert (out / "bit_errors.png").stat().st_size > 0 and (out / "codes.png").stat().st_size > 0
+    lines = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(lines["timing_margin_ps"]) == pytest.approx(summary["timing_margin_ps"], rel=1e-5)
+    assert float(lines["timing_margin_pct"]) == pytest.approx(summary["timing_margin_pct"], rel=1e-5)
+
+
+def test_cli_prints_the_closed_form_timing_margin_without_ripple(tmp_path, capsys):
+    params = write_parameters(tmp_path, t_sense_ccell_s=[(calibration_slack(4) + calibration_slack(5)) / 2] * 3)
+    assert cli.main(["--params", str(params), "--ripple", "0", "--draws", "5", "--out", str(tmp_path / "out")]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["timing_margin_ps"]) == pytest.approx(NOMINAL_SLACK_PS, abs=0.5)
+    assert float(lines["timing_margin_pct"]) == pytest.approx(NOMINAL_SLACK_PCT, abs=0.1)
 
 
 @pytest.mark.parametrize("arguments", [["--draws", "0"], ["--draws", "-5"], ["--draws", "ten"],
