@@ -674,6 +674,24 @@ captures a 0 only if its bitline crossed that column's own trip at least
 t_sense before SAE. The margin that the specification's row judges is the
 column's trip less the bitline at SAE.
 
+That margin does not say how close a read is to failing, because a read
+fails on the sense register's capture time while its bitline may already
+be hundreds of millivolts below the trip at SAE. The model therefore also
+works out each read's timing slack, the time by which SAE could come
+earlier and the column still capture the 0:
+
+    slack = t_SAE(c) - t_BL(V_trip + offset) - t_sense
+
+with the column's own trip offset and t_sense of a normal cell, both at
+the supply V1 below. A read with a negative slack is a bit error. The
+least slack over the normal cells (rows 0 to 15) of all dies, each read at
+its die's chosen code with its drawn ripple edge, is printed as
+`timing_margin_ps`. `timing_margin_pct` gives that same slack as a share
+of WL to SAE of the read that holds it (that die, that row's edge), not of
+a nominal die. For example, the least slack of the draws bench at tt is
+92 ps in a read whose SAE comes 397 ps after WL, 23 % (model, results
+below).
+
 The ripple enters as two supply values. The supply at the replica
 bitline's crossing (V1) sets the precharge level, every read current,
 t_gate, t_lead and the trips at the crossing, and the supply at SAE (V2)
@@ -710,6 +728,21 @@ netlist, so a change to the array generator reaches the model.
 | sense.sp | SAE bisected against a cell of row 0 and of row 16: t_sense of each |
 | access.sp | control block and decoder with their loads: CLK to WL and t_lead (RWL to WL) |
 | read.sp | the whole core at the model's code, a write of 0s and a read of them (90 ns) |
+
+The same script serves two benches. The whole-core read takes 2.5 to 3.5
+minutes and 3.3 GB a corner, and only the row model_access needs it, so
+the project's own row cal_clamp_model and its fault entry run without it.
+
+| bench | command | runs | rows |
+|---|---|---|---|
+| model | `benches/errormodel.py` | block runs, 1000 draws, read.sp | model_access, bl_margin_model |
+| draws | `benches/errormodel.py --no-read` | block runs, 1000 draws | cal_clamp_model |
+
+Both print the model's lines (`clamp_dies`, `fault_dies`, `chosen_code`,
+`first_fail_code`, `bl_margin_min_mv`, `timing_margin_ps`,
+`timing_margin_pct`, `ber`, `access_model_ns` and the block-run figures)
+and write `summary.json`. Only the model bench prints `access_tran_ns`,
+`access_err_pct` and the `tran_` lines.
 
 The header turns mismatch off at a corner run (MC_MM_SWITCH = 0) and sets
 `.option seed=1`. The mismatch deck sets MC_MM_SWITCH = 1 after the header,
@@ -753,9 +786,14 @@ register's capture in the cross runs.
   The fault entry stays as a listed miss in `signoff/pending`. The model's
   CLAMP count (`clamp_dies`) and bit errors, which the bench prints, do
   move with it. So the model comes with a row of the project's own,
-  cal_clamp_model (`model.clamp_dies` at most 0 at every corner, the
-  model's counterpart of cal_clamp), and a second entry of the same patch
-  (`calibration_row_normal_clamp`) is aimed at that row.
+  cal_clamp_model (`clamp_dies` at most 0 at every corner, the model's
+  counterpart of cal_clamp, now on the draws bench), and a second entry of
+  the same patch (`calibration_row_normal_clamp`) is aimed at that row.
+- **The clamp entry paid for five whole-core reads.** cal_clamp_model was
+  judged on the model bench, so the entry reran the 90 ns read at every
+  corner although the row needs none of it, and took 28 minutes of CI
+  (CI run of 38d5452). The row now sits on the draws bench, which makes
+  the same block runs and draws without the read (next section).
 
 ### Results
 
@@ -787,3 +825,39 @@ Of the bench's wall time, the block runs take 175-190 s a corner and the
 transistor read the rest. With five corners and the two fault entries'
 five reruns each, CI gains fifteen such runs of 6-7 minutes on one core
 each, 1.35 us of whole core in all (see the CI time table above).
+
+### Draws bench and timing margin
+
+The draws bench and the model bench, each run alone at one corner
+(`signoff sim signoff/tulse.toml draws --corner C` and `... model
+--corner tt`) at commit 1483d62, on one core beside the lead's
+whole-core runs. Every figure in the table but the wall time comes from
+the model, with 1000 draws, seed 1 and 100 mV of ripple. The model's
+command line on the model bench's parameters at tt (`python -m model
+--params ...`, the second half of `make model`) prints the same timing
+margin.
+
+| run | chosen code (dies) | BER | least margin (mV) | timing margin (ps) | timing margin (% of WL to SAE) | clamp dies | wall (s) |
+|---|---|---|---|---|---|---|---|
+| draws, tt | 2 (269), 3 (728), 4 (3) | 0 | 720 | 91.5 | 23.0 | 0 | 225 |
+| draws, sf | 2 (6), 3 (573), 4 (419), 5 (2) | 0 | 620 | 36.9 | 9.2 | 0 | 190 |
+| model, tt | 2 (269), 3 (728), 4 (3) | 0 | 720 | 91.5 | 23.0 | 0 | 359 |
+| draws, tt, calibration row of normal cells | 7 (1000) | 0.45 % | 476 | -14.2 | -4.7 | 1000 | 201 |
+
+The model's lines of the two benches at tt are the same to the last
+printed digit, and they match the model bench's results above. The model
+bench's transistor read at tt gave 2.04 ns of access (2.84 % from the
+model's 1.99 ns), no errors and 691 mV of margin, as before. Its block
+runs took 205 s and the read 150 s, so the draws bench saves 150 s and
+3.3 GB a corner on this machine. The draws runs took 190-225 s in all,
+and the bench is given 10 minutes.
+
+The timing margin is much tighter than the bitline margin. At sf the
+weakest read of the 1000 dies captures its 0 with 37 ps to spare, 9 % of
+its WL to SAE, while the least bitline margin is still 620 mV. The
+planted fault (calibration row of tulse_cell, applied to a scratch copy
+and run there after `make netlists`) ends the calibration with CLAMP on
+every die, so the draws bench fails cal_clamp_model at tt as the fault
+entry needs. It also turns the timing margin negative (-14 ps, 1157 bit
+errors) while the bitline margin stays at 476 mV, which is the capture
+failure described above.
