@@ -252,3 +252,40 @@ which the plan dropped, so the fix is the read timing that was built.
        fixed-seed run of 40 cells, is 620-779 mV at the five corners
        (model bench). The model does not cover drift between calibration
        and use, which the cross runs cover.
+
+Third round: CI time, the drawn array and a retention mode
+----------------------------------------------------------
+
+A third review read the specification, the plan's section beyond it and
+the design as built, and worked its cases by reading and arithmetic.
+Finding 17 concerns the CI time. Findings 13-16 concern the retention
+mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - 17
+     - Starting the whole-core decks from ``.ic`` with ``uic`` and a
+       supply ramp erases the states: a cell's Q set to VDD while VDDA is
+       at 0 forward-biases the PMOS junction and every cell comes up in its
+       preferred state, so the leak bench's 0s and 1s runs start alike, row
+       16 and the sense registers lose their 1s, and the control registers
+       have no ``.ic`` at all.
+     - serious
+     - Supplies at full value from t = 0, both nodes of every latch set by
+       ``.ic``, a check at 1 ns that every state holds, and the lever kept
+       only if both leak figures and every other figure are reproduced.
+     - Tried on a scratch copy of ac6dc18 with the supplies, both nodes of
+       every cell and register latch, the bitlines, WWL and the SAE driver
+       set by ``.ic``: the leak bench at ff gave 0.020071 uA with 0s and
+       with 1s (0.041283 and 0.020901 uA from the operating point). The
+       periphery's other nodes start at 0 V, WWL dips to 0.79 V and WL
+       rises to 0.34 V in the first picoseconds, and cells holding 0 hold 1
+       after 1 ns. The lever is not kept, and the decks start from their
+       operating point (design notes, "Levers tried for the CI time").

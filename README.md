@@ -104,7 +104,7 @@ replica, 100 mV ripple running through the calibration).
 | `benches/caltb/` | cocotb testbench and reset test of tulse_cal, with the behavioural macro |
 | `flow/` | OpenROAD flow configuration, constraints, corner report and figures of tulse_cal |
 | `model/` | error model: firing equation, draws, calibration rule, histograms, `python -m model` |
-| `benches/errormodel.py`, `benches/model/*.sp` | the model bench: its block decks, the model's draws and its transistor read |
+| `benches/errormodel.py`, `benches/model/*.sp` | the model bench (block decks, the model's draws and its transistor read) and the draws bench (the same without the read) |
 
 ngspice's Verilator shim sets input bits with a C int shift, so no input
 vector may be wider than 32 bits. tulse_cal's 41 input bits therefore reach
@@ -278,14 +278,18 @@ is written down above and in the design notes.
 A fresh clone is set up once with `make setup` (netlists from the xschem
 cells, stimuli, the Python venv, the replica layout and the Verilator
 model of tulse_cal). The targets below then run at one corner each. A bad
-argument (an unknown corner, a code outside 0..7, a draw count that is not
-a positive whole number) stops with a message before any simulation.
+argument (an unknown corner, a code outside 0..7, a supply outside 1.2 to
+1.98 V, a temperature outside -40 to 125 C, a draw count that is not a
+positive whole number) stops with a message before any simulation. The
+supply's top is the specification's 1.98 V, the 1.8 V devices' nominal
+plus 10 %.
 
 ```
 make setup               # once, on a fresh clone
 make sim                 # whole macro, tt 1.8 V 25 C, code 3
 make sim CORNER=ss VDD=1.62 TEMP=-20 CODE=4
 make cal CORNER=ss VDD=1.62 TEMP=-20   # start-up calibration alone, with every calibration read
+make leak CORNER=tt TEMP=37   # standby leakage after calibration, array and periphery apart
 make margins CORNER=sf   # read SNM and write '1' margin, 40 fixed-seed samples
 make layout extract      # replica layout, DRC, LVS and extraction through signoff extract
 make cross               # calibrate at one end of the range, read at the other (about 40 min)
@@ -297,7 +301,10 @@ make model CORNER=ss ARGS='--ripple 0.1 --draws 1000'   # model bench, then the 
 make test                # own tests, then signoff run on every configuration
 ```
 
-`make test` is the test command that CI runs. It needs the `signoff`
+`make test` is the test command that CI runs. It gives `signoff run` one
+job for each core and for each 3.8 GB of memory, whichever is fewer (six
+on a machine of 8 cores and 24 GB, two on one of 2 cores), because a
+whole-core ngspice run holds up to 3.75 GB. It needs the `signoff`
 sign-off command installed on the machine, with ngspice 45 (and its
 vlnggen), Verilator, Icarus Verilog 13, xschem, Magic, netgen, KLayout, the
 OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 kit under

@@ -317,6 +317,74 @@ tolerance).
   (63 minutes, set by the seven macro runs of about half an hour on six
   slots) and the clamp entry's five model runs (28 minutes) are most of it.
 
+### Account of a whole-core run
+
+Each whole-core bench was run once at one corner with `signoff sim
+signoff/tulse.toml BENCH --corner C -j 1`, five at once on the 8-core,
+24 GB machine, on a scratch copy of ac6dc18 whose decks only add
+ngspice's `rusage` before and after each `run` (started 13:03 on
+2026-12-26, nothing else running). Parsing and expansion is the ngspice
+run's lifetime less its analysis time, the operating point is the analysis
+time less the transient, and memory is ngspice's largest program size.
+The model and draws benches are the command benches' own wall times
+(design notes, "Draws bench and timing margin").
+
+| bench | corner | simulated (ns) | time points | parse and expansion (s) | operating point (s) | transient (s) | device loads in it (s) | memory (MB) | wall (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| sim | tt | 690 | 7149 | 66 | 44 | 658 | 500 | 3264 | 768 |
+| macro | tt | 1610 | 16723 | 67 | 55 | 1563 | 1192 | 3750 | 1685 |
+| leak (0s, then 1s) | ff | 670 + 670 | | 66 | 131 + 26 | 279 + 242 | 209 + 183 | 3743 | 744 |
+| power | tt | 810 | 8015 | 68 | 47 | 725 | 552 | 3743 | 840 |
+| ripplewin (search run, judged run) | ss | 430 + 430 | 4025 (judged) | not split | 77 (search) | 379 (search) | 288 (search) | 3743 | 900 |
+| model (block runs, then a 90 ns read) | tt | 90 | | | | | | not measured | 359 (205 + 150) |
+| draws (block runs) | tt | | | | | | | 1010 (one block run) | 225 |
+
+The transient is 85-95 % of every whole-core run, and device loads are
+three quarters of the transient: the kit's BSIM4 models are evaluated for
+about 4,000 transistors (the core, the kit buffers and the Q loads) at
+each of 3-4 Newton iterations of some 10 time points a nanosecond. In the
+sim run only 871 of 7149 steps sit at the 0.5 ns step limit, so the steps
+follow the circuit's edges, not the limit. The operating point is 26-131 s
+and parsing about 66 s, so the fixed cost is 2-3 minutes, 4-14 % of a
+run, not the 5 minutes that the plan assumed. The macro runs set the CI
+time. Seven of them (five corners, and ss and sf at 1.5 V) take about
+28 minutes each, and a whole-core run holds up to 3.75 GB (the
+calibrating benches grow by 0.5 GB during the run, the sim bench does
+not), so six run at once on 24 GB and the seventh begins after the first
+wave: the spec step cannot end before about two macro runs, whatever the
+order.
+
+The job count of `make test` now follows the machine: one job a core and
+one for every 3.8 GB of memory, at least one. That is six on this machine
+and two on a machine of 2 cores, where the spec step's CPU time (below)
+does not fit in the 120 minutes of a CI run.
+
+### Levers tried for the CI time
+
+- **Starting from `.ic` with `uic` did not hold the stored states.** The
+  trial (scratch copy of ac6dc18) set both nodes of every cell (rows 0-16),
+  the slave of every control and column register and all four nodes of
+  every sense register, the supplies at their t = 0 value, the bitlines,
+  RBL, WWL and SAE's driver at their standby levels, and ran every
+  whole-core deck with `uic`. The leak bench at ff then gave 0.020071 uA
+  for the array with 0s and with 1s alike (0.041283 and 0.020901 uA from
+  the operating point), so both runs ended in the same state. A 1 ns run of
+  the same deck with 0s stored showed why: every periphery node without an
+  `.ic` starts at 0 V, the WWL drivers pull WWL from its `.ic` level down to
+  0.79 V in the first picoseconds and the wordlines rise to 0.34 V, and the
+  cells sampled in rows 0, 5 and 16 held 2.03 V (a 1) after 1 ns. A state
+  that holds would need an `.ic` on every node of the periphery, which is
+  the operating point itself, and the lever saves only that operating
+  point (26-131 s a run, partly given back by the rough start: the uic
+  leak runs' transients took 287 and 289 s against 279 and 242 s). The
+  decks keep their operating point.
+- **The clamp entry runs on the draws bench.** cal_clamp_model is judged
+  on the draws bench (block runs and draws, no whole-core read), so its
+  fault entry reruns five runs of 3-4 minutes at about 1 GB instead of
+  five model runs with a whole-core read (28 minutes of the CI run of
+  38d5452). The spec step gains the five draws runs, about 17 minutes of
+  CPU.
+
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
 - **The first ripplewin runs never put the edge in the window.** Stepping
