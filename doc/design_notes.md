@@ -333,6 +333,7 @@ The model and draws benches are the command benches' own wall times
 |---|---|---|---|---|---|---|---|---|---|
 | sim | tt | 690 | 7149 | 66 | 44 | 658 | 500 | 3264 | 768 |
 | macro | tt | 1610 | 16723 | 67 | 55 | 1563 | 1192 | 3750 | 1685 |
+| macro, 1.5 V (after the tt run) | tt | 1610 | 16259 | 33 | 57 | 1541 | 1168 | 3750 | 1631 |
 | leak (0s, then 1s) | ff | 670 + 670 | | 66 | 131 + 26 | 279 + 242 | 209 + 183 | 3743 | 744 |
 | power | tt | 810 | 8015 | 68 | 47 | 725 | 552 | 3743 | 840 |
 | ripplewin (search run, judged run) | ss | 430 + 430 | 4025 (judged) | not split | 77 (search) | 379 (search) | 288 (search) | 3743 | 900 |
@@ -377,7 +378,21 @@ does not fit in the 120 minutes of a CI run.
   the operating point itself, and the lever saves only that operating
   point (26-131 s a run, partly given back by the rough start: the uic
   leak runs' transients took 287 and 289 s against 279 and 242 s). The
-  decks keep their operating point.
+  macro run at tt and 1.5 V with `uic` took 1545 s of analysis against
+  1598 s, and the changed start moved its result (code 3 against 2,
+  3.5436 ns against 3.6556 ns, 595 mV against 638 mV). The decks keep
+  their operating point.
+- **Device bypass is not kept.** `.options bypass=1` beside `klu
+  noopiter` (scratch copy of ac6dc18, beside the account's runs) cut the
+  device loads of the macro run at tt and 1.5 V from 1168 to 943 s and its
+  transient from 1541 to 1323 s (14 %), and the leak runs' transients at
+  ff from 279 and 242 s to 248 and 237 s. The figures moved. The macro run
+  gave 3.6550 ns and 637.41 mV against 3.6556 ns and 637.63 mV (same code,
+  no errors), and the leak bench 0.042869 and 0.021853 uA of array leakage
+  with 0s and 1s against 0.041283 and 0.020901 uA, and 0.037353 against
+  0.041581 uA of periphery with 0s. In standby nearly every transistor is
+  bypassed and keeps its stale current, which is what the leak bench
+  integrates. The option stays off.
 - **The clamp entry runs on the draws bench.** cal_clamp_model is judged
   on the draws bench (block runs and draws, no whole-core read), so its
   fault entry reruns five runs of 3-4 minutes at about 1 GB instead of
