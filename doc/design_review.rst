@@ -124,7 +124,15 @@ First review
        95 min (spec step 63 and 62 min, faults 28 and 29 min), inside the
        cut. The 30 minute aim is still missed by a factor of three: the
        seven macro runs of about half an hour on six slots set the spec
-       step (design notes, "CI runs of ba85a44 and 38d5452").
+       step (design notes, "CI runs of ba85a44 and 38d5452"). With the
+       calibration-row fault's entry on the draws bench (no whole-core
+       read), the CI run of 614be06 passed in 86 min (spec step 64 min,
+       faults 17 min). Starting from ``.ic`` with ``uic`` and ngspice's
+       device bypass were tried and not kept, because they moved the
+       figures. The seven macro runs of 26-31 min on six slots, which the
+       memory of a whole-core run sets, hold the spec step near an hour,
+       so the hour is not reached (design notes, "Levers tried for the CI
+       time" and "CI run of 614be06").
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor

@@ -76,7 +76,7 @@ A calibration that stops at its first failing code takes 11 or 12 clock
 cycles after reset at the five corners, and 14 when no code fails, so the
 benches that calibrate wait 14 cycles before their first user edge. The
 table gives the first failing code and the chosen code at each corner from
-the macro bench (CI run of 38d5452, transistors with the extracted
+the macro bench (CI run of 614be06, transistors with the extracted
 replica, 100 mV ripple running through the calibration).
 
 | corner | first failing code | chosen code |
@@ -114,27 +114,31 @@ output vector.
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of
-commit 38d5452 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
-on each configuration): transistor benches of the whole core with the
-extracted replica path (capacitance only) and the kit's standard cells,
-cell benches on the schematic, the model bench, and the logic's bench and
-flow. Every whole-core bench calibrates first and then reads at the code
-it chose, with the 100 mV ripple on VDD. Rows hold at all five corners
-unless the corner column names fewer. The datasheet (`doc/datasheet.md`,
-written by `make datasheet` from that run) gives every row per corner.
+commit 614be06 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+on each configuration on a machine of 8 cores and 24 GB): transistor
+benches of the whole core with the extracted replica path (capacitance
+only) and the kit's standard cells, cell benches on the schematic, the
+model and draws benches, and the logic's bench and flow. Every whole-core
+bench calibrates first and then reads at the code it chose, with the
+100 mV ripple on VDD. Rows hold at all five corners unless the corner
+column names fewer. The datasheet (`doc/datasheet.md`, written by `make
+datasheet` from that run) gives every row per corner.
 
-That CI run passed in 95 minutes: both configurations ended SIGNOFF PASS,
-the spec step of `signoff/tulse.toml` passed all 20 items in 62 minutes and
-its faults step caught the three planted faults that CI runs in 29
-minutes. That is inside the 120 minutes at which CI is cut, but over the
-30 minute aim. The fault entry aimed at bl_margin_model is a listed miss
+That CI run passed in 86 minutes: both configurations ended SIGNOFF PASS,
+the spec step of `signoff/tulse.toml` passed all 20 items in 64 minutes
+(342 CPU minutes) and its faults step caught the three planted faults that
+CI runs in 17 minutes. That is 10 minutes less than the CI run of 38d5452,
+because the calibration-row fault's entry now reruns the draws bench
+(block runs and the model's draws) instead of the model bench with its
+whole-core read. It is inside the 120 minutes at which CI is cut, but over
+the hour aimed at and the 30 minute aim. The seven macro runs of 26-31
+minutes on six slots, which the memory of a whole-core run (up to
+3.75 GB) sets, hold the spec step near an hour, and neither starting the
+decks from `.ic` with `uic` nor ngspice's device bypass kept the figures
+(design notes, "Levers tried for the CI time"). Every row at every corner
+gave the figure of the CI run of 38d5452 to the four digits of the
+datasheet. The fault entry aimed at bl_margin_model is a listed miss
 (`signoff/pending`) and runs only with `make release`, which was not run.
-The CI run of ba85a44 before it (96 minutes) gave the same figures in
-every row; the one of 1d3ded9 took 2 h 40 min and failed on two fault
-entries. The design notes ("CI run of 1d3ded9" and "CI runs of ba85a44
-and 38d5452") give the times, the causes and the fixes. Every figure of
-these runs is the same to the digits given here, except the array leakage
-(0.039 uA in the run of 1d3ded9).
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -152,8 +156,9 @@ rerun at trtol=1.
 | read_access | 6 ns | 3.79 ns (ss) | 1.53-3.79 ns | whole core |
 | read_access_stretch | 4 ns | 3.79 ns (ss), met | 1.53-3.79 ns | whole core |
 | bl_margin | 150 mV | 608 mV (sf) | 608-756 mV | whole core |
+| read timing margin (printed, no row) | | 37 ps, 9.2 % of WL to SAE (sf) | 37-177 ps | model, 1000 dies with mismatch and ripple |
 | pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.17 ns at ss | whole core |
-| bl_margin_ripple_window (own row) | 150 mV | 617 mV (sf) | 617-721 mV | whole core |
+| bl_margin_ripple_window (own row) | 150 mV | 617 mV (sf) | 617-627 mV, ss and sf | whole core |
 | rsnm | 220 mV | 303 mV (sf) | 303-396 mV | cell schematic |
 | rsnm_mc (3 sigma, 40 samples) | 150 mV | 218 mV (sf) | | cell schematic |
 | wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
@@ -181,12 +186,38 @@ in the array (VDDA, measured), 0.58 pJ to recharge the replica bitline
 `benches/energysplit.py`) and 3.69 pJ in the rest of the periphery. The
 first cut's 0.6 pF replica load took about 2 pJ of 5.6 pJ.
 
+### Standby leakage
+
+The leak bench stops the clock after calibration and averages the supply
+currents over two whole ripple periods (274 ns), with every cell at 0 and
+then at 1. An ECG patch writes a sample every 2-4 ms, so the macro idles
+almost all the time and its standby current sets its average power. The
+table sets it against 500 writes a second at the power bench's 5.37 pJ a
+cycle (tt, alternating read and write), which is 2.68 nW. The ff rows come
+from the CI run of 614be06, the tt rows from `make leak CORNER=tt TEMP=37`
+(signoff sim of the leak bench on 214e700). Both are transistors with the
+extracted replica.
+
+| corner | data | array (nA) | periphery (nA) | macro (nA) | standby power (nW) | standby / 500 writes a second |
+|---|---|---|---|---|---|---|
+| ff, 1.98 V, 85 C | 0s | 41.3 | 41.6 | 82.9 | 164 | 61 |
+| ff, 1.98 V, 85 C | 1s | 20.9 | 41.6 | 62.5 | 124 | 46 |
+| tt, 1.8 V, 37 C | 0s | 4.6 | 3.8 | 8.5 | 15.2 | 5.7 |
+| tt, 1.8 V, 37 C | 1s | 5.5 | 8.6 | 14.1 | 25.3 | 9.4 |
+
+Even at body temperature the macro's leakage costs six to ten times the
+energy of its writes. The retention mode planned after the drawn array
+starts from these figures. At tt the window holds only 1.0-2.4 fC of
+charge, and 0.5 fC of it is 1.8 nA, so the tt figures are coarse. The
+difference between the two periphery figures at tt (3.8 and 8.6 nA), whose
+stored data does not reach the periphery, was not looked into.
+
 ### Calibration logic
 
 The testbench runs 14 cases around a behavioural macro
 whose calibration row fails from a given first failing code on, and the
 planted fault of one code of back-off makes 9 of them miss (CI run of
-38d5452). The routed
+614be06). The routed
 block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 50 MHz, has the following size.
 
@@ -202,7 +233,7 @@ The design notes list the cases and the failures met on the way.
 
 The replica path (`layout/tulse_replica.tcl`, `doc/replica_layout.png`)
 takes 1343 um² (signoff's area figure) and passes DRC and netgen LVS
-(`signoff run signoff/replica.toml` in the CI run of 38d5452, SIGNOFF PASS, with the
+(`signoff run signoff/replica.toml` in the CI run of 614be06, SIGNOFF PASS, with the
 planted fault of two swapped code wires failing LVS). On its
 capacitance-only extraction every code fires SAE sooner than the one
 before it at the five corners. The least step is 3.47 % (tt), 3.38 % (ss),
@@ -246,32 +277,49 @@ inverter's mismatch and one ripple edge drawn across each read, on
 parameters from block runs that the bench makes at that corner. Its
 access is CLK to WL and SAE to Q from block runs plus its own WL to SAE,
 against one 90 ns whole-core read at the code that most dies chose. The
+draws bench is the same script without that read (`benches/errormodel.py
+--no-read`), and the project's row cal_clamp_model is judged on it. The
 figures below come from the model except the transistor column (CI run
-of 38d5452).
+of 614be06).
 
-| corner | chosen code (most dies) | bit-error rate | least margin (mV) | access, model / transistors (ns) |
-|---|---|---|---|---|
-| tt | 3 | 0 | 720 | 1.99 / 2.04 |
-| ss | 4 | 0 | 689 | 3.33 / 3.46 |
-| ff | 3 | 0 | 779 | 1.45 / 1.49 |
-| sf | 3 | 0 | 620 | 2.79 / 2.85 |
-| fs | 2 | 0 | 735 | 2.65 / 2.75 |
+The bitline margin does not say how close a read is to failing, because
+a read fails on the sense register's capture time while its bitline may
+already be hundreds of millivolts below the trip. The timing margin is
+how much earlier SAE could fire before the weakest normal cell of the
+draws fails, sense register capture included: the least, over every die
+and row 0-15 at the die's chosen code, of SAE's time less the time the
+bitline crosses its column's trip less the register's capture time. Its
+share is of WL to SAE in the read that holds it.
+
+| corner | chosen code (most dies) | bit-error rate | least margin (mV) | timing margin (ps, % of WL to SAE) | access, model / transistors (ns) |
+|---|---|---|---|---|---|
+| tt | 3 | 0 | 720 | 92, 23.0 | 1.99 / 2.04 |
+| ss | 4 | 0 | 689 | 112, 18.5 | 3.33 / 3.46 |
+| ff | 3 | 0 | 779 | 66, 23.7 | 1.45 / 1.49 |
+| sf | 3 | 0 | 620 | 37, 9.2 | 2.79 / 2.85 |
+| fs | 2 | 0 | 735 | 177, 28.7 | 2.65 / 2.75 |
+
+At sf the weakest read of the 1000 dies captures its 0 with 37 ps to
+spare while its bitline margin is 620 mV, so the timing margin, not the
+bitline margin, is the figure to watch.
 
 The model's first failing code is the macro bench's at tt and ff and one
 code off at ss, sf and fs. With the planted fault that builds the
 calibration row of normal cells, every die ends its calibration at code 7
 with CLAMP (clamp_dies of 999-1000 at the five corners in the CI run of
-38d5452), which the project's row cal_clamp_model catches. The
-specification's margin row does not catch it, because the failing reads
-fail on the sense register's capture time while their bitline is still
-317-530 mV below the trip at SAE. That fault entry stays in
-`signoff/pending` as a listed miss, and runs only with `--release`.
-`make model` runs the bench and then the model again with other ripple or
-draw counts, and the datasheet plots its bit-error rate against ripple.
+614be06, draws bench), which the project's row cal_clamp_model catches.
+The specification's margin row does not catch it, because the failing
+reads fail on the sense register's capture time while their bitline is
+still 317-530 mV below the trip at SAE. The timing margin does go negative
+under the fault (-14 ps at tt, draws bench on a patched copy, design
+notes). That fault entry stays in `signoff/pending` as a listed miss, and
+runs only with `--release`. `make model` runs the bench and then the
+model again with other ripple or draw counts, and the datasheet plots its
+bit-error rate against ripple.
 
 `signoff/pending` lists what is still open: the planted calibration-row
-fault on the margin row. The CI time of 95 minutes, over the 30 minute aim,
-is written down above and in the design notes.
+fault on the margin row. The CI time of 86 minutes, over the hour aimed
+at, is written down above and in the design notes.
 
 ## Use
 

@@ -342,8 +342,9 @@ The model and draws benches are the command benches' own wall times
 
 The transient is 85-95 % of every whole-core run, and device loads are
 three quarters of the transient: the kit's BSIM4 models are evaluated for
-about 4,000 transistors (the core, the kit buffers and the Q loads) at
-each of 3-4 Newton iterations of some 10 time points a nanosecond. In the
+about 4,800 transistors (4,200 of them in the core, the rest in the kit
+buffers and the Q loads) at every Newton iteration of some 10 time points
+a nanosecond (7149 in the sim run's 690 ns). In the
 sim run only 871 of 7149 steps sit at the 0.5 ns step limit, so the steps
 follow the circuit's edges, not the limit. The operating point is 26-131 s
 and parsing about 66 s, so the fixed cost is 2-3 minutes, 4-14 % of a
@@ -369,7 +370,7 @@ does not fit in the 120 minutes of a CI run.
   RBL, WWL and SAE's driver at their standby levels, and ran every
   whole-core deck with `uic`. The leak bench at ff then gave 0.020071 uA
   for the array with 0s and with 1s alike (0.041283 and 0.020901 uA from
-  the operating point), so both runs ended in the same state. A 1 ns run of
+  the operating point), so both runs ran from the same state. A 1 ns run of
   the same deck with 0s stored showed why: every periphery node without an
   `.ic` starts at 0 V, the WWL drivers pull WWL from its `.ic` level down to
   0.79 V in the first picoseconds and the wordlines rise to 0.34 V, and the
@@ -390,15 +391,60 @@ does not fit in the 120 minutes of a CI run.
   gave 3.6550 ns and 637.41 mV against 3.6556 ns and 637.63 mV (same code,
   no errors), and the leak bench 0.042869 and 0.021853 uA of array leakage
   with 0s and 1s against 0.041283 and 0.020901 uA, and 0.037353 against
-  0.041581 uA of periphery with 0s. In standby nearly every transistor is
-  bypassed and keeps its stale current, which is what the leak bench
-  integrates. The option stays off.
+  0.041581 uA of periphery with 0s. The leak bench integrates tens of
+  nanoamperes while hardly any terminal voltage moves, which is where
+  bypass skips a device's evaluation and keeps its last current, and its
+  figures moved most. The option stays off.
 - **The clamp entry runs on the draws bench.** cal_clamp_model is judged
   on the draws bench (block runs and draws, no whole-core read), so its
   fault entry reruns five runs of 3-4 minutes at about 1 GB instead of
   five model runs with a whole-core read (28 minutes of the CI run of
   38d5452). The spec step gains the five draws runs, about 17 minutes of
   CPU.
+
+### CI run of 614be06: green in 86 minutes
+
+`.ci/run` on a clean clone of 614be06 with an empty HOME, started 14:00:59
+on 2026-12-26, exited 0 after 5137 s (85 min 37 s). Nothing else that
+simulated ran on the machine (8 cores, 24 GB), only editing, reading of
+logs and one 14 s unit-test run in the faults step. `make test` gave
+signoff six jobs. Both configurations ended SIGNOFF PASS,
+`signoff/pending` printed the one listed miss, and every row at every
+corner gave the figure of the CI run of 38d5452 to the four digits that
+its datasheet prints. The CPU minutes are the machine's busy time read
+from `/proc/stat` every 15 s, signoff's own work included.
+
+| step | wall (min) | CPU (min) | mean busy cores |
+|---|---|---|---|
+| set-up, lint and unit tests | 0.7 | 0.9 | 1.2 |
+| replica configuration | 3.8 | 17.9 | 4.8 |
+| spec step of signoff/tulse.toml (20 of 20 items) | 64.2 | 342.1 | 5.3 |
+| faults step of signoff/tulse.toml (3 of 3 entries) | 16.8 | 20.6 | 1.2 |
+| whole run | 85.6 | 381.6 | 4.5 |
+
+- **The spec step.** signoff started the runs in the order of the rows:
+  the sim run and the five macro runs at once, the macro run at ss and
+  1.5 V when the sim run ended (12 min), the one at sf and 1.5 V when fs
+  ended (26 min), then the cell benches, the model, leak and power runs,
+  the logic's bench and flow, the five draws runs (44-52 min) and last the
+  ripple window's two runs at ss and sf (48 and 50 min), which ended the
+  step. The macro runs took 26-31 minutes each. The next commit puts the
+  ripple window's row ahead of the draws bench's row (next section).
+- **The faults step.** backoff_one failed cal_bench (9 cases) in 3 s,
+  n5_drain_vdd failed wm1_mc (-500 mV at ss) in 201 s, and
+  calibration_row_normal_clamp failed cal_clamp_model (999-1000 dies of
+  1000 at all five corners) in 1010 s against 1700 s in the CI run of
+  38d5452. Its five draws runs ran one after another, 185-210 s each, so
+  the step kept 1.2 cores busy on average. Every fault run ended far inside
+  signoff's 60 minutes.
+- **Still over the hour.** The 86 minutes are 10 less than the CI run of
+  38d5452, all of it in the faults step (17 against 29 minutes). The spec
+  step cannot end before two macro runs in a row (26-31 minutes each, the
+  second wave starting after the first macro run ends) and its 342 CPU
+  minutes on six slots take at least 57 minutes, so with no faster
+  whole-core run (the levers above) the CI run stays near 80 minutes on
+  this machine. On a machine of 2 cores the spec step's CPU time alone
+  would take about 170 minutes, over the 120 at which CI is cut.
 
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
