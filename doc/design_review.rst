@@ -127,12 +127,15 @@ First review
        step (design notes, "CI runs of ba85a44 and 38d5452"). With the
        calibration-row fault's entry on the draws bench (no whole-core
        read), the CI run of 614be06 passed in 86 min (spec step 64 min,
-       faults 17 min). Starting from ``.ic`` with ``uic`` and ngspice's
-       device bypass were tried and not kept, because they moved the
-       figures. The seven macro runs of 26-31 min on six slots, which the
-       memory of a whole-core run sets, hold the spec step near an hour,
-       so the hour is not reached (design notes, "Levers tried for the CI
-       time" and "CI run of 614be06").
+       faults 17 min), and the CI run of a291ea8, with the ripple
+       window's runs started earlier, in 70 min (spec step 49 min, on a
+       day when the same simulations took a fifth less CPU time).
+       Starting from ``.ic`` with ``uic`` and ngspice's device bypass
+       were tried and not kept, because they moved the figures. The seven
+       macro runs of 22-31 min on six slots, which the memory of a
+       whole-core run sets, hold the spec step at 49-64 min, so the hour
+       is not reached (design notes, "Levers tried for the CI time", "CI
+       run of 614be06" and "CI run of a291ea8").
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor

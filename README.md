@@ -76,7 +76,7 @@ A calibration that stops at its first failing code takes 11 or 12 clock
 cycles after reset at the five corners, and 14 when no code fails, so the
 benches that calibrate wait 14 cycles before their first user edge. The
 table gives the first failing code and the chosen code at each corner from
-the macro bench (CI run of 614be06, transistors with the extracted
+the macro bench (CI run of a291ea8, transistors with the extracted
 replica, 100 mV ripple running through the calibration).
 
 | corner | first failing code | chosen code |
@@ -114,7 +114,7 @@ output vector.
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of
-commit 614be06 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+commit a291ea8 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
 on each configuration on a machine of 8 cores and 24 GB): transistor
 benches of the whole core with the extracted replica path (capacitance
 only) and the kit's standard cells, cell benches on the schematic, the
@@ -124,21 +124,28 @@ bench calibrates first and then reads at the code it chose, with the
 column names fewer. The datasheet (`doc/datasheet.md`, written by `make
 datasheet` from that run) gives every row per corner.
 
-That CI run passed in 86 minutes: both configurations ended SIGNOFF PASS,
-the spec step of `signoff/tulse.toml` passed all 20 items in 64 minutes
-(342 CPU minutes) and its faults step caught the three planted faults that
-CI runs in 17 minutes. That is 10 minutes less than the CI run of 38d5452,
-because the calibration-row fault's entry now reruns the draws bench
-(block runs and the model's draws) instead of the model bench with its
-whole-core read. It is inside the 120 minutes at which CI is cut, but over
-the hour aimed at and the 30 minute aim. The seven macro runs of 26-31
-minutes on six slots, which the memory of a whole-core run (up to
-3.75 GB) sets, hold the spec step near an hour, and neither starting the
+That CI run passed in 70 minutes: both configurations ended SIGNOFF PASS,
+the spec step of `signoff/tulse.toml` passed all 20 items in 49 minutes
+(275 CPU minutes) and its faults step caught the three planted faults that
+CI runs in 17 minutes. The CI run of 614be06 just before it, the same
+tree but for the order of two rows, took 86 minutes (spec step 64
+minutes, 342 CPU minutes). Its macro runs took 26-31 minutes against
+22-26, with the same decks, so most of the difference is the machine's
+speed on the day and the rest the row order. Both are less
+than the 95 minutes of the CI run of 38d5452, because the calibration-row
+fault's entry now reruns the draws bench (block runs and the model's
+draws) instead of the model bench with its whole-core read, and the
+ripple window's two long runs now start before the draws runs. They are
+inside the 120 minutes at which CI is cut, but 10 and 26 minutes over
+the hour aimed at, and far over the 30 minute aim. The seven macro runs
+of 22-31 minutes on six slots, which the memory of a whole-core run (up
+to 3.75 GB) sets, hold the spec step at 49-64 minutes, and neither starting the
 decks from `.ic` with `uic` nor ngspice's device bypass kept the figures
 (design notes, "Levers tried for the CI time"). Every row at every corner
-gave the figure of the CI run of 38d5452 to the four digits of the
-datasheet. The fault entry aimed at bl_margin_model is a listed miss
-(`signoff/pending`) and runs only with `make release`, which was not run.
+gave the same figure in both runs, and the figure of the CI run of
+38d5452 to the four digits of the datasheet. The fault entry aimed at
+bl_margin_model is a listed miss (`signoff/pending`) and runs only with
+`make release`, which was not run.
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -194,7 +201,7 @@ then at 1. An ECG patch writes a sample every 2-4 ms, so the macro idles
 almost all the time and its standby current sets its average power. The
 table sets it against 500 writes a second at the power bench's 5.37 pJ a
 cycle (tt, alternating read and write), which is 2.68 nW. The ff rows come
-from the CI run of 614be06, the tt rows from `make leak CORNER=tt TEMP=37`
+from the CI run of a291ea8, the tt rows from `make leak CORNER=tt TEMP=37`
 (signoff sim of the leak bench on 214e700). Both are transistors with the
 extracted replica.
 
@@ -217,7 +224,7 @@ stored data does not reach the periphery, was not looked into.
 The testbench runs 14 cases around a behavioural macro
 whose calibration row fails from a given first failing code on, and the
 planted fault of one code of back-off makes 9 of them miss (CI run of
-614be06). The routed
+a291ea8). The routed
 block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 50 MHz, has the following size.
 
@@ -233,7 +240,7 @@ The design notes list the cases and the failures met on the way.
 
 The replica path (`layout/tulse_replica.tcl`, `doc/replica_layout.png`)
 takes 1343 um² (signoff's area figure) and passes DRC and netgen LVS
-(`signoff run signoff/replica.toml` in the CI run of 614be06, SIGNOFF PASS, with the
+(`signoff run signoff/replica.toml` in the CI run of a291ea8, SIGNOFF PASS, with the
 planted fault of two swapped code wires failing LVS). On its
 capacitance-only extraction every code fires SAE sooner than the one
 before it at the five corners. The least step is 3.47 % (tt), 3.38 % (ss),
@@ -280,7 +287,7 @@ against one 90 ns whole-core read at the code that most dies chose. The
 draws bench is the same script without that read (`benches/errormodel.py
 --no-read`), and the project's row cal_clamp_model is judged on it. The
 figures below come from the model except the transistor column (CI run
-of 614be06).
+of a291ea8).
 
 The bitline margin does not say how close a read is to failing, because
 a read fails on the sense register's capture time while its bitline may
@@ -307,7 +314,7 @@ The model's first failing code is the macro bench's at tt and ff and one
 code off at ss, sf and fs. With the planted fault that builds the
 calibration row of normal cells, every die ends its calibration at code 7
 with CLAMP (clamp_dies of 999-1000 at the five corners in the CI run of
-614be06, draws bench), which the project's row cal_clamp_model catches.
+a291ea8, draws bench), which the project's row cal_clamp_model catches.
 The specification's margin row does not catch it, because the failing
 reads fail on the sense register's capture time while their bitline is
 still 317-530 mV below the trip at SAE. The timing margin does go negative
@@ -318,8 +325,8 @@ model again with other ripple or draw counts, and the datasheet plots its
 bit-error rate against ripple.
 
 `signoff/pending` lists what is still open: the planted calibration-row
-fault on the margin row. The CI time of 86 minutes, over the hour aimed
-at, is written down above and in the design notes.
+fault on the margin row. The CI time of 70-86 minutes is written down
+above and in the design notes.
 
 ## Use
 

@@ -446,6 +446,58 @@ from `/proc/stat` every 15 s, signoff's own work included.
   this machine. On a machine of 2 cores the spec step's CPU time alone
   would take about 170 minutes, over the 120 at which CI is cut.
 
+### CI run of a291ea8: green in 70 minutes
+
+a291ea8 moves the ripple window's row ahead of the draws bench's row in
+`signoff/tulse.toml`, because signoff starts its runs in the order of the
+rows. `.ci/run` on a clean clone of a291ea8 with an empty HOME, started
+15:27:24 on 2026-12-26, exited 0 after 4180 s (69 min 40 s), with nothing
+else that simulated on the machine (editing and log reading only). Both
+configurations ended SIGNOFF PASS and every row at every corner gave the
+same figure as the run of 614be06, in every digit of values.csv.
+
+| step | wall (min) | CPU (min) | mean busy cores |
+|---|---|---|---|
+| set-up, lint and unit tests | 0.6 | 0.5 | 1.1 |
+| replica configuration | 3.5 | 17.5 | 4.7 |
+| spec step of signoff/tulse.toml (20 of 20 items) | 48.9 | 275.0 | 5.6 |
+| faults step of signoff/tulse.toml (3 of 3 entries) | 16.6 | 19.8 | 1.2 |
+| whole run | 69.7 | 312.9 | 4.5 |
+
+- **The ripple window's runs started at 36 minutes** (48 and 50 in the
+  run of 614be06) and ended at 48-49 minutes, beside the macro run at sf
+  and 1.5 V, which started at 22 minutes and ended the step.
+- **The machine was faster.** The macro runs took 22-26 minutes (26-31 in
+  the run of 614be06), the sim run 10 minutes (12) and the draws runs
+  about 170 s (215-240 s), with the same decks, and the spec step took 275
+  CPU minutes against 342 for the same simulations. So most of the 15
+  minutes between the two runs is the machine's speed on the day, and the
+  row order's share is the few minutes by which the ripple window's runs
+  no longer end the step. On a day like that of 614be06 this tree is
+  expected to take about 80 minutes (an estimate from the two runs).
+- **The faults step** was the same as before: backoff_one 9 cases,
+  n5_drain_vdd -500 mV at ss, calibration_row_normal_clamp 999-1000 dies
+  at all five corners, 997 s in all, the clamp entry's five draws runs
+  one after another.
+
+### What is left for the CI time
+
+Two levers were seen but not tried in this round.
+
+- The clamp entry's five draws runs run one after another, 185-210 s
+  each, while the faults step keeps 1.2 of 8 cores busy. The draws bench's
+  block runs are 16 independent decks of about 1 GB each. Running three
+  of them at once inside the bench would use those idle cores (and some of
+  the 2.7 cores left idle on average in the spec step), by estimate about
+  10 minutes off the faults step. It changes no figure, but it puts three
+  ngspice runs into one of signoff's jobs.
+- A run's memory grows with its transistor count (about 1.0 GB for a block
+  run, 3.3 GB at the start of a whole-core run of about 4,800
+  transistors), because every instance of the kit's MOSFET subcircuit
+  carries its own copies of the binned model cards. At 3 GB a run, eight
+  whole-core runs would fit on 24 GB and the seven macro runs would make
+  one wave, but the models and their loading are the kit's and signoff's.
+
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
 - **The first ripplewin runs never put the edge in the window.** Stepping
