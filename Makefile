@@ -5,8 +5,8 @@ VDD ?= 1.8
 TEMP ?= 25
 CODE ?= 3
 # signoff's job count from the machine: at most one a core, and one for every 3.8 GB of memory,
-# the most that a whole-core ngspice run held (3.74 GB, of which the kit's models are 2.8 GB).
-# make test runs one configuration at a time, because a replica run holds 2.8 GB too.
+# the most that a whole-core ngspice run held (3.75 GB; every transistor instance carries its own
+# copy of the kit's binned models). make test runs one configuration at a time.
 CORES := $(shell nproc 2>/dev/null || echo 1)
 MEMORY_MB := $(shell awk '/^MemTotal:/ {print int($$2 / 1024)}' /proc/meminfo 2>/dev/null || echo 0)
 RUN_MB := 3800
@@ -35,7 +35,6 @@ all: netlists
 
 # what a fresh clone needs before any make target below: netlists, stimuli, venv, replica layout, cosim model
 setup: netlists venv layout $(COSIM)
-
 
 venv: $(VENV)/.done
 
@@ -154,6 +153,11 @@ sim: check-corner check-supply check-code netlists venv layout
 cal: check-corner check-supply netlists venv layout $(COSIM)
 	signoff sim $(CONFIG) cal --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
+# standby leakage after calibration, array and periphery apart, for example at body temperature:
+# make leak CORNER=tt TEMP=37
+leak: check-corner check-supply netlists venv layout $(COSIM)
+	signoff sim $(CONFIG) leak --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+
 # the whole macro configuration with the release bars (nothing may be open), which adds the fault
 # entries marked release = true, too long for a CI fault run
 release: netlists venv layout $(COSIM)
@@ -177,11 +181,6 @@ datasheet: venv
 	@test -f build/signoff/tulse/report.json -a -f build/signoff/replica/report.json || \
 	  { echo "no signoff run in build/signoff: make test (or signoff run on each configuration) first"; exit 2; }
 	$(PYTHON) scripts/datasheet.py --build build/signoff $(DATASHEET_FLAGS)
-
-# standby leakage after calibration, array and periphery apart, for example at body temperature:
-# make leak CORNER=tt TEMP=37
-leak: check-corner check-supply netlists venv layout $(COSIM)
-	signoff sim $(CONFIG) leak --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 # read currents of the three cells and the calibration ratio
 cellread: check-corner netlists

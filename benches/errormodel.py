@@ -79,9 +79,8 @@ def transistor_figures(tran, access_model):
     }
 
 
-def model_figures(result, values, code, access_model):
+def model_figures(result, summary, values, code, access_model):
     """The lines that come from the model alone, printed by both benches."""
-    summary = result.summary()
     return {
         "access_model_ns": access_model,
         "bl_margin_min_mv": summary["least_margin_mv"]["min"],
@@ -129,7 +128,7 @@ def main(argv=None):
         "code_for_access": code,
         "access_model_ns": access_model,
     })
-    figures = model_figures(result, values, code, access_model)
+    figures = model_figures(result, summary, values, code, access_model)
     header = [f"# {'draws' if args.no_read else 'model'} bench at {env['corner']}: figures from the model "
               f"({DRAWS} draws, seed {SEED}) on block-run parameters",
               "# timing_margin_pct is a share of WL to SAE of the read that holds the least slack"]

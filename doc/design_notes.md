@@ -479,6 +479,31 @@ same figure as the run of 614be06, in every digit of values.csv.
   n5_drain_vdd -500 mV at ss, calibration_row_normal_clamp 999-1000 dies
   at all five corners, 997 s in all, the clamp entry's five draws runs
   one after another.
+- **After this run** the tree changed in its documents, in the Makefile's
+  comment on memory and the place of the leak target, and in
+  `benches/errormodel.py`, which now works out the model's summary once
+  for its printed lines. No CI run was made on those commits. The unit
+  tests passed (251) and `signoff sim signoff/tulse.toml draws --corner
+  tt` printed the same lines as this run's draws bench at tt.
+
+### Failures met while bringing the CI time down
+
+- **`make setup` did not build the calibration logic's Verilator model.**
+  `setup` listed `$(COSIM)` before the Makefile defined it, and make
+  expands a rule's prerequisites as it reads them, so the list got an
+  empty word. `make -n setup` on a fresh clone showed no vlnggen step with
+  the Makefile of ac6dc18 and three with the mended one. `make test` and
+  the targets that calibrate list the model themselves, which is why it
+  went unseen. COSIM is now defined at the top.
+- **A whole-core run's memory was put down to the kit's models.** The
+  Makefile's comment (and the tool notes) said that a run holds 2.8 GB
+  before its circuit. A block run of part of the periphery held 1.0 GB
+  with the same model header, so the memory follows the transistor count,
+  and the comment now says so.
+- **The clamp entry got one job in the faults step.** The design notes of
+  the CI run of 1d3ded9 expected two jobs for each of three entries, but
+  the five draws runs ran one after another in both CI runs above. The
+  step still ends in 17 minutes, far inside the 60 minutes of a fault run.
 
 ### What is left for the CI time
 
