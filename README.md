@@ -326,7 +326,8 @@ bit-error rate against ripple.
 
 `signoff/pending` lists what is still open: the planted calibration-row
 fault on the margin row. The CI time of 70-86 minutes is written down
-above and in the design notes.
+above and in the design notes. On a machine of the same kind 1.5 times
+slower it would come to 105-129 minutes, at or over the 120 minute cut.
 
 ## Use
 

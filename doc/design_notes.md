@@ -507,7 +507,10 @@ same figure as the run of 614be06, in every digit of values.csv.
 
 ### What is left for the CI time
 
-Two levers were seen but not tried in this round.
+The two CI runs took 70 and 86 minutes on this machine. A machine of the
+same kind that is 1.5 times slower would take 105-129 minutes, at or over
+the 120 at which CI is cut, so the CI time is not yet safe. Two levers
+were seen but not tried in this round.
 
 - The clamp entry's five draws runs run one after another, 185-210 s
   each, while the faults step keeps 1.2 of 8 cores busy. The draws bench's
