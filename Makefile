@@ -33,7 +33,7 @@ COSIM := $(COSIM_DIR)/tulse_cal_cosim.so
 
 all: netlists
 
-# what a fresh clone needs before any make target below: netlists, stimuli, venv, replica layout, cosim model
+# what a fresh clone needs before any make target below: netlists, stimuli, venv, drawn layouts, cosim model
 setup: netlists venv layout $(COSIM)
 
 venv: $(VENV)/.done
@@ -88,18 +88,25 @@ caltb: venv
 flow:
 	bash flow/run_flow.sh
 
-# replica path: Magic layout, its LVS schematic, extraction and a picture
+# replica path and array: Magic layouts, their LVS schematics, extraction and pictures
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 REPLICA_CONFIG := signoff/replica.toml
+ARRAY_CONFIG := signoff/array.toml
+DRAWN := tulse_replica tulse_array
 
-layout: build/layout/tulse_replica.mag build/layout/tulse_replica.spice
+layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice)
 
-build/layout/tulse_replica.mag: layout/tulse_replica.tcl
+# Both scripts write their generated devices into build/layout, which is emptied first, so a change
+# to either script redraws both.
+$(DRAWN:%=build/layout/%.mag) &: $(DRAWN:%=layout/%.tcl)
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1 || true
-	@test -f $@ || { grep -i error build/layout/magic.log; echo "Magic wrote no $@, see build/layout/magic.log"; exit 1; }
-	@grep '^tulse_replica:' build/layout/magic.log
+	@for cell in $(DRAWN); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1; \
+	  test -f build/layout/$$cell.mag || { grep -i error build/layout/$$cell.log; \
+	    echo "Magic wrote no build/layout/$$cell.mag, see build/layout/$$cell.log"; exit 1; }; \
+	  grep "^$$cell:" build/layout/$$cell.log; \
+	done
 
 # the drawn row ends in two dummy cells, which LVS must see in the schematic too
 build/layout/tulse_replica.spice: netlist/tulse_replica.spice
@@ -110,12 +117,21 @@ build/layout/tulse_replica.spice: netlist/tulse_replica.spice
 	  sed -e '/^xdummy[01] /d' \
 	      -e 's/^\.ends tulse_replica/xdummy0 VSS VSS VDD VSS tulse_rcell\nxdummy1 VSS VSS VDD VSS tulse_rcell\n&/' $<; } >$@
 
+build/layout/tulse_array.spice: netlist/tulse_array.spice
+	@mkdir -p build/layout
+	{ echo '* tulse_array as drawn'; \
+	  echo '.include build/cells/tulse_cell.spice'; \
+	  echo '.include build/cells/tulse_ccell.spice'; \
+	  cat $<; } >$@
+
 extract: layout netlists
 	signoff extract $(REPLICA_CONFIG) tulse_replica
+	signoff extract $(ARRAY_CONFIG) tulse_array
 
 # KLayout's Python module comes with the system KLayout, not with the venv
 layout-png: layout
 	python3 layout/picture.py build/layout/tulse_replica.mag doc/replica_layout.png
+	python3 layout/picture.py build/layout/tulse_array.mag doc/array_layout.png
 
 # argument checks
 check-corner:

@@ -21,8 +21,9 @@ from model import blocks, firing, report  # noqa: E402
 RIPPLE_V = 0.1
 DRAWS = 1000
 SEED = 1
-CORE = ["netlist/tulse_array.spice", "netlist/tulse_core.spice", "benches/core_common.spice",
-        "benches/core_drive.spice", "benches/stim/model.spice", "benches/stim/init.spice"]
+# tulse_array comes from $SIGNOFF_NETLIST, as drawn
+CORE = ["netlist/tulse_core.spice", "benches/core_common.spice", "benches/core_drive.spice",
+        "benches/stim/model.spice", "benches/stim/init.spice"]
 EXPECT = ROOT / "benches" / "stim" / "model.expect"
 
 
@@ -92,6 +93,8 @@ def model_figures(result, summary, values, code, access_model):
         "fault_dies": summary["fault_dies"],
         "clamp_dies": summary["clamp_dies"],
         "c_bl_ff": values["c_bl_f"] * 1e15,
+        "c_bl_wire_ff": values["c_bl_wire_f"] * 1e15,
+        "c_wl_wire_ff": values["c_wl_wire_f"] * 1e15,
         "c_rbl_ff": sum(values["c_rbl_mean_f"]) / len(values["c_rbl_mean_f"]) * 1e15,
         "trip_v": values["trip_v"][1],
         "cell_sigma_pct": values["cell_sigma_rel"] * 100,

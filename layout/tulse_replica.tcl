@@ -28,8 +28,8 @@ set sae_nand_n_w 1.26
 set sae_inv_p_w 4
 set sae_inv_n_w 2
 
-set mim_w 12
-set mim_l 12
+set mim_w 14
+set mim_l 14
 
 # grid
 set rail_half 0.24

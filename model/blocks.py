@@ -20,6 +20,9 @@ PERIPHERY = ["netlist/tulse_gates.spice", "netlist/tulse_ctrl.spice", "netlist/t
              "netlist/tulse_col.spice"]
 KIT_USED = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfxtp_1")
 ARRAY = "netlist/tulse_array.spice"
+ARRAY_CELL = "tulse_array"
+BITLINE_NET = "BL0"
+WORDLINE_NET = "WL0"
 CODES = 8
 REPLICA_N0 = 6
 REPLICA_GROUPS = [1, 2, 4]
@@ -31,6 +34,9 @@ LOWER_SHARE = 0.4
 
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s|$)", re.I)
 _FAILED = re.compile(r"^\s*(?:error:\s*measure\s+(\S+)|(\S+)\s*=\s*failed|.*meas\S*\s+\S+\s+(\S+).*failed)", re.I)
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"unable to open|could not find include|undefined parameter|too (few|many) parameters", re.I)
 
@@ -207,6 +213,77 @@ def calibration_cell(array_text, row=16):
     return names.pop()
 
 
+def spice_number(text):
+    """A SPICE value such as 1.5e-15, 2f or 3fF. Letters after the scale factor are a unit and are ignored."""
+    match = _NUMBER.fullmatch(text)
+    if not match:
+        raise BlockError(f"'{text}' is not a SPICE number")
+    scale = match.group(2)
+    return float(match.group(1)) * (_SCALE[scale.lower()] if scale else 1.0)
+
+
+def spice_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        line = re.sub(r"(\s\$|;).*", "", line).strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def drawn_wiring(netlist_text, nets, cell=ARRAY_CELL):
+    """Wire load (F) on each named port of the drawn cell: every capacitor of its extracted subcircuit
+    that touches the net, coupling ones counted in full as if to ground. Keys are the names as given."""
+    wanted = {net.lower(): net for net in nets}
+    totals = dict.fromkeys(wanted, 0.0)
+    touched = set()
+    ports, definitions, scope = None, 0, []
+    for line in spice_lines(netlist_text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            scope.append(words[1].lower())
+            if scope == [cell.lower()]:
+                definitions += 1
+                if definitions == 1:
+                    ports = {word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"}
+            continue
+        if keyword == ".ends":
+            if scope:
+                scope.pop()
+            continue
+
+        # Count the first definition only, because that is the one ngspice keeps.
+        if scope != [cell.lower()] or definitions != 1 or not keyword.startswith("c"):
+            continue
+        if len(words) < 4:
+            raise BlockError(f"capacitor line '{line}' of {cell} has no value")
+        ends = {words[1].lower(), words[2].lower()} & set(wanted)
+        if not ends:
+            continue
+        try:
+            value = spice_number(words[3])
+        except BlockError as error:
+            raise BlockError(f"{error} in '{line}' of {cell}") from error
+        for net in ends:
+            totals[net] += value
+            touched.add(net)
+
+    if ports is None:
+        raise BlockError(f"the netlist has no {cell} subcircuit")
+    for net, name in wanted.items():
+        if net not in ports:
+            raise BlockError(f"{name} is not a port of {cell}")
+        if net not in touched:
+            raise BlockError(f"no capacitor of {cell} touches {name}: the netlist holds no extracted wiring for it")
+        if totals[net] <= 0:
+            raise BlockError(f"the capacitors of {cell} on {name} add up to {totals[net]:g} F")
+    return {name: totals[net] for net, name in wanted.items()}
+
+
 def header_seed(text):
     """The mismatch seed that a signoff header sets (.option seed=N)."""
     found = re.findall(r"^\s*\.options?\s+.*\bseed\s*=\s*(\d+)", text, re.I | re.M)
@@ -232,6 +309,12 @@ class Corner:
         self.periphery = [ROOT / path for path in PERIPHERY]
         self.seed = header_seed(pathlib.Path(header).read_text())
         self.calibration_cell = calibration_cell((ROOT / ARRAY).read_text())
+        try:
+            text = pathlib.Path(netlist).read_text()
+        except OSError as error:
+            raise BlockError(f"can't read the netlist from signoff: {error}") from error
+        wiring = drawn_wiring(text, [BITLINE_NET, WORDLINE_NET])
+        self.wires = {"c_bl_wire": wiring[BITLINE_NET], "c_wl_wire": wiring[WORDLINE_NET]}
 
     def deck(self, template, name, values, **options):
         text = render(DECKS / template, self.header, self.netlist, values,
@@ -299,7 +382,7 @@ class Corner:
         results = []
         for index, supply in enumerate(self.supplies):
             values = {"vs": supply, "vupper": UPPER_SHARE * supply, "vlower": LOWER_SHARE * supply,
-                      "row_cal": 0, "sae_delay": 2.5e-9}
+                      "row_cal": 0, "sae_delay": 2.5e-9, "c_bl_wire": self.wires["c_bl_wire"]}
             output = self.deck("column.sp", f"column_s{index}", values, **self.column_options())
             results.append(measures(output, names))
         return results
@@ -309,7 +392,8 @@ class Corner:
         for a cell of row 0 and of the calibration row, by supply."""
         results = {"cell": [], "ccell": []}
         for index, (supply, trip) in enumerate(zip(self.supplies, trips)):
-            values = {"vs": supply, "vtrip": trip, "row_cal": 0, "sae_delay": 0.6e-9}
+            values = {"vs": supply, "vtrip": trip, "row_cal": 0, "sae_delay": 0.6e-9,
+                      "c_bl_wire": self.wires["c_bl_wire"]}
             output = self.deck("sense.sp", f"sense_s{index}", values, **self.column_options())
             for row, kind in ((0, "cell"), (1, "ccell")):
                 names = [f"{name}_{row}" for name in ("sense_setup", "q_passing", "sae_delay_passing",
@@ -329,7 +413,8 @@ class Corner:
         names = ["clk_to_wl", "clk_to_rwl", "clk_to_sae"]
         results = []
         for index, supply in enumerate(self.supplies):
-            output = self.deck("access.sp", f"access_s{index}", {"vs": supply, "code": 3},
+            values = {"vs": supply, "code": 3, "c_wl_wire": self.wires["c_wl_wire"]}
+            output = self.deck("access.sp", f"access_s{index}", values,
                                includes=[self.kit_cells] + self.periphery)
             results.append(measures(output, names))
         return results
@@ -364,7 +449,7 @@ def parameters(corner, name, process, temp):
 
     slope = np.polyfit(corner.supplies, trips, 1)[0]
     return {
-        "source": "block runs of the model bench (schematic cells, extracted replica path)",
+        "source": "block runs of the model bench (schematic cells, extracted replica path, drawn array's wire loads)",
         "calibration_cell": corner.calibration_cell,
         "corner": name, "process": process, "vdd": corner.vdd, "temp": temp, "ripple_v": corner.ripple,
         "supplies_v": corner.supplies,
@@ -379,6 +464,8 @@ def parameters(corner, name, process, temp):
         **spread,
         "c_bl_f": float(np.mean(c_bl)),
         "c_bl_by_supply_f": c_bl,
+        "c_bl_wire_f": corner.wires["c_bl_wire"],
+        "c_wl_wire_f": corner.wires["c_wl_wire"],
         "t_wl_on_s": wl_on,
         "replica_n0": REPLICA_N0,
         "replica_groups": REPLICA_GROUPS,

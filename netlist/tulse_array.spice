@@ -272,55 +272,4 @@ xr16c12 BL12 WL16 WWL16 VDDA VSS tulse_ccell
 xr16c13 BL13 WL16 WWL16 VDDA VSS tulse_ccell
 xr16c14 BL14 WL16 WWL16 VDDA VSS tulse_ccell
 xr16c15 BL15 WL16 WWL16 VDDA VSS tulse_ccell
-* estimated wire loads
-cw_bl0 BL0 VSS 10f
-cw_bl1 BL1 VSS 10f
-cw_bl2 BL2 VSS 10f
-cw_bl3 BL3 VSS 10f
-cw_bl4 BL4 VSS 10f
-cw_bl5 BL5 VSS 10f
-cw_bl6 BL6 VSS 10f
-cw_bl7 BL7 VSS 10f
-cw_bl8 BL8 VSS 10f
-cw_bl9 BL9 VSS 10f
-cw_bl10 BL10 VSS 10f
-cw_bl11 BL11 VSS 10f
-cw_bl12 BL12 VSS 10f
-cw_bl13 BL13 VSS 10f
-cw_bl14 BL14 VSS 10f
-cw_bl15 BL15 VSS 10f
-cw_wl0 WL0 VSS 10f
-cw_wwl0 WWL0 VSS 10f
-cw_wl1 WL1 VSS 10f
-cw_wwl1 WWL1 VSS 10f
-cw_wl2 WL2 VSS 10f
-cw_wwl2 WWL2 VSS 10f
-cw_wl3 WL3 VSS 10f
-cw_wwl3 WWL3 VSS 10f
-cw_wl4 WL4 VSS 10f
-cw_wwl4 WWL4 VSS 10f
-cw_wl5 WL5 VSS 10f
-cw_wwl5 WWL5 VSS 10f
-cw_wl6 WL6 VSS 10f
-cw_wwl6 WWL6 VSS 10f
-cw_wl7 WL7 VSS 10f
-cw_wwl7 WWL7 VSS 10f
-cw_wl8 WL8 VSS 10f
-cw_wwl8 WWL8 VSS 10f
-cw_wl9 WL9 VSS 10f
-cw_wwl9 WWL9 VSS 10f
-cw_wl10 WL10 VSS 10f
-cw_wwl10 WWL10 VSS 10f
-cw_wl11 WL11 VSS 10f
-cw_wwl11 WWL11 VSS 10f
-cw_wl12 WL12 VSS 10f
-cw_wwl12 WWL12 VSS 10f
-cw_wl13 WL13 VSS 10f
-cw_wwl13 WWL13 VSS 10f
-cw_wl14 WL14 VSS 10f
-cw_wwl14 WWL14 VSS 10f
-cw_wl15 WL15 VSS 10f
-cw_wwl15 WWL15 VSS 10f
-cw_wl16 WL16 VSS 10f
-cw_wwl16 WWL16 VSS 10f
 .ends tulse_array

@@ -60,7 +60,7 @@ xl2 RBL VSS VDD VSS tulse_rcell
 xl3 RBL VSS VDD VSS tulse_rcell
 
 * load capacitor, sets C_RBL/C_BL
-xcload RBL VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ C_RBL/C_BL sets rho
+xcload RBL VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ C_RBL/C_BL sets rho
 
 * detector, the column's own skewed inverter
 xdetect RBL DET VDD VSS tulse_senseinv

@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""Type out the TULSE array netlist (16 user rows, one calibration row, 16 columns)."""
+"""Type out the TULSE array netlist (16 user rows, one calibration row, 16 columns). It is the
+schematic that LVS compares with the drawn array; every bench simulates the extraction."""
 
 ROWS = 16
 COLUMNS = 16
-
-# estimated wire loads, fF, per net
-BITLINE_WIRE_FF = 10
-WORDLINE_WIRE_FF = 10
-WRITE_WORDLINE_WIRE_FF = 10
-
 
 def main():
     bitlines = " ".join(f"BL{c}" for c in range(COLUMNS))
@@ -23,12 +18,6 @@ def main():
         cell = "tulse_ccell" if row == ROWS else "tulse_cell"
         for column in range(COLUMNS):
             lines.append(f"xr{row}c{column} BL{column} WL{row} WWL{row} VDDA VSS {cell}")
-    lines.append("* estimated wire loads")
-    for column in range(COLUMNS):
-        lines.append(f"cw_bl{column} BL{column} VSS {BITLINE_WIRE_FF}f")
-    for row in range(ROWS + 1):
-        lines.append(f"cw_wl{row} WL{row} VSS {WORDLINE_WIRE_FF}f")
-        lines.append(f"cw_wwl{row} WWL{row} VSS {WRITE_WORDLINE_WIRE_FF}f")
     lines.append(".ends tulse_array")
     print("\n".join(lines))
 

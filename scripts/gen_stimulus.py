@@ -198,9 +198,10 @@ def state_lines(cell_value):
     lines = []
     for row in range(CALIBRATION_ROW + 1):
         for column in range(WORD_BITS):
+            # the extracted array is flat, its cell nets named xrRcC_q
             cell = f"xcore.xarray.xr{row}c{column}"
             high, low = cell_value(row)
-            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
+            lines.append(f".ic v({cell}_q)={high} v({cell}_qb)={low}")
     for column in range(WORD_BITS):
         # slave node high gives a register output of 0, so the macro output reads 1
         lines.append(f".ic v(xcore.xcol{column}.xsense.s)={{vdd}}")

@@ -107,6 +107,7 @@ def test_draws_bench_prints_the_model_alone(monkeypatch, tmp_path, capsys):
     lines = parsed(line for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
     assert lines["clamp_dies"] == 0 and lines["fault_dies"] == 0 and lines["chosen_code"] == 3
     assert lines["timing_margin_ps"] == pytest.approx(test_model.NOMINAL_SLACK_PS, abs=20)
+    assert lines["c_bl_wire_ff"] == pytest.approx(23.6) and lines["c_wl_wire_ff"] == pytest.approx(16.7)
     assert {"ber", "first_fail_code", "bl_margin_min_mv", "timing_margin_pct", "access_model_ns"} <= set(lines)
     assert not [name for name in lines if name.startswith("tran_") or name in ("access_err_pct", "access_tran_ns")]
     summary = json.loads((tmp_path / "summary.json").read_text())
@@ -127,11 +128,17 @@ def test_model_bench_adds_the_transistor_lines(monkeypatch, tmp_path, capsys):
     assert "timing_margin_ps" in lines and "clamp_dies" in lines
 
 
+def test_the_read_takes_the_drawn_array_from_signoff():
+    assert "netlist/tulse_array.spice" not in errormodel.CORE
+    assert "netlist/tulse_core.spice" in errormodel.CORE
+
+
 def test_the_configuration_runs_the_same_script_for_both_benches():
     config = tomllib.loads((ROOT / "signoff" / "tulse.toml").read_text())
     benches = {entry["name"]: entry for entry in config["bench"]}
     assert benches["draws"]["command"] == benches["model"]["command"] + " --no-read"
     assert benches["draws"]["cell"] == benches["model"]["cell"]
+    assert "tulse_array" in benches["model"]["cell"]
     rows = {entry["name"]: entry["figure"] for entry in config["spec"]}
     assert rows["cal_clamp_model"] == "draws.clamp_dies"
     limits = tomllib.loads((ROOT / "signoff" / "tulse.limits.toml").read_text())

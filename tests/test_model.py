@@ -16,6 +16,7 @@ VDD = 1.8
 SUPPLIES = [1.75, 1.8, 1.85]
 I_CELL, I_CAL, I_REP = 170e-6, 110e-6, 110e-6
 C_BL, C_RBL = 31e-15, 360e-15
+C_BL_WIRE, C_WL_WIRE = 23.6e-15, 16.7e-15
 T_GATE, T_DETECT, T_LEAD = 0.2e-9, 0.35e-9, 0.45e-9
 
 
@@ -29,7 +30,7 @@ def parameters(**changes):
         "rcell_current_a": [[I_REP] * len(grid)] * 3,
         "trip_v": [0.9, 0.9, 0.9],
         "cell_sigma_rel": 0.0, "ccell_sigma_rel": 0.0, "rcell_sigma_rel": 0.0, "trip_sigma_v": 0.0,
-        "c_bl_f": C_BL, "t_wl_on_s": [0.0] * 3,
+        "c_bl_f": C_BL, "t_wl_on_s": [0.0] * 3, "c_bl_wire_f": C_BL_WIRE, "c_wl_wire_f": C_WL_WIRE,
         "t_gate_s": [T_GATE] * 3, "c_rbl_f": [[C_RBL] * 8] * 3, "t_detect_s": [[T_DETECT] * 8] * 3,
         "t_clk_wl_s": [1.1e-9] * 3, "t_lead_s": [T_LEAD] * 3, "t_sae_q_s": [0.26e-9] * 3,
         "t_sense_cell_s": [0.1e-9] * 3, "t_sense_ccell_s": [0.1e-9] * 3,
@@ -410,6 +411,50 @@ def test_calibration_cell_comes_from_the_array_netlist():
         blocks.calibration_cell(mixed)
     with pytest.raises(blocks.BlockError):
         blocks.calibration_cell("* empty\n")
+
+
+# drawn wiring
+
+def test_drawn_wiring_sums_every_capacitor_on_the_net():
+    # BL0: 1.5 + 2 + 0.25 fF, WL0: 2 + 3 fF, BL1: 5 + 6 fF (value on a continuation line)
+    text = (CASES / "model_wiring.spice").read_text()
+    wiring = blocks.drawn_wiring(text, ["bl0", "Wl0", "BL1"])
+    assert wiring == {"bl0": pytest.approx(3.75e-15, rel=1e-9), "Wl0": pytest.approx(5e-15, rel=1e-9),
+                      "BL1": pytest.approx(11e-15, rel=1e-9)}
+
+
+def test_drawn_wiring_takes_the_first_definition_only():
+    text = (CASES / "model_wiring.spice").read_text()
+    later = text.replace("tulse_core", "tulse_array")
+    assert blocks.drawn_wiring(later, ["BL0"])["BL0"] == pytest.approx(3.75e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new, net, message", [
+    ("tulse_array", "tulse_other", "BL0", "no tulse_array"),
+    ("WWL0 VDDA", "VDDA", "WWL0", "not a port"),
+    ("Cw2 VDDA wl0 3fF", "", "VDDA", "no capacitor"),
+    ("1.5e-15", "{c_w}", "BL0", "not a SPICE number"),
+    ("0.25f", "0.2.5f", "BL0", "not a SPICE number"),
+])
+def test_drawn_wiring_refuses(old, new, net, message):
+    text = (CASES / "model_wiring.spice").read_text()
+    assert old in text
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.drawn_wiring(text.replace(old, new), [net])
+
+
+@pytest.mark.parametrize("text, value", [("1.5e-15", 1.5e-15), ("2f", 2e-15), ("3fF", 3e-15), ("0.1p", 1e-13),
+                                         ("1meg", 1e6), ("2m", 2e-3), ("4", 4.0), (".5e-15", 0.5e-15)])
+def test_spice_number(text, value):
+    assert blocks.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_block_decks_take_the_drawn_wire_loads():
+    column = (ROOT / "benches" / "model" / "column_circuit.spice").read_text()
+    access = (ROOT / "benches" / "model" / "access.sp").read_text()
+    assert "cw_bl bl 0 {c_bl_wire}" in column.splitlines()
+    wordlines = [line for line in access.splitlines() if line.startswith("cw_wl")]
+    assert wordlines == [f"cw_wl{row} wl{row} 0 {{c_wl_wire}}" for row in range(17)]
 
 
 def test_header_seed():

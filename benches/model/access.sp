@@ -50,24 +50,24 @@ xc15 bl wl0 wwl0 vdd 0 tulse_cell
 .ic v(xc8.q)={vs} v(xc8.qb)=0 v(xc9.q)={vs} v(xc9.qb)=0 v(xc10.q)={vs} v(xc10.qb)=0 v(xc11.q)={vs} v(xc11.qb)=0
 .ic v(xc12.q)={vs} v(xc12.qb)=0 v(xc13.q)={vs} v(xc13.qb)=0 v(xc14.q)={vs} v(xc14.qb)=0 v(xc15.q)={vs} v(xc15.qb)=0
 
-* the array's wire on every wordline, the core's on the shared nets
-cw_wl0 wl0 0 10f
-cw_wl1 wl1 0 10f
-cw_wl2 wl2 0 10f
-cw_wl3 wl3 0 10f
-cw_wl4 wl4 0 10f
-cw_wl5 wl5 0 10f
-cw_wl6 wl6 0 10f
-cw_wl7 wl7 0 10f
-cw_wl8 wl8 0 10f
-cw_wl9 wl9 0 10f
-cw_wl10 wl10 0 10f
-cw_wl11 wl11 0 10f
-cw_wl12 wl12 0 10f
-cw_wl13 wl13 0 10f
-cw_wl14 wl14 0 10f
-cw_wl15 wl15 0 10f
-cw_wl16 wl16 0 10f
+* WL0's wire in the drawn array on every wordline, the core's estimate on the shared nets
+cw_wl0 wl0 0 {c_wl_wire}
+cw_wl1 wl1 0 {c_wl_wire}
+cw_wl2 wl2 0 {c_wl_wire}
+cw_wl3 wl3 0 {c_wl_wire}
+cw_wl4 wl4 0 {c_wl_wire}
+cw_wl5 wl5 0 {c_wl_wire}
+cw_wl6 wl6 0 {c_wl_wire}
+cw_wl7 wl7 0 {c_wl_wire}
+cw_wl8 wl8 0 {c_wl_wire}
+cw_wl9 wl9 0 {c_wl_wire}
+cw_wl10 wl10 0 {c_wl_wire}
+cw_wl11 wl11 0 {c_wl_wire}
+cw_wl12 wl12 0 {c_wl_wire}
+cw_wl13 wl13 0 {c_wl_wire}
+cw_wl14 wl14 0 {c_wl_wire}
+cw_wl15 wl15 0 {c_wl_wire}
+cw_wl16 wl16 0 {c_wl_wire}
 cw_sae sae 0 15f
 cw_pre pre_n 0 15f
 cw_we we 0 15f

@@ -1,7 +1,7 @@
 * one column of TULSE for the model's block runs: its 16 cells, the calibration cell and the
-* array's 10 fF of bitline wire. Row 0 and row 16 hold 0, the other rows 1. row_cal selects the
-* wordline that rises (0: row 0, 1: row 16), and SAE rises sae_delay after it, through a kit
-* buffer that also drives the other 15 sense registers and 15 fF of wire.
+* drawn array's bitline wire (c_bl_wire). Row 0 and row 16 hold 0, the other rows 1. row_cal
+* selects the wordline that rises (0: row 0, 1: row 16), and SAE rises sae_delay after it, through
+* a kit buffer that also drives the other 15 sense registers and 15 fF of wire.
 
 vsupply vdd 0 {vs}
 vpre in_pre 0 pwl(0 0 0.3n 0 0.4n {vs})
@@ -37,7 +37,7 @@ xr13 bl 0 vdd vdd 0 tulse_cell
 xr14 bl 0 vdd vdd 0 tulse_cell
 xr15 bl 0 vdd vdd 0 tulse_cell
 xr16 bl wl16 vdd vdd 0 @CALCELL@
-cw_bl bl 0 10f
+cw_bl bl 0 {c_bl_wire}
 
 xreg1 sae 0 sq1 vdd 0 tulse_dff
 xreg2 sae 0 sq2 vdd 0 tulse_dff

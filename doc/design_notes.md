@@ -638,6 +638,78 @@ different timing, which is what a die in the patch would see.
   net named rbl; the cause in the script's MIM wiring was not isolated. The
   chosen 12 x 12 um MIM passes DRC and LVS.
 
+## Array as drawn
+
+`layout/tulse_array.tcl` draws tulse_cell and tulse_ccell once each and
+places them 16 columns by 17 rows. The devices come from the kit's
+generators with the replica's calls (nf 1, no guard ring, gate contact at
+the top or bottom) and the replica's orientation, so the read stack of the
+array and of the replica are the same drawn devices. A cell has three
+device columns: N6 over N1 at the left, P1, N2 and N5 in the middle and
+P2, N3 and N4 at the right. The gate contacts of P1 and N2 face each other
+in the channel under the PMOS and are joined there, and N5's gate is N2's
+poly carried down, so the middle column is QB's gate. The right column is
+Q's gate in the same way. The drains cross over in metal2 (Q across the
+channel, QB up the right edge and across above it), BL runs down the cell's
+left edge on metal2, and WL and WWL cross the row on metal3. Rows are
+mirrored in pairs, so that each VSS and VDDA rail with its taps is shared,
+and two metal2 straps at the left join the rails. The cell is 3.6 x 6.2 um
+(22.3 um2) and the array 6353.4 um2 (signoff's area figure), 24.8 um2 for
+each of the 256 user bits. It passes Magic's DRC, the kit's KLayout deck
+and netgen LVS (`signoff run signoff/array.toml`).
+
+- **Same-net notches beside the gate joins.** The first cut put 0.32 um
+  via pads 0.1 um beside the 0.29 um gate joins, joined by 0.23 um jogs,
+  which left metal1 notches under 0.14 um (Magic DRC on tulse_cell,
+  met1.2). The jogs are now as tall as the pads, and the WWL via moved
+  onto its own vertical.
+- **Tap enclosure at the cell edge.** Taps drawn to the cell's edge meet
+  the next cell's, but at the array's left and right edges the n-well
+  enclosed them by nothing. The taps now stop 0.2 um short of the edge.
+- **Ports labelled only inside the cells.** `signoff extract` refused the
+  first array because its port labels lay on shapes of the cells, not of
+  the top cell. Each port now has a short stub of its own in the top cell.
+- **A short N2 left no room for two vias.** In tulse_ccell, N2 is 0.57 um,
+  and the Q via at its drain and the F via at its source stood 0.12 um
+  apart (Magic DRC on tulse_ccell, met1.2 and met2.2). The F via moves below the
+  diffusion when the device is short.
+
+### The drawn bitline against the estimate
+
+The replica's load ratio was sized against an estimated 10 fF of wire on
+each bitline. The extraction carries 23.6 fF on BL0 (every capacitor that
+touches it, coupling ones counted in full), 2.4 times the estimate. The
+largest parts are the coupling to the cells' own Q (5.8 fF) and QB (5.3
+fF, mostly the neighbouring cell's QB line beside the bitline), VSS
+(3.0 fF), F (2.5 fF), the wordlines crossing above (2.2 and 1.8 fF) and
+VDDA (1.8 fF). The model's two-point measure of C_BL, wire and
+junctions together, gives 44.7 fF at tt on the drawn wire (draws bench,
+tt), against about 31 fF on the estimate. WL0 carries 16.7 fF and WWL0
+20.4 fF, against 10 fF each.
+
+That is far more than the 15 % at which the replica load must be resized.
+The first failing code of the start-up calibration moved two or three
+codes down, towards CLAMP, with the 12 x 12 um MIM. A 14 x 14 um MIM puts
+it back at 4 or 5 (cal bench, whole core with both drawn blocks extracted,
+scratch runs of `signoff sim signoff/tulse.toml cal` at each corner, 100 mV
+ripple through the calibration).
+
+| corner | estimated wire, 12 x 12 um MIM (CI run of a291ea8) | drawn array, 12 x 12 um MIM | drawn array, 14 x 14 um MIM (chosen) |
+|---|---|---|---|
+| tt | 5 | 3 | 4 |
+| ss | 5 | 3 | 5 |
+| ff | 5 | 2 | 4 |
+| sf | 4 | 2 | 4 |
+| fs | 5 | 2 | 4 |
+
+At ff, sf and fs the first failing read with the 12 x 12 um MIM lost only
+one or two bits (columns 0 and 15), while the next code failed in all 16.
+The replica path with the 14 x 14 um MIM passes DRC and LVS, takes
+1378.4 um2, and its least code step is 2.99 % at sf (3.42-4.29 % at the
+other corners), against the 2 % row (`signoff run signoff/replica.toml`
+on a scratch copy). A 15 x 15 um MIM was not simulated; by the same
+scaling it would put the first failing code at 5 or 6.
+
 ## Calibration logic in ngspice
 
 - **One input vector could not carry the logic's 41 input bits.** ngspice's
