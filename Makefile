@@ -131,7 +131,7 @@ extract: layout netlists
 # KLayout's Python module comes with the system KLayout, not with the venv
 layout-png: layout
 	python3 layout/picture.py build/layout/tulse_replica.mag doc/replica_layout.png
-	python3 layout/picture.py build/layout/tulse_array.mag doc/array_layout.png
+	python3 layout/picture.py build/layout/tulse_array.mag doc/array_layout.png 560
 
 # argument checks
 check-corner:

@@ -5,6 +5,7 @@ import sys
 import klayout.lay as lay
 
 layout, picture = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1400
 if layout.endswith(".mag"):
     layout = layout[:-4] + ".gds"
 
@@ -17,8 +18,7 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/kl
 view.max_hier()
 view.zoom_fit()
 
-# the row is long and low, so the picture keeps its aspect
+# the picture keeps the layout's aspect
 box = view.cellview(0).layout().top_cell().dbbox()
-width = 1400
 height = int(width * box.height() / box.width()) + 20
 view.save_image(picture, width, height)

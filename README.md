@@ -9,9 +9,9 @@ strength is set by a 3-bit code, and a small logic block (tulse_cal)
 calibrates that code at start-up against a row of deliberately weak cells.
 
 This tree holds the whole circuit as transistors, the calibration logic in
-SystemVerilog (run inside ngspice through d_cosim and Verilator) and the
-drawn replica path, whose extracted netlist every whole-core bench
-simulates. An error model in Python works the read's firing equation over
+SystemVerilog (run inside ngspice through d_cosim and Verilator), and the
+drawn array and replica path, whose extracted netlists every whole-core
+bench simulates. An error model in Python works the read's firing equation over
 many dies, with mismatch, ripple and the calibration, on parameters from
 block runs at the same corner. The calibration logic also has a cocotb
 testbench and a reset test on Icarus, and goes through the stock OpenROAD
@@ -32,7 +32,7 @@ flow on sky130_fd_sc_hd. What is still open stands in
      |  tulse_ctrl: input registers, PRE_N, WLEN, RWL (from the read enable,  |
      |              ahead of WLEN), WE, dummy wordline, read end from SAE     |
      |  tulse_rowdec: 2 x (2:4) NAND predecode, 17 WL + 17 WWL drivers        |
-     |  tulse_array: rows 0-15 tulse_cell, row 16 tulse_ccell (weak)          |
+     |  tulse_array (drawn): rows 0-15 tulse_cell, row 16 tulse_ccell (weak)  |
      |  tulse_col x16: precharge, write driver, skewed-inverter sense,        |
      |              sense register on SAE, Q driver, D register               |
      |  tulse_replica (drawn): RBL, N0 + 1/2/4 replica cells by CODE, MIM     |
@@ -96,7 +96,8 @@ replica, 100 mV ripple running through the calibration).
 | `netlist/tulse_col.spice`, `tulse_rowdec.spice`, `tulse_ctrl.spice`, `tulse_gates.spice` | column, row decoder, control and their gates |
 | `netlist/tulse_replica.spice` | replica bitline and SAE (the schematic that LVS compares) |
 | `layout/tulse_replica.tcl` | the replica path drawn in Magic from the kit's device generators |
-| `netlist/tulse_array.spice` | array (written by `scripts/gen_array.py`) |
+| `netlist/tulse_array.spice` | array, the schematic that LVS compares (written by `scripts/gen_array.py`) |
+| `layout/tulse_array.tcl` | the array drawn in Magic: tulse_cell and tulse_ccell from the kit's device generators, 16 x 17 |
 | `netlist/tulse_core.spice` | the core |
 | `rtl/tulse_cal.sv` | calibration logic and port mux |
 | `benches/*.sp` | ngspice benches; `benches/stim/` is written by `scripts/gen_stimulus.py` |
@@ -332,7 +333,7 @@ slower it would come to 105-129 minutes, at or over the 120 minute cut.
 ## Use
 
 A fresh clone is set up once with `make setup` (netlists from the xschem
-cells, stimuli, the Python venv, the replica layout and the Verilator
+cells, stimuli, the Python venv, the drawn layouts and the Verilator
 model of tulse_cal). The targets below then run at one corner each. A bad
 argument (an unknown corner, a code outside 0..7, a supply outside 1.2 to
 1.98 V, a temperature outside -40 to 125 C, a draw count that is not a
@@ -347,7 +348,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-20 CODE=4
 make cal CORNER=ss VDD=1.62 TEMP=-20   # start-up calibration alone, with every calibration read
 make leak CORNER=tt TEMP=37   # standby leakage after calibration, array and periphery apart
 make margins CORNER=sf   # read SNM and write '1' margin, 40 fixed-seed samples
-make layout extract      # replica layout, DRC, LVS and extraction through signoff extract
+make layout extract      # array and replica layouts, DRC, LVS and extraction through signoff extract
 make cross               # calibrate at one end of the range, read at the other (about 40 min)
 make caltb               # cocotb testbench and reset test of tulse_cal on Icarus
 make flow                # tulse_cal through the stock OpenROAD flow (about 80 s, work folder build/flow)
