@@ -94,7 +94,9 @@ REPLICA_CONFIG := signoff/replica.toml
 ARRAY_CONFIG := signoff/array.toml
 DRAWN := tulse_replica tulse_array
 
-layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice)
+LUMPED := build/lumped/tulse_array.spice
+
+layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice) $(LUMPED)
 
 # Both scripts write their generated devices into build/layout, which is emptied first, so a change
 # to either script redraws both.
@@ -123,6 +125,12 @@ build/layout/tulse_array.spice: netlist/tulse_array.spice
 	  echo '.include build/cells/tulse_cell.spice'; \
 	  echo '.include build/cells/tulse_ccell.spice'; \
 	  cat $<; } >$@
+
+# The whole-core benches simulate the array's extraction with its coupling capacitors lumped to
+# ground, which cut their transient by a sixth against the coupled netlist (design notes).
+$(LUMPED): build/layout/tulse_array.mag build/layout/tulse_array.spice $(CELL_NETLISTS) scripts/lump_coupling.py
+	signoff extract $(ARRAY_CONFIG) tulse_array
+	python3 scripts/lump_coupling.py build/extracted/tulse_array.spice $@
 
 extract: layout netlists
 	signoff extract $(REPLICA_CONFIG) tulse_replica

@@ -710,6 +710,38 @@ other corners), against the 2 % row (`signoff run signoff/replica.toml`
 on a scratch copy). A 15 x 15 um MIM was not simulated; by the same
 scaling it would put the first failing code at 5 or 6.
 
+### Whole-core run time with the drawn array
+
+The extraction holds 12,204 capacitors, 9,927 of them between two signal
+nets, where the schematic array had 68 estimated wire loads. The sim bench
+at tt was run with ngspice's `rusage` around its `run`, on a scratch copy
+of 2fe3e66 (estimated wire loads) and of the drawn array with the coupled
+extraction, both at once on the 8-core machine from 22:36 on 2026-12-26
+with two other whole-core runs beside them, and then the drawn array with
+the coupling lumped to ground, with two whole-core runs and some block
+runs beside it.
+
+| array | parsing and expansion (s) | operating point (s) | transient (s) | device loads in it (s) | time points | access (ns) |
+|---|---|---|---|---|---|---|
+| schematic, estimated wire | 43 | 58 | 661 | 501 | 7149 | 2.126 |
+| drawn, coupled extraction | 35 | 55 | 867 | 597 | 7113 | 2.255 |
+| drawn, coupling lumped to ground | 34 | 75 | 704 | 531 | 7220 | 2.256 |
+
+The fixed cost did not move, but the coupled extraction made the
+transient 31 % longer, mostly in the matrix factor and solve (160 s to
+270 s), because each coupling capacitor joins two nets that no device
+joins. At that rate the spec step would grow from 49-64 to about 62-81
+minutes. `scripts/lump_coupling.py` therefore replaces every capacitor
+between two signal nets by one from each net to VSS, at its whole value,
+and merges each net's capacitors to a supply into one. The whole-core
+benches simulate that netlist (`extracted` in `signoff/tulse.toml`, made
+by `make layout` from signoff's extraction), and the transient is 7 %
+longer than with the estimated wire. The access moved by 0.7 ps, and the
+error count stayed at zero. The lumped netlist counts each coupling
+capacitor on both its nets, so it holds more capacitance than the coupled
+one, and it is pessimistic where both nets fall together. The array's own
+configuration, `signoff/array.toml`, keeps the coupled extraction.
+
 ## Calibration logic in ngspice
 
 - **One input vector could not carry the logic's 41 input bits.** ngspice's
