@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. Each finding below is kept with its failing case,
 its severity, the fix that the plan now carries, and the bench, row or test
 that covers it, with the result so far. The second table holds the cases of a
-later reading of the plan, and the third the findings of a second round,
-held after the first cut. Figures name the run that made them; "not yet
+later reading of the plan, and the tables after it the findings of the
+later rounds, held after the first cut. Figures name the run that made them; "not yet
 built" means that the part that carries the fix does not exist yet, and the
 matching row stands in ``signoff/pending``.
 
@@ -300,3 +300,76 @@ mode, which is not built yet.
        rises to 0.34 V in the first picoseconds, and cells holding 0 hold 1
        after 1 ns. The lever is not kept, and the decks start from their
        operating point (design notes, "Levers tried for the CI time").
+
+The same reviewer found two points of the drawn array sound and left them
+to the resize rule: an array of 6,800-8,200 um2, and a drawn bitline that
+would carry more than the 10 fF of wire that the replica's load was sized
+on. The drawn array takes 6353.4 um2 (``signoff run signoff/array.toml``),
+and its bitline carries 23.6 fF of wiring, so the replica's MIM went from
+12 x 12 to 14 x 14 um, which put the first failing code of the start-up
+calibration back at 4 or 5 at the five corners (design notes, "Array as
+drawn").
+
+Fourth round: interface timing, the Verilog view and four banks
+---------------------------------------------------------------
+
+A fourth review read the plan's later sections on interface timing, the
+Verilog view and a four-bank macro against the design as built. None of
+these parts is built yet, so no bench covers the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - 18
+     - Decks that start with the code set by ``.ic`` never calibrate, and
+       with a CLK low phase under about 3.6 ns at slow every calibration
+       command is taken one edge late, so every die ends with FAULT.
+     - serious
+     - Period and width decks start from RST_N; the routed tulse_cal is
+       timed by STA at the same waveform; the larger figure is published.
+     - not yet built (``make timing``)
+   * - 19
+     - A deck that writes and reads back the same row cannot fail where
+       the CLK low and high times bite, and wm1_mc holds 121 mV only for
+       the 8 ns write pulse.
+     - serious
+     - Write row r, read another row holding the inverse, then read r;
+       rerun wm1_mc at the candidate pulse.
+     - not yet built (``make timing``)
+   * - 20
+     - Icarus 13 and Verilator ignore ``specify`` timing checks, so the
+       view passes through every violation.
+     - serious
+     - The view checks its timing in behavioural code and sets X.
+     - not yet built (``views/tulse.v``)
+   * - 21
+     - The view's X covered too little for A, WEN and CEN violations.
+     - serious
+     - X on every word matching the stable address bits; a CEN or WEN
+       violation is a possible write; both WEN registers characterized.
+     - not yet built (``views/tulse.v``, ``make timing``)
+   * - 22
+     - With four banks, the pins show the new bank's old word between the
+       select's change and its access.
+     - serious
+     - tQH per corner through the mux from STA; the four-bank view drives
+       Q to X in that window.
+     - not yet built (four banks)
+   * - 23
+     - The interface deck carried all of tulse_cal but one of the 16
+       column clock loads, so D's hold looked better than it is.
+     - minor
+     - Each pin's cone alone, with the clock's whole load.
+     - not yet built (``make timing``)
+   * - 24
+     - The four-bank flow did not bound the read path through the mux.
+     - minor
+     - q's input delay is the bank access per corner and q to Q is bounded
+       by 6 ns less that access.
+     - not yet built (four banks)
