@@ -202,7 +202,7 @@ margins: check-corner netlists venv
 RUN ?=
 DATASHEET_FLAGS := $(if $(RUN),--run $(RUN)) $(if $(wildcard model/__main__.py),,--allow-missing-model)
 datasheet: venv
-	@test -f build/signoff/tulse/report.json -a -f build/signoff/replica/report.json || \
+	@test -f build/signoff/tulse/report.json -a -f build/signoff/replica/report.json -a -f build/signoff/array/report.json || \
 	  { echo "no signoff run in build/signoff: make test (or signoff run on each configuration) first"; exit 2; }
 	$(PYTHON) scripts/datasheet.py --build build/signoff $(DATASHEET_FLAGS)
 

@@ -18,6 +18,7 @@ import snm  # noqa: E402
 
 CONFIG = "signoff/tulse.toml"
 REPLICA_CONFIG = "signoff/replica.toml"
+ARRAY_CONFIG = "signoff/array.toml"
 CODES = range(8)
 
 # Key names of the model bench's summary.json, kept here alone so that a rename in the
@@ -36,6 +37,9 @@ MODEL_BENCH = "model"
 MODEL_ONLY = {MODEL_BENCH, "draws"}
 # the block runs cover VDD +- 50 mV, and the model refuses a wider ripple
 MODEL_RIPPLES = (0.0, 0.025, 0.05, 0.075, 0.1)
+# wiring of the drawn BL0 and WL0, printed by the draws bench from the netlist it simulated
+WIRING_BENCH = "draws"
+WIRING_FIGURES = ("c_bl_wire_ff", "c_wl_wire_ff")
 
 # how each bench simulates the macro, beyond what its run folder says
 BENCH_KIND = {
@@ -48,6 +52,10 @@ BENCH_KIND = {
     "wm1": "one cell",
     "replica": "replica path alone",
 }
+WHOLE_CORE = {bench for bench, kind in BENCH_KIND.items() if kind.startswith("whole core")}
+# the blocks drawn in Magic, which every whole-core bench must simulate from their extractions
+DRAWN = ("tulse_replica", "tulse_array")
+USER_BITS = 256
 
 
 def verdict_text(report):
@@ -186,19 +194,48 @@ def worst(values, side, order):
     return best_corner, values[best_corner]
 
 
-def read_status_table(path):
-    """signoff's status of each row in spec/table.md, keyed by the row's about text."""
+def table_cells(line):
+    """The cells of one markdown table line; signoff writes a | inside a cell as \\|."""
+    cells = re.split(r"(?<!\\)\|", line.strip().removeprefix("|").removesuffix("|"))
+    return [cell.strip().replace("\\|", "|") for cell in cells]
+
+
+def read_status_lines(path):
+    """(about, limit, status) of each row in signoff's spec/table.md, in the table's order."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise InputError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip("|").split("|")][-1] != "Status":
-        raise InputError(f"{path}: no table with a Status column")
-    status = {}
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        status[cells[0]] = cells[-1]
-    return status
+    lines = [table_cells(line) for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2 or lines[0][1:2] != ["Limit"] or lines[0][-1] != "Status":
+        raise InputError(f"{path}: no table with Limit and Status columns")
+    for number, cells in enumerate(lines[2:], 3):
+        if len(cells) != len(lines[0]):
+            raise InputError(f"{path}: table line {number} has {len(cells)} cells, not {len(lines[0])}")
+    return [(cells[0], cells[1], cells[-1]) for cells in lines[2:]]
+
+
+def read_status_table(path):
+    """signoff's status of each row in spec/table.md, keyed by the row's about text."""
+    return {about: status for about, _, status in read_status_lines(path)}
+
+
+def signoff_limit(row):
+    """The limit as signoff's table prints it, for example 'at most 0.521'."""
+    side, limit = limit_of(row)
+    return f"at {'least' if side == 'min' else 'most'} {limit:.7g}"
+
+
+def status_of(lines, row, path):
+    """A row's status from read_status_lines, matched on its about text and its limit.
+
+    Rows may share their about text (the array's far reads differ only in corner and limit), so
+    the about text alone can pick another row's status.
+    """
+    about = row.get("about") or row["name"]
+    found = [status for text, limit, status in lines if text == about and limit == signoff_limit(row)]
+    if len(found) > 1:
+        raise InputError(f"{path}: {len(found)} rows read '{about}' with the limit {signoff_limit(row)}")
+    return found[0] if found else ""
 
 
 def read_report(path):
@@ -374,6 +411,14 @@ def read_model_summary(path, keys=("ber",)):
     return figures
 
 
+def read_wiring(path):
+    """The drawn BL0 and WL0 wiring (fF) that the draws bench printed."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelMissing(path)
+    return read_figures(path, WIRING_FIGURES)
+
+
 def run_model(params, ripple, draws, seed, out, root=ROOT):
     """One call of the model's command line; returns its bit-error rate."""
     if not (root / "model" / "__main__.py").is_file():
@@ -538,26 +583,38 @@ class Sheet:
 
         self.config = read_config(CONFIG)
         self.replica_config = read_config(REPLICA_CONFIG)
+        self.array_config = read_config(ARRAY_CONFIG)
         self.order = [corner["name"] for corner in self.config["corner"]]
         self.spec = self.build / "tulse" / "spec"
         self.replica_spec = self.build / "replica" / "spec"
+        self.array_spec = self.build / "array" / "spec"
         self.report = read_report(self.build / "tulse" / "report.json")
         self.replica_report = read_report(self.build / "replica" / "report.json")
+        self.array_report = read_report(self.build / "array" / "report.json")
         self.values = read_values(self.spec / "values.csv")
         self.replica_values = read_values(self.replica_spec / "values.csv")
+        self.array_values = read_values(self.array_spec / "values.csv")
         self.status = read_status_table(self.spec / "table.md")
         self.replica_status = read_status_table(self.replica_spec / "table.md")
+        self.array_status = read_status_lines(self.array_spec / "table.md")
 
         self.commit, self.how = commit_of_run(self.build / "tulse" / "report.json",
                                               self.build / "tulse.run", commit)
         self.replica_commit, self.replica_how = commit_of_run(self.build / "replica" / "report.json",
                                                               self.build / "replica.run", commit)
-        self.checked, self.untracked = check_run(self.report, self.commit)
-        replica_checked, replica_untracked = check_run(self.replica_report, self.replica_commit)
-        self.checked = sorted(set(self.checked + replica_checked))
-        self.untracked = sorted(set(self.untracked + replica_untracked))
+        self.array_commit, self.array_how = commit_of_run(self.build / "array" / "report.json",
+                                                          self.build / "array.run", commit)
+        checked, untracked = [], []
+        for report, run_commit in ((self.report, self.commit), (self.replica_report, self.replica_commit),
+                                   (self.array_report, self.array_commit)):
+            run_checked, run_untracked = check_run(report, run_commit)
+            checked += run_checked
+            untracked += run_untracked
+        self.checked = sorted(set(checked))
+        self.untracked = sorted(set(untracked))
         self.run = f"signoff run {CONFIG} on {self.commit}"
         self.replica_run = f"signoff run {REPLICA_CONFIG} on {self.replica_commit}"
+        self.array_run = f"signoff run {ARRAY_CONFIG} on {self.array_commit}"
 
     def say(self, *lines):
         self.lines.extend(lines)
@@ -572,7 +629,11 @@ class Sheet:
         """How a bench's runs at corners (one name or several) simulated the macro."""
         texts = []
         for corner in [corners] if isinstance(corners, str) else corners:
-            cells = extracted_cells(self.spec / bench / corner / "cells.spice")
+            path = self.spec / bench / corner / "cells.spice"
+            cells = extracted_cells(path)
+            lacking = [cell for cell in DRAWN if cell not in cells]
+            if bench in WHOLE_CORE and lacking:
+                raise InputError(f"{path}: the whole core ran without the extracted {' and '.join(lacking)}")
             kind = BENCH_KIND.get(bench, bench)
             text = f"transistors, {kind}, {' and '.join(cells)} extracted" if cells else f"schematic, {kind}"
             if text not in texts:
@@ -607,6 +668,8 @@ class Sheet:
                 [self.run, f"`{CONFIG}` ({self.report['name']})", verdict_text(self.report), self.how],
                 [self.replica_run, f"`{REPLICA_CONFIG}` ({self.replica_report['name']})",
                  verdict_text(self.replica_report), self.replica_how],
+                [self.array_run, f"`{ARRAY_CONFIG}` ({self.array_report['name']})",
+                 verdict_text(self.array_report), self.array_how],
             ]),
             "",
             "Signoff's reports record neither the commit nor the time of a run, so `make test` writes a "
@@ -618,10 +681,13 @@ class Sheet:
             "tracks equals that commit's file. Built inputs are not in git and were not compared: "
             + ", ".join(f"`{name}`" for name in self.untracked) + ".",
             "",
-            "The whole-core benches simulate every block as transistors from its netlist, with the replica "
-            "path's capacitance-only extraction in place of its schematic (each run folder's cell list says "
-            "which cells were extracted). Signoff's status column reads \"met on the schematic\" for every "
-            "row of the models configuration, including those whole-core rows.",
+            "The whole-core benches simulate every block as transistors from its netlist, except the two "
+            "drawn blocks. The replica path and the array are simulated from their capacitance-only "
+            "extractions, and the array's coupling capacitors are lumped to ground first "
+            "(`scripts/lump_coupling.py`), which keeps each net's total. Each run folder's cell list says "
+            "which cells were extracted, and the generator refuses a whole-core run that lacks either block. "
+            "Signoff's status column reads \"met on the schematic\" for every row of the models "
+            "configuration, including those whole-core rows.",
             "",
         )
 
@@ -775,6 +841,9 @@ class Sheet:
             "",
             table(header, replica_rows),
             "",
+        )
+        self.array_rows(header)
+        self.say(
             "The rows measured at more than one corner, each against its limit (dashed), with the sources "
             "and runs of the tables above:",
             "",
@@ -783,6 +852,44 @@ class Sheet:
             "TULSE has no feedback amplifier and no bias circuit, so no stability or bias start-up row "
             "applies. The start-up shown is the calibration after reset (row cal_startup, with cal_clamp "
             "beside it).",
+            "",
+        )
+
+    def array_rows(self, header):
+        rows = []
+        for row in self.array_config["spec"]:
+            side, limit = limit_of(row)
+            values = per_corner(self.array_values, row["name"], side)
+            worst_text = "not measured"
+            if values:
+                corner, value = worst(values, side, self.order)
+                worst_text = f"{number(value, 4)} ({corner})"
+            rows.append([row["name"], f"{'at least' if side == 'min' else 'at most'} "
+                         f"{number(limit)} {row.get('unit', '')} (project)"]
+                        + [number(values.get(name), 4) for name in self.order]
+                        + [worst_text, status_of(self.array_status, row, self.array_spec / "table.md"),
+                           "extracted layout"])
+
+        normal = {}
+        for corner in self.order:
+            folder = self.array_spec / "array" / corner
+            if "tulse_array" not in extracted_cells(folder / "cells.spice"):
+                raise InputError(f"{folder / 'cells.spice'}: the array bench did not simulate the extracted "
+                                 "tulse_array")
+            normal[corner] = read_figures(folder / "run.log", ["far_normal_read_ns"])["far_normal_read_ns"]
+        corner, value = worst(normal, "max", self.order)
+        rows.append(["far_normal_read (printed)", "none"] + [number(normal[name], 4) for name in self.order]
+                    + [f"{number(value, 4)} ({corner})", "", "extracted layout"])
+
+        self.say(
+            f"The array configuration holds {len(self.array_config['spec'])} rows of its own, one for each "
+            f"corner ({self.array_run}). A row times the far read of a 0 from the calibration row (row 16, "
+            "column 0) into the drawn bitline, from WL16 at half the supply to BL0 150 mV below the sense trip, "
+            "with the column's other cells at 1. Its limit is that corner's WL to SAE time in the read-access "
+            "budget at the calibrated code. The last line is the same read of a 0 from a normal cell in row 15 "
+            "into BL1, which the bench prints and no row judges.",
+            "",
+            table(header, rows),
             "",
         )
 
@@ -1011,7 +1118,8 @@ class Sheet:
             "## Replica path layout",
             "",
             "The replica path (replica cells in binary groups, load, code switches, detector and SAE driver) "
-            "is drawn in Magic under logic rules. The rest of the macro is not drawn.",
+            "is drawn in Magic under logic rules. The array is drawn too (next section), and the periphery "
+            "is not.",
             "",
             "![replica path layout](replica_layout.png)",
             "",
@@ -1022,14 +1130,68 @@ class Sheet:
                 ["LVS", lvs],
             ]),
             "",
-            f"Source: extracted layout, {self.replica_run}. {self.picture_text()}",
+            f"Source: extracted layout, {self.replica_run}. "
+            + self.picture_text("doc/replica_layout.png", "layout/tulse_replica.tcl", self.replica_commit),
             "",
         )
 
-    def picture_text(self):
-        picture = last_change("doc/replica_layout.png")
-        script = last_change("layout/tulse_replica.tcl", self.replica_commit)
-        if not picture or not script or dirty(["doc/replica_layout.png"]):
+    def array_layout(self):
+        figures = self.array_report["figures"]
+        area = figures.get("tulse_array.area_um2")
+        wiring = figures.get("tulse_array.wiring_fF")
+        for value in (area, wiring):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise InputError("the array report has no positive tulse_array.area_um2 and wiring_fF")
+        checks = self.array_report["checks"]
+        drc = checks.get("drc", {}).get("status", "not run")
+        lvs = checks.get("lvs", {}).get("status", "not run")
+        if not (self.doc / "array_layout.png").is_file():
+            raise InputError(f"{self.doc / 'array_layout.png'}: missing; make it with make layout-png")
+
+        log = self.spec / WIRING_BENCH / "tt" / "command.log"
+        try:
+            lines = read_wiring(log)
+            bitline = f"{number(lines['c_bl_wire_ff'], 4)} fF"
+            wordline = f"{number(lines['c_wl_wire_ff'], 4)} fF"
+            wiring_source = (f"The line wirings come from the {WIRING_BENCH} bench at tt, which sums them from the "
+                             "extraction that the whole-core benches simulate (extracted layout, lumped to "
+                             f"ground), {self.run}.")
+        except ModelMissing as error:
+            self.model_missing(error)
+            bitline = wordline = "not built"
+            wiring_source = (f"The line wirings are not built, because the {WIRING_BENCH} bench left no "
+                             f"`{log.name}` at tt in {self.run}.")
+
+        self.say(
+            "## Array layout",
+            "",
+            "The array is drawn in Magic from the kit's device generators (`layout/tulse_array.tcl`) as 16 "
+            "columns by 17 rows. Rows 0 to 15 are tulse_cell, and row 16, farthest from the sense stage, is "
+            "the calibration row of tulse_ccell. The area per bit divides the whole array, calibration row "
+            f"included, by the {USER_BITS} user bits. A line's wiring counts every extracted capacitor that "
+            "touches it, coupling ones in full.",
+            "",
+            "![array layout](array_layout.png)",
+            "",
+            table(["figure", "value"], [
+                ["area", f"{number(area, 5)} um²"],
+                ["area per user bit", f"{number(area / USER_BITS, 4)} um²"],
+                ["extracted wiring capacitance, whole array", f"{number(wiring, 4)} fF"],
+                ["wiring of one bitline (BL0)", bitline],
+                ["wiring of one wordline (WL0)", wordline],
+                ["DRC", drc],
+                ["LVS", lvs],
+            ]),
+            "",
+            f"Source: extracted layout, {self.array_run}. {wiring_source} "
+            + self.picture_text("doc/array_layout.png", "layout/tulse_array.tcl", self.array_commit),
+            "",
+        )
+
+    def picture_text(self, path, script_path, commit):
+        picture = last_change(path)
+        script = last_change(script_path, commit)
+        if not picture or not script or dirty([path]):
             return "The picture (`make layout-png`) is not the committed one, so its commit is unknown."
         if is_ancestor(script, picture):
             return (f"The picture (`make layout-png`) was committed in {picture}, with or after the last change "
@@ -1062,6 +1224,7 @@ class Sheet:
         self.ber()
         self.butterfly()
         self.layout()
+        self.array_layout()
         self.missing()
         self.out.write_text("\n".join(self.lines).rstrip() + "\n")
 

@@ -42,7 +42,8 @@ def test_figures_missing_file(tmp_path):
 
 
 def test_extracted_cells():
-    assert datasheet.extracted_cells(CASE / "tulse/spec/macro/tt/cells.spice") == ["tulse_replica"]
+    assert datasheet.extracted_cells(CASE / "tulse/spec/macro/tt/cells.spice") == ["tulse_array", "tulse_replica"]
+    assert datasheet.extracted_cells(CASE / "array/spec/array/tt/cells.spice") == ["tulse_array"]
     assert datasheet.extracted_cells(CASE / "tulse/spec/snm/tt/cells.spice") == []
 
 
@@ -112,6 +113,35 @@ def test_status_table_garbled(tmp_path):
     path.write_text("| Row | Limit |\n|---|---|\n| a | b |\n")
     with pytest.raises(datasheet.InputError, match="Status"):
         datasheet.read_status_table(path)
+
+
+def test_status_of_rows_that_share_their_about_text(tmp_path):
+    about = "far read of the calibration row"
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n" + "|---" * 8 + "|\n"
+                    f"| {about} | at most 0.521 | 0.415 | ns | tt | 0.415 | 0.415 | met |\n"
+                    f"| {about} | at most 0.952 | 0.99 | ns | ss | 0.99 | 0.99 | missed |\n"
+                    "| a \\| b | at least 2 | 3 | % | sf | 3 | 4 | met |\n")
+    lines = datasheet.read_status_lines(path)
+    assert datasheet.status_of(lines, {"name": "far_read_tt", "about": about, "max": 0.521}, path) == "met"
+    assert datasheet.status_of(lines, {"name": "far_read_ss", "about": about, "max": 0.952}, path) == "missed"
+    assert datasheet.status_of(lines, {"name": "other", "about": "a | b", "min": 2}, path) == "met"
+    assert datasheet.status_of(lines, {"name": "far_read_ff", "about": about, "max": 0.343}, path) == ""
+    path.write_text(path.read_text() + f"| {about} | at most 0.521 | 0.4 | ns | tt | 0.4 | 0.4 | met |\n")
+    with pytest.raises(datasheet.InputError, match="2 rows"):
+        datasheet.status_of(datasheet.read_status_lines(path), {"name": "far_read_tt", "about": about,
+                                                                "max": 0.521}, path)
+
+
+def test_wiring_figures(tmp_path):
+    path = tmp_path / "command.log"
+    with pytest.raises(datasheet.ModelMissing):
+        datasheet.read_wiring(path)
+    path.write_text("c_bl_wire_ff = 23.5939\n")
+    with pytest.raises(datasheet.InputError, match="c_wl_wire_ff is printed 0 times"):
+        datasheet.read_wiring(path)
+    path.write_text("c_bl_ff = 44.7092\nc_bl_wire_ff = 23.5939\nc_wl_wire_ff = 16.6684\n")
+    assert datasheet.read_wiring(path) == {"c_bl_wire_ff": 23.5939, "c_wl_wire_ff": 16.6684}
 
 
 def test_report_garbled(tmp_path):
@@ -287,6 +317,7 @@ def sheet_case(tmp_path, monkeypatch):
     doc = tmp_path / "doc"
     doc.mkdir()
     (doc / "replica_layout.png").write_bytes(b"")
+    (doc / "array_layout.png").write_bytes(b"")
     # the case reports hash no real files, so the run is put down to a fixed commit
     monkeypatch.setattr(datasheet, "commit_of_run", lambda report, record, given, repo=None: ("abc1234", "given"))
     monkeypatch.setattr(datasheet, "check_run",
@@ -319,6 +350,14 @@ def test_sheet_known_answers(sheet_case):
     assert "| sf, 1.62 V, -20 C | 1 | 3 | 0 | 0 | 11 |" in text
     assert "| ss | 1.8 | 1.76 | 1.72 |" in text
     assert "1234.5 um²" in text
+    assert "signoff run signoff/array.toml on abc1234" in text
+    row = next(line for line in text.splitlines() if line.startswith("| far_read_tt |"))
+    assert row == ("| far_read_tt | at most 0.521 ns (project) | 0.415 |  |  |  |  | 0.415 (tt) | met "
+                   "| extracted layout |")
+    assert "| far_read_fs | at most 0.729 ns (project) |  |  |  |  | 0.617 | 0.617 (fs) | met |" in text
+    assert "| far_normal_read (printed) | none | 0.352 | 0.561 | 0.236 | 0.392 | 0.524 | 0.561 (ss) |  |" in text
+    assert "| area per user bit | 24.82 um² |" in text
+    assert "tulse_array and tulse_replica extracted" in text
     assert "Shown are tt and the corner of the least margin (ss)" in text
     assert "no stability or bias start-up row" in text
     for png in ("datasheet_codes.png", "datasheet_access.png", "datasheet_butterfly.png", "datasheet_rows.png"):
@@ -344,6 +383,112 @@ def model_summary(**changes):
                keys["access_model"]: 2.2, keys["access_tran"]: 2.1, keys["access_err"]: 4.76}
     summary.update(changes)
     return summary
+
+
+def write_wiring(build, text):
+    folder = build / "tulse" / "spec" / "draws" / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_sheet_array_layout(sheet_case):
+    build, doc = sheet_case
+    write_wiring(build, "# draws bench at tt\nc_bl_ff = 44.7092\nc_bl_wire_ff = 23.5939\nc_wl_wire_ff = 16.6684\n")
+    make(build, doc, allow=True).write()
+    text = (doc / "datasheet.md").read_text()
+    section = text[text.index("## Array layout"):]
+    assert "| area | 6353.4 um² |" in section
+    assert "| area per user bit | 24.82 um² |" in section
+    assert "| extracted wiring capacitance, whole array | 2150 fF |" in section
+    assert "| wiring of one bitline (BL0) | 23.59 fF |" in section
+    assert "| wiring of one wordline (WL0) | 16.67 fF |" in section
+    assert "| DRC | pass |" in section and "| LVS | pass |" in section
+    assert "Source: extracted layout, signoff run signoff/array.toml on abc1234." in section
+    assert "draws bench at tt" in section and "signoff run signoff/tulse.toml on abc1234" in section
+    assert "![array layout](array_layout.png)" in section
+
+
+def test_sheet_without_the_draws_bench(sheet_case):
+    build, doc = sheet_case
+    sheet = make(build, doc, allow=True)
+    sheet.write()
+    text = (doc / "datasheet.md").read_text()
+    assert "| wiring of one bitline (BL0) | not built |" in text
+    assert any(path.endswith("draws/tt/command.log") for path in sheet.missing_model)
+
+
+def test_sheet_garbled_wiring_fails(sheet_case):
+    build, doc = sheet_case
+    write_wiring(build, "c_bl_wire_ff = 23.5939\nc_wl_wire_ff = nan\n")
+    with pytest.raises(datasheet.InputError, match="c_wl_wire_ff = nan"):
+        make(build, doc, allow=True).write()
+
+
+def test_sheet_missing_array_run_fails(sheet_case):
+    build, doc = sheet_case
+    shutil.rmtree(build / "array")
+    with pytest.raises(datasheet.InputError, match="array/report.json: missing"):
+        make(build, doc, allow=True)
+
+
+@pytest.mark.parametrize("text, error", [
+    ('{"name": "array", "verdict": "PASS", "figures": {', "report.json"),
+    ('{"name": "array", "verdict": "PASS", "figures": {}, "checks": {}}', "no 'inputs'"),
+])
+def test_sheet_garbled_array_report_fails(sheet_case, text, error):
+    build, doc = sheet_case
+    (build / "array/report.json").write_text(text)
+    with pytest.raises(datasheet.InputError, match=error):
+        make(build, doc, allow=True)
+
+
+@pytest.mark.parametrize("figures", [{}, {"tulse_array.area_um2": "large", "tulse_array.wiring_fF": 2149.61},
+                                     {"tulse_array.area_um2": 6353.36, "tulse_array.wiring_fF": 0}])
+def test_sheet_array_report_without_its_figures_fails(sheet_case, figures):
+    build, doc = sheet_case
+    path = build / "array/report.json"
+    report = json.loads(path.read_text())
+    report["figures"] = figures
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.InputError, match="tulse_array.area_um2"):
+        make(build, doc, allow=True).write()
+
+
+def test_sheet_array_row_status_by_its_limit(sheet_case):
+    build, doc = sheet_case
+    path = build / "array/spec/table.md"
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace("| met |", "| missed |")
+    path.write_text("\n".join(lines) + "\n")
+    make(build, doc, allow=True).write()
+    text = (doc / "datasheet.md").read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| far_read_ss |"))
+    assert "| missed |" in row
+    for name in ("far_read_tt", "far_read_ff", "far_read_sf", "far_read_fs"):
+        row = next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+        assert "| met |" in row
+
+
+def test_sheet_array_bench_on_the_schematic_fails(sheet_case):
+    build, doc = sheet_case
+    (build / "array/spec/array/sf/cells.spice").write_text("* The cells of bench array\n* tulse_array\n")
+    with pytest.raises(datasheet.InputError, match="did not simulate the extracted tulse_array"):
+        make(build, doc, allow=True).write()
+
+
+def test_sheet_whole_core_without_the_drawn_array_fails(sheet_case):
+    build, doc = sheet_case
+    path = build / "tulse/spec/macro/ss/cells.spice"
+    path.write_text(path.read_text().replace("* tulse_array, extracted by Magic", "* tulse_array"))
+    with pytest.raises(datasheet.InputError, match="without the extracted tulse_array"):
+        make(build, doc, allow=True).write()
+
+
+def test_sheet_missing_array_picture_fails(sheet_case):
+    build, doc = sheet_case
+    (doc / "array_layout.png").unlink()
+    with pytest.raises(datasheet.InputError, match="array_layout.png: missing"):
+        make(build, doc, allow=True).write()
 
 
 def test_sheet_reads_the_model(sheet_case):
