@@ -29,12 +29,13 @@ STIMULI := $(foreach b,sim macro leak power ripple cal model,benches/stim/$(b).s
 COSIM_DIR := build/cal
 COSIM := $(COSIM_DIR)/tulse_cal_cosim.so
 
-.PHONY: all setup netlists venv sim cal leak cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-supply check-code check-model-args layout extract layout-png model datasheet release
+.PHONY: all setup netlists venv sim cal leak cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-supply check-code check-model-args layout lumped extract layout-png model datasheet release
 
 all: netlists
 
-# what a fresh clone needs before any make target below: netlists, stimuli, venv, drawn layouts, cosim model
-setup: netlists venv layout $(COSIM)
+# what a fresh clone needs before any make target below: netlists, stimuli, venv, drawn layouts and
+# the lumped array extraction, cosim model
+setup: netlists venv layout lumped $(COSIM)
 
 venv: $(VENV)/.done
 
@@ -96,7 +97,7 @@ DRAWN := tulse_replica tulse_array
 
 LUMPED := build/lumped/tulse_array.spice
 
-layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice) $(LUMPED)
+layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice)
 
 # Both scripts write their generated devices into build/layout, which is emptied first, so a change
 # to either script redraws both.
@@ -127,7 +128,10 @@ build/layout/tulse_array.spice: netlist/tulse_array.spice
 	  cat $<; } >$@
 
 # The whole-core benches simulate the array's extraction with its coupling capacitors lumped to
-# ground, which cut their transient by a sixth against the coupled netlist (design notes).
+# ground, which cut their transient by a sixth against the coupled netlist (design notes). It is
+# apart from layout, because a layout fault must reach LVS in signoff, not stop its own build here.
+lumped: $(LUMPED)
+
 $(LUMPED): build/layout/tulse_array.mag build/layout/tulse_array.spice $(CELL_NETLISTS) scripts/lump_coupling.py
 	signoff extract $(ARRAY_CONFIG) tulse_array
 	python3 scripts/lump_coupling.py build/extracted/tulse_array.spice $@
@@ -170,25 +174,25 @@ check-model-args:
 	done
 
 # whole macro at one corner, supply, temperature and replica code
-sim: check-corner check-supply check-code netlists venv layout
+sim: check-corner check-supply check-code netlists venv layout lumped
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at code=$(CODE)
 
 # start-up calibration alone at one corner, supply and temperature
-cal: check-corner check-supply netlists venv layout $(COSIM)
+cal: check-corner check-supply netlists venv layout lumped $(COSIM)
 	signoff sim $(CONFIG) cal --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 # standby leakage after calibration, array and periphery apart, for example at body temperature:
 # make leak CORNER=tt TEMP=37
-leak: check-corner check-supply netlists venv layout $(COSIM)
+leak: check-corner check-supply netlists venv layout lumped $(COSIM)
 	signoff sim $(CONFIG) leak --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 # the whole macro configuration with the release bars (nothing may be open), which adds the fault
 # entries marked release = true, too long for a CI fault run
-release: netlists venv layout $(COSIM)
+release: netlists venv layout lumped $(COSIM)
 	signoff run -j $(SIGNOFF_JOBS) signoff/tulse.toml --release
 
 # calibrate at one end of the supply and temperature range, read at the other, at each process corner
-cross: netlists venv layout $(COSIM)
+cross: netlists venv layout lumped $(COSIM)
 	$(PYTHON) scripts/cross.py -j $(SIGNOFF_JOBS)
 
 # read SNM and write '1' margin, 40 fixed-seed mismatch samples
@@ -212,13 +216,13 @@ cellread: check-corner netlists
 
 # a read of '0' after calibration with the ripple's falling edge stepped from 0.5 to 3.5 ns after the clock edge
 RIPPLE_STEPS := 350.5n,351n,351.5n,352n,352.5n,353n,353.5n
-ripple-window: check-corner netlists venv layout $(COSIM)
+ripple-window: check-corner netlists venv layout lumped $(COSIM)
 	signoff sim $(CONFIG) ripplewin --corner $(CORNER) -j 4 --at find_window=0 --at ripple_delay=$(RIPPLE_STEPS)
 
 # error model at one corner: the model bench (block runs, 1000 draws, a short transistor read), then
 # the model again on that bench's parameters with ARGS, for example ARGS='--ripple 0.1 --draws 1000'
 MODEL_RUN := build/signoff/tulse.sim.model/spec/model/$(CORNER)
-model: check-corner check-model-args netlists venv layout
+model: check-corner check-model-args netlists venv layout lumped
 	@$(PYTHON) -m model --check-args $(ARGS)
 	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
 	  test -f $(MODEL_RUN)/params.json || { echo "the model bench left no $(MODEL_RUN)/params.json"; exit 1; }; \
@@ -226,7 +230,7 @@ model: check-corner check-model-args netlists venv layout
 	  exit $$status
 
 # read waveforms of one sim run at tt, for the design notes
-plot: netlists venv layout
+plot: netlists venv layout lumped
 	signoff sim $(CONFIG) sim --corner tt
 	$(PYTHON) scripts/plot_read.py build/signoff/tulse.sim.sim/spec/sim/tt/sim.raw doc/read_waveform.png
 
@@ -234,7 +238,7 @@ plot: netlists venv layout
 unit: netlists venv lint $(COSIM)
 	$(PYTHON) -m pytest -q tests
 
-test: unit layout
+test: unit layout lumped
 	@mkdir -p build
 	@echo "== signoff runs $(SIGNOFF_JOBS) jobs at once ($(CORES) cores, $(MEMORY_MB) MB)"
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
