@@ -101,7 +101,7 @@ layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice)
 
 # Both scripts write their generated devices into build/layout, which is emptied first, so a change
 # to either script redraws both.
-$(DRAWN:%=build/layout/%.mag) &: $(DRAWN:%=layout/%.tcl)
+$(DRAWN:%=build/layout/%.mag) &: $(DRAWN:%=layout/%.tcl) layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag
 	@for cell in $(DRAWN); do \

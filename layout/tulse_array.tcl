@@ -21,34 +21,7 @@ set y_wl 3.85
 set rows 17
 set columns 16
 
-set out [file normalize build/layout]
-file mkdir $out
-cd $out
-drc off
-snap internal
-
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc um {v} { return [format %.3fum [g $v]] }
-proc i {v} { return [expr {round($v * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
-
-proc via1_at {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-
-proc via2_at {x y} {
-    square metal2 $x $y 0.19
-    square metal3 $x $y 0.20
-    square via2 $x $y 0.14
-}
+source layout/draw.tcl
 
 # one generated device per size, with the replica's generator call; returns the diffusion's
 # bottom, top and the gate pad's centre in the cell
