@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -24,6 +25,7 @@ ARRAY_CELL = "tulse_array"
 BITLINE_NET = "BL0"
 WORDLINE_NET = "WL0"
 CODES = 8
+BLOCK_JOBS = 2
 REPLICA_N0 = 6
 REPLICA_GROUPS = [1, 2, 4]
 SAMPLES = 40
@@ -315,11 +317,20 @@ class Corner:
             raise BlockError(f"can't read the netlist from signoff: {error}") from error
         wiring = drawn_wiring(text, [BITLINE_NET, WORDLINE_NET])
         self.wires = {"c_bl_wire": wiring[BITLINE_NET], "c_wl_wire": wiring[WORDLINE_NET]}
+        self.pool = None
 
     def deck(self, template, name, values, **options):
-        text = render(DECKS / template, self.header, self.netlist, values,
-                      calibration_cell=self.calibration_cell, **options)
-        return run(self.directory, name, text)
+        return self.decks([(template, name, values, options)])[0]
+
+    def decks(self, jobs):
+        """Outputs of (template, name, values, options) decks, in order; at once where a pool is set."""
+        texts = [(name, render(DECKS / template, self.header, self.netlist, values,
+                               calibration_cell=self.calibration_cell, **options))
+                 for template, name, values, options in jobs]
+        if self.pool is None:
+            return [run(self.directory, name, text) for name, text in texts]
+        futures = [self.pool.submit(run, self.directory, name, text) for name, text in texts]
+        return [future.result() for future in futures]
 
     def cells(self):
         top = self.supplies[-1] + 0.05
@@ -364,10 +375,11 @@ class Corner:
     def replica(self, trips):
         """RWL to the replica bitline's crossing of the trip and to SAE (s), by supply and code."""
         to_rbl, to_sae = [], []
-        for index, (supply, trip) in enumerate(zip(self.supplies, trips)):
-            names = [f"rwl_to_{end}_{code}" for end in ("rbl", "sae") for code in range(CODES)]
-            output = self.deck("replica.sp", f"replica_s{index}", {"vs": supply, "vdet": trip},
-                               includes=[self.kit_cells])
+        names = [f"rwl_to_{end}_{code}" for end in ("rbl", "sae") for code in range(CODES)]
+        outputs = self.decks([("replica.sp", f"replica_s{index}", {"vs": supply, "vdet": trip},
+                               {"includes": [self.kit_cells]})
+                              for index, (supply, trip) in enumerate(zip(self.supplies, trips))])
+        for supply, output in zip(self.supplies, outputs):
             found = measures(output, names)
             for name, value in found.items():
                 if not 0 < value < 5e-9:
@@ -379,22 +391,20 @@ class Corner:
     def column(self):
         """Row 0's read: bitline times at the two levels after WL, and SAE to Q (s), by supply."""
         names = ["bl_upper", "bl_lower", "sae_to_q"]
-        results = []
-        for index, supply in enumerate(self.supplies):
-            values = {"vs": supply, "vupper": UPPER_SHARE * supply, "vlower": LOWER_SHARE * supply,
-                      "row_cal": 0, "sae_delay": 2.5e-9, "c_bl_wire": self.wires["c_bl_wire"]}
-            output = self.deck("column.sp", f"column_s{index}", values, **self.column_options())
-            results.append(measures(output, names))
-        return results
+        jobs = [("column.sp", f"column_s{index}",
+                 {"vs": supply, "vupper": UPPER_SHARE * supply, "vlower": LOWER_SHARE * supply,
+                  "row_cal": 0, "sae_delay": 2.5e-9, "c_bl_wire": self.wires["c_bl_wire"]}, self.column_options())
+                for index, supply in enumerate(self.supplies)]
+        return [measures(output, names) for output in self.decks(jobs)]
 
     def sense(self, trips):
         """Least time from the bitline's crossing of the trip to SAE that still captures a 0 (s),
         for a cell of row 0 and of the calibration row, by supply."""
         results = {"cell": [], "ccell": []}
-        for index, (supply, trip) in enumerate(zip(self.supplies, trips)):
-            values = {"vs": supply, "vtrip": trip, "row_cal": 0, "sae_delay": 0.6e-9,
-                      "c_bl_wire": self.wires["c_bl_wire"]}
-            output = self.deck("sense.sp", f"sense_s{index}", values, **self.column_options())
+        jobs = [("sense.sp", f"sense_s{index}", {"vs": supply, "vtrip": trip, "row_cal": 0, "sae_delay": 0.6e-9,
+                                                 "c_bl_wire": self.wires["c_bl_wire"]}, self.column_options())
+                for index, (supply, trip) in enumerate(zip(self.supplies, trips))]
+        for supply, output in zip(self.supplies, self.decks(jobs)):
             for row, kind in ((0, "cell"), (1, "ccell")):
                 names = [f"{name}_{row}" for name in ("sense_setup", "q_passing", "sae_delay_passing",
                                                        "sae_delay_failing")]
@@ -411,23 +421,29 @@ class Corner:
 
     def access(self):
         names = ["clk_to_wl", "clk_to_rwl", "clk_to_sae"]
-        results = []
-        for index, supply in enumerate(self.supplies):
-            values = {"vs": supply, "code": 3, "c_wl_wire": self.wires["c_wl_wire"]}
-            output = self.deck("access.sp", f"access_s{index}", values,
-                               includes=[self.kit_cells] + self.periphery)
-            results.append(measures(output, names))
-        return results
+        jobs = [("access.sp", f"access_s{index}", {"vs": supply, "code": 3, "c_wl_wire": self.wires["c_wl_wire"]},
+                 {"includes": [self.kit_cells] + self.periphery})
+                for index, supply in enumerate(self.supplies)]
+        return [measures(output, names) for output in self.decks(jobs)]
 
 
 def parameters(corner, name, process, temp):
     """Every block run at the corner, reduced to the model's parameters (SI units)."""
-    grid, currents, trips = corner.cells()
-    spread = corner.mismatch()
-    to_rbl, to_sae = corner.replica(trips)
-    column = corner.column()
-    sense = corner.sense(trips)
-    access = corner.access()
+    # Two ngspice runs at a time, fed by the blocks that wait on them: a third run would not fit
+    # beside five whole-core runs in 24 GB.
+    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as decks, ThreadPoolExecutor(max_workers=4) as waiting:
+        corner.pool = decks
+        cell_runs = waiting.submit(corner.cells)
+        column_runs = waiting.submit(corner.column)
+        access_runs = waiting.submit(corner.access)
+        spread_run = waiting.submit(corner.mismatch)
+        grid, currents, trips = cell_runs.result()
+        replica_runs = waiting.submit(corner.replica, trips)
+        sense_runs = waiting.submit(corner.sense, trips)
+        to_rbl, to_sae = replica_runs.result()
+        column, sense, access, spread = (column_runs.result(), sense_runs.result(), access_runs.result(),
+                                         spread_run.result())
+    corner.pool = None
 
     cells = [REPLICA_N0 + sum(size for bit, size in enumerate(REPLICA_GROUPS) if (code >> bit) & 1)
              for code in range(CODES)]
