@@ -120,7 +120,9 @@ def extracted_cells(path):
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("* The cells of bench"):
         raise InputError(f"{path}: not a signoff cells file")
-    return sorted(line[2:].split(",")[0] for line in lines if line.startswith("* ") and line.endswith(", extracted by Magic"))
+    # signoff marks its own extraction "by Magic" and one given with `extracted` "by the project"
+    return sorted(line[2:].split(",")[0] for line in lines
+                  if line.startswith("* ") and line.endswith((", extracted by Magic", ", extracted by the project")))
 
 
 # signoff's tables
@@ -886,7 +888,8 @@ class Sheet:
             f"corner ({self.array_run}). A row times the far read of a 0 from the calibration row (row 16, "
             "column 0) into the drawn bitline, from WL16 at half the supply to BL0 150 mV below the sense trip, "
             "with the column's other cells at 1. Its limit is that corner's WL to SAE time in the read-access "
-            "budget at the calibrated code. The last line is the same read of a 0 from a normal cell in row 15 "
+            "budget at the calibrated code of the CI run of a291ea8, made with the estimated bitline wire and "
+            "tighter than the budget of the drawn design in the timing table above. The last line is the same read of a 0 from a normal cell in row 15 "
             "into BL1, which the bench prints and no row judges.",
             "",
             table(header, rows),

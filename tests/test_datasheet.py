@@ -479,7 +479,7 @@ def test_sheet_array_bench_on_the_schematic_fails(sheet_case):
 def test_sheet_whole_core_without_the_drawn_array_fails(sheet_case):
     build, doc = sheet_case
     path = build / "tulse/spec/macro/ss/cells.spice"
-    path.write_text(path.read_text().replace("* tulse_array, extracted by Magic", "* tulse_array"))
+    path.write_text(path.read_text().replace("* tulse_array, extracted by the project", "* tulse_array"))
     with pytest.raises(datasheet.InputError, match="without the extracted tulse_array"):
         make(build, doc, allow=True).write()
 

@@ -72,20 +72,20 @@ touched. The user port is passed straight through once READY rises.
 | mem_cen, mem_wen, mem_a[3:0], mem_d[15:0], mem_calsel, mem_code[2:0] | out | to the macro, launched on the falling edge |
 | ready, fault, clamp | out | calibration status |
 
-A calibration that stops at its first failing code takes 11 or 12 clock
-cycles after reset at the five corners, and 14 when no code fails, so the
+A calibration that stops at its first failing code takes 10 to 12 clock
+cycles after reset in the benches, and 14 when no code fails, so the
 benches that calibrate wait 14 cycles before their first user edge. The
 table gives the first failing code and the chosen code at each corner from
-the macro bench (CI run of a291ea8, transistors with the extracted
-replica, 100 mV ripple running through the calibration).
+the macro bench (CI run of 30cd307, transistors with the drawn array and
+replica extracted, 100 mV ripple running through the calibration).
 
 | corner | first failing code | chosen code |
 |---|---|---|
-| tt | 5 | 3 |
+| tt | 4 | 2 |
 | ss | 5 | 3 |
-| ff | 5 | 3 |
+| ff | 4 | 2 |
 | sf | 4 | 2 |
-| fs | 5 | 3 |
+| fs | 4 | 2 |
 
 ## Files
 
@@ -98,6 +98,8 @@ replica, 100 mV ripple running through the calibration).
 | `layout/tulse_replica.tcl` | the replica path drawn in Magic from the kit's device generators |
 | `netlist/tulse_array.spice` | array, the schematic that LVS compares (written by `scripts/gen_array.py`) |
 | `layout/tulse_array.tcl` | the array drawn in Magic: tulse_cell and tulse_ccell from the kit's device generators, 16 x 17 |
+| `layout/draw.tcl` | set-up and drawing helpers that both layout scripts share |
+| `scripts/lump_coupling.py` | the array's extraction with its coupling capacitors lumped to ground, for the whole-core benches (`make lumped`) |
 | `netlist/tulse_core.spice` | the core |
 | `rtl/tulse_cal.sv` | calibration logic and port mux |
 | `benches/*.sp` | ngspice benches; `benches/stim/` is written by `scripts/gen_stimulus.py` |
@@ -115,38 +117,33 @@ output vector.
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of
-commit a291ea8 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+commit 30cd307 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
 on each configuration on a machine of 8 cores and 24 GB): transistor
-benches of the whole core with the extracted replica path (capacitance
-only) and the kit's standard cells, cell benches on the schematic, the
-model and draws benches, and the logic's bench and flow. Every whole-core
-bench calibrates first and then reads at the code it chose, with the
-100 mV ripple on VDD. Rows hold at all five corners unless the corner
-column names fewer. The datasheet (`doc/datasheet.md`, written by `make
+benches of the whole core with the drawn array and replica path extracted
+(capacitance only, the array's coupling capacitors lumped to ground) and
+the kit's standard cells, cell benches on the schematic, the model and
+draws benches, and the logic's bench and flow. Every whole-core bench
+calibrates first and then reads at the code it chose, with the 100 mV
+ripple on VDD. Rows hold at all five corners unless the corner column
+names fewer. The datasheet (`doc/datasheet.md`, written by `make
 datasheet` from that run) gives every row per corner.
 
-That CI run passed in 70 minutes: both configurations ended SIGNOFF PASS,
-the spec step of `signoff/tulse.toml` passed all 20 items in 49 minutes
-(275 CPU minutes) and its faults step caught the three planted faults that
-CI runs in 17 minutes. The CI run of 614be06 just before it, the same
-tree but for the order of two rows, took 86 minutes (spec step 64
-minutes, 342 CPU minutes). Its macro runs took 26-31 minutes against
-22-26, with the same decks, so most of the difference is the machine's
-speed on the day and the rest the row order. Both are less
-than the 95 minutes of the CI run of 38d5452, because the calibration-row
-fault's entry now reruns the draws bench (block runs and the model's
-draws) instead of the model bench with its whole-core read, and the
-ripple window's two long runs now start before the draws runs. They are
-inside the 120 minutes at which CI is cut, but 10 and 26 minutes over
-the hour aimed at, and far over the 30 minute aim. The seven macro runs
-of 22-31 minutes on six slots, which the memory of a whole-core run (up
-to 3.75 GB) sets, hold the spec step at 49-64 minutes, and neither starting the
-decks from `.ic` with `uic` nor ngspice's device bypass kept the figures
-(design notes, "Levers tried for the CI time"). Every row at every corner
-gave the same figure in both runs, and the figure of the CI run of
-38d5452 to the four digits of the datasheet. The fault entry aimed at
-bl_margin_model is a listed miss (`signoff/pending`) and runs only with
-`make release`, which was not run.
+That CI run passed in 101 minutes: the three configurations ended SIGNOFF
+PASS, the spec step of `signoff/tulse.toml` passed all 20 items in 70
+minutes and its faults step caught the three planted faults that CI runs
+in 22 minutes. The CI runs of a291ea8 and 614be06, before the drawn array,
+took 70 and 86 minutes. The whole-core runs are slower with the drawn
+array: the macro runs took 33-38 minutes against 22-31, and a sim run at
+tt spends 7 % longer in its transient with the lumped extraction (31 %
+with the coupled one, design notes "Whole-core run time with the drawn
+array"), on a day when the machine was also slower than on that of
+a291ea8. After this run the model's block runs were set to run two at a
+time, which gives the same figures and cuts a draws run from about 200-240
+to 129 s at tt, so the faults step should take about 8 minutes less; no
+CI run covers that change yet. The run is inside the 120 minutes at which
+CI is cut, but only by 19 minutes, and far over the 30 minute aim. The
+fault entry aimed at bl_margin_model is a listed miss (`signoff/pending`)
+and runs only with `make release`, which was not run.
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -161,19 +158,19 @@ rerun at trtol=1.
 | pattern_errors | 0 bits | 0 | 0 at all five | whole core |
 | cal_startup (FAULT) | 0 | 0 | 0 at all five | whole core with tulse_cal |
 | cal_clamp (own row) | 0 | 0 | 0 at all five | whole core with tulse_cal |
-| read_access | 6 ns | 3.79 ns (ss) | 1.53-3.79 ns | whole core |
-| read_access_stretch | 4 ns | 3.79 ns (ss), met | 1.53-3.79 ns | whole core |
-| bl_margin | 150 mV | 608 mV (sf) | 608-756 mV | whole core |
-| read timing margin (printed, no row) | | 37 ps, 9.2 % of WL to SAE (sf) | 37-177 ps | model, 1000 dies with mismatch and ripple |
-| pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.17 ns at ss | whole core |
-| bl_margin_ripple_window (own row) | 150 mV | 617 mV (sf) | 617-627 mV, ss and sf | whole core |
+| read_access | 6 ns | 4.03 ns (ss) | 1.66-4.03 ns | whole core |
+| read_access_stretch | 4 ns | 4.03 ns (ss), missed (`signoff/pending`) | 1.66-4.03 ns | whole core |
+| bl_margin | 150 mV | 602 mV (sf) | 602-802 mV | whole core |
+| read timing margin (printed, no row) | | 108 ps, 18.0 % of WL to SAE (sf) | 108-285 ps | model, 1000 dies with mismatch and ripple |
+| pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.68 ns at ss | whole core |
+| bl_margin_ripple_window (own row) | 150 mV | 614 mV (sf) | 614-663 mV, ss and sf | whole core |
 | rsnm | 220 mV | 303 mV (sf) | 303-396 mV | cell schematic |
 | rsnm_mc (3 sigma, 40 samples) | 150 mV | 218 mV (sf) | | cell schematic |
 | wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
-| leakage (array) | 1 uA | 0.041 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
-| active_power | 0.5 mW | 0.268 mW (tt) | tt only | whole core |
-| model_access | 10 % | 3.9 % (ss) | 1.9-3.9 % | model against the model bench's own transistor read |
-| bl_margin_model | 150 mV | 620 mV (sf) | 620-779 mV | model, 1000 dies with mismatch and ripple |
+| leakage (array) | 1 uA | 0.040 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
+| active_power | 0.5 mW | 0.296 mW (tt) | tt only | whole core |
+| model_access | 10 % | 3.1 % (fs) | 1.8-3.1 % | model against the model bench's own transistor read |
+| bl_margin_model | 150 mV | 634 mV (sf) | 634-848 mV | model, 1000 dies with mismatch and ripple |
 | cal_clamp_model (own row) | 0 dies | 0 | 0 at all five | model, 1000 dies |
 | cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
 | cal_reset | 0 outputs | 0 unknown after reset | no corner | logic, Icarus |
@@ -185,14 +182,22 @@ The read access of the slowest read in each macro run splits as follows.
 
 | corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | access (ns) |
 |---|---|---|---|---|
-| tt, 1.8 V, 25 C | 1.25 | 0.52 | 0.36 | 2.13 |
-| ss, 1.62 V, -20 C | 2.15 | 0.95 | 0.69 | 3.79 |
+| tt, 1.8 V, 25 C | 1.28 | 0.70 | 0.36 | 2.34 |
+| ss, 1.62 V, -20 C | 2.19 | 1.16 | 0.69 | 4.03 |
 
-At tt a cycle of the power bench takes 5.37 pJ (0.268 mW at 50 MHz): 1.09 pJ
-in the array (VDDA, measured), 0.58 pJ to recharge the replica bitline
-(C_RBL of 353 fF from the extracted MIM and wiring, worked out by
-`benches/energysplit.py`) and 3.69 pJ in the rest of the periphery. The
-first cut's 0.6 pF replica load took about 2 pJ of 5.6 pJ.
+WL to SAE grew by 0.18 ns at tt and 0.21 ns at ss against the CI run of
+a291ea8 (estimated bitline wire, 0.52 and 0.95 ns), and CLK to WL and SAE
+to Q by 0.04 ns at most. The drawn bitline is slower, and the calibration
+keeps SAE two codes after the calibration row's read, so the access
+follows the bitline (design notes, "Array as drawn").
+
+At tt a cycle of the power bench takes 5.91 pJ (0.296 mW at 50 MHz): 1.47 pJ
+in the array (VDDA, measured), 0.74 pJ to recharge the replica bitline
+(C_RBL of 464 fF from the extracted 14 x 14 um MIM and wiring, worked out
+by `benches/energysplit.py`) and 3.70 pJ in the rest of the periphery.
+With the estimated bitline wire and the 12 x 12 um MIM it was 5.37 pJ
+(1.09, 0.58 and 3.69 pJ, CI run of a291ea8). The first cut's 0.6 pF
+replica load took about 2 pJ of 5.6 pJ.
 
 ### Standby leakage
 
@@ -200,32 +205,36 @@ The leak bench stops the clock after calibration and averages the supply
 currents over two whole ripple periods (274 ns), with every cell at 0 and
 then at 1. An ECG patch writes a sample every 2-4 ms, so the macro idles
 almost all the time and its standby current sets its average power. The
-table sets it against 500 writes a second at the power bench's 5.37 pJ a
-cycle (tt, alternating read and write), which is 2.68 nW. The ff rows come
-from the CI run of a291ea8, the tt rows from `make leak CORNER=tt TEMP=37`
-(signoff sim of the leak bench on 214e700). Both are transistors with the
-extracted replica.
+table sets it against 500 writes a second at the power bench's 5.91 pJ a
+cycle (tt, alternating read and write), which is 2.96 nW. The ff rows come
+from the CI run of 30cd307 (drawn array and replica extracted). The tt
+rows come from `make leak CORNER=tt TEMP=37` (signoff sim of the leak
+bench on 214e700), with the estimated-wire array and the 12 x 12 um MIM,
+and were not rerun with the drawn array.
 
 | corner | data | array (nA) | periphery (nA) | macro (nA) | standby power (nW) | standby / 500 writes a second |
 |---|---|---|---|---|---|---|
-| ff, 1.98 V, 85 C | 0s | 41.3 | 41.6 | 82.9 | 164 | 61 |
-| ff, 1.98 V, 85 C | 1s | 20.9 | 41.6 | 62.5 | 124 | 46 |
-| tt, 1.8 V, 37 C | 0s | 4.6 | 3.8 | 8.5 | 15.2 | 5.7 |
-| tt, 1.8 V, 37 C | 1s | 5.5 | 8.6 | 14.1 | 25.3 | 9.4 |
+| ff, 1.98 V, 85 C | 0s | 40.3 | 41.8 | 82.0 | 162 | 55 |
+| ff, 1.98 V, 85 C | 1s | 11.4 | 37.3 | 48.7 | 96 | 33 |
+| tt, 1.8 V, 37 C | 0s | 4.6 | 3.8 | 8.5 | 15.2 | 5.1 |
+| tt, 1.8 V, 37 C | 1s | 5.5 | 8.6 | 14.1 | 25.3 | 8.5 |
 
-Even at body temperature the macro's leakage costs six to ten times the
+Even at body temperature the macro's leakage costs five to nine times the
 energy of its writes. The retention mode planned after the drawn array
 starts from these figures. At tt the window holds only 1.0-2.4 fC of
-charge, and 0.5 fC of it is 1.8 nA, so the tt figures are coarse. The
-difference between the two periphery figures at tt (3.8 and 8.6 nA), whose
-stored data does not reach the periphery, was not looked into.
+charge, and 0.5 fC of it is 1.8 nA, so the tt figures are coarse. With
+the drawn array the ff figures with 1s fell from 20.9 to 11.4 nA (array)
+and from 41.6 to 37.3 nA (periphery) against the CI run of a291ea8, while
+those with 0s moved by 1 nA. Neither change, nor the difference between
+the two periphery figures at tt, whose stored data does not reach the
+periphery, was looked into.
 
 ### Calibration logic
 
 The testbench runs 14 cases around a behavioural macro
 whose calibration row fails from a given first failing code on, and the
 planted fault of one code of back-off makes 9 of them miss (CI run of
-a291ea8). The routed
+30cd307). The routed
 block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 50 MHz, has the following size.
 
@@ -237,21 +246,75 @@ block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 
 The design notes list the cases and the failures met on the way.
 
+### Array as drawn
+
+The array (`layout/tulse_array.tcl`, `doc/array_layout.png`) is drawn from
+the kit's device generators with the replica cells' generator calls and
+orientation. tulse_cell and tulse_ccell are each drawn once on a pitch of
+3.6 x 6.2 um (22.3 um², the script's pitch, not a signoff figure) and
+placed 16 columns by 17 rows, mirrored in row pairs so that neighbouring
+rows share their VSS and VDDA rails. BL runs down each column on metal2,
+WL and WWL cross each row on metal3, and row 16 is the row farthest from
+the columns. The figures below come from `signoff run signoff/array.toml`
+in the CI run of 30cd307 (SIGNOFF PASS, with the planted fault of two
+exchanged wordlines failing LVS) and from the extraction, capacitance
+only.
+
+| figure | value |
+|---|---|
+| array area (signoff) | 6353.4 um² |
+| area per user bit (area / 256) | 24.8 um² |
+| DRC (Magic and the kit's KLayout deck), LVS (netgen) | pass |
+| wiring of the whole array | 2150 fF |
+| wiring of one bitline (BL0), every capacitor touching it | 23.6 fF, against the 10 fF estimated before |
+| wiring of one wordline (WL0) | 16.7 fF, against 10 fF |
+| C_BL, wire and junctions (model's block run at tt) | 44.7 fF, against about 31 fF on the estimate |
+
+The array configuration has one row of its own: the far cell's read of
+'0' (row 16, column 0) into the drawn bitline precharged to the supply,
+with the column's other 16 cells holding '1', from WL16 at half the supply
+to the bitline 150 mV below the sense trip. Its limit at each corner is
+WL to SAE at the calibrated code in the read-access budget of the CI run
+of a291ea8 (estimated wire, 12 x 12 um MIM), which is tighter than the
+budget of the drawn design below. The bench also prints the far user
+cell's read (row 15) without a row.
+
+| corner | far read, row 16 (ns) | limit (ns) | far user cell, row 15 (ns) |
+|---|---|---|---|
+| tt | 0.415 | 0.521 | 0.295 |
+| ss | 0.662 | 0.952 | 0.463 |
+| ff | 0.279 | 0.343 | 0.203 |
+| sf | 0.463 | 0.718 | 0.348 |
+| fs | 0.617 | 0.729 | 0.417 |
+
+The drawn bitline carries 2.4 times the wire that the replica's load was
+sized on, so the replica's MIM was resized from 12 x 12 to 14 x 14 um.
+The first failing code of the calibration per corner was 5, 5, 5, 4, 5 (tt,
+ss, ff, sf, fs) with the estimated wire, 3, 3, 2, 2, 2 with the drawn
+array and the old MIM, and is 4, 5, 4, 4, 4 with the new one (cal bench,
+scratch runs, design notes "Array as drawn"). The whole-core benches
+simulate the array's extraction with its coupling capacitors lumped to
+ground (`scripts/lump_coupling.py`), because the coupled extraction made
+their transient 31 % longer; the array's own configuration keeps the
+coupled one.
+
 ### Replica path as drawn
 
 The replica path (`layout/tulse_replica.tcl`, `doc/replica_layout.png`)
-takes 1343 um² (signoff's area figure) and passes DRC and netgen LVS
-(`signoff run signoff/replica.toml` in the CI run of a291ea8, SIGNOFF PASS, with the
-planted fault of two swapped code wires failing LVS). On its
-capacitance-only extraction every code fires SAE sooner than the one
-before it at the five corners. The least step is 3.47 % (tt), 3.38 % (ss),
-2.99 % (ff), 2.47 % (sf) and 3.89 % (fs) against the project's 2 %.
+takes 1378.4 um² with its 14 x 14 um MIM (signoff's area figure) and passes
+DRC and netgen LVS (`signoff run signoff/replica.toml` in the CI run of
+30cd307, SIGNOFF PASS, with the planted fault of two swapped code wires
+failing LVS). On its capacitance-only extraction every code fires SAE
+sooner than the one before it at the five corners. The least step is
+3.92 % (tt), 3.88 % (ss), 3.42 % (ff), 2.99 % (sf) and 4.29 % (fs) against
+the project's 2 %.
 
 ### Cross runs and crossings (outside CI)
 
 `make cross` keeps the process corner fixed, calibrates at 1.98 V and 85 C
 or at 1.62 V and -20 C, and reads with that code at the other end (cal and
-sim benches, run on 509ac3d, extracted replica). Each case is held to zero
+sim benches, run on 509ac3d, extracted replica, estimated-wire array and
+12 x 12 um MIM; not rerun with the drawn array). Each case is held to zero
 errors and 150 mV of bitline margin, and all ten pass.
 
 | process | calibrated hot, read cold: code, errors, margin | calibrated cold, read hot: code, errors, margin | result |
@@ -275,20 +338,23 @@ chooses code 4 and 3 with neither FAULT nor CLAMP and the sim bench reads
 with 0 errors (access 2.21 and 2.42 ns, margin 660 and 609 mV, extracted
 replica), the replica's least code step is 3.33 and 3.14 %, and rsnm_mc
 and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
-the full table.
+the full table. These crossing runs, too, predate the drawn array and were
+not rerun with it.
 
 ### Error model
 
 The model (`model/`, bench `model`) works the read's firing equation over
 1000 dies at each corner, with every cell's, detector's and sense
 inverter's mismatch and one ripple edge drawn across each read, on
-parameters from block runs that the bench makes at that corner. Its
+parameters from block runs that the bench makes at that corner, with
+the wiring of the drawn bitline and wordline read from the array's
+extraction in place of the estimated wire loads. Its
 access is CLK to WL and SAE to Q from block runs plus its own WL to SAE,
 against one 90 ns whole-core read at the code that most dies chose. The
 draws bench is the same script without that read (`benches/errormodel.py
 --no-read`), and the project's row cal_clamp_model is judged on it. The
 figures below come from the model except the transistor column (CI run
-of a291ea8).
+of 30cd307).
 
 The bitline margin does not say how close a read is to failing, because
 a read fails on the sense register's capture time while its bitline may
@@ -301,34 +367,36 @@ share is of WL to SAE in the read that holds it.
 
 | corner | chosen code (most dies) | bit-error rate | least margin (mV) | timing margin (ps, % of WL to SAE) | access, model / transistors (ns) |
 |---|---|---|---|---|---|
-| tt | 3 | 0 | 720 | 92, 23.0 | 1.99 / 2.04 |
-| ss | 4 | 0 | 689 | 112, 18.5 | 3.33 / 3.46 |
-| ff | 3 | 0 | 779 | 66, 23.7 | 1.45 / 1.49 |
-| sf | 3 | 0 | 620 | 37, 9.2 | 2.79 / 2.85 |
-| fs | 2 | 0 | 735 | 177, 28.7 | 2.65 / 2.75 |
+| tt | 2 | 0 | 750 | 201, 32.6 | 2.20 / 2.25 |
+| ss | 2 | 0 | 697 | 243, 26.4 | 3.84 / 3.96 |
+| ff | 1 | 0 | 848 | 153, 34.8 | 1.63 / 1.67 |
+| sf | 2 | 0 | 634 | 108, 18.0 | 3.04 / 3.10 |
+| fs | 1 | 0 | 717 | 285, 32.2 | 2.98 / 3.08 |
 
-At sf the weakest read of the 1000 dies captures its 0 with 37 ps to
-spare while its bitline margin is 620 mV, so the timing margin, not the
-bitline margin, is the figure to watch.
+At sf the weakest read of the 1000 dies captures its 0 with 108 ps to
+spare while its bitline margin is 634 mV, so the timing margin, not the
+bitline margin, is the figure to watch. It was 37 ps with the estimated
+bitline wire (CI run of a291ea8).
 
-The model's first failing code is the macro bench's at tt and ff and one
-code off at ss, sf and fs. With the planted fault that builds the
-calibration row of normal cells, every die ends its calibration at code 7
-with CLAMP (clamp_dies of 999-1000 at the five corners in the CI run of
-a291ea8, draws bench), which the project's row cal_clamp_model catches.
-The specification's margin row does not catch it, because the failing
-reads fail on the sense register's capture time while their bitline is
-still 317-530 mV below the trip at SAE. The timing margin does go negative
-under the fault (-14 ps at tt, draws bench on a patched copy, design
-notes). That fault entry stays in `signoff/pending` as a listed miss, and
+The model's first failing code (most dies) is 4, 4, 3, 4 and 3 at tt, ss,
+ff, sf and fs: the macro bench's at tt and sf and one code lower at ss,
+ff and fs. With the planted fault that builds the
+calibration row of normal cells (in the schematic and in the drawn array
+alike), dies end their calibration with CLAMP (clamp_dies of 1 at ff, 581
+at fs, 637 at tt, 707 at sf and 999 at ss in the CI run of 30cd307, draws
+bench), which the project's row cal_clamp_model catches. The
+specification's margin row does not catch it, because the failing reads
+fail on the sense register's capture time while their bitline is still
+235-395 mV below the trip at SAE. The timing margin does go negative under
+the fault (-30 to -122 ps in the same runs). That fault entry stays in `signoff/pending` as a listed miss, and
 runs only with `--release`. `make model` runs the bench and then the
 model again with other ripple or draw counts, and the datasheet plots its
 bit-error rate against ripple.
 
 `signoff/pending` lists what is still open: the planted calibration-row
-fault on the margin row. The CI time of 70-86 minutes is written down
-above and in the design notes. On a machine of the same kind 1.5 times
-slower it would come to 105-129 minutes, at or over the 120 minute cut.
+fault on the margin row, and the stretch row of 4 ns access, missed by
+0.03 ns at ss with the drawn bitline. The CI time of 101 minutes is written
+down above and in the design notes.
 
 ## Use
 

@@ -710,6 +710,29 @@ other corners), against the 2 % row (`signoff run signoff/replica.toml`
 on a scratch copy). A 15 x 15 um MIM was not simulated; by the same
 scaling it would put the first failing code at 5 or 6.
 
+### What moved with the drawn array
+
+Every row of `signoff/tulse.toml` holds with both drawn blocks extracted
+(CI run of 30cd307), except the stretch row of 4 ns access, which is now
+missed by 0.03 ns at ss and stands in `signoff/pending`. The table sets
+the worst figures beside those of the CI run of a291ea8 (estimated
+bitline wire, 12 x 12 um MIM). The cell rows (rsnm, rsnm_mc, wm1_mc) and
+the logic's rows do not depend on the array's wiring and gave the same
+figures.
+
+| row | a291ea8 | 30cd307 | why it moved |
+|---|---|---|---|
+| read_access | 3.79 ns (ss) | 4.03 ns (ss) | WL to SAE from 0.95 to 1.16 ns: the calibration keeps SAE two codes after the slower calibration row |
+| bl_margin | 608 mV (sf) | 602 mV (sf) | the same calibration point on a slower bitline |
+| chosen code (tt, ss, ff, sf, fs) | 3, 3, 3, 2, 3 | 2, 3, 2, 2, 2 | first failing code 4, 5, 4, 4, 4 with the 14 x 14 um MIM, against 5, 5, 5, 4, 5 |
+| active_power | 0.268 mW | 0.296 mW | C_RBL from 353 to 464 fF, and more bitline charge in the array (1.09 to 1.47 pJ a cycle) |
+| leakage (array, ff) | 0.0413 uA | 0.0403 uA | not looked into |
+| bl_margin_ripple_window | 617 mV (sf) | 614 mV (sf) | as bl_margin |
+| model_access | 3.9 % (ss) | 3.1 % (fs) | the model's block runs carry the drawn wiring |
+| bl_margin_model | 620 mV (sf) | 634 mV (sf) | the model's chosen codes are one or two lower, so its SAE comes later |
+| model timing margin (printed) | 37 ps (sf) | 108 ps (sf) | as bl_margin_model |
+| pattern_errors_1v5 access (stretch, printed) | 5.17 ns (ss) | 5.68 ns (ss) | as read_access |
+
 ### Whole-core run time with the drawn array
 
 The extraction holds 12,204 capacitors, 9,927 of them between two signal
@@ -741,6 +764,50 @@ error count stayed at zero. The lumped netlist counts each coupling
 capacitor on both its nets, so it holds more capacitance than the coupled
 one, and it is pessimistic where both nets fall together. The array's own
 configuration, `signoff/array.toml`, keeps the coupled extraction.
+
+### CI run of 30cd307: green in 101 minutes
+
+`.ci/run` on a clean clone of 30cd307 with an empty HOME, started 23:37:56
+on 2026-12-26, exited 0 after 6062 s (101 min 2 s), with nothing else
+simulating on the machine (a clean-clone `make setup` and unit tests of
+the next commits, a few CPU minutes, ran beside it at about 85 minutes).
+The three configurations ended SIGNOFF PASS. CPU time was not taken.
+
+| step | wall (min) |
+|---|---|
+| set-up, lint and unit tests, both layouts and the lumped extraction | about 2 |
+| array configuration (DRC, LVS, five far-read runs, wordline fault) | about 3 |
+| replica configuration | about 5 |
+| spec step of signoff/tulse.toml (20 of 20 items) | 70.5 |
+| faults step of signoff/tulse.toml (3 of 3 entries) | 22.0 |
+
+- **The macro runs took 33-38 minutes** (22-26 in the CI run of a291ea8,
+  26-31 in that of 614be06), so the first wave of five ended 33-38
+  minutes into the spec step and the runs at 1.5 V, the ripple window's
+  and the rest followed. The sim run at tt took 15.5 minutes (10 and 12).
+  The lumped extraction accounts for about 7 % of that (sim at tt with
+  `rusage`, section above), and the rest is the machine's speed on the
+  day: the estimated-wire sim run at tt took 762 s in the scratch timing
+  above, against 10 minutes in the CI run of a291ea8.
+- **The faults step took 22 minutes** (17 before): the five draws runs
+  of the calibration-row fault, one after another, took 243-291 s each.
+  The model's block runs now run two at a time (5d34a20), which gives the
+  same figures in every digit at the five corners and a draws run of
+  129 s at tt alone (191-240 s one at a time); no CI run covers that
+  commit yet. Two at a time because a third block run of about 1 GB would
+  not fit beside five whole-core runs of 3.75 GB in 24 GB.
+- **Faults:** backoff_one 9 cases missed; n5_drain_vdd -500 mV at ss;
+  calibration_row_normal_clamp 1 (ff), 581 (fs), 637 (tt), 707 (sf) and
+  999 (ss) dies of 1000 with CLAMP, against 999-1000 with the estimated
+  wire. The array's wordline fault failed LVS.
+- **First try:** a CI run of c1a2a45 was stopped after its array
+  configuration failed the wordline fault's build. `make layout` then
+  also made the lumped extraction, which runs signoff's LVS, so under the
+  fault the build itself failed, which signoff counts as no catch. The
+  lumped extraction is now its own target (`make lumped`).
+
+The run is inside the 120 minutes at which CI is cut, by 19 minutes. A
+machine 1.2 times slower would reach the cut.
 
 ## Calibration logic in ngspice
 
