@@ -135,7 +135,14 @@ First review
        macro runs of 22-31 min on six slots, which the memory of a
        whole-core run sets, hold the spec step at 49-64 min, so the hour
        is not reached (design notes, "Levers tried for the CI time", "CI
-       run of 614be06" and "CI run of a291ea8").
+       run of 614be06" and "CI run of a291ea8"). With the drawn array
+       extracted in every whole-core bench the CI run of 30cd307 took
+       101 min (spec step 70.5 min, faults 22 min), with macro runs of
+       33-38 min. The array's coupled extraction made the transient 31 %
+       longer, so the whole-core benches simulate it with the coupling
+       capacitors lumped to ground (7 % longer), and the model's block
+       runs now run two at a time (design notes, "Whole-core run time with
+       the drawn array" and "CI run of 30cd307").
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor
