@@ -28,3 +28,31 @@ proc via2_at {x y} {
     square metal3 $x $y 0.20
     square via2 $x $y 0.14
 }
+
+# a device from the kit's generator, one cell per size and gate contact (top, bottom or none),
+# placed with its origin at x y
+array set generated {}
+proc device {name type w l pad x y} {
+    global generated
+    set key "$type $w $l $pad"
+    if {![info exists generated($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$type gen_tmp w $w l $l nf 1 guard 0 \
+            topc [expr {$pad eq "top"}] botc [expr {$pad eq "bottom"}]
+        set generated($key) [instance list celldef gen_tmp]
+        select cell gen_tmp
+        delete
+    }
+    box values 0 0 0 0
+    getcell $generated($key) child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# a port label on the shape under x y
+proc port_label {name layer x y index use} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    label $name c $layer
+    port make $index
+    port use $use
+    port class inout
+}

@@ -23,21 +23,9 @@ set columns 16
 
 source layout/draw.tcl
 
-# one generated device per size, with the replica's generator call; returns the diffusion's
-# bottom, top and the gate pad's centre in the cell
-array set generated {}
-proc device {name type w l pad x bottom} {
-    global generated
-    set key "$type $w $l $pad"
-    if {![info exists generated($key)]} {
-        box values 0 0 0 0
-        set topc [expr {$pad eq "top"}]
-        set botc [expr {$pad eq "bottom"}]
-        magic::gencell sky130::sky130_fd_pr__$type gen_tmp w $w l $l nf 1 guard 0 topc $topc botc $botc
-        set generated($key) [instance list celldef gen_tmp]
-        select cell gen_tmp
-        delete
-    }
+# a device placed by the bottom of its diffusion; returns the diffusion's bottom, top, the gate
+# pad's centre and the source and drain strips' offset from the gate
+proc cell_device {name type w l pad x bottom} {
     set p [string match p* $type]
     set off [expr {$p ? 0.18 : 0.155}]
     switch $pad {
@@ -45,9 +33,7 @@ proc device {name type w l pad x bottom} {
         bottom { set origin [expr {$bottom + $w / 2.0 - $off}] }
         default { set origin [expr {$bottom + $w / 2.0}] }
     }
-    box values 0 0 0 0
-    getcell $generated($key) child 0 0 parent [um $x] [um $origin]
-    identify $name
+    device $name $type $w $l $pad $x $origin
     set top [expr {$bottom + $w}]
     set pad_y [expr {$pad eq "top" ? $top + 0.275 : $bottom - 0.32}]
     return [list $bottom $top $pad_y [expr {$l / 2.0 + 0.145}]]
@@ -64,19 +50,19 @@ proc draw_cell {name n2_w n1_w} {
     set b $x_right
 
     # lower NMOS: footer N1, feedback N5, Schmitt foot N4
-    lassign [device n1 nfet_01v8 $n1_w 0.15 top $c $y_low] - n1_top n1_pad
-    device n5 nfet_01v8 0.42 0.15 none $a $y_low
-    device n4 nfet_01v8 0.42 0.15 none $b $y_low
+    lassign [cell_device n1 nfet_01v8 $n1_w 0.15 top $c $y_low] - n1_top n1_pad
+    cell_device n5 nfet_01v8 0.42 0.15 none $a $y_low
+    cell_device n4 nfet_01v8 0.42 0.15 none $b $y_low
     set low_top [expr {$y_low + 0.42}]
 
     # upper NMOS: access N6, pull-down N2, Schmitt N3 (lvt); tops aligned for the gate pads
-    lassign [device n6 nfet_01v8 1.26 0.15 top $c [expr {$y_up - 1.26}]] n6_bottom - pad_n
-    lassign [device n2 nfet_01v8 $n2_w 0.15 top $a [expr {$y_up - $n2_w}]] n2_bottom
-    lassign [device n3 nfet_01v8_lvt 1.26 0.15 top $b [expr {$y_up - 1.26}]] n3_bottom
+    lassign [cell_device n6 nfet_01v8 1.26 0.15 top $c [expr {$y_up - 1.26}]] n6_bottom - pad_n
+    lassign [cell_device n2 nfet_01v8 $n2_w 0.15 top $a [expr {$y_up - $n2_w}]] n2_bottom
+    lassign [cell_device n3 nfet_01v8_lvt 1.26 0.15 top $b [expr {$y_up - 1.26}]] n3_bottom
 
     # PMOS, both hvt with their gate pads facing the NMOS pads
-    lassign [device p1 pfet_01v8_hvt 0.64 0.15 bottom $a $y_p] - p1_top pad_p
-    lassign [device p2 pfet_01v8_hvt 0.42 0.30 bottom $b $y_p] - p2_top - p2_sx
+    lassign [cell_device p1 pfet_01v8_hvt 0.64 0.15 bottom $a $y_p] - p1_top pad_p
+    lassign [cell_device p2 pfet_01v8_hvt 0.42 0.30 bottom $b $y_p] - p2_top - p2_sx
 
     # Q: N6 and N2 drains side by side, P1 drain by metal2, gates of P2, N3 and N4 (poly)
     rect metal1 [expr {$c + 0.105}] [expr {max($n6_bottom, $n2_bottom)}] [expr {$a - 0.105}] $y_up
@@ -208,15 +194,8 @@ set top_y [expr {$rows * $cell_h}]
 rect metal2 [expr {$vss_x - 0.2}] -0.24 [expr {$vss_x + 0.2}] [expr {$top_y - 0.24}]
 rect metal2 [expr {$vdda_x - 0.2}] [expr {$cell_h - 0.24}] [expr {$vdda_x + 0.2}] [expr {$top_y + 0.24}]
 
-# ports, in the schematic's order
-proc port_label {name layer x y index use} {
-    box values [i $x] [i $y] [i $x] [i $y]
-    label $name c $layer
-    port make $index
-    port use $use
-    port class inout
-}
-# bitlines leave at the bottom towards the columns, wordlines at the left towards the decoder
+# ports, in the schematic's order: bitlines leave at the bottom towards the columns, wordlines
+# at the left towards the decoder
 set index 1
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$column * $cell_w + $x_left - 0.22}]

@@ -74,23 +74,6 @@ proc dev_geom {type w l pad} {
     return [list $ext $db [expr {$db + $w}] $pady $strip $padx]
 }
 
-array set generated {}
-proc device {name type w l pad x y} {
-    global generated
-    set key "$type $w $l $pad"
-    if {![info exists generated($key)]} {
-        box values 0 0 0 0
-        set topc [expr {$pad eq "top"}]
-        magic::gencell sky130::sky130_fd_pr__$type gen_tmp w $w l $l nf 1 guard 0 topc $topc botc [expr {!$topc}]
-        set generated($key) [instance list celldef gen_tmp]
-        select cell gen_tmp
-        delete
-    }
-    box values 0 0 0 0
-    getcell $generated($key) child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
 # column: {name flip lefttracks righttracks nmos pmos}
 # device: {name type w l leftnet gatenet rightnet gateside}; nmos listed up from VSS, pmos up to VDD
 proc column_height {nmos pmos} {
@@ -423,13 +406,6 @@ via2_at $gnd_x $gnd_y
 
 # ports
 set port_list {}
-proc port_label {name layer x y index use} {
-    box values [i $x] [i $y] [i $x] [i $y]
-    label $name c $layer
-    port make $index
-    port use $use
-    port class inout
-}
 set x_rwl [expr {[tcl::mathfunc::min {*}[dict get $bus_span RWL]] - 0.8}]
 rect metal3 $x_rwl [expr {$bus_base - 0.2}] [expr {$x_rwl + 1}] [expr {$bus_base + 0.2}]
 port_label RWL metal3 $x_rwl $bus_base 1 signal
