@@ -792,8 +792,9 @@ The three configurations ended SIGNOFF PASS. CPU time was not taken.
 - **The faults step took 22 minutes** (17 before): the five draws runs
   of the calibration-row fault, one after another, took 243-291 s each.
   The model's block runs now run two at a time (5d34a20), which gives the
-  same figures in every digit at the five corners and a draws run of
-  129 s at tt alone (191-240 s one at a time); no CI run covers that
+  same figures in every digit (draws bench at the five corners, model
+  bench with its transistor read at tt) and a draws run of 129 s at tt
+  alone (191-240 s one at a time); no CI run covers that
   commit yet. Two at a time because a third block run of about 1 GB would
   not fit beside five whole-core runs of 3.75 GB in 24 GB.
 - **Faults:** backoff_one 9 cases missed; n5_drain_vdd -500 mV at ss;
