@@ -1107,16 +1107,22 @@ class Sheet:
             "",
         )
 
-    def layout(self):
-        area = self.replica_report["figures"].get("tulse_replica.area_um2")
-        wiring = self.replica_report["figures"].get("tulse_replica.wiring_fF")
-        if area is None or wiring is None:
-            raise InputError("the replica report has no tulse_replica.area_um2 or wiring_fF")
-        checks = self.replica_report["checks"]
+    def drawn(self, report, cell, picture):
+        """Area, wiring, DRC and LVS of a drawn block from its report; its picture must exist."""
+        area = report["figures"].get(f"{cell}.area_um2")
+        wiring = report["figures"].get(f"{cell}.wiring_fF")
+        for value in (area, wiring):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise InputError(f"the {report['name']} report has no positive {cell}.area_um2 and wiring_fF")
+        checks = report["checks"]
         drc = checks.get("drc", {}).get("status", "not run")
         lvs = checks.get("lvs", {}).get("status", "not run")
-        if not (self.doc / "replica_layout.png").is_file():
-            raise InputError(f"{self.doc / 'replica_layout.png'}: missing; make it with make layout-png")
+        if not (self.doc / picture).is_file():
+            raise InputError(f"{self.doc / picture}: missing; make it with make layout-png")
+        return area, wiring, drc, lvs
+
+    def layout(self):
+        area, wiring, drc, lvs = self.drawn(self.replica_report, "tulse_replica", "replica_layout.png")
         self.say(
             "## Replica path layout",
             "",
@@ -1139,17 +1145,7 @@ class Sheet:
         )
 
     def array_layout(self):
-        figures = self.array_report["figures"]
-        area = figures.get("tulse_array.area_um2")
-        wiring = figures.get("tulse_array.wiring_fF")
-        for value in (area, wiring):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise InputError("the array report has no positive tulse_array.area_um2 and wiring_fF")
-        checks = self.array_report["checks"]
-        drc = checks.get("drc", {}).get("status", "not run")
-        lvs = checks.get("lvs", {}).get("status", "not run")
-        if not (self.doc / "array_layout.png").is_file():
-            raise InputError(f"{self.doc / 'array_layout.png'}: missing; make it with make layout-png")
+        area, wiring, drc, lvs = self.drawn(self.array_report, "tulse_array", "array_layout.png")
 
         log = self.spec / WIRING_BENCH / "tt" / "command.log"
         try:

@@ -175,7 +175,7 @@ The model's read access beside the model bench's own short transistor read at th
 
 ## Bit-error rate against ripple
 
-The model at tt with its parameters from the model bench (signoff run signoff/tulse.toml on 30cd307), run by the generator with 1000 draws and seed 1 at each ripple (`python -m model`, model code of 5d34a20). The block runs take the supply 50 mV either side of the corner's, so the sweep ends at 100 mV peak to peak. Every read of a draw carries one ripple edge inside its window, so these rates are a stress figure, not the rate of a die in the field.
+The model at tt with its parameters from the model bench (signoff run signoff/tulse.toml on 30cd307), run by the generator with 1000 draws and seed 1 at each ripple (`python -m model`, model code of 896c9c4). The block runs take the supply 50 mV either side of the corner's, so the sweep ends at 100 mV peak to peak. Every read of a draw carries one ripple edge inside its window, so these rates are a stress figure, not the rate of a die in the field.
 
 ![bit-error rate against ripple](datasheet_ber.png)
 

@@ -674,6 +674,13 @@ and netgen LVS (`signoff run signoff/array.toml`).
   apart (Magic DRC on tulse_ccell, met1.2 and met2.2). The F via moves below the
   diffusion when the device is short.
 
+The array's own bench (`benches/array.sp`) simulates the extracted array
+alone with its 16 columns, about 2,700 transistors, for 6 ns. A run took
+88 and 94 CPU seconds at tt and ss on the coupled extraction with KLU
+(about 210-245 s without KLU), so the five corners take about 8 CPU
+minutes, and the spec step of `signoff/array.toml` took 132 s of wall
+time in the CI run of 30cd307.
+
 ### The drawn bitline against the estimate
 
 The replica's load ratio was sized against an estimated 10 fF of wire on
