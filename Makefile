@@ -128,7 +128,7 @@ build/layout/tulse_array.spice: netlist/tulse_array.spice
 	  cat $<; } >$@
 
 # The whole-core benches simulate the array's extraction with its coupling capacitors lumped to
-# ground, which cut their transient by a sixth against the coupled netlist (design notes). It is
+# ground, which cut their transient by about a fifth against the coupled netlist (design notes). It is
 # apart from layout, because a layout fault must reach LVS in signoff, not stop its own build here.
 lumped: $(LUMPED)
 

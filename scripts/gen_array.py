@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Type out the TULSE array netlist (16 user rows, one calibration row, 16 columns). It is the
-schematic that LVS compares with the drawn array; every bench simulates the extraction."""
+schematic that LVS compares with the drawn array; the benches simulate its extraction."""
 
 ROWS = 16
 COLUMNS = 16
