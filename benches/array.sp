@@ -5,6 +5,7 @@ Far reads of the array into its own bitlines, each bitline loaded by its column
 .include $ROOT/build/cells/tulse_ccell.spice
 .include $ROOT/netlist/tulse_col.spice
 .include $ROOT/netlist/tulse_dff.spice
+.include $ROOT/netlist/tulse_sreg.spice
 .include $ROOT/netlist/tulse_senseinv.spice
 
 * supplies

@@ -48,7 +48,7 @@ XNW BL PDG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps
 
 * sense and capture
 XTRIP BL SO VDD VSS tulse_senseinv
-XSENSE SAE SO RQ VDD VSS tulse_dff
+XSENSE SAE SO RQ VDD VSS tulse_sreg
 
 * Q driver
 XPQ Q RQ VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ dfxtp_1 pin and 10 fF of wire

@@ -73,22 +73,22 @@ cw_pre pre_n 0 15f
 cw_we we 0 15f
 cw_clk clk 0 15f
 
-xreg0 sae 0 q0 vdd 0 tulse_dff
-xreg1 sae 0 q1 vdd 0 tulse_dff
-xreg2 sae 0 q2 vdd 0 tulse_dff
-xreg3 sae 0 q3 vdd 0 tulse_dff
-xreg4 sae 0 q4 vdd 0 tulse_dff
-xreg5 sae 0 q5 vdd 0 tulse_dff
-xreg6 sae 0 q6 vdd 0 tulse_dff
-xreg7 sae 0 q7 vdd 0 tulse_dff
-xreg8 sae 0 q8 vdd 0 tulse_dff
-xreg9 sae 0 q9 vdd 0 tulse_dff
-xreg10 sae 0 q10 vdd 0 tulse_dff
-xreg11 sae 0 q11 vdd 0 tulse_dff
-xreg12 sae 0 q12 vdd 0 tulse_dff
-xreg13 sae 0 q13 vdd 0 tulse_dff
-xreg14 sae 0 q14 vdd 0 tulse_dff
-xreg15 sae 0 q15 vdd 0 tulse_dff
+xreg0 sae 0 q0 vdd 0 tulse_sreg
+xreg1 sae 0 q1 vdd 0 tulse_sreg
+xreg2 sae 0 q2 vdd 0 tulse_sreg
+xreg3 sae 0 q3 vdd 0 tulse_sreg
+xreg4 sae 0 q4 vdd 0 tulse_sreg
+xreg5 sae 0 q5 vdd 0 tulse_sreg
+xreg6 sae 0 q6 vdd 0 tulse_sreg
+xreg7 sae 0 q7 vdd 0 tulse_sreg
+xreg8 sae 0 q8 vdd 0 tulse_sreg
+xreg9 sae 0 q9 vdd 0 tulse_sreg
+xreg10 sae 0 q10 vdd 0 tulse_sreg
+xreg11 sae 0 q11 vdd 0 tulse_sreg
+xreg12 sae 0 q12 vdd 0 tulse_sreg
+xreg13 sae 0 q13 vdd 0 tulse_sreg
+xreg14 sae 0 q14 vdd 0 tulse_sreg
+xreg15 sae 0 q15 vdd 0 tulse_sreg
 
 .tran 20p 15n
 .meas tran clk_to_wl trig v(clk) val='vs/2' rise=2 targ v(wl0) val='vs/2' rise=1 td=11n

@@ -39,21 +39,21 @@ xr15 bl 0 vdd vdd 0 tulse_cell
 xr16 bl wl16 vdd vdd 0 @CALCELL@
 cw_bl bl 0 {c_bl_wire}
 
-xreg1 sae 0 sq1 vdd 0 tulse_dff
-xreg2 sae 0 sq2 vdd 0 tulse_dff
-xreg3 sae 0 sq3 vdd 0 tulse_dff
-xreg4 sae 0 sq4 vdd 0 tulse_dff
-xreg5 sae 0 sq5 vdd 0 tulse_dff
-xreg6 sae 0 sq6 vdd 0 tulse_dff
-xreg7 sae 0 sq7 vdd 0 tulse_dff
-xreg8 sae 0 sq8 vdd 0 tulse_dff
-xreg9 sae 0 sq9 vdd 0 tulse_dff
-xreg10 sae 0 sq10 vdd 0 tulse_dff
-xreg11 sae 0 sq11 vdd 0 tulse_dff
-xreg12 sae 0 sq12 vdd 0 tulse_dff
-xreg13 sae 0 sq13 vdd 0 tulse_dff
-xreg14 sae 0 sq14 vdd 0 tulse_dff
-xreg15 sae 0 sq15 vdd 0 tulse_dff
+xreg1 sae 0 sq1 vdd 0 tulse_sreg
+xreg2 sae 0 sq2 vdd 0 tulse_sreg
+xreg3 sae 0 sq3 vdd 0 tulse_sreg
+xreg4 sae 0 sq4 vdd 0 tulse_sreg
+xreg5 sae 0 sq5 vdd 0 tulse_sreg
+xreg6 sae 0 sq6 vdd 0 tulse_sreg
+xreg7 sae 0 sq7 vdd 0 tulse_sreg
+xreg8 sae 0 sq8 vdd 0 tulse_sreg
+xreg9 sae 0 sq9 vdd 0 tulse_sreg
+xreg10 sae 0 sq10 vdd 0 tulse_sreg
+xreg11 sae 0 sq11 vdd 0 tulse_sreg
+xreg12 sae 0 sq12 vdd 0 tulse_sreg
+xreg13 sae 0 sq13 vdd 0 tulse_sreg
+xreg14 sae 0 sq14 vdd 0 tulse_sreg
+xreg15 sae 0 sq15 vdd 0 tulse_sreg
 cw_sae sae 0 15f
 
 .ic v(xr0.q)=0 v(xr0.qb)={vs} v(xr16.q)=0 v(xr16.qb)={vs}
