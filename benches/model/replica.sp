@@ -10,22 +10,22 @@ vcode2 code2 0 {vs*(floor(code/4)-2*floor(code/8))}
 
 xbuf start 0 0 vdd vdd rwl sky130_fd_sc_hd__buf_2
 xrep rwl code0 code1 code2 sae vdd 0 tulse_replica
-xreg0 sae 0 q0 vdd 0 tulse_dff
-xreg1 sae 0 q1 vdd 0 tulse_dff
-xreg2 sae 0 q2 vdd 0 tulse_dff
-xreg3 sae 0 q3 vdd 0 tulse_dff
-xreg4 sae 0 q4 vdd 0 tulse_dff
-xreg5 sae 0 q5 vdd 0 tulse_dff
-xreg6 sae 0 q6 vdd 0 tulse_dff
-xreg7 sae 0 q7 vdd 0 tulse_dff
-xreg8 sae 0 q8 vdd 0 tulse_dff
-xreg9 sae 0 q9 vdd 0 tulse_dff
-xreg10 sae 0 q10 vdd 0 tulse_dff
-xreg11 sae 0 q11 vdd 0 tulse_dff
-xreg12 sae 0 q12 vdd 0 tulse_dff
-xreg13 sae 0 q13 vdd 0 tulse_dff
-xreg14 sae 0 q14 vdd 0 tulse_dff
-xreg15 sae 0 q15 vdd 0 tulse_dff
+xreg0 sae 0 q0 vdd 0 tulse_sreg
+xreg1 sae 0 q1 vdd 0 tulse_sreg
+xreg2 sae 0 q2 vdd 0 tulse_sreg
+xreg3 sae 0 q3 vdd 0 tulse_sreg
+xreg4 sae 0 q4 vdd 0 tulse_sreg
+xreg5 sae 0 q5 vdd 0 tulse_sreg
+xreg6 sae 0 q6 vdd 0 tulse_sreg
+xreg7 sae 0 q7 vdd 0 tulse_sreg
+xreg8 sae 0 q8 vdd 0 tulse_sreg
+xreg9 sae 0 q9 vdd 0 tulse_sreg
+xreg10 sae 0 q10 vdd 0 tulse_sreg
+xreg11 sae 0 q11 vdd 0 tulse_sreg
+xreg12 sae 0 q12 vdd 0 tulse_sreg
+xreg13 sae 0 q13 vdd 0 tulse_sreg
+xreg14 sae 0 q14 vdd 0 tulse_sreg
+xreg15 sae 0 q15 vdd 0 tulse_sreg
 cwire sae 0 15f
 
 .param code=0

@@ -92,7 +92,7 @@ replica extracted, 100 mV ripple running through the calibration).
 | file | block |
 |---|---|
 | `cells/tulse_cell.sch`, `tulse_ccell.sch`, `tulse_rcell.sch` | bitcell, weak calibration cell, replica cell (hand-drawn xschem schematics) |
-| `netlist/tulse_dff.spice`, `tulse_senseinv.spice` | register, skewed sense inverter |
+| `netlist/tulse_dff.spice`, `tulse_sreg.spice`, `tulse_senseinv.spice` | register, sense register, skewed sense inverter |
 | `netlist/tulse_col.spice`, `tulse_rowdec.spice`, `tulse_ctrl.spice`, `tulse_gates.spice` | column, row decoder, control and their gates |
 | `netlist/tulse_replica.spice` | replica bitline and SAE (the schematic that LVS compares) |
 | `layout/tulse_replica.tcl` | the replica path drawn in Magic from the kit's device generators |

@@ -740,6 +740,34 @@ figures.
 | model timing margin (printed) | 37 ps (sf) | 108 ps (sf) | as bl_margin_model |
 | pattern_errors_1v5 access (stretch, printed) | 5.17 ns (ss) | 5.68 ns (ss) | as read_access |
 
+### Read access at ss against the stretch row
+
+- **The stretch row of 4 ns access was missed at ss (4.03 ns, CI run of
+  30cd307).** The drawn bitline lengthened WL to SAE from 0.95 to 1.16 ns,
+  and the calibration keeps SAE two codes after the calibration row, so
+  no change to the replica's load takes that back. Of the rest, SAE to Q
+  took 0.69 ns. The sense register was tulse_dff, whose slave passes a
+  read of 1 to S through a minimum hvt PMOS, and S also carries the
+  register's output inverter. With the register alone in a column at ss
+  (1.62 V, -20 C, SAE from a kit buffer loaded by the other 15 registers,
+  Q loaded by a dfxtp_1 and 10 fF), Q rose 0.60 ns after SAE and fell
+  after 0.43 ns, and S alone took 0.34 ns to rise.
+- **Fix: a sense register of its own (`netlist/tulse_sreg.spice`,
+  db045d4).** Its slave gates are 0.84 um (NMOS) and 1.68 um (hvt PMOS),
+  the master inverter that drives them is 1.26/0.64 um, and the output
+  inverter, which drives only the Q driver, is 1.26/0.84 um. The local
+  clock is tulse_dff's, so SAE sees the same load. In the same block run
+  Q rises after 0.44 ns and falls after 0.41 ns. The model's sense block
+  run (SAE bisected in 5 ps steps) gives the same capture time for row 0
+  and 5 ps more for the calibration row, which the larger master inverter
+  puts on MD. A wider Q driver PMOS alone (3.36 um) gained 26 ps on the
+  rise and lost 28 ps on the fall, and was not kept.
+- **Result:** the macro bench at ss (scratch run of db045d4, `signoff sim
+  signoff/tulse.toml macro --corner ss`) reads with 0 errors in 3.85 ns:
+  CLK to WL 2.20 ns, WL to SAE 1.15 ns and SAE to Q 0.50 ns, at code 3
+  with a bitline margin of 647 mV, as before. The run took 52 minutes with
+  five other whole-core runs beside it.
+
 ### Whole-core run time with the drawn array
 
 The extraction holds 12,204 capacitors, 9,927 of them between two signal
