@@ -313,17 +313,22 @@ the project's 2 %.
 
 `make cross` keeps the process corner fixed, calibrates at 1.98 V and 85 C
 or at 1.62 V and -20 C, and reads with that code at the other end (cal and
-sim benches, run on 509ac3d, extracted replica, estimated-wire array and
-12 x 12 um MIM; not rerun with the drawn array). Each case is held to zero
-errors and 150 mV of bitline margin, and all ten pass.
+sim benches, whole core with the drawn array and replica extracted, run on
+db045d4 with five jobs, 79 minutes of wall time). Each case is held to
+zero errors and 150 mV of bitline margin, and all ten pass.
 
 | process | calibrated hot, read cold: code, errors, margin | calibrated cold, read hot: code, errors, margin | result |
 |---|---|---|---|
-| tt | 3, 0, 625 mV | 2, 0, 844 mV | pass |
-| ss | 4, 0, 617 mV | 3, 0, 820 mV | pass |
-| ff | 3, 0, 640 mV | 4, 0, 669 mV | pass |
-| sf | 3, 0, 585 mV | 2, 0, 835 mV | pass |
-| fs | 3, 0, 669 mV | 3, 0, 762 mV | pass |
+| tt | 2, 0, 657 mV | 2, 0, 821 mV | pass |
+| ss | 3, 0, 652 mV | 3, 0, 804 mV | pass |
+| ff | 2, 0, 663 mV | 3, 0, 681 mV | pass |
+| sf | 2, 0, 604 mV | 2, 0, 805 mV | pass |
+| fs | 2, 0, 717 mV | 2, 0, 845 mV | pass |
+
+With the estimated bitline wire and the 12 x 12 um MIM (run on 509ac3d)
+the codes were one higher in six of the ten cases and the same in the rest,
+and the least margin was 585 mV
+(sf, calibrated hot and read cold).
 
 A first `make cross` on 2d6436b, with the sim and cal benches at the
 default truncation tolerance, failed two cases (ff calibrated cold and read
