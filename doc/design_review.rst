@@ -142,7 +142,11 @@ First review
        longer, so the whole-core benches simulate it with the coupling
        capacitors lumped to ground (7 % longer), and the model's block
        runs now run two at a time (design notes, "Whole-core run time with
-       the drawn array" and "CI run of 30cd307").
+       the drawn array" and "CI run of 30cd307"). The CI run of 1187266
+       took 122 min (spec step 97 min, faults 15 min, 624 CPU min), two
+       minutes over the cut, on a day when the same sim run took about a
+       quarter longer; the sense register of its own added about 3 % to a
+       whole-core run (design notes, "CI run of 1187266").
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor
@@ -251,7 +255,11 @@ which the plan dropped, so the fix is the read timing that was built.
        SAE 0.95 / 0.52 ns, SAE to Q 0.69 / 0.36 ns (README). macro.cal_code
        is 3 at tt, ss, ff and fs and 2 at sf (first failing codes 5, 5, 5,
        5 and 4), and the project's row cal_clamp is 0 at all five corners.
-       All from the signoff run of 2d6436b, extracted replica.
+       All from the signoff run of 2d6436b, extracted replica. With the
+       drawn array and the sense register of its own: 3.85 ns at ss and
+       2.26 ns at tt, WL to SAE 1.15 / 0.70 ns, SAE to Q 0.50 / 0.28 ns,
+       chosen codes 2, 3, 2, 2 and 3 at tt, ss, ff, sf and fs, cal_clamp 0
+       (CI run of 1187266).
    * - 12
      - A lowered read wordline multiplies the cell's current mismatch about
        sevenfold at the cold read, so a die calibrated at 1.98 V and 85 C

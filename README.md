@@ -76,7 +76,7 @@ A calibration that stops at its first failing code takes 10 to 12 clock
 cycles after reset in the benches, and 14 when no code fails, so the
 benches that calibrate wait 14 cycles before their first user edge. The
 table gives the first failing code and the chosen code at each corner from
-the macro bench (CI run of 30cd307, transistors with the drawn array and
+the macro bench (CI run of 1187266, transistors with the drawn array and
 replica extracted, 100 mV ripple running through the calibration).
 
 | corner | first failing code | chosen code |
@@ -85,7 +85,11 @@ replica extracted, 100 mV ripple running through the calibration).
 | ss | 5 | 3 |
 | ff | 4 | 2 |
 | sf | 4 | 2 |
-| fs | 4 | 2 |
+| fs | 5 | 3 |
+
+At fs the first failing code was 4 in the CI run of 30cd307, before the
+sense register of its own (design notes, "Read access at ss against the
+stretch row").
 
 ## Files
 
@@ -117,7 +121,7 @@ output vector.
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of
-commit 30cd307 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+commit 1187266 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
 on each configuration on a machine of 8 cores and 24 GB): transistor
 benches of the whole core with the drawn array and replica path extracted
 (capacitance only, the array's coupling capacitors lumped to ground) and
@@ -128,22 +132,22 @@ ripple on VDD. Rows hold at all five corners unless the corner column
 names fewer. The datasheet (`doc/datasheet.md`, written by `make
 datasheet` from that run) gives every row per corner.
 
-That CI run passed in 101 minutes: the three configurations ended SIGNOFF
-PASS, the spec step of `signoff/tulse.toml` passed all 20 items in 70
-minutes and its faults step caught the three planted faults that CI runs
-in 22 minutes. The CI runs of a291ea8 and 614be06, before the drawn array,
-took 70 and 86 minutes. The whole-core runs are slower with the drawn
-array: the macro runs took 33-38 minutes against 22-31, and a sim run at
-tt spends 7 % longer in its transient with the lumped extraction (31 %
-with the coupled one, design notes "Whole-core run time with the drawn
-array"), on a day when the machine was also slower than on that of
-a291ea8. After this run the model's block runs were set to run two at a
-time, which gives the same figures and cuts a draws run from about 200-240
-to 129 s at tt, so the faults step should take about 8 minutes less; no
-CI run covers that change yet. The run is inside the 120 minutes at which
-CI is cut, but only by 19 minutes, and far over the 30 minute aim. The
-fault entry aimed at bl_margin_model is a listed miss (`signoff/pending`)
-and runs only with `make release`, which was not run.
+That CI run passed in 122 minutes (624 CPU minutes of user and system
+time, 5.1 cores on average): the three configurations ended SIGNOFF PASS,
+the spec step of `signoff/tulse.toml` passed all 20 items in 97 minutes
+and its faults step caught the three planted faults that CI runs in 15
+minutes. That is two minutes over the 120 minutes at which CI is cut, and
+four times the 30 minute aim. The CI run of 30cd307 took 101 minutes on
+the same simulations less the sense register of its own, and those of
+a291ea8 and 614be06, before the drawn array, 70 and 86. The macro runs
+took 41-48 minutes against 33-38 in the run of 30cd307, and the sim run
+at tt 19 against 15.5. Most of that is the machine's speed on the day:
+run side by side after this CI run, the sim bench at tt took 1280 CPU
+seconds on ab9e569 (before the sense register) and 1317 on db045d4 (with
+it), so the sense register costs about 3 % (design notes, "CI run of
+1187266"). The fault entry aimed at bl_margin_model is
+a listed miss (`signoff/pending`) and runs only with `make release`,
+which was not run.
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -158,18 +162,18 @@ rerun at trtol=1.
 | pattern_errors | 0 bits | 0 | 0 at all five | whole core |
 | cal_startup (FAULT) | 0 | 0 | 0 at all five | whole core with tulse_cal |
 | cal_clamp (own row) | 0 | 0 | 0 at all five | whole core with tulse_cal |
-| read_access | 6 ns | 4.03 ns (ss) | 1.66-4.03 ns | whole core |
-| read_access_stretch | 4 ns | 4.03 ns (ss), missed (`signoff/pending`) | 1.66-4.03 ns | whole core |
-| bl_margin | 150 mV | 602 mV (sf) | 602-802 mV | whole core |
-| read timing margin (printed, no row) | | 108 ps, 18.0 % of WL to SAE (sf) | 108-285 ps | model, 1000 dies with mismatch and ripple |
-| pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.68 ns at ss | whole core |
+| read_access | 6 ns | 3.85 ns (ss) | 1.62-3.85 ns | whole core |
+| read_access_stretch | 4 ns | 3.85 ns (ss), met | 1.62-3.85 ns | whole core |
+| bl_margin | 150 mV | 602 mV (sf) | 602-800 mV | whole core |
+| read timing margin (printed, no row) | | 99 ps, 16.5 % of WL to SAE (sf) | 99-285 ps | model, 1000 dies with mismatch and ripple |
+| pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.41 ns at ss | whole core |
 | bl_margin_ripple_window (own row) | 150 mV | 614 mV (sf) | 614-663 mV, ss and sf | whole core |
 | rsnm | 220 mV | 303 mV (sf) | 303-396 mV | cell schematic |
 | rsnm_mc (3 sigma, 40 samples) | 150 mV | 218 mV (sf) | | cell schematic |
 | wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
 | leakage (array) | 1 uA | 0.040 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
-| active_power | 0.5 mW | 0.296 mW (tt) | tt only | whole core |
-| model_access | 10 % | 3.1 % (fs) | 1.8-3.1 % | model against the model bench's own transistor read |
+| active_power | 0.5 mW | 0.300 mW (tt) | tt only | whole core |
+| model_access | 10 % | 3.8 % (ss) | 1.7-3.8 % | model against the model bench's own transistor read |
 | bl_margin_model | 150 mV | 634 mV (sf) | 634-848 mV | model, 1000 dies with mismatch and ripple |
 | cal_clamp_model (own row) | 0 dies | 0 | 0 at all five | model, 1000 dies |
 | cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
@@ -182,21 +186,26 @@ The read access of the slowest read in each macro run splits as follows.
 
 | corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | access (ns) |
 |---|---|---|---|---|
-| tt, 1.8 V, 25 C | 1.28 | 0.70 | 0.36 | 2.34 |
-| ss, 1.62 V, -20 C | 2.19 | 1.16 | 0.69 | 4.03 |
+| tt, 1.8 V, 25 C | 1.28 | 0.70 | 0.28 | 2.26 |
+| ss, 1.62 V, -20 C | 2.20 | 1.15 | 0.50 | 3.85 |
 
-WL to SAE grew by 0.18 ns at tt and 0.21 ns at ss against the CI run of
-a291ea8 (estimated bitline wire, 0.52 and 0.95 ns), and CLK to WL and SAE
-to Q by 0.04 ns at most. The drawn bitline is slower, and the calibration
-keeps SAE two codes after the calibration row's read, so the access
-follows the bitline (design notes, "Array as drawn").
+WL to SAE grew by 0.18 ns at tt and 0.20 ns at ss against the CI run of
+a291ea8 (estimated bitline wire, 0.52 and 0.95 ns), because the drawn
+bitline is slower and the calibration keeps SAE two codes after the
+calibration row's read (design notes, "Array as drawn"). That put the
+access at ss at 4.03 ns in the CI run of 30cd307, over the 4 ns stretch
+row. The sense register of its own, with a faster slave, took SAE to Q
+from 0.69 to 0.50 ns at ss and from 0.36 to 0.28 ns at tt (design notes,
+"Read access at ss against the stretch row").
 
-At tt a cycle of the power bench takes 5.91 pJ (0.296 mW at 50 MHz): 1.47 pJ
+At tt a cycle of the power bench takes 6.01 pJ (0.300 mW at 50 MHz): 1.47 pJ
 in the array (VDDA, measured), 0.74 pJ to recharge the replica bitline
 (C_RBL of 464 fF from the extracted 14 x 14 um MIM and wiring, worked out
-by `benches/energysplit.py`) and 3.70 pJ in the rest of the periphery.
-With the estimated bitline wire and the 12 x 12 um MIM it was 5.37 pJ
-(1.09, 0.58 and 3.69 pJ, CI run of a291ea8). The first cut's 0.6 pF
+by `benches/energysplit.py`) and 3.79 pJ in the rest of the periphery.
+The sense register of its own added about 0.1 pJ to the periphery (3.70
+pJ in the CI run of 30cd307). With the estimated bitline wire and the
+12 x 12 um MIM it was 5.37 pJ (1.09, 0.58 and 3.69 pJ, CI run of
+a291ea8). The first cut's 0.6 pF
 replica load took about 2 pJ of 5.6 pJ.
 
 ### Standby leakage
@@ -205,36 +214,37 @@ The leak bench stops the clock after calibration and averages the supply
 currents over two whole ripple periods (274 ns), with every cell at 0 and
 then at 1. An ECG patch writes a sample every 2-4 ms, so the macro idles
 almost all the time and its standby current sets its average power. The
-table sets it against 500 writes a second at the power bench's 5.91 pJ a
-cycle (tt, alternating read and write), which is 2.96 nW. The ff rows come
-from the CI run of 30cd307 (drawn array and replica extracted). The tt
+table sets it against 500 writes a second at the power bench's 6.01 pJ a
+cycle (tt, alternating read and write), which is 3.00 nW. The ff rows come
+from the CI run of 1187266 (drawn array and replica extracted). The tt
 rows come from `make leak CORNER=tt TEMP=37` (signoff sim of the leak
 bench on 214e700), with the estimated-wire array and the 12 x 12 um MIM,
 and were not rerun with the drawn array.
 
 | corner | data | array (nA) | periphery (nA) | macro (nA) | standby power (nW) | standby / 500 writes a second |
 |---|---|---|---|---|---|---|
-| ff, 1.98 V, 85 C | 0s | 40.3 | 41.8 | 82.0 | 162 | 55 |
-| ff, 1.98 V, 85 C | 1s | 11.4 | 37.3 | 48.7 | 96 | 33 |
+| ff, 1.98 V, 85 C | 0s | 40.3 | 42.3 | 82.6 | 164 | 54 |
+| ff, 1.98 V, 85 C | 1s | 20.0 | 42.3 | 62.3 | 123 | 41 |
 | tt, 1.8 V, 37 C | 0s | 4.6 | 3.8 | 8.5 | 15.2 | 5.1 |
-| tt, 1.8 V, 37 C | 1s | 5.5 | 8.6 | 14.1 | 25.3 | 8.5 |
+| tt, 1.8 V, 37 C | 1s | 5.5 | 8.6 | 14.1 | 25.3 | 8.4 |
 
 Even at body temperature the macro's leakage costs five to nine times the
 energy of its writes. The retention mode planned after the drawn array
 starts from these figures. At tt the window holds only 1.0-2.4 fC of
 charge, and 0.5 fC of it is 1.8 nA, so the tt figures are coarse. With
 the drawn array the ff figures with 1s fell from 20.9 to 11.4 nA (array)
-and from 41.6 to 37.3 nA (periphery) against the CI run of a291ea8, while
-those with 0s moved by 1 nA. Neither change, nor the difference between
-the two periphery figures at tt, whose stored data does not reach the
-periphery, was looked into.
+and from 41.6 to 37.3 nA (periphery) in the CI run of 30cd307, and with
+the sense register of its own they are back at 20.0 and 42.3 nA, while
+those with 0s moved by 1 nA at most. None of these moves, nor the
+difference between the two periphery figures at tt, whose stored data
+does not reach the periphery, was looked into.
 
 ### Calibration logic
 
 The testbench runs 14 cases around a behavioural macro
 whose calibration row fails from a given first failing code on, and the
 planted fault of one code of back-off makes 9 of them miss (CI run of
-30cd307). The routed
+1187266). The routed
 block, timed at ss -40 C 1.60 V and ff -40 C 1.95 V with a 5 % derate at
 50 MHz, has the following size.
 
@@ -256,7 +266,7 @@ placed 16 columns by 17 rows, mirrored in row pairs so that neighbouring
 rows share their VSS and VDDA rails. BL runs down each column on metal2,
 WL and WWL cross each row on metal3, and row 16 is the row farthest from
 the columns. The figures below come from `signoff run signoff/array.toml`
-in the CI run of 30cd307 (SIGNOFF PASS, with the planted fault of two
+in the CI run of 1187266 (SIGNOFF PASS, with the planted fault of two
 exchanged wordlines failing LVS) and from the extraction, capacitance
 only.
 
@@ -285,7 +295,7 @@ cell's read (row 15) without a row.
 | ss | 0.662 | 0.952 | 0.463 |
 | ff | 0.279 | 0.343 | 0.203 |
 | sf | 0.463 | 0.718 | 0.348 |
-| fs | 0.617 | 0.729 | 0.417 |
+| fs | 0.616 | 0.729 | 0.417 |
 
 The drawn bitline carries 2.4 times the wire that the replica's load was
 sized on, so the replica's MIM was resized from 12 x 12 to 14 x 14 um.
@@ -303,7 +313,7 @@ coupled one.
 The replica path (`layout/tulse_replica.tcl`, `doc/replica_layout.png`)
 takes 1378.4 um² with its 14 x 14 um MIM (signoff's area figure) and passes
 DRC and netgen LVS (`signoff run signoff/replica.toml` in the CI run of
-30cd307, SIGNOFF PASS, with the planted fault of two swapped code wires
+1187266, SIGNOFF PASS, with the planted fault of two swapped code wires
 failing LVS). On its capacitance-only extraction every code fires SAE
 sooner than the one before it at the five corners. The least step is
 3.92 % (tt), 3.88 % (ss), 3.42 % (ff), 2.99 % (sf) and 4.29 % (fs) against
@@ -326,9 +336,8 @@ zero errors and 150 mV of bitline margin, and all ten pass.
 | fs | 2, 0, 717 mV | 2, 0, 845 mV | pass |
 
 With the estimated bitline wire and the 12 x 12 um MIM (run on 509ac3d)
-the codes were one higher in six of the ten cases and the same in the rest,
-and the least margin was 585 mV
-(sf, calibrated hot and read cold).
+the codes were one higher in six of the ten cases and the same in the
+rest, and the least margin was 585 mV (sf, calibrated hot and read cold).
 
 A first `make cross` on 2d6436b, with the sim and cal benches at the
 default truncation tolerance, failed two cases (ff calibrated cold and read
@@ -359,7 +368,7 @@ against one 90 ns whole-core read at the code that most dies chose. The
 draws bench is the same script without that read (`benches/errormodel.py
 --no-read`), and the project's row cal_clamp_model is judged on it. The
 figures below come from the model except the transistor column (CI run
-of 30cd307).
+of 1187266).
 
 The bitline margin does not say how close a read is to failing, because
 a read fails on the sense register's capture time while its bitline may
@@ -372,36 +381,35 @@ share is of WL to SAE in the read that holds it.
 
 | corner | chosen code (most dies) | bit-error rate | least margin (mV) | timing margin (ps, % of WL to SAE) | access, model / transistors (ns) |
 |---|---|---|---|---|---|
-| tt | 2 | 0 | 750 | 201, 32.6 | 2.20 / 2.25 |
-| ss | 2 | 0 | 697 | 243, 26.4 | 3.84 / 3.96 |
-| ff | 1 | 0 | 848 | 153, 34.8 | 1.63 / 1.67 |
-| sf | 2 | 0 | 634 | 108, 18.0 | 3.04 / 3.10 |
-| fs | 1 | 0 | 717 | 285, 32.2 | 2.98 / 3.08 |
+| tt | 2 | 0 | 750 | 197, 31.6 | 2.19 / 2.25 |
+| ss | 2 | 0 | 697 | 238, 25.9 | 3.83 / 3.97 |
+| ff | 1 | 0 | 848 | 144, 32.7 | 1.63 / 1.67 |
+| sf | 2 | 0 | 634 | 99, 16.5 | 3.05 / 3.11 |
+| fs | 1 | 0 | 730 | 285, 32.2 | 2.96 / 3.05 |
 
-At sf the weakest read of the 1000 dies captures its 0 with 108 ps to
+At sf the weakest read of the 1000 dies captures its 0 with 99 ps to
 spare while its bitline margin is 634 mV, so the timing margin, not the
 bitline margin, is the figure to watch. It was 37 ps with the estimated
 bitline wire (CI run of a291ea8).
 
 The model's first failing code (most dies) is 4, 4, 3, 4 and 3 at tt, ss,
-ff, sf and fs: the macro bench's at tt and sf and one code lower at ss,
-ff and fs. With the planted fault that builds the
+ff, sf and fs: the macro bench's at tt and sf, one code lower at ss and
+ff and two lower at fs. With the planted fault that builds the
 calibration row of normal cells (in the schematic and in the drawn array
-alike), dies end their calibration with CLAMP (clamp_dies of 1 at ff, 581
-at fs, 637 at tt, 707 at sf and 999 at ss in the CI run of 30cd307, draws
+alike), dies end their calibration with CLAMP (clamp_dies of 0 at ff, 583
+at fs, 639 at tt, 391 at sf and 999 at ss in the CI run of 1187266, draws
 bench), which the project's row cal_clamp_model catches. The
 specification's margin row does not catch it, because the failing reads
 fail on the sense register's capture time while their bitline is still
-235-395 mV below the trip at SAE. The timing margin does go negative under
-the fault (-30 to -122 ps in the same runs). That fault entry stays in `signoff/pending` as a listed miss, and
+235-474 mV below the trip at SAE. The timing margin does go negative under
+the fault (-6 to -130 ps in the same runs). That fault entry stays in `signoff/pending` as a listed miss, and
 runs only with `--release`. `make model` runs the bench and then the
 model again with other ripple or draw counts, and the datasheet plots its
 bit-error rate against ripple.
 
 `signoff/pending` lists what is still open: the planted calibration-row
-fault on the margin row, and the stretch row of 4 ns access, missed by
-0.03 ns at ss with the drawn bitline. The CI time of 101 minutes is written
-down above and in the design notes.
+fault on the margin row. The CI time of 122 minutes is written down above
+and in the design notes.
 
 ## Use
 

@@ -766,7 +766,14 @@ figures.
   signoff/tulse.toml macro --corner ss`) reads with 0 errors in 3.85 ns:
   CLK to WL 2.20 ns, WL to SAE 1.15 ns and SAE to Q 0.50 ns, at code 3
   with a bitline margin of 647 mV, as before. The run took 52 minutes with
-  five other whole-core runs beside it.
+  five other whole-core runs beside it. The CI run of 1187266 gave the
+  same figures at ss and 1.62-3.85 ns of access over the five corners,
+  SAE to Q from 0.21 ns (ff) to 0.50 ns (ss). At fs the first failing code
+  rose from 4 to 5, so the chosen code is 3 and WL to SAE fell from 1.01
+  to 0.89 ns, with a bitline margin of 650 mV (737 before). A likely
+  cause, not checked by a run of its own, is that the wider slave gates
+  load CK and CKB more, so the master closes a little later after SAE,
+  most at fs with its slow PMOS. Active power rose from 0.296 to 0.300 mW.
 
 ### Whole-core run time with the drawn array
 
@@ -844,6 +851,45 @@ The three configurations ended SIGNOFF PASS. CPU time was not taken.
 
 The run is inside the 120 minutes at which CI is cut, by 19 minutes. A
 machine 1.2 times slower would reach the cut.
+
+### CI run of 1187266: green in 122 minutes
+
+`.ci/run` on a clean clone of 1187266 (the sense register of its own)
+with an empty HOME, started 04:58:11 on 2026-12-27 under `/usr/bin/time`,
+exited 0 after 7321 s (122 min 1 s), with 37,027 s of user and 384 s of
+system CPU time (624 CPU minutes, 5.1 cores on average). Nothing else
+simulated on the machine during the spec step. Two sim runs at tt (below)
+ran beside the faults step and its last minutes.
+
+| step | wall (min) |
+|---|---|
+| set-up, lint and unit tests, layouts, lumped extraction, array and replica configurations | about 10 |
+| spec step of signoff/tulse.toml (20 of 20 items) | 96.9 |
+| faults step of signoff/tulse.toml (3 of 3 entries) | 15.0 |
+
+- **The macro runs took 41-48 minutes** (33-38 in the CI run of 30cd307)
+  and the sim run at tt 19 minutes (15.5). The two runs at 1.5 V started
+  when the sim run and the first macro run ended, and took about 50
+  minutes each, so the last of them ended about 92 minutes into the spec
+  step, and the ripple window's two runs, which found no free slot until
+  about 71 minutes, ended with the step.
+- **The machine was slower on the day.** After the CI run's spec step the
+  sim bench at tt ran on ab9e569 and on db045d4 side by side (`signoff
+  sim signoff/tulse.toml sim --corner tt` under `/usr/bin/time`, scratch
+  clones): 1280 and 1317 CPU seconds, with the same errors (0) and an
+  access of 2.258 and 2.176 ns. The sense register's 16 larger slaves
+  cost about 3 % of a whole-core run, and the rest of the 23-27 % is the
+  machine.
+- **The faults step took 15 minutes** (22 before), the first CI run with
+  the model's block runs two at a time.
+- **Faults:** backoff_one 9 cases missed; n5_drain_vdd -500 mV at ss;
+  calibration_row_normal_clamp 0 (ff), 391 (sf), 583 (fs), 639 (tt) and
+  999 (ss) dies of 1000 with CLAMP. The array's wordline fault failed LVS.
+
+The run is two minutes over the 120 minutes at which CI is cut. A CI
+machine as fast as on the day of the run of 30cd307 would take about 100
+minutes, but nothing in this tree brings the spec step under the two
+back-to-back waves of macro runs that six slots allow.
 
 ## Calibration logic in ngspice
 
@@ -933,6 +979,13 @@ an error of the sim bench's time-step control, not of the circuit.
   two cases. It now reads the errors and margin of a run that finished;
   the two rows above came from the same raw files through the script's own
   functions.
+
+- **With the drawn array** (db045d4, both drawn blocks extracted, 14 x 14
+  um MIM, the sense register of its own), `make cross` with five jobs took
+  79 minutes beside one other whole-core run and passed all ten cases.
+  Calibration chose code 2 or 3 everywhere, one lower than on 509ac3d in
+  six cases, and the least margin was 604 mV (sf, calibrated hot and read
+  cold). The README has the table.
 
 ## Crossings of the ranges
 
