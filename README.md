@@ -145,9 +145,8 @@ at tt 19 against 15.5. Most of that is the machine's speed on the day:
 run side by side after this CI run, the sim bench at tt took 1280 CPU
 seconds on ab9e569 (before the sense register) and 1317 on db045d4 (with
 it), so the sense register costs about 3 % (design notes, "CI run of
-1187266"). The fault entry aimed at bl_margin_model is
-a listed miss (`signoff/pending`) and runs only with `make release`,
-which was not run.
+1187266"). The fault entry aimed at bl_margin_model is a listed miss
+(`signoff/pending`) and runs only with `make release`, which was not run.
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -218,8 +217,11 @@ table sets it against 500 writes a second at the power bench's 6.01 pJ a
 cycle (tt, alternating read and write), which is 3.00 nW. The ff rows come
 from the CI run of 1187266 (drawn array and replica extracted). The tt
 rows come from `make leak CORNER=tt TEMP=37` (signoff sim of the leak
-bench on 214e700), with the estimated-wire array and the 12 x 12 um MIM,
-and were not rerun with the drawn array.
+bench on 214e700), with the estimated-wire array and the 12 x 12 um MIM.
+The same run on 1187266, with the drawn array, gave an array figure of
+-4.4 nA with 0s and 3.2 nA with 1s (periphery 2.9 and 6.9 nA), so the
+bench does not resolve the array's leakage at tt (design notes, "Whole
+core"), and no tt figure of the drawn array is given.
 
 | corner | data | array (nA) | periphery (nA) | macro (nA) | standby power (nW) | standby / 500 writes a second |
 |---|---|---|---|---|---|---|
@@ -347,13 +349,13 @@ register's capture, and the benches now run at trtol=1. The design notes
 give the diagnosis.
 
 At the crossings of the ranges (ss at 1.98 V and -20 C, ff at 1.62 V and
-85 C) every block's shortest bench works and meets its rows: calibration
-chooses code 4 and 3 with neither FAULT nor CLAMP and the sim bench reads
-with 0 errors (access 2.21 and 2.42 ns, margin 660 and 609 mV, extracted
-replica), the replica's least code step is 3.33 and 3.14 %, and rsnm_mc
-and wm1_mc are at least 213 and 496 mV (schematic). The design notes hold
-the full table. These crossing runs, too, predate the drawn array and were
-not rerun with it.
+85 C) every block's shortest bench works and meets its rows. With both
+drawn blocks extracted (cal and sim benches on 1187266) calibration
+chooses code 3 and 2 with neither FAULT nor CLAMP, and the sim bench reads
+with 0 errors at that code (access 2.17 and 2.39 ns, margin 777 and
+674 mV). The replica's least code step is 3.33 and 3.14 % and rsnm_mc and
+wm1_mc are at least 213 and 496 mV (schematic), from runs on 2d6436b
+that predate the drawn array. The design notes hold the full table.
 
 ### Error model
 

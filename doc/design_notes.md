@@ -107,6 +107,15 @@ whole-core runs, named with the bench and corner that made them.
   control block. It runs in about 5 minutes and gives 0.038 uA with 0s and
   0.016 uA with 1s (leak, ff, schematic), which agrees with 272 cells times
   the cell bench's 0.135 and 0.063 nA.
+- **The leak bench gave a negative array current at tt and 37 C with the
+  drawn array.** `signoff sim signoff/tulse.toml leak --corner tt --at
+  temp=37` on 1187266 (972 CPU seconds) printed -4.4 nA for the array
+  with 0s and 3.2 nA with 1s, against 4.6 and 5.5 nA on 214e700 with the
+  estimated wire. The charge drawn from VDDA over the 274 ns window was
+  -0.9 to 1.2 fC, where 0.5 fC is 1.8 nA, so at tt the figure is within
+  what the window resolves; where the negative charge comes from was not
+  isolated. A longer window would be needed for a tt figure. It was not
+  made, and the README gives no tt figure for the drawn array.
 - **Whole-core runs need about 3.3 GB each.** The kit's continuous models
   make a model per device instance ("Maximum ngspice program size =
   3282 MB", leak run at ff). Eight at once would exceed the 24 GB machine,
@@ -1005,6 +1014,14 @@ supply (ss, 1.98 V, -20 C) and at fast and hot with the low supply (ff,
 Every block works and meets its rows there, so no row was added for the
 crossings. The sim runs there used the default truncation tolerance of
 2d6436b, and they read every word correctly.
+
+With both drawn blocks extracted and the sense register of its own
+(1187266, the same `signoff sim` runs, here at trtol=1), the cal bench
+chose code 3 (first failure 5) at ss, 1.98 V, -20 C and code 2 (first
+failure 4) at ff, 1.62 V, 85 C, with neither FAULT nor CLAMP, and the sim
+bench read at that code with 0 errors, 2.17 and 2.39 ns of access and 777
+and 674 mV of bitline margin. The cell and replica rows of the table
+were not rerun.
 
 ## Calibration logic: testbench and flow
 
