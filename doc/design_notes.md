@@ -861,7 +861,7 @@ The three configurations ended SIGNOFF PASS. CPU time was not taken.
 The run is inside the 120 minutes at which CI is cut, by 19 minutes. A
 machine 1.2 times slower would reach the cut.
 
-### CI run of 1187266: green in 122 minutes
+### CI run of 1187266: passed in 122 minutes, over the cut
 
 `.ci/run` on a clean clone of 1187266 (the sense register of its own)
 with an empty HOME, started 04:58:11 on 2026-12-27 under `/usr/bin/time`,
