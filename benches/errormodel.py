@@ -46,7 +46,7 @@ def environment():
 def transistor_read(corner, code, vdd):
     """The whole core at the code: errors, access and margin of the read of 0s."""
     includes = [corner.kit_cells] + corner.periphery + [ROOT / path for path in CORE]
-    text = blocks.render(blocks.DECKS / "read.sp", corner.header, corner.netlist, {"code": code}, includes=includes)
+    text = blocks.render(blocks.DECKS / "read.sp", corner.header, corner.core_netlist, {"code": code}, includes=includes)
     blocks.run(corner.directory, "read", text)
     vectors = blocks.raw(corner.directory, "read.raw")
     try:
@@ -90,6 +90,9 @@ def model_figures(result, summary, values, code, access_model):
         "ber": result.ber,
         "chosen_code": code,
         "first_fail_code": int(np.argmax(summary["first_failing_code_histogram"])),
+        "access_dies_min_ns": summary["access_over_dies_ns"]["min"],
+        "access_dies_median_ns": summary["access_over_dies_ns"]["median"],
+        "access_dies_max_ns": summary["access_over_dies_ns"]["max"],
         "fault_dies": summary["fault_dies"],
         "clamp_dies": summary["clamp_dies"],
         "c_bl_ff": values["c_bl_f"] * 1e15,

@@ -22,6 +22,7 @@ PERIPHERY = ["netlist/tulse_gates.spice", "netlist/tulse_ctrl.spice", "netlist/t
 KIT_USED = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfxtp_1")
 ARRAY = "netlist/tulse_array.spice"
 ARRAY_CELL = "tulse_array"
+DRAWN_CELLS = ("tulse_cell", "tulse_ccell", "tulse_rcell")
 BITLINE_NET = "BL0"
 WORDLINE_NET = "WL0"
 CODES = 8
@@ -33,7 +34,10 @@ BITLINE_STEP_V = 0.01
 # bitline levels of the two-point C_BL measure, as shares of the supply
 UPPER_SHARE = 0.9
 LOWER_SHARE = 0.4
+# SAE delays after the wordline's input that the sense run searches (benches/model/sense.sp)
+SENSE_SEARCH_S = 2.4e-9
 
+_SERIES = re.compile(r"\s+nr[ds]\s*=\s*('[^']*'|\S+)", re.I)
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s|$)", re.I)
 _FAILED = re.compile(r"^\s*(?:error:\s*measure\s+(\S+)|(\S+)\s*=\s*failed|.*meas\S*\s+\S+\s+(\S+).*failed)", re.I)
 _NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
@@ -286,6 +290,27 @@ def drawn_wiring(netlist_text, nets, cell=ARRAY_CELL):
     return {name: totals[net] for net, name in wanted.items()}
 
 
+def as_drawn(netlist_text, cells=DRAWN_CELLS):
+    """The netlist with the bit cells' devices as the drawn array's extraction gives them, without
+    the schematic's nrd and nrs: ext2spice writes no series diffusion squares, and with them a
+    cell's read at ss came 30 ps late against the core's."""
+    lines, inside = [], None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() if len(words) > 1 else None
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif inside in cells:
+            line = _SERIES.sub("", line)
+        lines.append(line)
+    found = {words[1].lower() for words in (line.split() for line in lines)
+             if len(words) > 1 and words[0].lower() == ".subckt"}
+    if not set(cells) <= found:
+        raise BlockError(f"the netlist from signoff has no {', '.join(sorted(set(cells) - found))}")
+    return "\n".join(lines) + "\n"
+
+
 def header_seed(text):
     """The mismatch seed that a signoff header sets (.option seed=N)."""
     found = re.findall(r"^\s*\.options?\s+.*\bseed\s*=\s*(\d+)", text, re.I | re.M)
@@ -317,6 +342,9 @@ class Corner:
             raise BlockError(f"can't read the netlist from signoff: {error}") from error
         wiring = drawn_wiring(text, [BITLINE_NET, WORDLINE_NET])
         self.wires = {"c_bl_wire": wiring[BITLINE_NET], "c_wl_wire": wiring[WORDLINE_NET]}
+        self.netlist = self.directory / "cells_drawn.spice"
+        self.netlist.write_text(as_drawn(text))
+        self.core_netlist = netlist
         self.pool = None
 
     def deck(self, template, name, values, **options):
@@ -389,28 +417,36 @@ class Corner:
         return np.array(to_rbl), np.array(to_sae)
 
     def column(self):
-        """Row 0's read: bitline times at the two levels after WL, and SAE to Q (s), by supply."""
-        names = ["bl_upper", "bl_lower", "sae_to_q"]
-        jobs = [("column.sp", f"column_s{index}",
+        """Reads of row 0 and of the calibration row: bitline times at the two levels after WL, by
+        supply, and SAE to Q (s) from row 0's."""
+        names = {0: ["bl_upper", "bl_lower", "sae_to_q"], 1: ["bl_upper", "bl_lower"]}
+        jobs = [("column.sp", f"column{'_cal' if row else ''}_s{index}",
                  {"vs": supply, "vupper": UPPER_SHARE * supply, "vlower": LOWER_SHARE * supply,
-                  "row_cal": 0, "sae_delay": 2.5e-9, "c_bl_wire": self.wires["c_bl_wire"]}, self.column_options())
-                for index, supply in enumerate(self.supplies)]
-        return [measures(output, names) for output in self.decks(jobs)]
+                  "row_cal": row, "sae_delay": 2.5e-9, **self.wires}, self.column_options())
+                for row in (0, 1) for index, supply in enumerate(self.supplies)]
+        outputs = self.decks(jobs)
+        count = len(self.supplies)
+        found = [measures(output, names[0]) for output in outputs[:count]]
+        for row, output in zip(found, outputs[count:]):
+            calibration = measures(output, names[1])
+            row["bl_upper_cal"], row["bl_lower_cal"] = calibration["bl_upper"], calibration["bl_lower"]
+        return found
 
     def sense(self, trips):
         """Least time from the bitline's crossing of the trip to SAE that still captures a 0 (s),
         for a cell of row 0 and of the calibration row, by supply."""
         results = {"cell": [], "ccell": []}
         jobs = [("sense.sp", f"sense_s{index}", {"vs": supply, "vtrip": trip, "row_cal": 0, "sae_delay": 0.6e-9,
-                                                 "c_bl_wire": self.wires["c_bl_wire"]}, self.column_options())
+                                                 **self.wires}, self.column_options())
                 for index, (supply, trip) in enumerate(zip(self.supplies, trips))]
         for supply, output in zip(self.supplies, self.decks(jobs)):
             for row, kind in ((0, "cell"), (1, "ccell")):
                 names = [f"{name}_{row}" for name in ("sense_setup", "q_passing", "sae_delay_passing",
                                                        "sae_delay_failing")]
                 found = measures(output, names)
-                if found[names[1]] > supply / 2 or not 0 < found[names[2]] < 1.2e-9:
-                    raise BlockError(f"the SAE search for the {kind} at {supply:.3f} V found no capture in 0-1.2 ns")
+                if found[names[1]] > supply / 2 or not 0 < found[names[2]] < SENSE_SEARCH_S:
+                    raise BlockError(f"the SAE search for the {kind} at {supply:.3f} V found no capture in "
+                                     f"0-{SENSE_SEARCH_S * 1e9:.1f} ns")
                 if found[names[3]] <= 0:
                     raise BlockError(f"the column captured the {kind} with SAE at its wordline at {supply:.3f} V")
                 results[kind].append(found[names[0]])
@@ -455,13 +491,17 @@ def parameters(corner, name, process, temp):
         c_rbl.append(per_code.tolist())
         c_rbl_mean.append(mean)
 
-    c_bl, wl_on = [], []
+    c_bl, wl_on, wl_on_cal = [], [], []
     for index, supply in enumerate(corner.supplies):
         upper = integral(grid, currents["cell"][index], supply, UPPER_SHARE * supply)
         lower = integral(grid, currents["cell"][index], supply, LOWER_SHARE * supply)
         capacitance, delay = bitline_capacitance(column[index]["bl_upper"], column[index]["bl_lower"], upper, lower)
         c_bl.append(capacitance)
         wl_on.append(delay)
+        # The calibration cell answers the wordline's ramp later than a normal cell, so its
+        # discharge gets its own start, from its lower level on the same C_BL.
+        lower_cal = integral(grid, currents["ccell"][index], supply, LOWER_SHARE * supply)
+        wl_on_cal.append(column[index]["bl_lower_cal"] - capacitance * lower_cal)
 
     slope = np.polyfit(corner.supplies, trips, 1)[0]
     return {
@@ -483,6 +523,7 @@ def parameters(corner, name, process, temp):
         "c_bl_wire_f": corner.wires["c_bl_wire"],
         "c_wl_wire_f": corner.wires["c_wl_wire"],
         "t_wl_on_s": wl_on,
+        "t_wl_on_ccell_s": wl_on_cal,
         "replica_n0": REPLICA_N0,
         "replica_groups": REPLICA_GROUPS,
         "t_gate_s": gates,

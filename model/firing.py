@@ -67,7 +67,8 @@ class Parameters:
         self.sigma = {kind: float(_array(data, f"{kind}_sigma_rel")) for kind in ("cell", "ccell", "rcell")}
         self.trip_sigma = float(_array(data, "trip_sigma_v"))
         self.c_bl = float(_array(data, "c_bl_f"))
-        self.t_wl_on = _array(data, "t_wl_on_s", (count,))
+        self.t_wl_on = {"cell": _array(data, "t_wl_on_s", (count,)),
+                        "ccell": _array(data, "t_wl_on_ccell_s", (count,))}
         self.t_gate = _array(data, "t_gate_s", (count,))
         self.c_rbl = _array(data, "c_rbl_f", (count, CODES))
         self.t_detect = _array(data, "t_detect_s", (count, CODES))
@@ -157,6 +158,12 @@ class Discharge:
         return out
 
 
+def phase_of(first_read_s, t_clk_wl_s, rising_edge_s):
+    """The model's ripple phase for a calibration whose read at code 0 has its clock edge at
+    first_read_s, with a ripple rising edge starting at rising_edge_s (both on a bench's time axis)."""
+    return float(np.mod(first_read_s + t_clk_wl_s - rising_edge_s, RIPPLE_PERIOD_S))
+
+
 def square_ripple(time, phase, vdd, ripple):
     """The bench's ripple: a square wave of the given peak-to-peak value with 200 ps edges, its
     rising edge starting where (time + phase) is a whole number of periods."""
@@ -208,7 +215,7 @@ class Model:
     def bitline_at(self, discharge, time, strength, v1):
         """A '0' bitline's level at a time after WL, for cells of the given current factor."""
         p = self.p
-        integral = np.maximum(time - p.at(p.t_wl_on, v1), 0) * strength / p.c_bl
+        integral = np.maximum(time - p.at(p.t_wl_on[discharge.kind], v1), 0) * strength / p.c_bl
         return discharge.level_after(v1, integral)
 
     def read(self, discharge, sense, v1, v2, strength, trip_offset):
@@ -228,7 +235,7 @@ class Model:
         """
         p = self.p
         trip = p.at(p.trip, v1) + trip_offset
-        crossing = p.at(p.t_wl_on, v1) + p.c_bl * discharge.integral_to(v1, trip) / strength
+        crossing = p.at(p.t_wl_on[discharge.kind], v1) + p.c_bl * discharge.integral_to(v1, trip) / strength
         return sense - crossing - p.at(p.t_sense[discharge.kind], v1)
 
     def access(self, code, supply):
@@ -236,6 +243,14 @@ class Model:
         p = self.p
         sense, _, _ = _steady(self, supply).sense_time(code, p.cells(code), 0.0, 0.0)
         return float(p.at(p.t_clk_wl, supply) + sense + p.at(p.t_sae_q, supply))
+
+    def die_access(self, dies, chosen, supply):
+        """Clock-to-Q read access of each die at its chosen code, at a steady supply (s): its own
+        replica cells and detector offset set WL to SAE."""
+        p = self.p
+        strength = np.take_along_axis(dies.strength(p), np.asarray(chosen)[:, None], 1)[:, 0]
+        sense, _, _ = _steady(self, supply).sense_time(chosen, strength, dies.detector, 0.0)
+        return p.at(p.t_clk_wl, supply) + sense + p.at(p.t_sae_q, supply)
 
     def calibrate(self, dies, phase):
         """The calibration's rule on each die's calibration row: first failing code and chosen code.
@@ -265,21 +280,30 @@ class Model:
                                   dies.trips[:, None, :])
         return margin, slack, sense
 
-    def run(self, draws, seed):
-        """Monte Carlo over dies: calibration on the calibration row, then every user cell read."""
+    def run(self, draws, seed, phase=None):
+        """Monte Carlo over dies: calibration on the calibration row, then every user cell read.
+
+        Each die calibrates at its own ripple phase, or every die at the given one (s), as the
+        whole-core dies of one bench do. The draws are the same either way."""
         if draws < 1:
             raise ModelError("the draw count must be at least 1")
         rng = np.random.default_rng(seed)
         dies = Dies.draw(self.p, draws, rng)
-        first_fail, chosen = self.calibrate(dies, rng.uniform(0, RIPPLE_PERIOD_S, draws))
+        phases = rng.uniform(0, RIPPLE_PERIOD_S, draws)
+        if phase is not None:
+            phases = np.full(draws, float(phase))
+        first_fail, chosen = self.calibrate(dies, phases)
 
         # the edge is drawn across the read, so that every read sees one (a stress, not a rate)
         window = self._edge_window(int(np.bincount(chosen, minlength=CODES).argmax()))
         edge = rng.uniform(*window, (draws, ROWS))
         falling = rng.random((draws, ROWS)) < 0.5
         margins, slack, sense = self.read_rows(dies, chosen, edge, falling)
-        return Result(first_fail, chosen, margins.min(axis=(1, 2)), (slack < 0).sum(axis=(1, 2)),
-                      *least_slack(slack, sense))
+        result = Result(first_fail, chosen, margins.min(axis=(1, 2)), (slack < 0).sum(axis=(1, 2)),
+                        *least_slack(slack, sense))
+        # access in the ripple's low phase, as the whole-core read has it
+        result.access = self.die_access(dies, chosen, self.p.vdd - self.ripple / 2)
+        return result
 
     def _edge_window(self, code):
         """Edge start times (from WL) that put the edge anywhere from RWL's rise to just past SAE."""
@@ -348,6 +372,7 @@ class Result:
         self.least_slack_sense = _per_die(least_slack_sense, len(chosen), "WL to SAE")
         if np.any(self.least_slack_sense <= 0):
             raise ModelError("WL to SAE is not positive")
+        self.access = None
 
     @property
     def draws(self):
@@ -359,6 +384,14 @@ class Result:
 
     def mode_code(self):
         return int(np.bincount(self.chosen, minlength=CODES).argmax())
+
+    def access_summary(self):
+        """Least, median and greatest access of the dies at their chosen codes (ns), if it was run."""
+        if self.access is None:
+            return {}
+        access = _per_die(self.access, self.draws, "access") * 1e9
+        return {"access_over_dies_ns": {"min": float(access.min()), "median": float(np.median(access)),
+                                        "max": float(access.max())}}
 
     def timing_margin(self):
         """The least slack over the dies (s), and as a share of WL to SAE of the read that holds it (%)."""
@@ -388,6 +421,7 @@ class Result:
                 "sigma": float(margin_mv.std()),
                 "max": float(margin_mv.max()),
             },
+            **self.access_summary(),
             "timing_margin_ps": slack * 1e12,
             "timing_margin_pct": share,
             "timing_margin_note": "least over the dies' normal cells (rows 0-15) of t_SAE - t_BL(trip) - t_sense "

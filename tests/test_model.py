@@ -30,7 +30,8 @@ def parameters(**changes):
         "rcell_current_a": [[I_REP] * len(grid)] * 3,
         "trip_v": [0.9, 0.9, 0.9],
         "cell_sigma_rel": 0.0, "ccell_sigma_rel": 0.0, "rcell_sigma_rel": 0.0, "trip_sigma_v": 0.0,
-        "c_bl_f": C_BL, "t_wl_on_s": [0.0] * 3, "c_bl_wire_f": C_BL_WIRE, "c_wl_wire_f": C_WL_WIRE,
+        "c_bl_f": C_BL, "t_wl_on_s": [0.0] * 3, "t_wl_on_ccell_s": [0.0] * 3,
+        "c_bl_wire_f": C_BL_WIRE, "c_wl_wire_f": C_WL_WIRE,
         "t_gate_s": [T_GATE] * 3, "c_rbl_f": [[C_RBL] * 8] * 3, "t_detect_s": [[T_DETECT] * 8] * 3,
         "t_clk_wl_s": [1.1e-9] * 3, "t_lead_s": [T_LEAD] * 3, "t_sae_q_s": [0.26e-9] * 3,
         "t_sense_cell_s": [0.1e-9] * 3, "t_sense_ccell_s": [0.1e-9] * 3,
@@ -111,6 +112,39 @@ def test_slack_is_sae_less_crossing_less_setup():
     # a column trip 20 mV higher is crossed 31f * 0.02 / 170u = 3.65 ps sooner
     _, raised = m.read(m.cell, steady_sense(3), VDD, VDD, 1.0, 0.02)
     assert float(raised - nominal) * 1e12 == pytest.approx(3.647, abs=0.05)
+
+
+def test_calibration_cell_starts_its_discharge_at_its_own_time():
+    late = model(t_wl_on_ccell_s=[40e-12] * 3)
+    early = model()
+    _, slack_late = late.read(late.ccell, steady_sense(3), VDD, VDD, 1.0, 0.0)
+    _, slack_early = early.read(early.ccell, steady_sense(3), VDD, VDD, 1.0, 0.0)
+    assert float(slack_early - slack_late) * 1e12 == pytest.approx(40, abs=0.1)
+    _, cell_late = late.read(late.cell, steady_sense(3), VDD, VDD, 1.0, 0.0)
+    assert float(cell_late) * 1e12 == pytest.approx(NOMINAL_SLACK_PS, abs=0.5)
+    # 40 ps less discharge leaves the bitline 110u * 40p / 31f = 142 mV higher
+    assert float(late.bitline_at(late.ccell, 0.3e-9, 1.0, VDD) - early.bitline_at(early.ccell, 0.3e-9, 1.0, VDD)) == \
+        pytest.approx(0.1419, abs=1e-3)
+
+
+def test_die_access_is_clock_to_wl_sense_and_sae_to_q():
+    m = model()
+    dies = firing.Dies.nominal(m.p, 2)
+    access = m.die_access(dies, np.array([3, 5]), VDD)
+    assert access * 1e9 == pytest.approx([1.1 + steady_sense(3) * 1e9 + 0.26, 1.1 + steady_sense(5) * 1e9 + 0.26],
+                                         abs=2e-3)
+
+
+@pytest.mark.parametrize("order", [[3.9e-9, 4.1e-9, 3.95e-9], [4.1e-9, 3.95e-9, 3.9e-9]])
+def test_access_over_dies_takes_least_median_and_greatest(order):
+    result = firing.Result(np.array([5] * 3), np.array([3] * 3), np.array([0.5] * 3), np.array([0] * 3),
+                           np.array([1e-10] * 3), np.array([4e-10] * 3))
+    assert "access_over_dies_ns" not in result.summary()
+    result.access = np.array(order)
+    assert result.summary()["access_over_dies_ns"] == pytest.approx({"min": 3.9, "median": 3.95, "max": 4.1})
+    result.access = np.array([3.9e-9, float("nan"), 4e-9])
+    with pytest.raises(firing.ModelError, match="access"):
+        result.summary()
 
 
 def test_column_trip_offset_moves_the_margin_with_its_sign():
@@ -285,10 +319,11 @@ def test_garbled_parameter_fails(key, value):
         firing.Parameters(parameters(**{key: value}))
 
 
-def test_missing_sense_setup_fails():
+@pytest.mark.parametrize("key", ["t_sense_cell_s", "t_wl_on_ccell_s"])
+def test_missing_sense_setup_or_start_fails(key):
     data = parameters()
-    del data["t_sense_cell_s"]
-    with pytest.raises(firing.ModelError, match="t_sense_cell_s"):
+    del data[key]
+    with pytest.raises(firing.ModelError, match=key):
         firing.Parameters(data)
 
 
@@ -411,6 +446,28 @@ def test_calibration_cell_comes_from_the_array_netlist():
         blocks.calibration_cell(mixed)
     with pytest.raises(blocks.BlockError):
         blocks.calibration_cell("* empty\n")
+
+
+def test_bit_cells_lose_their_diffusion_squares_as_drawn():
+    text = "\n".join([
+        ".subckt tulse_cell BL WL WWL VDDA VSS",
+        "XN6 BL WL Q VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad='1.26*0.29' nrd='0.29/1.26' nrs='0.29/1.26' m=1",
+        ".ends",
+        ".subckt TULSE_CCELL BL WL WWL VDDA VSS",
+        "XN6 BL WL Q VSS sky130_fd_pr__nfet_01v8 w=1 NRD=0.29 NRS = 0.29",
+        ".ends",
+        ".subckt tulse_rcell BL WL VDDA VSS",
+        ".ends",
+        ".subckt tulse_col BL",
+        "XPRE BL P VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 nrd=0.29",
+        ".ends",
+    ])
+    lines = blocks.as_drawn(text).splitlines()
+    assert lines[1] == "XN6 BL WL Q VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad='1.26*0.29' m=1"
+    assert lines[4] == "XN6 BL WL Q VSS sky130_fd_pr__nfet_01v8 w=1"
+    assert lines[9].endswith("w=1 nrd=0.29")
+    with pytest.raises(blocks.BlockError, match="tulse_rcell"):
+        blocks.as_drawn(text.replace("tulse_rcell", "tulse_other"))
 
 
 # drawn wiring

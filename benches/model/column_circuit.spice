@@ -1,15 +1,65 @@
 * one column of TULSE for the model's block runs: its 16 cells, the calibration cell and the
 * drawn array's bitline wire (c_bl_wire). Row 0 and row 16 hold 0, the other rows 1. row_cal
-* selects the wordline that rises (0: row 0, 1: row 16), and SAE rises sae_delay after it, through
-* a kit buffer that also drives the other 15 sense registers and 15 fF of wire.
+* selects the wordline that rises (0: row 0, 1: row 16), and SAE rises sae_delay after that
+* wordline's input, through a kit buffer that also drives the other 15 sense registers and 15 fF of
+* wire.
 
 vsupply vdd 0 {vs}
 vpre in_pre 0 pwl(0 0 0.3n 0 0.4n {vs})
 xbuf_pre in_pre 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_4
+* Both wordlines come through the decoder's own last stage with the array's load: the wire and
+* the other 15 columns' cells, which hold 1 against a bitline at the supply. A kit buffer driving
+* the one cell started the bitline 20-110 ps early against the core's.
 vwl in_wl 0 pwl(0 0 0.6n 0 0.7n {vs*(1-row_cal)})
-xbuf_wl in_wl 0 0 vdd vdd wl0 sky130_fd_sc_hd__buf_4
+xbuf_wl in_wl 0 0 vdd vdd pb0 sky130_fd_sc_hd__buf_4
+xwln0 pb0 vdd wl_n0 vdd 0 tulse_nand2 wn=0.84 wp=0.84
+xwl0 wl_n0 wl0 vdd 0 tulse_inv wn=1 wp=2
+cw_wl0 wl0 0 {c_wl_wire}
 vwl_cal in_wl_cal 0 pwl(0 0 0.6n 0 0.7n {vs*row_cal})
-xbuf_wl_cal in_wl_cal 0 0 vdd vdd wl16 sky130_fd_sc_hd__buf_4
+xbuf_wl_cal in_wl_cal 0 0 vdd vdd pb16 sky130_fd_sc_hd__buf_4
+xwln16 pb16 vdd wl_n16 vdd 0 tulse_nand2 wn=0.84 wp=0.84
+xwl16 wl_n16 wl16 vdd 0 tulse_inv wn=1 wp=2
+cw_wl16 wl16 0 {c_wl_wire}
+
+vbl_other bl_other 0 {vs}
+xo0_1 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_2 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_3 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_4 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_5 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_6 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_7 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_8 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_9 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_10 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_11 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_12 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_13 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_14 bl_other wl0 vdd vdd 0 tulse_cell
+xo0_15 bl_other wl0 vdd vdd 0 tulse_cell
+xo16_1 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_2 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_3 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_4 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_5 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_6 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_7 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_8 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_9 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_10 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_11 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_12 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_13 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_14 bl_other wl16 vdd vdd 0 @CALCELL@
+xo16_15 bl_other wl16 vdd vdd 0 @CALCELL@
+.ic v(xo0_1.q)={vs} v(xo0_1.qb)=0 v(xo0_2.q)={vs} v(xo0_2.qb)=0 v(xo0_3.q)={vs} v(xo0_3.qb)=0 v(xo0_4.q)={vs} v(xo0_4.qb)=0
+.ic v(xo0_5.q)={vs} v(xo0_5.qb)=0 v(xo0_6.q)={vs} v(xo0_6.qb)=0 v(xo0_7.q)={vs} v(xo0_7.qb)=0 v(xo0_8.q)={vs} v(xo0_8.qb)=0
+.ic v(xo0_9.q)={vs} v(xo0_9.qb)=0 v(xo0_10.q)={vs} v(xo0_10.qb)=0 v(xo0_11.q)={vs} v(xo0_11.qb)=0 v(xo0_12.q)={vs} v(xo0_12.qb)=0
+.ic v(xo0_13.q)={vs} v(xo0_13.qb)=0 v(xo0_14.q)={vs} v(xo0_14.qb)=0 v(xo0_15.q)={vs} v(xo0_15.qb)=0
+.ic v(xo16_1.q)={vs} v(xo16_1.qb)=0 v(xo16_2.q)={vs} v(xo16_2.qb)=0 v(xo16_3.q)={vs} v(xo16_3.qb)=0 v(xo16_4.q)={vs} v(xo16_4.qb)=0
+.ic v(xo16_5.q)={vs} v(xo16_5.qb)=0 v(xo16_6.q)={vs} v(xo16_6.qb)=0 v(xo16_7.q)={vs} v(xo16_7.qb)=0 v(xo16_8.q)={vs} v(xo16_8.qb)=0
+.ic v(xo16_9.q)={vs} v(xo16_9.qb)=0 v(xo16_10.q)={vs} v(xo16_10.qb)=0 v(xo16_11.q)={vs} v(xo16_11.qb)=0 v(xo16_12.q)={vs} v(xo16_12.qb)=0
+.ic v(xo16_13.q)={vs} v(xo16_13.qb)=0 v(xo16_14.q)={vs} v(xo16_14.qb)=0 v(xo16_15.q)={vs} v(xo16_15.qb)=0
 vsae in_sae 0 pwl(0 0 {0.6e-9+sae_delay} 0 {0.7e-9+sae_delay} {vs})
 xbuf_sae in_sae 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
 vwe we 0 0
@@ -61,5 +111,7 @@ cw_sae sae 0 15f
 .ic v(xr5.q)={vs} v(xr5.qb)=0 v(xr6.q)={vs} v(xr6.qb)=0 v(xr7.q)={vs} v(xr7.qb)=0 v(xr8.q)={vs} v(xr8.qb)=0
 .ic v(xr9.q)={vs} v(xr9.qb)=0 v(xr10.q)={vs} v(xr10.qb)=0 v(xr11.q)={vs} v(xr11.qb)=0 v(xr12.q)={vs} v(xr12.qb)=0
 .ic v(xr13.q)={vs} v(xr13.qb)=0 v(xr14.q)={vs} v(xr14.qb)=0 v(xr15.q)={vs} v(xr15.qb)=0
-* sense register output 0, so Q starts at 1 and falls for the read of 0
-.ic v(xcol.xsense.s)={vs}
+* The register of a normal row's read holds a 1 from the read before, the worst case, so Q falls
+* for the read of 0. In calibration every read of 0 follows one, so the register already holds
+* the 0 and a late SAE shows as Q rising. The held 0 shortens the capture by about 40 ps at ss.
+.ic v(xcol.xsense.s)={vs*(1-row_cal)}

@@ -1,5 +1,5 @@
 Model block run: the latest SAE at which a column still captures a 0, for a cell of row 0 and of row 16
-* For each row in turn, SAE's delay after that row's wordline is bisected with alterparam. The
+* For each row in turn, SAE's delay after that row's wordline input is bisected with alterparam. The
 * result is the time from the bitline's crossing of the sense trip (vtrip) to SAE in the last run
 * that captured.
 
@@ -9,13 +9,13 @@ Model block run: the latest SAE at which a column still captures a 0, for a cell
 foreach row 0 1
   alterparam row_cal = $row
   set low = 0
-  set high = 1.2e-9
-  repeat 8
+  set high = 2.4e-9
+  repeat 9
     let middle = ($low + $high) / 2
     alterparam sae_delay = $&middle
     reset
-    tran 20p 3.2n
-    meas tran q_end find v(q) at=3.1n
+    tran 20p 4.4n
+    meas tran q_end find v(q) at=4.3n
     if q_end < half
       set high = "$&middle"
     else
@@ -25,7 +25,7 @@ foreach row 0 1
   end
   alterparam sae_delay = $high
   reset
-  tran 20p 3.2n
+  tran 20p 4.4n
   let cross = -1
   let sense = -1
   if $row = 0
@@ -35,7 +35,7 @@ foreach row 0 1
     meas tran cross trig v(wl16) val=$&half rise=1 targ v(bl) val=$&trip fall=1
     meas tran sense trig v(wl16) val=$&half rise=1 targ v(sae) val=$&half rise=1
   end
-  meas tran q_end find v(q) at=3.1n
+  meas tran q_end find v(q) at=4.3n
   let setup = sense - cross
   echo "sae_delay_passing_$row = $high"
   echo "sae_delay_failing_$row = $low"
