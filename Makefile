@@ -29,7 +29,7 @@ STIMULI := $(foreach b,sim macro leak power ripple cal model,benches/stim/$(b).s
 COSIM_DIR := build/cal
 COSIM := $(COSIM_DIR)/tulse_cal_cosim.so
 
-.PHONY: all setup netlists venv sim cal leak cross lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-supply check-code check-model-args layout lumped extract layout-png model datasheet release
+.PHONY: all setup netlists venv sim cal leak cross dies lint cosim caltb flow margins cellread ripple-window plot test unit signoff-all clean check-corner check-supply check-code check-model-args check-dies layout lumped extract layout-png model datasheet release
 
 all: netlists
 
@@ -162,6 +162,9 @@ check-code:
 	@case "$(CODE)" in [0-7]) ;; \
 	  *) echo "replica code '$(CODE)' is outside 0..7"; exit 2;; esac
 
+check-dies:
+	@case "$(N)" in ''|*[!0-9]*|0|0*) echo "die count N='$(N)' is not a positive whole number"; exit 2;; esac
+
 # the model's draw count and ripple in ARGS, before any block run starts
 check-model-args:
 	@set -- $(ARGS); while [ $$# -gt 0 ]; do \
@@ -194,6 +197,17 @@ release: netlists venv layout lumped $(COSIM)
 # calibrate at one end of the supply and temperature range, read at the other, at each process corner
 cross: netlists venv layout lumped $(COSIM)
 	$(PYTHON) scripts/cross.py -j $(SIGNOFF_JOBS)
+
+# whole-core dies with mismatch in every transistor through the macro bench, outside CI, beside the
+# model's draws at the same corner, for example make dies CORNER=ss N=6 (scripts/dies.py)
+N ?= 6
+DIES_RUN = build/dies/$(CORNER)
+dies: check-corner check-dies netlists venv layout lumped $(COSIM)
+	signoff sim $(CONFIG) draws --corner $(CORNER) -j 1 --out $(DIES_RUN)/model
+	@status=0; signoff sim dies/dies.toml macro --corner $(CORNER) --samples $(N) -j $(SIGNOFF_JOBS) --out $(DIES_RUN)/dies || status=$$?; \
+	  $(PYTHON) scripts/dies.py --run $(DIES_RUN)/dies --corner $(CORNER) --dies $(N) \
+	    --params $(DIES_RUN)/model/spec/draws/$(CORNER)/params.json || exit $$?; \
+	  exit $$status
 
 # read SNM and write '1' margin, 40 fixed-seed mismatch samples
 margins: check-corner netlists venv

@@ -44,6 +44,10 @@ def make(*args):
     (["sim", "TEMP=300"], "temperature TEMP=300 is outside -40..125 C"),
     (["cal", "VDD=5"], "supply VDD=5 is outside 1.2..1.98 V"),
     (["leak", "TEMP=-100"], "temperature TEMP=-100 is outside -40..125 C"),
+    (["dies", "CORNER=nokit"], "unknown corner 'nokit'"),
+    (["dies", "N=0"], "die count N='0' is not a positive whole number"),
+    (["check-dies", "N=six"], "die count N='six' is not a positive whole number"),
+    (["check-dies", "N=-2"], "die count N='-2' is not a positive whole number"),
 ])
 def test_bad_argument_stops(args, message):
     done = make(*args)
@@ -60,6 +64,7 @@ def test_bad_argument_stops(args, message):
     ["check-supply", "VDD=1.2", "TEMP=125"],
     ["check-model-args", "ARGS=--ripple 0.1 --draws 1000 --seed 3"],
     ["check-model-args", "ARGS=--ripple=1e-3 --draws=40"],
+    ["check-dies", "N=4"],
 ])
 def test_good_argument_passes(args):
     done = make(*args)
