@@ -31,6 +31,8 @@ MODEL_KEYS = {
     "access_model": "access_model_ns",
     "access_tran": "access_tran_ns",
     "access_err": "access_err_pct",
+    "timing_margin": "timing_margin_ps",
+    "access_dies": "access_over_dies_ns",
 }
 MODEL_BENCH = "model"
 # benches whose rows come from the model alone (draws is the model bench without its transistor read)
@@ -405,6 +407,14 @@ def read_model_summary(path, keys=("ber",)):
             figures[key] = histogram(summary[name], f"{path}: {name}", 1 if key == "first_fail_hist" else 0)
             continue
         value = summary[name]
+        if key == "access_dies":
+            spread = value if isinstance(value, dict) else {}
+            parts = [spread.get(part) for part in ("min", "median", "max")]
+            if any(isinstance(part, bool) or not isinstance(part, (int, float)) or not math.isfinite(part)
+                   for part in parts) or not parts[0] <= parts[1] <= parts[2]:
+                raise InputError(f"{path}: {name} = {value!r} is not a least, median and greatest access")
+            figures[key] = tuple(float(part) for part in parts)
+            continue
         if key == "margin" and isinstance(value, dict):
             value = value.get("min")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -1006,9 +1016,12 @@ class Sheet:
         try:
             for corner in self.order:
                 summary = read_model_summary(self.spec / MODEL_BENCH / corner / "summary.json",
-                                             ("access_model", "access_tran", "access_err", "margin", "ber"))
+                                             ("access_model", "access_tran", "access_err", "margin", "ber",
+                                              "timing_margin", "access_dies"))
                 rows.append([corner, number(summary["access_model"]), number(summary["access_tran"]),
-                             number(summary["access_err"]), number(summary["margin"]), number(summary["ber"])])
+                             number(summary["access_err"]), number(summary["margin"]), number(summary["ber"]),
+                             number(summary["timing_margin"]),
+                             " / ".join(number(part) for part in summary["access_dies"])])
         except ModelMissing as error:
             self.model_missing(error)
             rows = []
@@ -1017,15 +1030,57 @@ class Sheet:
             self.say(
                 "The model's read access beside the model bench's own short transistor read at the model's "
                 f"code, and the least read '0' bitline margin over the draws (model, bench {MODEL_BENCH}; "
-                f"{self.run}).",
+                f"{self.run}). The timing margin is the least slack of a read of 0 over the draws, and the "
+                "access over dies is each draw's read access at its own chosen code, at the ripple's low level.",
                 "",
                 table(["corner", "model access (ns)", "transistor access (ns)", "difference (%)",
-                       "least margin (mV)", "bit-error rate"], rows),
+                       "least margin (mV)", "bit-error rate", "timing margin (ps)",
+                       "access over dies, least / median / greatest (ns)"], rows),
                 "",
             )
         else:
             self.say("Not built. The model bench has not run, so rows model_access and bl_margin_model are "
                      "not measured.", "")
+        self.dies()
+
+    def dies(self):
+        """Whole-core dies of make dies, from the records that scripts/dies.py wrote into doc/dies."""
+        self.say("### Transistor dies", "")
+        records = sorted((self.doc / "dies").glob("*.json"))
+        if not records:
+            self.say("No transistor dies are recorded in `doc/dies` (make dies).", "")
+            return
+        rows, commits = [], set()
+        for path in records:
+            try:
+                record = json.loads(path.read_text())
+                dies, corner, commit = record["dies"], record["corner"], record["commit"]
+                shares = record["model_shares"]
+                chosen = [int(die["chosen"]) for die in dies]
+                first = ["none" if die["first_fail"] is None else str(int(die["first_fail"])) for die in dies]
+                access = [float(die["access_ns"]) for die in dies]
+                margin = min(float(die["margin_mv"]) for die in dies)
+                errors = sum(int(die["errors"]) for die in dies)
+                own, at_dies = (shares[name]["at_dies_codes"] for name in ("own_phase", "dies_phase"))
+            except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+                raise InputError(f"{path}: not a record of scripts/dies.py ({error!r})") from None
+            if not dies:
+                raise InputError(f"{path}: no dies")
+            commits.add(commit)
+            share = ", ".join(f"{code}: {100 * own[code]:.1f} / {100 * at_dies[code]:.1f} %" for code in sorted(own))
+            rows.append([corner, str(len(dies)), " ".join(map(str, chosen)), " ".join(first),
+                         f"{number(min(access))}-{number(max(access))}", number(margin), str(errors), share])
+        self.say(
+            "Whole-core dies with mismatch in every transistor, each calibrating through tulse_cal and then "
+            "reading the checkerboard and its inverse (macro bench, `make dies`, seeds 1 to n, outside CI; "
+            f"transistors, on {' and '.join(sorted(commits))}). The last column gives the share of the model's "
+            "1000 draws that choose each of the dies' codes, with each draw at its own ripple phase and with "
+            "every draw at the dies' phase.",
+            "",
+            table(["corner", "dies", "chosen codes", "first failing codes", "access (ns)", "least margin (mV)",
+                   "errors", "model's draws at the dies' codes (own / dies' phase)"], rows),
+            "",
+        )
 
     def ber(self):
         self.say("## Bit-error rate against ripple", "")

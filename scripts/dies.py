@@ -13,6 +13,7 @@ import argparse
 import json
 import pathlib
 import re
+import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -147,26 +148,41 @@ def table(corner, rows, shares=None):
     return "\n".join(lines)
 
 
+def tree_commit(root=ROOT):
+    """HEAD's short hash, marked when tracked files differ from it."""
+    def git(*args):
+        return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode:
+        raise DieError(f"no git commit to name the run by: {head.stderr.strip()}")
+    changed = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if changed else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the make dies folder (signoff sim --out)")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--dies", type=int, required=True)
     parser.add_argument("--params", help="the model bench's params.json at the same corner")
+    parser.add_argument("--commit", help="the commit that the dies ran on (default: HEAD now)")
     args = parser.parse_args(argv)
     try:
         if args.dies < 1:
             raise DieError("the die count must be at least 1")
         rows = read_run(args.run, args.corner, args.dies)
         shares = model_shares(args.params, rows) if args.params else None
+        commit = args.commit or tree_commit()
     except DieError as error:
         print(f"dies: {error}", file=sys.stderr)
         return 1
-    text = table(args.corner, rows, shares)
+    text = table(args.corner, rows, shares) + f"\ncommit {commit}"
     print(text)
     out = pathlib.Path(args.run)
     (out / "dies.md").write_text(text + "\n")
-    (out / "dies.json").write_text(json.dumps({"corner": args.corner, "dies": rows, "model_shares": shares},
+    (out / "dies.json").write_text(json.dumps({"generator": "scripts/dies.py (make dies)", "corner": args.corner,
+                                               "commit": commit, "dies": rows,
+                                               "model_shares": shares},
                                               indent=1) + "\n")
     return 0
 

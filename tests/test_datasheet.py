@@ -380,7 +380,8 @@ def model_summary(**changes):
     summary = {keys["ber"]: 0.0, keys["chosen_hist"]: [0, 0, 10, 80, 10, 0, 0, 0],
                keys["first_fail_hist"]: [0, 0, 0, 0, 10, 80, 10, 0, 0],
                keys["margin"]: {"min": 420.0, "median": 600.0},
-               keys["access_model"]: 2.2, keys["access_tran"]: 2.1, keys["access_err"]: 4.76}
+               keys["access_model"]: 2.2, keys["access_tran"]: 2.1, keys["access_err"]: 4.76,
+               keys["timing_margin"]: 101.25, keys["access_dies"]: {"min": 2.1, "median": 2.19, "max": 2.28}}
     summary.update(changes)
     return summary
 
@@ -498,9 +499,44 @@ def test_sheet_reads_the_model(sheet_case):
     make(build, doc, allow=True).write()
     text = (doc / "datasheet.md").read_text()
     assert "| tt | 0 | 0 | 10 | 80 | 10 | 0 | 0 | 0 | 0 0 0 0 10 80 10 0 0 |" in text
-    assert "| fs | 2.2 | 2.1 | 4.76 | 420 | 0 |" in text
+    assert "| fs | 2.2 | 2.1 | 4.76 | 420 | 0 | 101 | 2.1 / 2.19 / 2.28 |" in text
+    assert "No transistor dies are recorded" in text
     # the sweep still waits for the model's command line
     assert text.count("Not built.") == 1
+
+
+def write_dies(doc, corner, chosen, commit="def5678"):
+    folder = doc / "dies"
+    folder.mkdir(exist_ok=True)
+    dies = [{"first_fail": code + 2, "chosen": code, "access_ns": 3.9 + 0.05 * index, "margin_mv": 640.0 + index,
+             "errors": 0} for index, code in enumerate(chosen)]
+    shares = {"own_phase": {"at_dies_codes": {"2": 0.959, "3": 0.039}},
+              "dies_phase": {"at_dies_codes": {"2": 0.989, "3": 0.011}}}
+    (folder / f"{corner}.json").write_text(json.dumps({"corner": corner, "commit": commit, "dies": dies,
+                                                       "model_shares": shares}))
+
+
+def test_sheet_reads_the_dies(sheet_case):
+    build, doc = sheet_case
+    for corner in ORDER:
+        write_model(build, corner, model_summary())
+    write_dies(doc, "ss", [3, 2, 2])
+    make(build, doc, allow=True).write()
+    text = (doc / "datasheet.md").read_text()
+    assert "| ss | 3 | 3 2 2 | 5 4 4 | 3.9-4 | 640 | 0 | 2: 95.9 / 98.9 %, 3: 3.9 / 1.1 % |" in text
+    assert "transistors, on def5678" in text
+    (doc / "dies" / "ss.json").write_text('{"corner": "ss", "dies": []}')
+    with pytest.raises(datasheet.InputError, match="not a record of scripts/dies.py"):
+        make(build, doc, allow=True).write()
+
+
+@pytest.mark.parametrize("spread", [{"min": 2.2, "median": 2.1, "max": 2.3}, {"min": 2.1, "max": 2.3}, "2.2"])
+def test_sheet_garbled_access_over_dies_fails(sheet_case, spread):
+    build, doc = sheet_case
+    for corner in ORDER:
+        write_model(build, corner, model_summary(**{datasheet.MODEL_KEYS["access_dies"]: spread}))
+    with pytest.raises(datasheet.InputError, match="least, median and greatest"):
+        make(build, doc, allow=True).write()
 
 
 def test_sheet_garbled_model_fails_even_when_allowed(sheet_case):
