@@ -111,10 +111,11 @@ def model_shares(params, rows, rise_s=None):
         model = firing.Model(parameters)
     except firing.ModelError as error:
         raise DieError(str(error)) from error
-    reads = {row["first_read_ns"] for row in rows}
-    if None in reads or len(reads) != 1:
+    # each die's clock buffer has its own mismatch, so the edge moves by some 10 ps
+    reads = [row["first_read_ns"] for row in rows]
+    if None in reads or max(reads) - min(reads) > 1:
         raise DieError(f"the dies' first calibration reads are not at one clock edge: {sorted(map(str, reads))}")
-    phase = firing.phase_of(reads.pop() * 1e-9, float(parameters.at(parameters.t_clk_wl, parameters.vdd)),
+    phase = firing.phase_of(sum(reads) / len(reads) * 1e-9, float(parameters.at(parameters.t_clk_wl, parameters.vdd)),
                             ripple_rise_s() if rise_s is None else rise_s)
     shares = {}
     for name, fixed in (("own_phase", None), ("dies_phase", phase)):

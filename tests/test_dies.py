@@ -66,7 +66,7 @@ def params_file(tmp_path):
 
 
 def test_model_shares_at_both_phases(tmp_path):
-    rows = [{"chosen": 3, "first_read_ns": 130.31}, {"chosen": 2, "first_read_ns": 130.31}]
+    rows = [{"chosen": 3, "first_read_ns": 130.34}, {"chosen": 2, "first_read_ns": 130.36}]
     shares = dies.model_shares(params_file(tmp_path), rows, rise_s=81.5e-9)
     for name in ("own_phase", "dies_phase"):
         histogram = shares[name]["histogram"]
