@@ -1150,6 +1150,8 @@ a level V at
 
 after WL, with I_cell(V) the cell's read current against its bitline level
 from a block run, so the cell leaving saturation near ground is included.
+The calibration row's cell has its own t_on and current, from its own
+column run.
 The replica fires SAE at
 
     t_SAE(c) = t_gate + (C_RBL(c) / A(c)) * integral from V_det to VDD of dV / I_rep(V) + t_detect(c) - t_lead
@@ -1203,15 +1205,18 @@ cross runs cover it), and mismatch of the logic delays.
 The bench simulates each block through the corner's header and netlist from
 signoff, at the corner's supply and 50 mV either side, and writes what it
 finds to `params.json`. The calibration row's cell is taken from the array
-netlist, so a change to the array generator reaches the model.
+netlist, so a change to the array generator reaches the model. The bit
+cells' devices lose the schematic's nrd and nrs (`cells_drawn.spice` in the
+run folder), because the drawn array's extraction has none and the core
+reads through those devices.
 
 | deck (`benches/model/`) | what it gives |
 |---|---|
 | cells.sp | read current against bitline level of the cell, the calibration row's cell and the replica cell, sense trip |
 | mismatch.sp | 40 instances of each cell and of the sense inverter, each its own mismatch draw with the header's fixed seed: current sigma, trip sigma |
 | replica.sp | the extracted replica path at each code: RWL to the replica bitline's crossing of the trip and to SAE, fitted to t_gate and C_RBL(c), t_detect |
-| column.sp | one column with its 17 cells: C_BL from two bitline crossings, t_on, SAE to Q |
-| sense.sp | SAE bisected against a cell of row 0 and of row 16: t_sense of each |
+| column.sp | one column with its 17 cells, each wordline through the decoder's last stage with the array's load: C_BL from two bitline crossings and t_on of row 0, t_on of the calibration row on that C_BL, SAE to Q |
+| sense.sp | SAE bisected against a cell of row 0 (register holding a 1) and of row 16 (register holding the 0 of the calibration's read before): t_sense of each |
 | access.sp | control block and decoder with their loads: CLK to WL and t_lead (RWL to WL) |
 | read.sp | the whole core at the model's code, a write of 0s and a read of them (90 ns) |
 
@@ -1347,3 +1352,120 @@ every die, so the draws bench fails cal_clamp_model at tt as the fault
 entry needs. It also turns the timing margin negative (-14 ps, 1157 bit
 errors) while the bitline margin stays at 476 mV, which is the capture
 failure described above.
+
+### Calibration against transistor dies
+
+`make dies CORNER=C N=n` runs the draws bench at the corner and then n
+whole-core dies with mismatch in every transistor through the macro
+bench (`dies/dies.toml`, samples with `.option seed=1` to n), and
+`scripts/dies.py` tabulates each die's first failing code, chosen code,
+access, margin and errors beside the model's code histogram. It runs
+outside CI. Every die shares the bench's ripple, so all of them
+calibrate at one ripple phase: the read of 1s and codes 0, 5 and 6 fall in
+the high phase (1.67 V at ss), codes 1 to 4 in the low phase (1.57 V).
+The model draws a phase for each die, so `scripts/dies.py` prints the
+model's histogram both ways.
+
+**What failed.** The model's first failing code disagreed with the
+transistors, and not by a fixed amount. On the nominal die of the CI run
+of 1187266 the macro bench's first failing code is 4, 5, 4, 4 and 5 at
+tt, ss, ff, sf and fs. The model of that run, with every die at the
+bench's phase and no mismatch, gave 4, 5, 3, 4 and 4, and its 1000 draws
+mostly 4, 4, 3, 4 and 3. The issue's dies on 2fe3e66 had shown the model
+one to two codes fast at ss and sf.
+
+**How it was found.** For the nominal die we timed each calibration read
+of the macro run (CLK, SAE and the 16 bitlines are saved): the lead of SAE
+over the calibration bitline's crossing of the model's trip, against the
+model's lead at the same code and supply. Reads of 0 with a lead above
+the sense register's capture time pass and the others fail, so the leads
+of the last passing and first failing codes bound the transistors'
+capture time. The normal rows' reads of the same run gave WL to SAE and WL
+to the bitline's crossing. At ss (leads in ps, transistors over the 16
+columns):
+
+| code | supply (V) | transistors: lead, outcome | model of 1187266: lead, t_sense | mended model: lead, t_sense |
+|---|---|---|---|---|
+| 1 | 1.57 | 812-817, pass | 866, 421 | 793, 350 |
+| 3 | 1.57 | 504-509, pass | 573, 421 | 501, 350 |
+| 4 | 1.57 | 365-370, pass | 429, 421 | 356, 350 |
+| 5 | 1.67 | 219-224, fail (16 columns) | 264, 312 | 214, 262 |
+
+The old model's nominal answer at ss was right for a wrong reason: its
+lead was 60 ps long and its capture time at least 56 ps long. The four
+causes, each measured against the core:
+
+- The column run drove its wordline with a kit buffer loaded by one cell.
+  The core's wordline takes 0.35-0.5 ns from 10 to 90 % at ss under 16
+  cells and 17 fF of wire, so the old model's normal-row bitline crossed
+  the trip 111 ps early at ss, 103 at sf, 42 at tt, 46 at fs and 24 at ff.
+  The wordlines now come through the decoder's own nand2 and inverter with
+  15 more cells and the drawn wire on each.
+- The schematic bit cells carry nrd and nrs, the drawn array's extracted
+  devices none. With the decoder's wordline alone the block's read came
+  33 ps late at ss (499 against 466 ps). The block runs now strip them
+  from the three bit cells, and the crossing lands within 1-11 ps of the
+  core's at all five corners.
+- The sense run started the register holding a 1. In calibration every
+  read of 0 follows one, so the register already holds the 0, and a read
+  that is late at SAE loses nothing until the master resolves the other
+  way. Holding the 0 cut the calibration cell's capture time by 42 ps at
+  ss (scratch run, old cells). The normal rows keep the worst case, a 1
+  held from the read before.
+- The model timed the calibration cell's discharge from the normal cell's
+  t_on with the calibration cell's current. Its own column run crosses
+  the trip 36 ps sooner than that (673 against 709 ps at ss). The column
+  run now reads the calibration row too, and the model keeps its own t_on
+  on the common C_BL.
+
+With the four fixes the model's calibration leads at the bench's phase
+lie within 3-20 ps of the transistors' at ss, sf, tt and ff, and its
+capture times (350, 254, 156 and 103 ps in the low phase) fall inside the
+bounds that the transistors' pass and fail set at those corners. Its
+nominal first failing code is then the macro bench's at tt, ss, ff and
+sf. At fs it is still one low (4 against 5): there the lead is 25-45 ps
+short and the capture time 228 ps against less than 218 ps. The model's
+WL to SAE is 10-25 ps short of the core's at every corner, most at ss and
+fs. We did not find that cause, and no offset was fitted for it.
+
+The dies with mismatch show what the model leaves out. On die 5 at ss
+(`make dies` sample 5) the read at code 4 passed in columns whose lead was
+362-439 ps and failed in two with 357 and 363 ps, and at code 5 (1.67 V)
+columns passed with 234-267 ps and failed with 202-246 ps. So the sense
+register's capture time moves by some 30-60 ps from column to column. The
+model draws each column's trip, which moves its crossing, but gives every
+column one capture time. Die 1 fired SAE 42 ps sooner than the nominal die
+at code 4 (its replica cells and detector), and 15 of its columns failed
+there.
+
+The first attempt changed only the wordline drive and the held 0 (draws
+bench on a scratch tree). It overshot: the model's bitline then crossed
+30-37 ps late and its first failing code went to 3 at sf and fs, with 4
+dies of 1000 ending in CLAMP at sf. Stripping nrd and nrs and giving the
+calibration cell its own start were the second and third changes.
+
+Model draws of the mended tree (draws bench at each corner, 1000 draws,
+seed 1, 100 mV ripple, scratch runs of 59a323f's model code), against the
+CI run of 1187266:
+
+| corner | chosen codes, mended (dies) | chosen codes, 1187266 | timing margin (ps, %) mended / 1187266 | least margin (mV) mended / 1187266 | access over dies (ns), least / median / greatest | BER |
+|---|---|---|---|---|---|---|
+| tt | 1 (69), 2 (929), 3 (2) | 1 (473), 2 (527) | 101, 18.6 / 197, 31.6 | 664 / 750 | 2.10 / 2.19 / 2.28 | 0 |
+| ss | 1 (2), 2 (959), 3 (39) | 1 (2), 2 (950), 3 (48) | 152, 16.6 / 238, 25.9 | 646 / 697 | 3.66 / 3.83 / 3.98 | 0 |
+| ff | 1 (839), 2 (161) | 1 (1000) | 88, 21.5 / 144, 32.7 | 737 / 848 | 1.58 / 1.63 / 1.64 | 0 |
+| sf | 0 (5), 1 (486), 2 (506), 3 (3) | 0 (4), 1 (16), 2 (975), 3 (5) | 16, 2.7 / 99, 16.5 | 522 / 634 | 2.95 / 3.08 / 3.27 | 0 |
+| fs | 0 (2), 1 (506), 2 (492) | 0 (7), 1 (934), 2 (59) | 208, 23.9 / 285, 32.2 | 667 / 730 | 2.81 / 2.92 / 3.12 | 0 |
+
+The normal rows now read later against SAE, as the core's do, so the
+timing margin fell at every corner. At sf the weakest read of 1000 dies
+captures its 0 with 16 ps to spare. The margin rows still hold, and no die
+of the draws ends in FAULT or CLAMP. The model's access over dies is its
+own WL to SAE at each die's code with the die's replica cells and
+detector, at the ripple's low level.
+
+An ss die was lost to the kernel's OOM killer (sample 3 of the first
+`make dies` run at ss): two model block runs were started beside the six
+whole-core dies, and six 3.3 GB runs leave no room on 24 GB. Nothing else
+may run beside a full set of whole-core runs. That die was rerun alone
+from the deck that signoff had written (`run.sp`, the same seed), with the
+bench's post-processing.
