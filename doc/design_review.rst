@@ -35,10 +35,13 @@ First review
        block runs, schematic). After the start-up calibration the macro
        bench reads with code 3 (code 2 at sf), with neither FAULT nor CLAMP,
        and macro.bl_margin_mv is least at sf with 608 mV (signoff run of
-       2d6436b, extracted replica). The model bench's 1000 dies choose
-       codes 2-4 at tt (first failing code 5 on 728 dies), and its least
-       margin over the draws is 620-779 mV against 150 mV (row
-       bl_margin_model, model bench at each corner, design notes).
+       2d6436b, extracted replica). The model bench's 1000 draws choose
+       codes 1-2 at tt, ss and sf (first failing code 3-4), and their least
+       margin is 522-737 mV against 150 mV (row bl_margin_model, CI run of
+       927433a). Whole-core dies with mismatch (``make dies`` on bf1381c)
+       choose code 2 at ss and 0-1 at sf, first failing code 2-4, read
+       without errors and keep at least 591 mV (design notes, "Calibration
+       against transistor dies").
    * - 2
      - The column latch was transparent while SAE was high, and SAE fell only
        after precharge began, so a weak '0' bitline recovered through the open

@@ -112,6 +112,7 @@ stretch row").
 | `flow/` | OpenROAD flow configuration, constraints, corner report and figures of tulse_cal |
 | `model/` | error model: firing equation, draws, calibration rule, histograms, `python -m model` |
 | `benches/errormodel.py`, `benches/model/*.sp` | the model bench (block decks, the model's draws and its transistor read) and the draws bench (the same without the read) |
+| `dies/dies.toml`, `scripts/dies.py` | whole-core dies with mismatch through the macro bench, beside the model's codes (`make dies`, outside CI); `doc/dies/*.json` holds what it recorded |
 
 ngspice's Verilator shim sets input bits with a C int shift, so no input
 vector may be wider than 32 bits. tulse_cal's 41 input bits therefore reach
@@ -121,7 +122,7 @@ output vector.
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of
-commit 1187266 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+commit 927433a (`.ci/run` on a clean clone, which runs `signoff run -j 6`
 on each configuration on a machine of 8 cores and 24 GB): transistor
 benches of the whole core with the drawn array and replica path extracted
 (capacitance only, the array's coupling capacitors lumped to ground) and
@@ -132,20 +133,19 @@ ripple on VDD. Rows hold at all five corners unless the corner column
 names fewer. The datasheet (`doc/datasheet.md`, written by `make
 datasheet` from that run) gives every row per corner.
 
-That CI run passed in 122 minutes (624 CPU minutes of user and system
-time, 5.1 cores on average): the three configurations ended SIGNOFF PASS,
-the spec step of `signoff/tulse.toml` passed all 20 items in 97 minutes
-and its faults step caught the three planted faults that CI runs in 15
-minutes. That is two minutes over the 120 minutes at which CI is cut, and
-four times the 30 minute aim. The CI run of 30cd307 took 101 minutes on
-the same simulations less the sense register of its own, and those of
-a291ea8 and 614be06, before the drawn array, 70 and 86. The macro runs
-took 41-48 minutes against 33-38 in the run of 30cd307, and the sim run
-at tt 19 against 15.5. Most of that is the machine's speed on the day:
-run side by side after this CI run, the sim bench at tt took 1280 CPU
-seconds on ab9e569 (before the sense register) and 1317 on db045d4 (with
-it), so the sense register costs about 3 % (design notes, "CI run of
-1187266"). The fault entry aimed at bl_margin_model is a listed miss
+That CI run passed in 142 minutes (718 CPU minutes of user and system
+time): the three configurations ended SIGNOFF PASS, the spec step of
+`signoff/tulse.toml` passed all 20 items in 105 minutes and its faults
+step caught the three planted faults that CI runs in 27 minutes. That is
+22 minutes over the 120 minutes at which CI is cut, and nearly five times
+the 30 minute aim. The faults step and the last minutes of the spec step
+shared the machine with five whole-core runs of `make dies` started
+beside them, so the faults step's time is not that of a quiet machine (15
+minutes in the CI run of 1187266). The spec step took 97 minutes in the
+CI run of 1187266, which had the same circuits; the model and draws
+benches now make more block runs (the calibration row's column run and
+larger column decks). The transistor figures are the same as in that
+run. The fault entry aimed at bl_margin_model is a listed miss
 (`signoff/pending`) and runs only with `make release`, which was not run.
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
@@ -164,7 +164,7 @@ rerun at trtol=1.
 | read_access | 6 ns | 3.85 ns (ss) | 1.62-3.85 ns | whole core |
 | read_access_stretch | 4 ns | 3.85 ns (ss), met | 1.62-3.85 ns | whole core |
 | bl_margin | 150 mV | 602 mV (sf) | 602-800 mV | whole core |
-| read timing margin (printed, no row) | | 99 ps, 16.5 % of WL to SAE (sf) | 99-285 ps | model, 1000 dies with mismatch and ripple |
+| read timing margin (printed, no row) | | 16 ps, 2.7 % of WL to SAE (sf) | 16-208 ps | model, 1000 dies with mismatch and ripple |
 | pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.41 ns at ss | whole core |
 | bl_margin_ripple_window (own row) | 150 mV | 614 mV (sf) | 614-663 mV, ss and sf | whole core |
 | rsnm | 220 mV | 303 mV (sf) | 303-396 mV | cell schematic |
@@ -173,7 +173,7 @@ rerun at trtol=1.
 | leakage (array) | 1 uA | 0.040 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
 | active_power | 0.5 mW | 0.300 mW (tt) | tt only | whole core |
 | model_access | 10 % | 3.8 % (ss) | 1.7-3.8 % | model against the model bench's own transistor read |
-| bl_margin_model | 150 mV | 634 mV (sf) | 634-848 mV | model, 1000 dies with mismatch and ripple |
+| bl_margin_model | 150 mV | 522 mV (sf) | 522-737 mV | model, 1000 dies with mismatch and ripple |
 | cal_clamp_model (own row) | 0 dies | 0 | 0 at all five | model, 1000 dies |
 | cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
 | cal_reset | 0 outputs | 0 unknown after reset | no corner | logic, Icarus |
@@ -362,15 +362,16 @@ that predate the drawn array. The design notes hold the full table.
 The model (`model/`, bench `model`) works the read's firing equation over
 1000 dies at each corner, with every cell's, detector's and sense
 inverter's mismatch and one ripple edge drawn across each read, on
-parameters from block runs that the bench makes at that corner, with
-the wiring of the drawn bitline and wordline read from the array's
-extraction in place of the estimated wire loads. Its
-access is CLK to WL and SAE to Q from block runs plus its own WL to SAE,
-against one 90 ns whole-core read at the code that most dies chose. The
-draws bench is the same script without that read (`benches/errormodel.py
---no-read`), and the project's row cal_clamp_model is judged on it. The
-figures below come from the model except the transistor column (CI run
-of 1187266).
+parameters from block runs that the bench makes at that corner. The block
+runs read the drawn array's wiring from its extraction, drive each
+wordline through the decoder's own last stage under the array's load, and
+give the bit cells the devices of the drawn array (without the
+schematic's nrd and nrs). Its access is CLK to WL and SAE to Q from block
+runs plus its own WL to SAE, against one 90 ns whole-core read at the
+code that most dies chose. The draws bench is the same script without
+that read (`benches/errormodel.py --no-read`), and the project's row
+cal_clamp_model is judged on it. The figures below come from the model
+except the transistor column (CI run of 927433a).
 
 The bitline margin does not say how close a read is to failing, because
 a read fails on the sense register's capture time while its bitline may
@@ -379,39 +380,71 @@ how much earlier SAE could fire before the weakest normal cell of the
 draws fails, sense register capture included: the least, over every die
 and row 0-15 at the die's chosen code, of SAE's time less the time the
 bitline crosses its column's trip less the register's capture time. Its
-share is of WL to SAE in the read that holds it.
+share is of WL to SAE in the read that holds it. The access over dies is
+each die's CLK to Q at its own chosen code, with its own replica cells and
+detector, at the ripple's low level.
 
-| corner | chosen code (most dies) | bit-error rate | least margin (mV) | timing margin (ps, % of WL to SAE) | access, model / transistors (ns) |
-|---|---|---|---|---|---|
-| tt | 2 | 0 | 750 | 197, 31.6 | 2.19 / 2.25 |
-| ss | 2 | 0 | 697 | 238, 25.9 | 3.83 / 3.97 |
-| ff | 1 | 0 | 848 | 144, 32.7 | 1.63 / 1.67 |
-| sf | 2 | 0 | 634 | 99, 16.5 | 3.05 / 3.11 |
-| fs | 1 | 0 | 730 | 285, 32.2 | 2.96 / 3.05 |
+| corner | chosen code (most dies) | bit-error rate | least margin (mV) | timing margin (ps, % of WL to SAE) | access, model / transistors (ns) | access over dies, least / median / greatest (ns) |
+|---|---|---|---|---|---|---|
+| tt | 2 | 0 | 664 | 101, 18.6 | 2.19 / 2.25 | 2.10 / 2.19 / 2.28 |
+| ss | 2 | 0 | 646 | 152, 16.6 | 3.83 / 3.97 | 3.66 / 3.82 / 3.98 |
+| ff | 1 | 0 | 737 | 88, 21.5 | 1.63 / 1.67 | 1.58 / 1.63 / 1.64 |
+| sf | 2 | 0 | 522 | 16, 2.7 | 3.05 / 3.11 | 2.95 / 3.08 / 3.27 |
+| fs | 1 | 0 | 667 | 208, 23.9 | 2.96 / 3.05 | 2.81 / 2.92 / 3.12 |
 
-At sf the weakest read of the 1000 dies captures its 0 with 99 ps to
-spare while its bitline margin is 634 mV, so the timing margin, not the
-bitline margin, is the figure to watch. It was 37 ps with the estimated
-bitline wire (CI run of a291ea8).
+The model was mended against transistor dies (next section). Its block
+runs now read the calibration row as the core does, and its normal rows
+read later against SAE than before, so the timing margin fell at every
+corner (at sf from 99 ps in the CI run of 1187266 to 16 ps). At sf the
+weakest read of the 1000 dies captures its 0 with 16 ps to spare, 2.7 %
+of its WL to SAE, while its bitline margin is 522 mV, so the timing
+margin, not the bitline margin, is the figure to watch.
 
-The model's first failing code (most dies) is 4, 4, 3, 4 and 3 at tt, ss,
-ff, sf and fs: the macro bench's at tt and sf, one code lower at ss and
-ff and two lower at fs. With the planted fault that builds the
-calibration row of normal cells (in the schematic and in the drawn array
-alike), dies end their calibration with CLAMP (clamp_dies of 0 at ff, 583
-at fs, 639 at tt, 391 at sf and 999 at ss in the CI run of 1187266, draws
-bench), which the project's row cal_clamp_model catches. The
-specification's margin row does not catch it, because the failing reads
-fail on the sense register's capture time while their bitline is still
-235-474 mV below the trip at SAE. The timing margin does go negative under
-the fault (-6 to -130 ps in the same runs). That fault entry stays in `signoff/pending` as a listed miss, and
-runs only with `--release`. `make model` runs the bench and then the
-model again with other ripple or draw counts, and the datasheet plots its
-bit-error rate against ripple.
+With the planted fault that builds the calibration row of normal cells
+(in the schematic and in the drawn array alike), dies end their
+calibration with CLAMP, which the project's row cal_clamp_model catches
+(clamp_dies of 10 at tt, 996 at ss and 315 at fs, and 0 at ff and sf, in the CI run of 927433a, draws bench). The specification's margin row does not catch it, because
+the failing reads fail on the sense register's capture time while their
+bitline is still 151-375 mV below the trip at SAE. The timing margin does go negative under the fault (-29 to -180 ps in the same runs). That fault entry stays in
+`signoff/pending` as a listed miss, and runs only with `--release`.
+`make model` runs the bench and then the model again with other ripple or
+draw counts, and the datasheet plots its bit-error rate against ripple.
+
+### Transistor dies (outside CI)
+
+`make dies CORNER=C N=n` runs the draws bench and then n whole-core dies
+with mismatch in every transistor through the macro bench (seeds 1 to n,
+both drawn blocks extracted), and prints each die's calibration and reads
+beside the share of the model's draws that chose the same codes. Every die
+shares the bench's ripple, so the share is given with each draw at its own
+ripple phase and with all draws at the dies' phase. The runs below were
+made on bf1381c, six whole-core runs at a time on 8 cores (transistors,
+except the last column).
+
+| corner | dies | chosen codes | first failing codes | access (ns) | least margin (mV) | errors | model's draws at the dies' codes, own / dies' phase |
+|---|---|---|---|---|---|---|---|
+| ss | 5 of 6 | 2 2 2 2 2 | 4 4 4 4 4 | 3.990-4.082 | 640.7 | 0 | code 2: 95.9 / 98.9 % |
+| sf | 6 | 0 1 1 1 1 1 | 2 3 3 3 3 3 | 3.272-3.373 | 591.4 | 0 | code 0: 0.5 / 0.0 %, code 1: 48.6 / 68.8 % |
+
+The sixth ss die was ended by the kernel's OOM killer and its rerun, like
+the four tt dies, had not finished when this was written.
+
+Mismatch takes the dies below the nominal die's code (3 at ss, 2 at sf),
+and so the dies read later than the nominal die. At ss every die read at
+code 2 in 3.99-4.08 ns, so four of the five miss the 4 ns of the read-access
+stretch row, which the nominal die meets with 3.85 ns. Every die read its
+checkerboard and inverse without an error and with at least 591 mV of
+bitline margin. The model gives the dies' codes most of its draws at ss,
+but at sf it gives code 0, which one die chose, 5 draws of 1000: the
+model takes one capture time for all 16 sense registers, and the dies
+show the worst of them needing 20-30 ps more (`signoff/pending`,
+model_capture_mismatch; design notes, "Calibration against transistor
+dies").
 
 `signoff/pending` lists what is still open: the planted calibration-row
-fault on the margin row. The CI time of 122 minutes is written down above
-and in the design notes.
+fault on the margin row, and the sense registers' capture-time mismatch
+that the model does not draw. The CI time of 142 minutes is written down
+above and in the design notes.
 
 ## Use
 
@@ -419,8 +452,8 @@ A fresh clone is set up once with `make setup` (netlists from the xschem
 cells, stimuli, the Python venv, the drawn layouts and the Verilator
 model of tulse_cal). The targets below then run at one corner each. A bad
 argument (an unknown corner, a code outside 0..7, a supply outside 1.2 to
-1.98 V, a temperature outside -40 to 125 C, a draw count that is not a
-positive whole number) stops with a message before any simulation. The
+1.98 V, a temperature outside -40 to 125 C, a draw or die count that is
+not a positive whole number) stops with a message before any simulation. The
 supply's top is the specification's 1.98 V, the 1.8 V devices' nominal
 plus 10 %.
 
@@ -438,6 +471,7 @@ make flow                # tulse_cal through the stock OpenROAD flow (about 80 s
 make datasheet           # doc/datasheet.md from the signoff runs of make test (RUN=COMMIT names a run made otherwise)
 make release             # signoff run --release: the release bars, and the fault entries too long for CI
 make model CORNER=ss ARGS='--ripple 0.1 --draws 1000'   # model bench, then the model on its parameters
+make dies CORNER=sf N=6  # draws bench, then six whole-core dies with mismatch (about an hour on 8 cores)
 make test                # own tests, then signoff run on every configuration
 ```
 

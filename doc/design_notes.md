@@ -900,6 +900,25 @@ machine as fast as on the day of the run of 30cd307 would take about 100
 minutes, but nothing in this tree brings the spec step under the two
 back-to-back waves of macro runs that six slots allow.
 
+### CI run of 927433a: passed in 142 minutes, over the cut
+
+`.ci/run` on a clean clone of 927433a (the mended model, `make dies`, the
+same circuits as 1187266), empty HOME, under /usr/bin/time: exit 0 in
+8552 s, 42658 s user and 407 s system time (718 CPU minutes). The three
+configurations ended SIGNOFF PASS. The spec step of `signoff/tulse.toml`
+passed 20 of 20 in 6311 s and the faults step caught 3 of 3 in 1608 s.
+Every transistor figure equals that of the CI run of 1187266. The model
+and draws benches took longer (draws 270-380 s a corner against 190-225
+s), because the column run now reads the calibration row too and its
+decks carry the decoder stage and 30 more cells. The faults step shared
+the machine with the draws bench and five whole-core runs of `make dies`
+(four tt dies and the rerun ss die), started from 13:25 while the spec
+step was ending, so its 27 minutes (15 in the run of 1187266) are not
+those of a quiet machine. Under the planted calibration-row fault the
+draws bench ended 10 (tt), 996 (ss), 315 (fs) and 0 (ff, sf) dies of 1000
+in CLAMP, so cal_clamp_model caught it, and the model's least margin was
+151-375 mV.
+
 ## Calibration logic in ngspice
 
 - **One input vector could not carry the logic's 41 input bits.** ngspice's
@@ -1463,9 +1482,37 @@ of the draws ends in FAULT or CLAMP. The model's access over dies is its
 own WL to SAE at each die's code with the die's replica cells and
 detector, at the ripple's low level.
 
+**The dies.** `make dies` on bf1381c (model code of 59a323f, circuits as
+in 1187266), transistors with both drawn blocks extracted, six dies at a
+time. The model's shares come from the draws bench that `make dies` runs
+first, at the same corner.
+
+| corner | dies | chosen codes | first failing codes (failing columns) | access (ns) | least margin (mV) | errors | model's draws at the dies' codes, own phase / dies' phase | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| ss | 5 of 6 (sample 3 rerun, not yet recorded) | 2 2 2 2 2 | 4 (15), 4 (8), 4 (6), 4 (2), 4 (1) | 3.990-4.082 | 640.7 | 0 | code 2: 95.9 / 98.9 % | 289 for six runs, one of them killed |
+| sf | 6 | 0 1 1 1 1 1 | 2 (1), 3 (5), 3 (4), 3 (7), 3 (1), 3 (1) | 3.272-3.373 | 591.4 | 0 | code 0: 0.5 / 0.0 %, code 1: 48.6 / 68.8 % | 316, 57 minutes of wall time |
+| tt | 4, not yet recorded | | | | | | | |
+
+Mismatch takes the dies below the nominal die's code: at ss every die
+chose 2 where the nominal die chose 3, and at sf five dies chose 1 and one
+chose 0 where the nominal die chose 2. The mended model gives the dies'
+codes at ss most of its draws. At sf it gives code 1 about half of them,
+but code 0 only 5 of 1000: its dies spread less than the transistors'.
+The dies at sf show why. On die 2 a column failed at code 3 with a lead of
+266 ps while another passed with 257 ps, and on die 1 one column failed at
+code 2 with 275 ps, against the model's 254 ps. The worst of a die's 16
+sense registers needs some 20-30 ps more than the nominal one, and the
+model does not draw that (`signoff/pending`, model_capture_mismatch).
+
+The read-access stretch row (4 ns) is met by the nominal die at ss
+(3.85 ns, code 3). The dies at ss read at code 2, one code later, in
+3.990-4.082 ns, so four of the five of them miss 4 ns. The model's access over its
+draws at ss is 3.66-3.98 ns, 3.8 % short of the transistors as its
+access always is.
+
 An ss die was lost to the kernel's OOM killer (sample 3 of the first
 `make dies` run at ss): two model block runs were started beside the six
 whole-core dies, and six 3.3 GB runs leave no room on 24 GB. Nothing else
-may run beside a full set of whole-core runs. That die was rerun alone
+may run beside a full set of whole-core runs. That die was started again
 from the deck that signoff had written (`run.sp`, the same seed), with the
-bench's post-processing.
+bench's post-processing, and had not finished when this was written.
