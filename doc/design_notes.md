@@ -1491,7 +1491,7 @@ first, at the same corner.
 |---|---|---|---|---|---|---|---|---|
 | ss | 5 of 6 (sample 3 rerun, not yet recorded) | 2 2 2 2 2 | 4 (15), 4 (8), 4 (6), 4 (2), 4 (1) | 3.990-4.082 | 640.7 | 0 | code 2: 95.9 / 98.9 % | 289 for six runs, one of them killed |
 | sf | 6 | 0 1 1 1 1 1 | 2 (1), 3 (5), 3 (4), 3 (7), 3 (1), 3 (1) | 3.272-3.373 | 591.4 | 0 | code 0: 0.5 / 0.0 %, code 1: 48.6 / 68.8 % | 316, 57 minutes of wall time |
-| tt | 4, not yet recorded | | | | | | | |
+| tt | 4 | 2 2 2 2 | 4 (16), 4 (14), 4 (14), 4 (13) | 2.253-2.309 | 688.9 | 0 | code 2: 92.9 / 91.7 % | 185 with the draws bench, 50 minutes of wall time (on 927433a) |
 
 Mismatch takes the dies below the nominal die's code: at ss every die
 chose 2 where the nominal die chose 3, and at sf five dies chose 1 and one
