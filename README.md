@@ -423,16 +423,17 @@ except the last column).
 
 | corner | dies | chosen codes | first failing codes | access (ns) | least margin (mV) | errors | model's draws at the dies' codes, own / dies' phase |
 |---|---|---|---|---|---|---|---|
-| ss | 5 of 6 | 2 2 2 2 2 | 4 4 4 4 4 | 3.990-4.082 | 640.7 | 0 | code 2: 95.9 / 98.9 % |
+| ss | 6 | 2 2 2 2 2 2 | 4 4 4 4 4 4 | 3.990-4.082 | 640.7 | 0 | code 2: 95.9 / 98.9 % |
 | sf | 6 | 0 1 1 1 1 1 | 2 3 3 3 3 3 | 3.272-3.373 | 591.4 | 0 | code 0: 0.5 / 0.0 %, code 1: 48.6 / 68.8 % |
 | tt | 4 | 2 2 2 2 | 4 4 4 4 | 2.253-2.309 | 688.9 | 0 | code 2: 92.9 / 91.7 % |
 
-The sixth ss die was ended by the kernel's OOM killer, and its rerun had
-not finished when this was written. The tt dies ran on 927433a.
+The ss dies ran on 064156e (the circuits of 1187266), the third of them
+again alone after the kernel's OOM killer had ended it. The tt dies ran
+on 927433a.
 
 Mismatch takes the dies below the nominal die's code at ss and sf (3 and 2), while at tt they keep it (2),
 and so the dies read later than the nominal die. At ss every die read at
-code 2 in 3.99-4.08 ns, so four of the five miss the 4 ns of the read-access
+code 2 in 3.99-4.08 ns, so five of the six miss the 4 ns of the read-access
 stretch row, which the nominal die meets with 3.85 ns. Every die read its
 checkerboard and inverse without an error and with at least 591 mV of
 bitline margin. The model gives the dies' codes most of its draws at ss,

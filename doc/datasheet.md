@@ -175,16 +175,17 @@ The model's read access beside the model bench's own short transistor read at th
 
 ### Transistor dies
 
-Whole-core dies with mismatch in every transistor, each calibrating through tulse_cal and then reading the checkerboard and its inverse (macro bench, `make dies`, seeds 1 to n, outside CI; transistors, on 927433a and bf1381c). The last column gives the share of the model's 1000 draws that choose each of the dies' codes, with each draw at its own ripple phase and with every draw at the dies' phase.
+Whole-core dies with mismatch in every transistor, each calibrating through tulse_cal and then reading the checkerboard and its inverse (macro bench, `make dies`, seeds 1 to n, outside CI; transistors, on 064156e and 927433a and bf1381c). The last column gives the share of the model's 1000 draws that choose each of the dies' codes, with each draw at its own ripple phase and with every draw at the dies' phase.
 
 | corner | dies | chosen codes | first failing codes | access (ns) | least margin (mV) | errors | model's draws at the dies' codes (own / dies' phase) |
 |---|---|---|---|---|---|---|---|
 | sf | 6 | 0 1 1 1 1 1 | 2 3 3 3 3 3 | 3.27-3.37 | 591 | 0 | 0: 0.5 / 0.0 %, 1: 48.6 / 68.8 % |
+| ss | 6 | 2 2 2 2 2 2 | 4 4 4 4 4 4 | 3.99-4.08 | 641 | 0 | 2: 95.9 / 98.9 % |
 | tt | 4 | 2 2 2 2 | 4 4 4 4 | 2.25-2.31 | 689 | 0 | 2: 92.9 / 91.7 % |
 
 ## Bit-error rate against ripple
 
-The model at tt with its parameters from the model bench (signoff run signoff/tulse.toml on 927433a), run by the generator with 1000 draws and seed 1 at each ripple (`python -m model`, model code of cc5d745). The block runs take the supply 50 mV either side of the corner's, so the sweep ends at 100 mV peak to peak. Every read of a draw carries one ripple edge inside its window, so these rates are a stress figure, not the rate of a die in the field.
+The model at tt with its parameters from the model bench (signoff run signoff/tulse.toml on 927433a), run by the generator with 1000 draws and seed 1 at each ripple (`python -m model`, model code of 65948d8). The block runs take the supply 50 mV either side of the corner's, so the sweep ends at 100 mV peak to peak. Every read of a draw carries one ripple edge inside its window, so these rates are a stress figure, not the rate of a die in the field.
 
 ![bit-error rate against ripple](datasheet_ber.png)
 

@@ -1489,7 +1489,7 @@ first, at the same corner.
 
 | corner | dies | chosen codes | first failing codes (failing columns) | access (ns) | least margin (mV) | errors | model's draws at the dies' codes, own phase / dies' phase | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| ss | 5 of 6 (sample 3 rerun, not yet recorded) | 2 2 2 2 2 | 4 (15), 4 (8), 4 (6), 4 (2), 4 (1) | 3.990-4.082 | 640.7 | 0 | code 2: 95.9 / 98.9 % | 289 for six runs, one of them killed |
+| ss | 6 | 2 2 2 2 2 2 | 4 (15), 4 (8), 4 (6), 4 (6), 4 (2), 4 (1) | 3.990-4.082 | 640.7 | 0 | code 2: 95.9 / 98.9 % | 289 for six runs, one of them killed |
 | sf | 6 | 0 1 1 1 1 1 | 2 (1), 3 (5), 3 (4), 3 (7), 3 (1), 3 (1) | 3.272-3.373 | 591.4 | 0 | code 0: 0.5 / 0.0 %, code 1: 48.6 / 68.8 % | 316, 57 minutes of wall time |
 | tt | 4 | 2 2 2 2 | 4 (16), 4 (14), 4 (14), 4 (13) | 2.253-2.309 | 688.9 | 0 | code 2: 92.9 / 91.7 % | 185 with the draws bench, 50 minutes of wall time (on 927433a) |
 
@@ -1506,7 +1506,7 @@ model does not draw that (`signoff/pending`, model_capture_mismatch).
 
 The read-access stretch row (4 ns) is met by the nominal die at ss
 (3.85 ns, code 3). The dies at ss read at code 2, one code later, in
-3.990-4.082 ns, so four of the five of them miss 4 ns. The model's access over its
+3.990-4.082 ns, so five of the six miss 4 ns. The model's access over its
 draws at ss is 3.66-3.98 ns, 3.8 % short of the transistors as its
 access always is.
 
@@ -1515,4 +1515,4 @@ An ss die was lost to the kernel's OOM killer (sample 3 of the first
 whole-core dies, and six 3.3 GB runs leave no room on 24 GB. Nothing else
 may run beside a full set of whole-core runs. That die was started again
 from the deck that signoff had written (`run.sp`, the same seed), with the
-bench's post-processing, and had not finished when this was written.
+bench's post-processing (2340 s, 65 CPU minutes): code 2, 4.039 ns, 650.8 mV, no errors.
