@@ -36,6 +36,9 @@ UPPER_SHARE = 0.9
 LOWER_SHARE = 0.4
 # SAE delays after the wordline's input that the sense run searches (benches/model/sense.sp)
 SENSE_SEARCH_S = 2.4e-9
+# leads of SAE over the sense inverter's switch that the capture run searches (benches/model/capture.sp)
+CAPTURE_BEFORE_S = 0.15e-9
+CAPTURE_AFTER_S = 0.45e-9
 
 _SERIES = re.compile(r"\s+nr[ds]\s*=\s*('[^']*'|\S+)", re.I)
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s|$)", re.I)
@@ -65,8 +68,11 @@ def render(template, header, netlist, values, includes=(), samples=0, mismatch=F
     for path in inline:
         body = pathlib.Path(path).read_text().splitlines() + body
     body = [line.replace("@CALCELL@", calibration_cell) for line in body]
-    if "* for each sample" in body:
-        start, end = body.index("* for each sample"), body.index("* end of sample")
+    while "* for each sample" in body:
+        start = body.index("* for each sample")
+        if "* end of sample" not in body[start:]:
+            raise BlockError(f"{template} opens a sample section that it does not close")
+        end = body.index("* end of sample", start)
         section = body[start + 1:end]
         if samples < 1:
             raise BlockError(f"{template} repeats a sample section but no sample count was given")
@@ -452,6 +458,29 @@ class Corner:
                 results[kind].append(found[names[0]])
         return results
 
+    def capture(self, trip, column):
+        """The sense path's capture time over SAMPLES mismatch draws, with the register holding the 0
+        (calibration reads, on the calibration cell's bitline slope) and holding a 1 (normal reads,
+        on row 0's), at the nominal supply. Both runs see the same draws."""
+        jobs = []
+        for held, kind in ((0, "ccell"), (1, "cell")):
+            suffix = "_cal" if kind == "ccell" else ""
+            fall = column[f"bl_lower{suffix}"] - column[f"bl_upper{suffix}"]
+            if fall <= 0:
+                raise BlockError(f"the column run's {kind} bitline did not fall from {UPPER_SHARE:.0%} to "
+                                 f"{LOWER_SHARE:.0%} of the supply")
+            slope = (UPPER_SHARE - LOWER_SHARE) * self.vdd / fall
+            # the bitline crosses the trip at least 1 ns in, so the first run finds every switch
+            t_cross = max(1e-9, 0.2e-9 + (self.vdd - trip) / slope)
+            t_end = t_cross + CAPTURE_AFTER_S + 1e-9
+            values = {"vs": self.vdd, "vtrip": trip, "bl_slope": slope, "t_cross": t_cross, "t_end": t_end,
+                      "span_before": CAPTURE_BEFORE_S, "span_after": CAPTURE_AFTER_S, "held": held,
+                      **{f"t_sae{index}": t_end - 0.4e-9 for index in range(SAMPLES)}}
+            jobs.append(("capture.sp", f"capture_held{held}", values,
+                         {"includes": [self.kit_cells], "samples": SAMPLES, "mismatch": True}))
+        held_zero, held_one = self.decks(jobs)
+        return capture_spread({"ccell": held_zero, "cell": held_one}, SAMPLES)
+
     def column_options(self):
         return {"includes": [self.kit_cells] + self.periphery, "inline": [DECKS / "column_circuit.spice"]}
 
@@ -463,11 +492,39 @@ class Corner:
         return [measures(output, names) for output in self.decks(jobs)]
 
 
+def capture_leads(output, samples):
+    """Each sample's least capturing lead of SAE over SO (s) from one capture run's log. A search
+    that never saw a capture or never saw a failure inside its span raises."""
+    kinds = ("passing", "failing", "searched_to", "searched_from")
+    found = measures(output, [f"lead_{kind}_{index}" for kind in kinds for index in range(samples)])
+    leads = {kind: np.array([found[f"lead_{kind}_{index}"] for index in range(samples)]) for kind in kinds}
+    if np.any(leads["passing"] <= leads["failing"]):
+        raise BlockError("a capture search ended with its passing lead at or below its failing one")
+    if np.any(leads["passing"] >= leads["searched_to"]) or np.any(leads["failing"] <= leads["searched_from"]):
+        raise BlockError("a capture search did not find both a capture and a failure inside its span")
+    return leads["passing"]
+
+
+def capture_spread(outputs, samples):
+    """Spread of the capture lead over the mismatch samples for each kind of read (s), and the two
+    kinds' correlation. The model draws one offset a column and scales it by each kind's sigma."""
+    leads = {kind: capture_leads(output, samples) for kind, output in outputs.items()}
+    figures = {}
+    for kind, values in leads.items():
+        figures[f"capture_sigma_{kind}_s"] = float(np.std(values, ddof=1))
+        figures[f"capture_lead_mean_{kind}_s"] = float(np.mean(values))
+        figures[f"capture_leads_{kind}_s"] = values.tolist()
+    if min(figures[f"capture_sigma_{kind}_s"] for kind in leads) <= 0:
+        raise BlockError("every capture lead came out the same, so mismatch was not applied")
+    figures["capture_correlation"] = float(np.corrcoef(leads["cell"], leads["ccell"])[0, 1])
+    return figures
+
+
 def parameters(corner, name, process, temp):
     """Every block run at the corner, reduced to the model's parameters (SI units)."""
     # Two ngspice runs at a time, fed by the blocks that wait on them: a third run would not fit
     # beside five whole-core runs in 24 GB.
-    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as decks, ThreadPoolExecutor(max_workers=4) as waiting:
+    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as decks, ThreadPoolExecutor(max_workers=6) as waiting:
         corner.pool = decks
         cell_runs = waiting.submit(corner.cells)
         column_runs = waiting.submit(corner.column)
@@ -476,9 +533,11 @@ def parameters(corner, name, process, temp):
         grid, currents, trips = cell_runs.result()
         replica_runs = waiting.submit(corner.replica, trips)
         sense_runs = waiting.submit(corner.sense, trips)
+        column = column_runs.result()
+        capture_runs = waiting.submit(corner.capture, trips[1], column[1])
         to_rbl, to_sae = replica_runs.result()
-        column, sense, access, spread = (column_runs.result(), sense_runs.result(), access_runs.result(),
-                                         spread_run.result())
+        sense, access, spread, capture = (sense_runs.result(), access_runs.result(), spread_run.result(),
+                                          capture_runs.result())
     corner.pool = None
 
     cells = [REPLICA_N0 + sum(size for bit, size in enumerate(REPLICA_GROUPS) if (code >> bit) & 1)
@@ -538,4 +597,5 @@ def parameters(corner, name, process, temp):
         "t_sae_q_s": [row["sae_to_q"] for row in column],
         "t_sense_cell_s": sense["cell"],
         "t_sense_ccell_s": sense["ccell"],
+        **capture,
     }

@@ -76,13 +76,14 @@ class Parameters:
         self.t_lead = _array(data, "t_lead_s", (count,))
         self.t_sae_q = _array(data, "t_sae_q_s", (count,))
         self.t_sense = {kind: _array(data, f"t_sense_{kind}_s", (count,)) for kind in ("cell", "ccell")}
+        self.capture_sigma = {kind: float(_array(data, f"capture_sigma_{kind}_s", ())) for kind in ("cell", "ccell")}
         self.n0 = int(_array(data, "replica_n0"))
         self.groups = [int(size) for size in _array(data, "replica_groups")]
         self.ripple = float(_array(data, "ripple_v"))
         self.vdd = float(_array(data, "vdd"))
         if self.c_bl <= 0 or np.any(self.c_rbl <= 0):
             raise ModelError("a bitline capacitance is not positive")
-        if self.trip_sigma < 0 or min(self.sigma.values()) < 0:
+        if self.trip_sigma < 0 or min(self.sigma.values()) < 0 or min(self.capture_sigma.values()) < 0:
             raise ModelError("a mismatch sigma is negative")
 
     def cells(self, code):
@@ -218,7 +219,7 @@ class Model:
         integral = np.maximum(time - p.at(p.t_wl_on[discharge.kind], v1), 0) * strength / p.c_bl
         return discharge.level_after(v1, integral)
 
-    def read(self, discharge, sense, v1, v2, strength, trip_offset):
+    def read(self, discharge, sense, v1, v2, strength, trip_offset, capture=0.0):
         """A read of 0: its margin below the sense trip at SAE (V) and its timing slack (s).
 
         A column captures the 0 when its bitline crossed its own trip at least t_sense before SAE,
@@ -226,17 +227,19 @@ class Model:
         """
         p = self.p
         margin = p.at(p.trip, v2) + trip_offset - self.bitline_at(discharge, sense, strength, v1)
-        return margin, self.slack(discharge, sense, v1, strength, trip_offset)
+        return margin, self.slack(discharge, sense, v1, strength, trip_offset, capture)
 
-    def slack(self, discharge, sense, v1, strength, trip_offset):
+    def slack(self, discharge, sense, v1, strength, trip_offset, capture=0.0):
         """How much earlier SAE could fire and the column still capture the 0 (s):
 
-            slack = t_SAE - t_BL(V_trip + offset) - t_sense
+            slack = t_SAE - t_BL(V_trip + offset) - t_sense - capture
+
+        where capture is the column's own sense path's extra capture time.
         """
         p = self.p
         trip = p.at(p.trip, v1) + trip_offset
         crossing = p.at(p.t_wl_on[discharge.kind], v1) + p.c_bl * discharge.integral_to(v1, trip) / strength
-        return sense - crossing - p.at(p.t_sense[discharge.kind], v1)
+        return sense - crossing - p.at(p.t_sense[discharge.kind], v1) - capture
 
     def access(self, code, supply):
         """Clock-to-Q read access of nominal devices at a steady supply (s)."""
@@ -263,7 +266,8 @@ class Model:
         sense, v1, v2 = self.sense_time(codes[None, :], dies.strength(self.p), dies.detector[:, None],
                                         np.asarray(phase, dtype=float)[:, None], codes[None, :] * PERIOD_S)
         _, slack = self.read(self.ccell, sense[..., None], v1[..., None], v2[..., None],
-                             dies.calibration[:, None, :], dies.trips[:, None, :])
+                             dies.calibration[:, None, :], dies.trips[:, None, :],
+                             dies.capture_time(self.p, "ccell")[:, None, :])
         fails = (slack < 0).any(axis=2)
         first_fail = np.where(fails.any(axis=1), fails.argmax(axis=1), CODES)
         chosen = np.where(first_fail >= CODES, CODES - 1, np.maximum(first_fail - 2, 0))
@@ -277,7 +281,7 @@ class Model:
         strength = np.take_along_axis(dies.strength(self.p), chosen[:, None], 1)
         sense, v1, v2 = self.sense_time(chosen[:, None], strength, dies.detector[:, None], read_phase)
         margin, slack = self.read(self.cell, sense[..., None], v1[..., None], v2[..., None], dies.user,
-                                  dies.trips[:, None, :])
+                                  dies.trips[:, None, :], dies.capture_time(self.p, "cell")[:, None, :])
         return margin, slack, sense
 
     def run(self, draws, seed, phase=None):
@@ -329,15 +333,20 @@ def _steady(model, supply):
 
 
 class Dies:
-    """Each die's own devices: current factors of its user, calibration and replica cells, and
-    trip offsets (V) of its detector and its 16 columns."""
+    """Each die's own devices: current factors of its user, calibration and replica cells, trip
+    offsets (V) of its detector and its 16 columns, and each column's sense path's capture offset
+    in sigmas. One offset serves both kinds of read, because a register that captures late holding
+    a 0 also does holding a 1 (correlation 0.99 over the capture run's samples)."""
 
-    def __init__(self, user, calibration, replica, detector, trips):
+    def __init__(self, user, calibration, replica, detector, trips, capture=None):
         self.user = np.asarray(user, dtype=float)
         self.calibration = np.asarray(calibration, dtype=float)
         self.replica = np.asarray(replica, dtype=float)
         self.detector = np.asarray(detector, dtype=float)
         self.trips = np.asarray(trips, dtype=float)
+        self.capture = np.zeros(self.trips.shape) if capture is None else np.asarray(capture, dtype=float)
+        if self.capture.shape != self.trips.shape:
+            raise ModelError(f"capture offsets have shape {self.capture.shape}, expected {self.trips.shape}")
 
     @classmethod
     def draw(cls, p, count, rng):
@@ -345,12 +354,17 @@ class Dies:
                    1 + p.sigma["ccell"] * rng.standard_normal((count, COLUMNS)),
                    1 + p.sigma["rcell"] * rng.standard_normal((count, p.cells(CODES - 1))),
                    p.trip_sigma * rng.standard_normal(count),
-                   p.trip_sigma * rng.standard_normal((count, COLUMNS)))
+                   p.trip_sigma * rng.standard_normal((count, COLUMNS)),
+                   rng.standard_normal((count, COLUMNS)))
 
     @classmethod
     def nominal(cls, p, count=1):
         return cls(np.ones((count, ROWS, COLUMNS)), np.ones((count, COLUMNS)),
                    np.ones((count, p.cells(CODES - 1))), np.zeros(count), np.zeros((count, COLUMNS)))
+
+    def capture_time(self, p, kind):
+        """Each column's extra capture time for a read of the given kind of cell (s), die x column."""
+        return self.capture * p.capture_sigma[kind]
 
     def strength(self, p):
         """Summed current factor of the replica cells switched in, die x code."""

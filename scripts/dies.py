@@ -149,6 +149,24 @@ def table(corner, rows, shares=None):
     return "\n".join(lines)
 
 
+def read_record(path):
+    """The dies of an earlier run's dies.json (doc/dies), with the commit they ran on."""
+    try:
+        record = json.loads(pathlib.Path(path).read_text())
+        rows, corner, commit = record["dies"], record["corner"], record["commit"]
+    except (OSError, json.JSONDecodeError) as error:
+        raise DieError(f"can't read the record {path}: {error}") from error
+    except (KeyError, TypeError) as error:
+        raise DieError(f"the record {path} has no {error}") from error
+    if not isinstance(rows, list) or not rows:
+        raise DieError(f"the record {path} holds no dies")
+    for number, row in enumerate(rows, 1):
+        missing = [name for name in ("chosen", "first_fail", "first_read_ns") if not isinstance(row, dict) or name not in row]
+        if missing:
+            raise DieError(f"die {number} of the record {path} has no {', '.join(missing)}")
+    return corner, commit, rows
+
+
 def tree_commit(root=ROOT):
     """HEAD's short hash, marked when tracked files differ from it."""
     def git(*args):
@@ -162,12 +180,18 @@ def tree_commit(root=ROOT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--run", required=True, help="the make dies folder (signoff sim --out)")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--dies", type=int, required=True)
+    parser.add_argument("--run", help="the make dies folder (signoff sim --out)")
+    parser.add_argument("--corner")
+    parser.add_argument("--dies", type=int)
     parser.add_argument("--params", help="the model bench's params.json at the same corner")
     parser.add_argument("--commit", help="the commit that the dies ran on (default: HEAD now)")
+    parser.add_argument("--record", help="an earlier run's dies.json: print its dies beside the model of --params, "
+                                         "without running anything")
     args = parser.parse_args(argv)
+    if args.record:
+        return judge_record(args.record, args.params)
+    if not (args.run and args.corner and args.dies is not None):
+        parser.error("--run, --corner and --dies are required without --record")
     try:
         if args.dies < 1:
             raise DieError("the die count must be at least 1")
@@ -185,6 +209,20 @@ def main(argv=None):
                                                "commit": commit, "dies": rows,
                                                "model_shares": shares},
                                               indent=1) + "\n")
+    return 0
+
+
+def judge_record(record, params):
+    """The recorded transistor dies beside the model's draws of the given parameters."""
+    try:
+        if not params:
+            raise DieError("--record needs --params")
+        corner, commit, rows = read_record(record)
+        shares = model_shares(params, rows)
+    except DieError as error:
+        print(f"dies: {error}", file=sys.stderr)
+        return 1
+    print(table(corner, rows, shares) + f"\ndies of commit {commit}; model of {params}")
     return 0
 
 

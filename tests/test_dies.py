@@ -116,3 +116,33 @@ def test_garbled_and_short_logs_fail():
     text = post_log(calibration(4), 2).replace("cal_read3_q = 0\n", "")
     with pytest.raises(dies.DieError, match="read 3"):
         dies.die_row(dies.figures(text, "x"), "x")
+
+
+def record_file(tmp_path, rows):
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps({"generator": "scripts/dies.py (make dies)", "corner": "sf", "commit": "abc1234",
+                                "dies": rows}))
+    return path
+
+
+def test_record_is_judged_against_the_model(tmp_path, capsys):
+    rows = [dies.die_row(dies.figures(post_log(calibration(4), 2), "die"), "die") for _ in range(2)]
+    assert dies.main(["--record", str(record_file(tmp_path, rows)), "--params", str(params_file(tmp_path))]) == 0
+    out = capsys.readouterr().out
+    assert "| 2 | 4 | 2 |" in out and "at the dies' codes 2:" in out and "dies of commit abc1234" in out
+
+
+@pytest.mark.parametrize("rows, message", [([], "no dies"), ([{"chosen": 2, "first_fail": 4}], "first_read_ns"),
+                                           (None, "no 'dies'")])
+def test_garbled_record_fails(tmp_path, capsys, rows, message):
+    path = record_file(tmp_path, rows)
+    if rows is None:
+        path.write_text(json.dumps({"corner": "sf", "commit": "abc1234"}))
+    assert dies.main(["--record", str(path), "--params", str(params_file(tmp_path))]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_record_needs_params(tmp_path, capsys):
+    rows = [dies.die_row(dies.figures(post_log(calibration(4), 2), "die"), "die")]
+    assert dies.main(["--record", str(record_file(tmp_path, rows))]) == 1
+    assert "--params" in capsys.readouterr().err

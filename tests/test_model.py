@@ -35,6 +35,7 @@ def parameters(**changes):
         "t_gate_s": [T_GATE] * 3, "c_rbl_f": [[C_RBL] * 8] * 3, "t_detect_s": [[T_DETECT] * 8] * 3,
         "t_clk_wl_s": [1.1e-9] * 3, "t_lead_s": [T_LEAD] * 3, "t_sae_q_s": [0.26e-9] * 3,
         "t_sense_cell_s": [0.1e-9] * 3, "t_sense_ccell_s": [0.1e-9] * 3,
+        "capture_sigma_cell_s": 0.0, "capture_sigma_ccell_s": 0.0,
         "replica_n0": 6, "replica_groups": [1, 2, 4],
     }
     data.update(changes)
@@ -202,6 +203,69 @@ def test_one_weak_calibration_cell_fails_the_read_in_any_column(column):
     dies.calibration[0, column] = 0.8
     first, chosen = m.calibrate(dies, np.zeros(1))
     assert int(first[0]) < 5
+
+
+def test_capture_offset_takes_its_time_from_the_slack():
+    m = model()
+    _, nominal = m.read(m.cell, steady_sense(3), VDD, VDD, 1.0, 0.0)
+    _, late = m.read(m.cell, steady_sense(3), VDD, VDD, 1.0, 0.0, 20e-12)
+    _, early = m.read(m.cell, steady_sense(3), VDD, VDD, 1.0, 0.0, -20e-12)
+    assert float(nominal - late) * 1e12 == pytest.approx(20, abs=0.01)
+    assert float(early - nominal) * 1e12 == pytest.approx(20, abs=0.01)
+
+
+def test_capture_offsets_scale_with_each_kind_of_read():
+    p = firing.Parameters(parameters(capture_sigma_cell_s=12e-12, capture_sigma_ccell_s=8e-12))
+    dies = firing.Dies.nominal(p)
+    dies.capture[0, 3] = 2.0
+    assert dies.capture_time(p, "cell")[0, 3] == pytest.approx(24e-12)
+    assert dies.capture_time(p, "ccell")[0, 3] == pytest.approx(16e-12)
+    assert not dies.capture_time(p, "cell")[0, :3].any()
+
+
+@pytest.mark.parametrize("column", [0, 15])
+def test_one_slow_register_fails_calibration_in_any_column(column):
+    # between codes 4 and 5 the calibration slack steps by about 23 ps; 30 ps more capture time in
+    # one column moves the first failure down one code
+    m = model(t_sense_ccell_s=[(calibration_slack(5) + calibration_slack(4)) / 2] * 3,
+              capture_sigma_ccell_s=10e-12, ripple_v=0.1)
+    m.ripple = 0.0
+    dies = firing.Dies.nominal(m.p)
+    assert int(m.calibrate(dies, np.zeros(1))[0][0]) == 5
+    dies.capture[0, column] = 3.0
+    assert int(m.calibrate(dies, np.zeros(1))[0][0]) == 4
+
+
+@pytest.mark.parametrize("column", [0, 15])
+def test_one_slow_register_sets_the_least_slack_of_its_column(column):
+    m = model(capture_sigma_cell_s=10e-12)
+    m.ripple = 0.0
+    dies = firing.Dies.nominal(m.p)
+    dies.capture[0, column] = 2.0
+    _, slack, _ = m.read_rows(dies, np.array([3]), np.zeros((1, 16)), np.zeros((1, 16), bool))
+    assert float(slack.min()) * 1e12 == pytest.approx(NOMINAL_SLACK_PS - 20, abs=0.5)
+    assert set(np.argwhere(slack[0] == slack[0].min())[:, 1]) == {column}
+
+
+@pytest.mark.parametrize("key, value", [("capture_sigma_cell_s", -1e-12), ("capture_sigma_ccell_s", "10p"),
+                                        ("capture_sigma_cell_s", [1e-12, 2e-12])])
+def test_garbled_capture_sigma_fails(key, value):
+    with pytest.raises(firing.ModelError):
+        firing.Parameters(parameters(**{key: value}))
+
+
+def test_missing_capture_sigma_fails():
+    data = parameters()
+    del data["capture_sigma_ccell_s"]
+    with pytest.raises(firing.ModelError, match="capture_sigma_ccell_s"):
+        firing.Parameters(data)
+
+
+def test_capture_offsets_of_another_shape_fail():
+    p = firing.Parameters(parameters())
+    with pytest.raises(firing.ModelError, match="capture"):
+        firing.Dies(np.ones((1, 16, 16)), np.ones((1, 16)), np.ones((1, p.cells(7))), np.zeros(1),
+                    np.zeros((1, 16)), np.zeros((1, 15)))
 
 
 @pytest.mark.parametrize("row, column", [(0, 0), (15, 15)])
@@ -435,6 +499,57 @@ def test_render_repeats_the_sample_section_and_draws_mismatch(tmp_path):
     assert "x0 a b0 tulse_cell" in lines and "x1 a b1 tulse_cell" in lines and ".param vs=1.8" in lines
     with pytest.raises(blocks.BlockError):
         blocks.render(template, "/h.spice", "/n.spice", {})
+
+
+def capture_log(leads_ps, failing_ps=None, span_ps=(-150, 450)):
+    """A capture run's lines for samples with the given passing leads (ps)."""
+    failing_ps = [lead - 1.2 for lead in leads_ps] if failing_ps is None else failing_ps
+    lines = []
+    for index, (lead, failing) in enumerate(zip(leads_ps, failing_ps)):
+        lines += [f"lead_passing_{index} = {lead}e-12", f"lead_failing_{index} = {failing}e-12",
+                  f"lead_searched_to_{index} = {span_ps[1]}e-12", f"lead_searched_from_{index} = {span_ps[0]}e-12"]
+    return "\n".join(lines) + "\n"
+
+
+def test_capture_spread_of_known_leads():
+    # held 0: 10, 20, 30 ps, sigma 10 ps; held 1: 40, 60, 80 ps, sigma 20 ps, fully correlated
+    figures = blocks.capture_spread({"ccell": capture_log([10, 20, 30]), "cell": capture_log([40, 60, 80])}, 3)
+    assert figures["capture_sigma_ccell_s"] == pytest.approx(10e-12, rel=1e-6)
+    assert figures["capture_sigma_cell_s"] == pytest.approx(20e-12, rel=1e-6)
+    assert figures["capture_lead_mean_cell_s"] == pytest.approx(60e-12, rel=1e-6)
+    assert figures["capture_correlation"] == pytest.approx(1.0)
+    reversed_order = blocks.capture_spread({"ccell": capture_log([30, 20, 10]), "cell": capture_log([40, 60, 80])}, 3)
+    assert reversed_order["capture_correlation"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (capture_log([10, 20]), "no value"),
+    (capture_log([10, 20, 30]).replace("lead_passing_1 = 20e-12", "lead_passing_1 = fast"), "no value"),
+    (capture_log([10, 20, 30], span_ps=(-150, 20)), "inside its span"),
+    (capture_log([10, 20, 30], failing_ps=[-150, 18.8, 28.8]), "inside its span"),
+    (capture_log([10, 20, 30], failing_ps=[11, 18.8, 28.8]), "at or below"),
+    (capture_log([10, 20, 30]).replace("lead_failing_2 = 28.8e-12", "Error: measure lead_failing_2 failed"),
+     "failed"),
+])
+def test_capture_leads_refuse_a_garbled_or_unfinished_search(text, message):
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.capture_leads(text, 3)
+
+
+def test_capture_spread_refuses_leads_without_mismatch():
+    with pytest.raises(blocks.BlockError, match="mismatch"):
+        blocks.capture_spread({"ccell": capture_log([10, 10, 10]), "cell": capture_log([40, 60, 80])}, 3)
+
+
+def test_render_repeats_every_sample_section(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("Title\n* for each sample\nx@N@ a\n* end of sample\n.control\n* for each sample\n"
+                        "echo @N@\n* end of sample\n.endc\n")
+    lines = blocks.render(template, "/h.spice", "/n.spice", {}, samples=2).splitlines()
+    assert lines[lines.index("x0 a"):lines.index(".endc")] == ["x0 a", "x1 a", ".control", "echo 0", "echo 1"]
+    template.write_text("Title\n* for each sample\nx@N@ a\n.control\n")
+    with pytest.raises(blocks.BlockError, match="does not close"):
+        blocks.render(template, "/h.spice", "/n.spice", {}, samples=2)
 
 
 def test_calibration_cell_comes_from_the_array_netlist():
