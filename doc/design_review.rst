@@ -36,12 +36,15 @@ First review
        bench reads with code 3 (code 2 at sf), with neither FAULT nor CLAMP,
        and macro.bl_margin_mv is least at sf with 608 mV (signoff run of
        2d6436b, extracted replica). The model bench's 1000 draws choose
-       codes 1-2 at tt, ss and sf (first failing code 3-4), and their least
-       margin is 522-737 mV against 150 mV (row bl_margin_model, CI run of
-       927433a). Whole-core dies with mismatch (``make dies`` on bf1381c)
-       choose code 2 at ss and 0-1 at sf, first failing code 2-4, read
-       without errors and keep at least 591 mV (design notes, "Calibration
-       against transistor dies").
+       codes 0-3 over the five corners (first failing code 2-5), and their
+       least margin is 511-736 mV against 150 mV (row bl_margin_model, CI
+       run of 4f1fc70). With each column's sense-register capture spread
+       drawn, the weakest read at sf misses its capture by 3.6 ps and one
+       die of 1000 reads two bits wrong (``signoff/pending``,
+       model_timing_margin_sf). Whole-core dies with mismatch (``make
+       dies`` on bf1381c) choose code 2 at ss and 0-1 at sf, first failing
+       code 2-4, read without errors and keep at least 591 mV (design
+       notes, "Calibration against transistor dies").
    * - 2
      - The column latch was transparent while SAE was high, and SAE fell only
        after precharge began, so a weak '0' bitline recovered through the open

@@ -1050,7 +1050,7 @@ class Sheet:
         if not records:
             self.say("No transistor dies are recorded in `doc/dies` (make dies).", "")
             return
-        rows, commits = [], set()
+        rows, commits, model_runs = [], set(), set()
         for path in records:
             try:
                 record = json.loads(path.read_text())
@@ -1067,6 +1067,7 @@ class Sheet:
             if not dies:
                 raise InputError(f"{path}: no dies")
             commits.add(commit)
+            model_runs.add(record.get("model_run", f"the draws bench of {commit}"))
             share = ", ".join(f"{code}: {100 * own[code]:.1f} / {100 * at_dies[code]:.1f} %" for code in sorted(own))
             rows.append([corner, str(len(dies)), " ".join(map(str, chosen)), " ".join(first),
                          f"{number(min(access))}-{number(max(access))}", number(margin), str(errors), share])
@@ -1075,7 +1076,7 @@ class Sheet:
             "reading the checkerboard and its inverse (macro bench, `make dies`, seeds 1 to n, outside CI; "
             f"transistors, on {' and '.join(sorted(commits))}). The last column gives the share of the model's "
             "1000 draws that choose each of the dies' codes, with each draw at its own ripple phase and with "
-            "every draw at the dies' phase.",
+            f"every draw at the dies' phase (model of {' and '.join(sorted(model_runs))}).",
             "",
             table(["corner", "dies", "chosen codes", "first failing codes", "access (ns)", "least margin (mV)",
                    "errors", "model's draws at the dies' codes (own / dies' phase)"], rows),

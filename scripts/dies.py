@@ -187,9 +187,11 @@ def main(argv=None):
     parser.add_argument("--commit", help="the commit that the dies ran on (default: HEAD now)")
     parser.add_argument("--record", help="an earlier run's dies.json: print its dies beside the model of --params, "
                                          "without running anything")
+    parser.add_argument("--model-run", help="with --record: write the model's shares into the record, naming the "
+                                            "run that made --params (for example 'draws bench of COMMIT')")
     args = parser.parse_args(argv)
     if args.record:
-        return judge_record(args.record, args.params)
+        return judge_record(args.record, args.params, args.model_run)
     if not (args.run and args.corner and args.dies is not None):
         parser.error("--run, --corner and --dies are required without --record")
     try:
@@ -212,8 +214,9 @@ def main(argv=None):
     return 0
 
 
-def judge_record(record, params):
-    """The recorded transistor dies beside the model's draws of the given parameters."""
+def judge_record(record, params, model_run=None):
+    """The recorded transistor dies beside the model's draws of the given parameters; with model_run,
+    the record keeps these shares in place of the ones of its own run."""
     try:
         if not params:
             raise DieError("--record needs --params")
@@ -222,7 +225,12 @@ def judge_record(record, params):
     except DieError as error:
         print(f"dies: {error}", file=sys.stderr)
         return 1
-    print(table(corner, rows, shares) + f"\ndies of commit {commit}; model of {params}")
+    print(table(corner, rows, shares) + f"\ndies of commit {commit}; model of {model_run or params}")
+    if model_run:
+        path = pathlib.Path(record)
+        data = json.loads(path.read_text())
+        data.update({"model_shares": shares, "model_run": model_run})
+        path.write_text(json.dumps(data, indent=1) + "\n")
     return 0
 
 

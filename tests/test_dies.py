@@ -146,3 +146,14 @@ def test_record_needs_params(tmp_path, capsys):
     rows = [dies.die_row(dies.figures(post_log(calibration(4), 2), "die"), "die")]
     assert dies.main(["--record", str(record_file(tmp_path, rows))]) == 1
     assert "--params" in capsys.readouterr().err
+
+
+def test_record_takes_the_new_shares_with_their_run(tmp_path, capsys):
+    rows = [dies.die_row(dies.figures(post_log(calibration(4), 2), "die"), "die")]
+    path = record_file(tmp_path, rows)
+    assert dies.main(["--record", str(path), "--params", str(params_file(tmp_path)),
+                      "--model-run", "draws bench of abc1234"]) == 0
+    data = json.loads(path.read_text())
+    assert data["model_run"] == "draws bench of abc1234" and data["commit"] == "abc1234"
+    assert sum(data["model_shares"]["own_phase"]["histogram"]) == dies.DRAWS
+    assert data["dies"] == json.loads(json.dumps(rows))

@@ -122,7 +122,7 @@ output vector.
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of
-commit 927433a (`.ci/run` on a clean clone, which runs `signoff run -j 6`
+commit 4f1fc70 (`.ci/run` on a clean clone, which runs `signoff run -j 6`
 on each configuration on a machine of 8 cores and 24 GB): transistor
 benches of the whole core with the drawn array and replica path extracted
 (capacitance only, the array's coupling capacitors lumped to ground) and
@@ -133,20 +133,17 @@ ripple on VDD. Rows hold at all five corners unless the corner column
 names fewer. The datasheet (`doc/datasheet.md`, written by `make
 datasheet` from that run) gives every row per corner.
 
-That CI run passed in 142 minutes (718 CPU minutes of user and system
+That CI run passed in 101 minutes (485 CPU minutes of user and system
 time): the three configurations ended SIGNOFF PASS, the spec step of
-`signoff/tulse.toml` passed all 20 items in 105 minutes and its faults
-step caught the three planted faults that CI runs in 27 minutes. That is
-22 minutes over the 120 minutes at which CI is cut, and nearly five times
-the 30 minute aim. The faults step and the last minutes of the spec step
-shared the machine with five whole-core runs of `make dies` started
-beside them, so the faults step's time is not that of a quiet machine (15
-minutes in the CI run of 1187266). The spec step took 97 minutes in the
-CI run of 1187266, which had the same circuits; the model and draws
-benches now make more block runs (the calibration row's column run and
-larger column decks). The transistor figures are the same as in that
-run. The fault entry aimed at bl_margin_model is a listed miss
-(`signoff/pending`) and runs only with `make release`, which was not run.
+`signoff/tulse.toml` passed all 20 items in 64 minutes and its faults
+step caught the three planted faults that CI runs in 31 minutes. That is
+19 minutes under the 120 minutes at which CI is cut, and over three times
+the 30 minute aim. The faults step reruns the draws bench at the five
+corners one after another on one slot (330-430 s each), and the capture
+runs that the model's block runs now include add about 70 CPU seconds to
+every draws and model run. The fault entry aimed at bl_margin_model is a
+listed miss (`signoff/pending`) and runs only with `make release`, which
+was not run. The CI-time history is in the design notes.
 
 The sim and cal benches run at `.options trtol=1`, because at ngspice's
 default truncation tolerance the sim bench lost bits in two of the cross
@@ -164,7 +161,7 @@ rerun at trtol=1.
 | read_access | 6 ns | 3.85 ns (ss) | 1.62-3.85 ns | whole core |
 | read_access_stretch | 4 ns | 3.85 ns (ss), met | 1.62-3.85 ns | whole core |
 | bl_margin | 150 mV | 602 mV (sf) | 602-800 mV | whole core |
-| read timing margin (printed, no row) | | 16 ps, 2.7 % of WL to SAE (sf) | 16-208 ps | model, 1000 dies with mismatch and ripple |
+| read timing margin (printed, no row) | | -3.6 ps, -0.6 % of WL to SAE (sf), missed | -3.6 to 150 ps | model, 1000 dies with mismatch and ripple |
 | pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.41 ns at ss | whole core |
 | bl_margin_ripple_window (own row) | 150 mV | 614 mV (sf) | 614-663 mV, ss and sf | whole core |
 | rsnm | 220 mV | 303 mV (sf) | 303-396 mV | cell schematic |
@@ -172,8 +169,8 @@ rerun at trtol=1.
 | wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
 | leakage (array) | 1 uA | 0.040 uA (ff, 85 C) | ff only; periphery 0.042 uA beside it | whole core |
 | active_power | 0.5 mW | 0.300 mW (tt) | tt only | whole core |
-| model_access | 10 % | 3.8 % (ss) | 1.7-3.8 % | model against the model bench's own transistor read |
-| bl_margin_model | 150 mV | 522 mV (sf) | 522-737 mV | model, 1000 dies with mismatch and ripple |
+| model_access | 10 % | 3.8 % (ss) | 1.6-3.8 % | model against the model bench's own transistor read |
+| bl_margin_model | 150 mV | 511 mV (sf) | 511-736 mV | model, 1000 dies with mismatch and ripple |
 | cal_clamp_model (own row) | 0 dies | 0 | 0 at all five | model, 1000 dies |
 | cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
 | cal_reset | 0 outputs | 0 unknown after reset | no corner | logic, Icarus |
@@ -361,8 +358,9 @@ that predate the drawn array. The design notes hold the full table.
 
 The model (`model/`, bench `model`) works the read's firing equation over
 1000 dies at each corner, with every cell's, detector's and sense
-inverter's mismatch and one ripple edge drawn across each read, on
-parameters from block runs that the bench makes at that corner. The block
+inverter's mismatch, each column's sense-register capture time and one
+ripple edge drawn across each read, on parameters from block runs that
+the bench makes at that corner. The block
 runs read the drawn array's wiring from its extraction, drive each
 wordline through the decoder's own last stage under the array's load, and
 give the bit cells the devices of the drawn array (without the
@@ -371,7 +369,7 @@ runs plus its own WL to SAE, against one 90 ns whole-core read at the
 code that most dies chose. The draws bench is the same script without
 that read (`benches/errormodel.py --no-read`), and the project's row
 cal_clamp_model is judged on it. The figures below come from the model
-except the transistor column (CI run of 927433a).
+except the transistor column (CI run of 4f1fc70).
 
 The bitline margin does not say how close a read is to failing, because
 a read fails on the sense register's capture time while its bitline may
@@ -386,26 +384,30 @@ detector, at the ripple's low level.
 
 | corner | chosen code (most dies) | bit-error rate | least margin (mV) | timing margin (ps, % of WL to SAE) | access, model / transistors (ns) | access over dies, least / median / greatest (ns) |
 |---|---|---|---|---|---|---|
-| tt | 2 | 0 | 664 | 101, 18.6 | 2.19 / 2.25 | 2.10 / 2.19 / 2.28 |
-| ss | 2 | 0 | 646 | 152, 16.6 | 3.83 / 3.97 | 3.66 / 3.82 / 3.98 |
-| ff | 1 | 0 | 737 | 88, 21.5 | 1.63 / 1.67 | 1.58 / 1.63 / 1.64 |
-| sf | 2 | 0 | 522 | 16, 2.7 | 3.05 / 3.11 | 2.95 / 3.08 / 3.27 |
-| fs | 1 | 0 | 667 | 208, 23.9 | 2.96 / 3.05 | 2.81 / 2.92 / 3.12 |
+| tt | 2 | 0 | 723 | 143, 23.1 | 2.19 / 2.25 | 2.17 / 2.19 / 2.29 |
+| ss | 2 | 0 | 671 | 150, 16.4 | 3.83 / 3.97 | 3.66 / 3.83 / 3.97 |
+| ff | 1 | 0 | 736 | 82, 20.1 | 1.63 / 1.67 | 1.57 / 1.63 / 1.64 |
+| sf | 1 | 7.8e-6 | 511 | -3.6, -0.6 | 3.15 / 3.20 | 2.95 / 3.14 / 3.28 |
+| fs | 1 | 0 | 595 | 112, 14.6 | 2.96 / 3.05 | 2.71 / 2.94 / 3.15 |
 
-The model was mended against transistor dies (next section). Its block
-runs now read the calibration row as the core does, and its normal rows
-read later against SAE than before, so the timing margin fell at every
-corner (at sf from 99 ps in the CI run of 1187266 to 16 ps). At sf the
-weakest read of the 1000 dies captures its 0 with 16 ps to spare, 2.7 %
-of its WL to SAE, while its bitline margin is 522 mV, so the timing
-margin, not the bitline margin, is the figure to watch.
+The model was mended against transistor dies (next section) in three
+recorded steps. Its block runs read the calibration row as the core
+does, and a capture run of 40 sense paths with their own mismatch gives
+the spread of the sense registers' capture time (sigma 6-16 ps over the
+corners), which the model draws for each column. At sf the weakest read
+of the 1000 dies now misses its capture by 3.6 ps, and one die reads two
+bits wrong, while its bitline margin is 511 mV. So the timing margin, not
+the bitline margin, is the figure to watch. No transistor run has shown
+an error: the nominal die and the six sf dies below read without one.
+The miss stands in `signoff/pending` (model_timing_margin_sf) until the
+code step and the sense register's capture are reworked.
 
 With the planted fault that builds the calibration row of normal cells
 (in the schematic and in the drawn array alike), dies end their
 calibration with CLAMP, which the project's row cal_clamp_model catches
-(clamp_dies of 10 at tt, 996 at ss and 315 at fs, and 0 at ff and sf, in the CI run of 927433a, draws bench). The specification's margin row does not catch it, because
+(clamp_dies of 4 at tt, 966 at ss and 115 at fs, and 0 at ff and sf, in the CI run of 4f1fc70, draws bench). The specification's margin row does not catch it, because
 the failing reads fail on the sense register's capture time while their
-bitline is still 151-375 mV below the trip at SAE. The timing margin does go negative under the fault (-29 to -180 ps in the same runs). That fault entry stays in
+bitline is still 174-380 mV below the trip at SAE. The timing margin does go negative under the fault (-31 to -205 ps in the same runs). That fault entry stays in
 `signoff/pending` as a listed miss, and runs only with `--release`.
 `make model` runs the bench and then the model again with other ripple or
 draw counts, and the datasheet plots its bit-error rate against ripple.
@@ -419,13 +421,15 @@ beside the share of the model's draws that chose the same codes. Every die
 shares the bench's ripple, so the share is given with each draw at its own
 ripple phase and with all draws at the dies' phase. The runs below were
 made on bf1381c, six whole-core runs at a time on 8 cores (transistors,
-except the last column).
+except the last column, which is the model of the draws bench in the CI
+run of 4f1fc70, judged against the recorded dies by `scripts/dies.py
+--record`).
 
 | corner | dies | chosen codes | first failing codes | access (ns) | least margin (mV) | errors | model's draws at the dies' codes, own / dies' phase |
 |---|---|---|---|---|---|---|---|
-| ss | 6 | 2 2 2 2 2 2 | 4 4 4 4 4 4 | 3.990-4.082 | 640.7 | 0 | code 2: 95.9 / 98.9 % |
-| sf | 6 | 0 1 1 1 1 1 | 2 3 3 3 3 3 | 3.272-3.373 | 591.4 | 0 | code 0: 0.5 / 0.0 %, code 1: 48.6 / 68.8 % |
-| tt | 4 | 2 2 2 2 | 4 4 4 4 | 2.253-2.309 | 688.9 | 0 | code 2: 92.9 / 91.7 % |
+| ss | 6 | 2 2 2 2 2 2 | 4 4 4 4 4 4 | 3.990-4.082 | 640.7 | 0 | code 2: 97.9 / 99.6 % |
+| sf | 6 | 0 1 1 1 1 1 | 2 3 3 3 3 3 | 3.272-3.373 | 591.4 | 0 | code 0: 0.3 / 0.0 %, code 1: 68.6 / 83.5 % |
+| tt | 4 | 2 2 2 2 | 4 4 4 4 | 2.253-2.309 | 688.9 | 0 | code 2: 85.6 / 84.3 % |
 
 The ss dies ran on 064156e (the circuits of 1187266), the third of them
 again alone after the kernel's OOM killer had ended it. The tt dies ran
@@ -436,17 +440,16 @@ and so the dies read later than the nominal die. At ss every die read at
 code 2 in 3.99-4.08 ns, so five of the six miss the 4 ns of the read-access
 stretch row, which the nominal die meets with 3.85 ns. Every die read its
 checkerboard and inverse without an error and with at least 591 mV of
-bitline margin. The model gives the dies' codes most of its draws at ss,
-but at sf it gives code 0, which one die chose, 5 draws of 1000: the
-model takes one capture time for all 16 sense registers, and the dies
-show the worst of them needing 20-30 ps more (`signoff/pending`,
-model_capture_mismatch; design notes, "Calibration against transistor
-dies").
+bitline margin. The model gives the dies' main code most of its draws
+at every corner, but at sf it gives code 0, which one die chose, 3 draws
+of 1000 at their own phase and none at the dies' phase. Its dies still
+spread less than the transistors' there, after three recorded attempts
+(`signoff/pending`, model_code_spread; design notes, "Calibration against
+transistor dies").
 
 `signoff/pending` lists what is still open: the planted calibration-row
-fault on the margin row, and the sense registers' capture-time mismatch
-that the model does not draw. The CI time of 142 minutes is written down
-above and in the design notes.
+fault on the margin row, the model's narrower spread of codes at sf, and
+the model's timing margin at sf.
 
 ## Use
 

@@ -919,6 +919,24 @@ draws bench ended 10 (tt), 996 (ss), 315 (fs) and 0 (ff, sf) dies of 1000
 in CLAMP, so cal_clamp_model caught it, and the model's least margin was
 151-375 mV.
 
+### CI run of 4f1fc70: passed in 101 minutes
+
+`.ci/run` on a clean clone of 4f1fc70 (each column's capture spread in
+the model, same circuits), empty HOME, under /usr/bin/time: exit 0 in
+6076 s, 28729 s user and 347 s system time (485 CPU minutes). The three
+configurations ended SIGNOFF PASS. The spec step of `signoff/tulse.toml`
+passed 20 of 20 in 3860 s and the faults step caught 3 of 3 in 1838 s.
+Beside it ran only the unit tests and the model's judgement of the
+recorded dies, a few CPU seconds each. Every transistor figure equals
+that of the CI run of 927433a. The clean-clone run of 8c63cc4 had taken
+82.5 minutes and 417 CPU minutes. The faults step gives its one slot to
+the calibration-row fault, which reruns the draws bench at the five
+corners one after another, 330-430 s each, and the two
+capture decks add about 70 CPU seconds to each of them. Under that fault
+the draws bench ended 4 (tt), 966 (ss), 115 (fs) and 0 (ff, sf) dies of
+1000 in CLAMP, so cal_clamp_model caught it, and the model's least margin
+was 174-380 mV.
+
 ## Calibration logic in ngspice
 
 - **One input vector could not carry the logic's 41 input bits.** ngspice's
@@ -1502,7 +1520,7 @@ The dies at sf show why. On die 2 a column failed at code 3 with a lead of
 266 ps while another passed with 257 ps, and on die 1 one column failed at
 code 2 with 275 ps, against the model's 254 ps. The worst of a die's 16
 sense registers needs some 20-30 ps more than the nominal one, and the
-model does not draw that (`signoff/pending`, model_capture_mismatch).
+model did not draw that (the third attempt below).
 
 The read-access stretch row (4 ns) is met by the nominal die at ss
 (3.85 ns, code 3). The dies at ss read at code 2, one code later, in
@@ -1516,3 +1534,93 @@ whole-core dies, and six 3.3 GB runs leave no room on 24 GB. Nothing else
 may run beside a full set of whole-core runs. That die was started again
 from the deck that signoff had written (`run.sp`, the same seed), with the
 bench's post-processing (2340 s, 65 CPU minutes): code 2, 4.039 ns, 650.8 mV, no errors.
+
+#### Third attempt: each column's capture time
+
+**What failed.** After the second attempt the model still gave code 0 at
+sf only 5 of its 1000 draws, while one of the six sf dies chose it. The
+model gave all 16 sense registers of a die one capture time, and the dies'
+calibration reads showed the worst register of a die needing some 20-30 ps
+more than the nominal one.
+
+**The run.** The model bench now makes a capture run at the nominal
+supply (`benches/model/capture.sp`). It holds 40 samples of the sense
+path, each a sense inverter and a tulse_sreg with its own mismatch draws,
+on one ideal bitline that falls at the column run's slope between 90 and
+40 % of the supply. Each sample's SAE comes through its own kit buf_4
+under 40 fF, and its time is bisected on its own in nine steps of a
+0.6 ns span, which ends 1.2 ps apart. The lead is taken from SO's
+half-supply crossing to SAE's, so the sense inverter's trip offset, which
+the model already draws, is left out of it. One deck runs with the
+registers holding the 0 (a calibration read, on the calibration cell's
+slope) and one holding a 1 (a normal read, on row 0's slope). alterparam
+and reset reload the deck with the header's seed, so every bisection step
+sees the same draws. We checked that on a scratch deck of three sense
+inverters, whose switching times came out the same to the last digit over
+three reloads.
+
+The leads of one register in the two states follow each other closely,
+so the model draws one normal offset a column and scales it by each
+state's sigma. It adds the offset to the column's capture time in the
+calibration reads and in the normal reads alike. Capture runs of the
+draws bench in the CI run of 4f1fc70 (schematic sense path; `signoff sim
+signoff/tulse.toml draws --corner C` on the same tree gave the same
+figures to the last digit):
+
+| corner | sigma, holding 0 / holding 1 (ps) | correlation | mean lead, holding 1 less holding 0 (ps) |
+|---|---|---|---|
+| tt | 8.3 / 8.9 | 0.991 | 17.2 |
+| ss | 14.7 / 15.7 | 0.973 | 23.1 |
+| ff | 5.8 / 6.2 | 0.989 | 14.8 |
+| sf | 13.2 / 13.6 | 0.991 | 15.6 |
+| fs | 11.4 / 13.4 | 0.980 | 24.2 |
+
+Over 16 columns the slowest register of a die needs about 1.8 sigma more
+than the mean, 24 ps at sf, which agrees with what the dies' reads
+showed. The two decks take about 60 s each with KLU (73 s without), run
+side by side in the bench's two block slots, and add about 70 CPU seconds
+and 40 s of wall time to the draws bench at sf (295 to 366 CPU seconds,
+run alone).
+
+**The model's draws** (draws bench in the CI run of 4f1fc70 at each
+corner, 1000 draws, seed 1, 100 mV ripple). The dies draw one more array now, so the
+ripple phases and edges of the draws differ from the earlier runs as
+well.
+
+| corner | chosen codes (dies) | timing margin (ps, %) | BER | least margin (mV) | access over dies (ns) |
+|---|---|---|---|---|---|
+| tt | 1 (144), 2 (856) | 143, 23.1 | 0 | 723 | 2.17 / 2.19 / 2.29 |
+| ss | 1 (4), 2 (979), 3 (17) | 150, 16.4 | 0 | 671 | 3.66 / 3.83 / 3.97 |
+| ff | 1 (924), 2 (76) | 82, 20.1 | 0 | 736 | 1.57 / 1.63 / 1.64 |
+| sf | 0 (3), 1 (686), 2 (308), 3 (3) | -3.6, -0.6 | 7.8e-6 | 511 | 2.95 / 3.14 / 3.28 |
+| fs | 0 (1), 1 (586), 2 (412), 3 (1) | 112, 14.6 | 0 | 595 | 2.71 / 2.94 / 3.15 |
+
+Against the recorded dies (`scripts/dies.py --record doc/dies/C.json
+--params` on the params.json of these runs, which now keeps these shares
+in the record), the model's share of the dies' codes, at each draw's own
+ripple phase and at the dies' phase:
+
+| corner | dies' codes | second attempt | third attempt |
+|---|---|---|---|
+| ss | 2 (six dies) | 95.9 / 98.9 % | 97.9 / 99.6 % |
+| sf | 1 (five dies) | 48.6 / 68.8 % | 68.6 / 83.5 % |
+| sf | 0 (one die) | 0.5 / 0.0 % | 0.3 / 0.0 % |
+| tt | 2 (four dies) | 92.9 / 91.7 % | 85.6 / 84.3 % |
+
+So the dies' main code now gets most of the draws at every corner, but
+code 0 at sf stays rare. The model's dies still spread less than the
+transistors' there. This is the third recorded attempt, and the rest
+stands in `signoff/pending` as model_code_spread. The nominal first
+failing code at fs is not moved by this change (no offset is drawn for a
+die without mismatch), so it stays one below the macro bench's.
+
+**What it shows.** With the registers' spread drawn, the weakest read
+of the 1000 dies at sf misses its capture by 3.6 ps, and one die reads
+two bits wrong. The nominal die and the six sf dies of `make dies` read
+without an error, so nothing of the specification fails, but the model
+says the read at sf has no timing margin left for the slowest register
+of a die. Calibration backs off two codes, about 36 ps at sf, and a
+normal read's register, which holds a 1, needs about 15 ps more than the
+calibration read's, which holds the 0. This stands in `signoff/pending`
+as model_timing_margin_sf. The code step and a register that captures
+from one state are the work that takes it up.
