@@ -1559,6 +1559,18 @@ sees the same draws. We checked that on a scratch deck of three sense
 inverters, whose switching times came out the same to the last digit over
 three reloads.
 
+Two faults of the first capture decks (scratch runs at sf) shaped the
+bench. The search span was first set on the SAE input, and the kit
+buffer's own delay of nearly 0.3 ns used up the 0.3 ns below SO, so for
+some samples the search never saw a failure and ended at its lower bound.
+The span now starts from each sample's buffer delay, measured in the
+first run, and a search that saw no failure or no capture inside its span
+stops the bench. A last run at each sample's passing time, to measure the
+lead again, failed some samples that had passed in the search, because
+1.2 ps from the boundary the register resolves slowly and the run's own
+time steps decide it. The lead is now the search's passing time plus the
+buffer delay, less SO's switch in the first run.
+
 The leads of one register in the two states follow each other closely,
 so the model draws one normal offset a column and scales it by each
 state's sigma. It adds the offset to the column's capture time in the
