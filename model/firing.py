@@ -336,7 +336,7 @@ class Dies:
     """Each die's own devices: current factors of its user, calibration and replica cells, trip
     offsets (V) of its detector and its 16 columns, and each column's sense path's capture offset
     in sigmas. One offset serves both kinds of read, because a register that captures late holding
-    a 0 also does holding a 1 (correlation 0.99 over the capture run's samples)."""
+    a 0 also does holding a 1 (correlation 0.97-0.99 over the capture run's samples)."""
 
     def __init__(self, user, calibration, replica, detector, trips, capture=None):
         self.user = np.asarray(user, dtype=float)

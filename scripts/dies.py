@@ -5,8 +5,9 @@ Reads each die's post.log (the macro bench's readcheck and calcheck --reads figu
 RUN/spec/macro/CORNER_sample_K and prints one row a die: first failing code, chosen code,
 access, bitline margin and errors. With --params (the model bench's params.json at the same
 corner) the model's 1000 draws give the share of their chosen codes at each code that the dies
-chose, once with each draw at its own ripple phase and once at the dies' phase. Exits non-zero
-when a die's run or a figure is missing.
+chose, once with each draw at its own ripple phase and once at the dies' phase. With --record it
+judges an earlier run's dies.json against other model parameters instead, running nothing. Exits
+non-zero when a die's run or a figure is missing.
 """
 
 import argparse
@@ -150,7 +151,7 @@ def table(corner, rows, shares=None):
 
 
 def read_record(path):
-    """The dies of an earlier run's dies.json (doc/dies), with the commit they ran on."""
+    """An earlier run's dies.json (doc/dies): the whole record, its corner, commit and dies."""
     try:
         record = json.loads(pathlib.Path(path).read_text())
         rows, corner, commit = record["dies"], record["corner"], record["commit"]
@@ -164,7 +165,7 @@ def read_record(path):
         missing = [name for name in ("chosen", "first_fail", "first_read_ns") if not isinstance(row, dict) or name not in row]
         if missing:
             raise DieError(f"die {number} of the record {path} has no {', '.join(missing)}")
-    return corner, commit, rows
+    return record, corner, commit, rows
 
 
 def tree_commit(root=ROOT):
@@ -220,17 +221,15 @@ def judge_record(record, params, model_run=None):
     try:
         if not params:
             raise DieError("--record needs --params")
-        corner, commit, rows = read_record(record)
+        data, corner, commit, rows = read_record(record)
         shares = model_shares(params, rows)
     except DieError as error:
         print(f"dies: {error}", file=sys.stderr)
         return 1
     print(table(corner, rows, shares) + f"\ndies of commit {commit}; model of {model_run or params}")
     if model_run:
-        path = pathlib.Path(record)
-        data = json.loads(path.read_text())
         data.update({"model_shares": shares, "model_run": model_run})
-        path.write_text(json.dumps(data, indent=1) + "\n")
+        pathlib.Path(record).write_text(json.dumps(data, indent=1) + "\n")
     return 0
 
 
