@@ -39,9 +39,11 @@ First review
        codes 0-3 over the five corners (first failing code 2-5), and their
        least margin is 511-736 mV against 150 mV (row bl_margin_model, CI
        run of 4f1fc70). With each column's sense-register capture spread
-       drawn, the weakest read at sf misses its capture by 3.6 ps and one
-       die of 1000 reads two bits wrong (``signoff/pending``,
-       model_timing_margin_sf). Whole-core dies with mismatch (``make
+       drawn, the weakest read at sf missed its capture by 3.6 ps and one
+       die of 1000 read two bits wrong (CI run of 4f1fc70). With the
+       register that captures from one state the sf margin is 6.0 % of WL
+       to SAE and no die reads a bit wrong (row timing_margin_model at
+       10 %, pending at sf; draws bench, scratch runs on 9575bb3). Whole-core dies with mismatch (``make
        dies`` on bf1381c) choose code 2 at ss and 0-1 at sf, first failing
        code 2-4, read without errors and keep at least 591 mV (design
        notes, "Calibration against transistor dies").
@@ -394,3 +396,89 @@ these parts is built yet, so no bench covers the findings.
      - q's input delay is the bank access per corner and q to Q is bounded
        by 6 ns less that access.
      - not yet built (four banks)
+
+Fifth round: capture from one state, and the code range under mismatch
+----------------------------------------------------------------------
+
+A fifth review read the plan's section on capture from one state and the
+code range against the register, the column, tulse_cal and the model's
+runs, by reading and arithmetic. The register change and its bench are
+built; the replica's groups, ``make cross`` with CLAMP counted and the sf
+dies after the change are not yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - 25
+     - A master preset fights the sense inverter in every column through
+       standby, and a slave preset moves Q within 1 ns of SAE, so code 0
+       fails and every die ends with FAULT.
+     - serious
+     - No preset. The slave opens only after the master has closed, on
+       its own clock pair derived after CK.
+     - Built (tulse_sreg). The capture bench runs past SAE's fall, the
+       bitline's precharge and a standby window with Q unchanged and
+       prints the supply current there. The held difference fell from
+       24-54 ps to 3.1-16.4 ps over the five corners (row
+       capture_held_difference, at most 5 ps, pending with that figure,
+       schematic, scratch runs on 9575bb3).
+   * - 26
+     - Reading 1s before each calibration read of 0 costs three cycles a
+       code and overruns the stimulus' first user edge.
+     - serious
+     - Not used.
+     - Calibration is unchanged (tulse_cal and the cocotb bench as before).
+   * - 27
+     - Dies at the default truncation tolerance, a 4.69 ps sense grid and
+       capture judged by Q 2.5 ns after SAE could not see a register
+       spread of 20-30 ps.
+     - serious
+     - Dies at trtol=1, a search to 1.5 ps or finer, and capture judged by
+       Q within 1.1 times the nominal SAE to Q (1 held) or never above a
+       tenth of the supply (0 held).
+     - The capture bench searches to 0.78 ps with those criteria. The sf
+       die at both tolerances is not yet run (``make dies`` after the
+       change).
+   * - 28
+     - The replica's load shifts every corner by the same number of codes,
+       the code range was judged only at the five corners, and ``make
+       cross`` counted CLAMP as a pass.
+     - serious
+     - The step set by the replica's groups, the range judged at the cross
+       ends, and ``make cross`` failing on CLAMP and FAULT.
+     - Not yet built. With the new register the model's first failing code
+       is 4-5 at the five corners with no CLAMP, and the step at every
+       code is already 5.7-7.4 % of WL to SAE (design notes, "Capture from
+       one state").
+   * - 29
+     - A 10 % timing margin at sf had no lever, with the two-code back-off
+       taken as 35 ps.
+     - serious
+     - The code step, and a row on the model's timing margin set once the
+       register and the groups are in.
+     - Row timing_margin_model at 10 %. The model's back-off is 21-28 % of
+       WL to SAE, not 35 ps, and the sf margin is 6.0 % with the new
+       register (pending), 11.9-22.4 % elsewhere (draws bench, scratch runs
+       on 9575bb3).
+   * - 30
+     - Six dies cannot check a 1-in-1000 tail.
+     - minor
+     - The capture spread from one 40-register mismatch deck beside the
+       dies' 96 per-column leads; the tail judged at k <= 2.
+     - The model's capture deck (40 sense paths with their own mismatch)
+       gives 5-13 ps of spread with the new register. One sf die of 1000
+       fails first at code 2. The dies' leads are not yet rerun.
+   * - 31
+     - The cost of the change was judged on SAE to Q alone and missed the
+       code shift.
+     - minor
+     - Access at the new chosen code per corner against the 6 ns row, the
+       4 ns stretch printed, and energy a cycle.
+     - Model access 1.68-3.89 ns at the five corners, the slowest ss die
+       4.18 ns. SAE to Q grew by about 30 %. Energy not yet rerun.
