@@ -199,13 +199,19 @@ cross: netlists venv layout lumped $(COSIM)
 	$(PYTHON) scripts/cross.py -j $(SIGNOFF_JOBS)
 
 # whole-core dies with mismatch in every transistor through the macro bench, outside CI, beside the
-# model's draws at the same corner, for example make dies CORNER=ss N=6 (scripts/dies.py)
-N ?= 6
+# model's draws at the same corner, for example make dies CORNER=sf N=5 (scripts/dies.py). The dies
+# run at trtol=1, and die 1 runs again at the default tolerance in the same wave.
+N ?= 5
 DIES_RUN = build/dies/$(CORNER)
+DIES_JOBS = $(shell n=$$(( $(SIGNOFF_JOBS) - 1 )); [ $$n -lt 1 ] && n=1; echo $$n)
 dies: check-corner check-dies netlists venv layout lumped $(COSIM)
 	signoff sim $(CONFIG) draws --corner $(CORNER) -j 1 --out $(DIES_RUN)/model
-	@status=0; signoff sim dies/dies.toml macro --corner $(CORNER) --samples $(N) -j $(SIGNOFF_JOBS) --out $(DIES_RUN)/dies || status=$$?; \
+	@status=0; \
+	  signoff sim dies/dies.toml macro --corner $(CORNER) --samples $(N) -j $(DIES_JOBS) --out $(DIES_RUN)/dies & dies=$$!; \
+	  signoff sim dies/dies_default_tolerance.toml macro --corner $(CORNER) --samples 1 -j 1 --out $(DIES_RUN)/default & default=$$!; \
+	  wait $$dies || status=$$?; wait $$default || status=$$?; \
 	  $(PYTHON) scripts/dies.py --run $(DIES_RUN)/dies --corner $(CORNER) --dies $(N) \
+	    --default-tolerance $(DIES_RUN)/default \
 	    --params $(DIES_RUN)/model/spec/draws/$(CORNER)/params.json || exit $$?; \
 	  exit $$status
 

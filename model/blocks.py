@@ -27,6 +27,8 @@ BITLINE_NET = "BL0"
 WORDLINE_NET = "WL0"
 CODES = 8
 BLOCK_JOBS = 2
+IDLE_BLOCK_JOBS = 6
+BLOCK_RUN_BYTES = 1.2e9
 REPLICA_N0 = 6
 REPLICA_GROUPS = [1, 2, 4]
 SAMPLES = 40
@@ -520,11 +522,57 @@ def capture_spread(outputs, samples):
     return figures
 
 
+def _processes(proc=pathlib.Path("/proc")):
+    """(pid, parent pid, command line) of every process that can be read."""
+    found = []
+    for entry in proc.iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace").strip()
+            parent = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
+        except (OSError, IndexError, ValueError):
+            continue
+        found.append((int(entry.name), parent, command))
+    return found
+
+
+def _available_bytes(meminfo=pathlib.Path("/proc/meminfo")):
+    for line in meminfo.read_text().splitlines():
+        if line.startswith("MemAvailable:"):
+            return int(line.split()[1]) * 1024
+    raise BlockError(f"no MemAvailable line in {meminfo}")
+
+
+def block_jobs(processes=None, cores=None, available=None, me=None):
+    """ngspice runs at a time for the block runs. Beside any other simulation (a whole-core run
+    grows to 3.8 GB after it starts, so free memory at this moment says little) or another model
+    run, two; on an otherwise idle machine, as many as the cores and memory take, up to six."""
+    me = os.getpid() if me is None else me
+    processes = _processes() if processes is None else processes
+
+    # this run, the shell and signoff above it, and the decks below it are not others
+    parents = {pid: parent for pid, parent, _ in processes}
+    own = {me}
+    step = parents.get(me)
+    while step and step not in own:
+        own.add(step)
+        step = parents.get(step)
+    busy = [command for pid, parent, command in processes
+            if pid not in own and parent != me
+            and (command.split(" ", 1)[0].endswith("ngspice") or "errormodel.py" in command)]
+    if busy:
+        return BLOCK_JOBS
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    available = _available_bytes() if available is None else available
+    return max(1, min(IDLE_BLOCK_JOBS, cores, int(available // BLOCK_RUN_BYTES)))
+
+
 def parameters(corner, name, process, temp):
     """Every block run at the corner, reduced to the model's parameters (SI units)."""
-    # Two ngspice runs at a time, fed by the blocks that wait on them: a third run would not fit
-    # beside five whole-core runs in 24 GB.
-    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as decks, ThreadPoolExecutor(max_workers=6) as waiting:
+    jobs = block_jobs()
+    print(f"block runs: {jobs} at a time")
+    with ThreadPoolExecutor(max_workers=jobs) as decks, ThreadPoolExecutor(max_workers=6) as waiting:
         corner.pool = decks
         cell_runs = waiting.submit(corner.cells)
         column_runs = waiting.submit(corner.column)

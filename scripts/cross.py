@@ -4,7 +4,8 @@
 For each process corner the start-up calibration runs at 1.98 V and 85 C and at
 1.62 V and -20 C (the cal bench). The code that each one chooses is then given to
 the fixed-code sim bench at the opposite end, and the reads are held to zero
-errors and 150 mV of bitline margin. Results go to stdout and to a Markdown table.
+errors and 150 mV of bitline margin. A calibration that ends with FAULT or CLAMP
+fails its case too. Results go to stdout and to a Markdown table.
 """
 
 import argparse
@@ -71,10 +72,16 @@ def run_case(config, process, end, folder):
         case.update(code=calibration["cal_code"], fault=calibration["cal_fault"], clamp=calibration["cal_clamp"])
         reads = read_back(config, process, OTHER[end], calibration["cal_code"], folder)
         case.update(errors=int(reads["errors"]), margin=reads["bl_margin_mv"])
-        case["pass"] = case["errors"] == 0 and case["margin"] >= MARGIN_MV
+        case["pass"] = passes(case)
     except (CheckError, OSError, KeyError, ValueError) as error:
         case.update(error=str(error), **{"pass": False})
     return case
+
+
+def passes(case):
+    """A pinned or failed calibration leaves the code range, so it fails the case even when the
+    reads at its code hold."""
+    return not case["fault"] and not case["clamp"] and case["errors"] == 0 and case["margin"] >= MARGIN_MV
 
 
 def describe(end):

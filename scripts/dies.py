@@ -5,9 +5,10 @@ Reads each die's post.log (the macro bench's readcheck and calcheck --reads figu
 RUN/spec/macro/CORNER_sample_K and prints one row a die: first failing code, chosen code,
 access, bitline margin and errors. With --params (the model bench's params.json at the same
 corner) the model's 1000 draws give the share of their chosen codes at each code that the dies
-chose, once with each draw at its own ripple phase and once at the dies' phase. With --record it
-judges an earlier run's dies.json against other model parameters instead, running nothing. Exits
-non-zero when a die's run or a figure is missing.
+chose, once with each draw at its own ripple phase and once at the dies' phase. With
+--default-tolerance, die 1 of a second run at ngspice's default truncation tolerance is set beside
+its own row. With --record it judges an earlier run's dies.json against other model parameters
+instead, running nothing. Exits non-zero when a die's run or a figure is missing.
 """
 
 import argparse
@@ -150,6 +151,23 @@ def table(corner, rows, shares=None):
     return "\n".join(lines)
 
 
+def tolerance_lines(rows, default):
+    """Die 1 at trtol=1 and again at the default tolerance, and what moved."""
+    same = rows[0]
+    lines = ["die 1 at the default truncation tolerance against trtol=1:",
+             "| tolerance | first failing code | chosen code | failing columns | access (ns) | bitline margin (mV) | errors |",
+             "|---|---|---|---|---|---|---|"]
+    for name, row in (("trtol=1", same), ("default", default)):
+        first = "none" if row["first_fail"] is None else row["first_fail"]
+        columns = "-" if row["failing_columns"] is None else row["failing_columns"]
+        lines.append(f"| {name} | {first} | {row['chosen']} | {columns} | {row['access_ns']:.3f} | "
+                     f"{row['margin_mv']:.1f} | {row['errors']} |")
+    moved = [name for name in ("first_fail", "chosen", "failing_columns", "errors") if same[name] != default[name]]
+    lines.append("moved: " + (", ".join(moved) if moved else "no code, column count or error") +
+                 f"; access by {1e3 * (default['access_ns'] - same['access_ns']):+.1f} ps")
+    return lines
+
+
 def read_record(path):
     """An earlier run's dies.json (doc/dies): the whole record, its corner, commit and dies."""
     try:
@@ -185,6 +203,7 @@ def main(argv=None):
     parser.add_argument("--corner")
     parser.add_argument("--dies", type=int)
     parser.add_argument("--params", help="the model bench's params.json at the same corner")
+    parser.add_argument("--default-tolerance", help="a run of die 1 alone at the default truncation tolerance")
     parser.add_argument("--commit", help="the commit that the dies ran on (default: HEAD now)")
     parser.add_argument("--record", help="an earlier run's dies.json: print its dies beside the model of --params, "
                                          "without running anything")
@@ -199,17 +218,22 @@ def main(argv=None):
         if args.dies < 1:
             raise DieError("the die count must be at least 1")
         rows = read_run(args.run, args.corner, args.dies)
+        default = read_run(args.default_tolerance, args.corner, 1)[0] if args.default_tolerance else None
         shares = model_shares(args.params, rows) if args.params else None
         commit = args.commit or tree_commit()
     except DieError as error:
         print(f"dies: {error}", file=sys.stderr)
         return 1
-    text = table(args.corner, rows, shares) + f"\ncommit {commit}"
+    text = table(args.corner, rows, shares)
+    if default is not None:
+        text += "\n" + "\n".join(tolerance_lines(rows, default))
+    text += f"\ncommit {commit}"
     print(text)
     out = pathlib.Path(args.run)
     (out / "dies.md").write_text(text + "\n")
     (out / "dies.json").write_text(json.dumps({"generator": "scripts/dies.py (make dies)", "corner": args.corner,
                                                "commit": commit, "dies": rows,
+                                               "default_tolerance_die_1": default,
                                                "model_shares": shares},
                                               indent=1) + "\n")
     return 0

@@ -157,3 +157,31 @@ def test_record_takes_the_new_shares_with_their_run(tmp_path, capsys):
     assert data["model_run"] == "draws bench of abc1234" and data["commit"] == "abc1234"
     assert sum(data["model_shares"]["own_phase"]["histogram"]) == dies.DRAWS
     assert data["dies"] == json.loads(json.dumps(rows))
+
+
+# die 1 again at the default truncation tolerance
+
+def test_default_tolerance_die_beside_its_trtol_run(tmp_path, capsys):
+    run = make_run(tmp_path / "dies", "sf", [post_log(calibration(4, 0b101), 2, access=3.25),
+                                              post_log(calibration(3), 1)])
+    default = make_run(tmp_path / "default", "sf", [post_log(calibration(5, 0b1), 3, access=3.1)])
+    assert dies.main(["--run", str(run), "--corner", "sf", "--dies", "2", "--default-tolerance", str(default),
+                      "--commit", "abc1234"]) == 0
+    out = capsys.readouterr().out
+    assert "| trtol=1 | 4 | 2 | 2 | 3.250 |" in out
+    assert "| default | 5 | 3 | 1 | 3.100 |" in out
+    assert "moved: first_fail, chosen, failing_columns; access by -150.0 ps" in out
+    record = json.loads((run / "dies.json").read_text())
+    assert record["default_tolerance_die_1"]["first_fail"] == 5
+
+
+def test_default_tolerance_unchanged_die():
+    row = dies.die_row(dies.figures(post_log(calibration(4), 2), "x"), "x")
+    assert dies.tolerance_lines([row], dict(row))[-1] == "moved: no code, column count or error; access by +0.0 ps"
+
+
+def test_default_tolerance_run_missing_fails(tmp_path, capsys):
+    run = make_run(tmp_path / "dies", "sf", [post_log(calibration(4), 2)])
+    assert dies.main(["--run", str(run), "--corner", "sf", "--dies", "1", "--default-tolerance",
+                      str(tmp_path / "none"), "--commit", "abc1234"]) == 1
+    assert "die 1" in capsys.readouterr().err

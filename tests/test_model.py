@@ -684,3 +684,35 @@ def test_bitline_capacitance_from_two_crossings():
         blocks.bitline_capacitance(0.2e-9, 0.1e-9, upper, lower)
     with pytest.raises(blocks.BlockError):
         blocks.bitline_capacitance(0.1e-9, 0.2e-9, lower, upper)
+
+
+# block runs at a time
+
+def test_block_jobs_idle_machine_takes_cores_and_memory():
+    processes = [(100, 1, "bash -c .venv/bin/python benches/errormodel.py --no-read"),
+                 (101, 100, ".venv/bin/python benches/errormodel.py --no-read"),
+                 (102, 101, "ngspice -b cells_s0.sp")]
+    assert blocks.block_jobs(processes, cores=8, available=20e9, me=101) == 6
+    assert blocks.block_jobs(processes, cores=3, available=20e9, me=101) == 3
+    assert blocks.block_jobs(processes, cores=8, available=2.5e9, me=101) == 2
+    assert blocks.block_jobs(processes, cores=8, available=0.5e9, me=101) == 1
+
+
+@pytest.mark.parametrize("other", ["ngspice -b run.sp", "/usr/bin/ngspice -b macro.sp",
+                                   ".venv/bin/python benches/errormodel.py"])
+def test_block_jobs_beside_another_simulation(other):
+    processes = [(101, 1, ".venv/bin/python benches/errormodel.py --no-read"), (200, 1, other)]
+    assert blocks.block_jobs(processes, cores=8, available=20e9, me=101) == blocks.BLOCK_JOBS
+
+
+def test_block_jobs_reads_this_machine():
+    assert 1 <= blocks.block_jobs() <= blocks.IDLE_BLOCK_JOBS
+
+
+def test_available_memory_needs_its_line(tmp_path):
+    meminfo = tmp_path / "meminfo"
+    meminfo.write_text("MemTotal: 100 kB\n")
+    with pytest.raises(blocks.BlockError):
+        blocks._available_bytes(meminfo)
+    meminfo.write_text("MemTotal: 100 kB\nMemAvailable: 2048 kB\n")
+    assert blocks._available_bytes(meminfo) == 2048 * 1024
