@@ -12,64 +12,51 @@ import subprocess
 import sys
 import tomllib
 
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import snm  # noqa: E402
 
-CONFIG = "signoff/tulse.toml"
-REPLICA_CONFIG = "signoff/replica.toml"
-ARRAY_CONFIG = "signoff/array.toml"
+plt.rcParams.update({"font.size": 8, "figure.dpi": 100, "savefig.dpi": 100})
+RUNS = ("tulse", "replica", "array")
 CODES = range(8)
-
-# Key names of the model bench's summary.json, kept here alone so that a rename in the
-# model is one edit. Histograms are a list of counts indexed by code, or a {code: count} map.
-MODEL_KEYS = {
-    "ber": "ber",
-    "chosen_hist": "chosen_code_histogram",
-    "first_fail_hist": "first_failing_code_histogram",
-    "margin": "least_margin_mv",
-    "access_model": "access_model_ns",
-    "access_tran": "access_tran_ns",
-    "access_err": "access_err_pct",
-    "timing_margin": "timing_margin_ps",
-    "access_dies": "access_over_dies_ns",
-}
-MODEL_BENCH = "model"
-# benches whose rows come from the model alone (draws is the model bench without its transistor read)
-MODEL_ONLY = {MODEL_BENCH, "draws"}
-# the block runs cover VDD +- 50 mV, and the model refuses a wider ripple
-MODEL_RIPPLES = (0.0, 0.025, 0.05, 0.075, 0.1)
-# wiring of the drawn BL0 and WL0, printed by the draws bench from the netlist it simulated
-WIRING_BENCH = "draws"
-WIRING_FIGURES = ("c_bl_wire_ff", "c_wl_wire_ff")
-
-# how each bench simulates the macro, beyond what its run folder says
-BENCH_KIND = {
-    "sim": "whole core",
-    "macro": "whole core with tulse_cal",
-    "leak": "whole core with tulse_cal",
-    "power": "whole core with tulse_cal",
-    "ripplewin": "whole core with tulse_cal",
-    "snm": "one cell",
-    "wm1": "one cell",
-    "replica": "replica path alone",
-}
-WHOLE_CORE = {bench for bench, kind in BENCH_KIND.items() if kind.startswith("whole core")}
-# the blocks drawn in Magic, which every whole-core bench must simulate from their extractions
-DRAWN = ("tulse_replica", "tulse_array")
 USER_BITS = 256
+DRAWS, SEED = 1000, 1
+DRAWN = ("tulse_replica", "tulse_array")
+# The block runs cover VDD +- 50 mV, and the model refuses a wider ripple.
+RIPPLES = (0.0, 0.025, 0.05, 0.075, 0.1)
 
+# what each bench simulates, and the drawn blocks it must take from their extractions
+BENCHES = {"sim": ("whole core", DRAWN), "snm": ("one cell", ()), "wm1": ("one cell", ()),
+           "replica": ("replica path alone", DRAWN[:1]), "array": ("array alone", DRAWN[1:]),
+           **dict.fromkeys(("macro", "leak", "power", "ripplewin"), ("whole core with tulse_cal", DRAWN))}
+# The draws bench simulates blocks too, but the figures of both are the model's.
+MODEL_ONLY = ("model", "draws")
+MODEL_KEYS = {"ber": "ber", "chosen_hist": "chosen_code_histogram",
+              "first_fail_hist": "first_failing_code_histogram", "access_model": "access_model_ns",
+              "access_tran": "access_tran_ns", "access_err": "access_err_pct", "margin": "least_margin_mv",
+              "timing_margin": "timing_margin_ps", "access_dies": "access_over_dies_ns"}
+TIMING = {"access_ns": "CLK to Q (ns)", "budget_clk_wl_ns": "CLK to WL (ns)", "budget_wl_sae_ns": "WL to SAE (ns)",
+          "budget_sae_q_ns": "SAE to Q (ns)", "cal_cycles": "calibration (cycles)"}
 
-def verdict_text(report):
-    """The verdict, with the checks that did not pass and their items that did not pass."""
-    missed = []
-    for name, check in report["checks"].items():
-        if check.get("status") in ("pass", "n/a"):
-            continue
-        items = [f"{item['name']} {item['status']}" for item in check.get("items", [])
-                 if item.get("status") != "pass"]
-        missed.append(f"{name} {check.get('status')}" + (f" ({', '.join(items)})" if items else ""))
-    return report["verdict"] + ("; " + "; ".join(missed) if missed else "")
+PINS = """\
+CLK | digital | in | clock, 50 MHz in every bench, rising edge active
+RST_N | digital | in | asynchronous reset, active low, calibration starts when it rises
+CAL_REQ | digital | in | a rising edge sampled on CLK starts a calibration, then it must be low again
+CEN | digital | in | cycle enable, active low, high is standby
+WEN | digital | in | low writes, high reads
+A[3:0] | digital | in | word address
+D[15:0] | digital | in | write data
+Q[15:0] | digital | out | read data, changes only when a read's sense enable fires and holds until the next read
+READY | digital | out | high once calibration has set the code, and the user port is passed through from then on
+FAULT | digital | out | high if the 1s of the calibration row do not read back or code 0 already fails
+CLAMP | digital | out | high if calibration pinned the code at 0 or 7
+VDD | supply | in | periphery and replica, 1.62 to 1.98 V
+VDDA | supply | in | cells, bitline precharge and WWL drivers, 1.62 to 1.98 V, at VDD
+VSS | ground | in | 0 V"""
 
 
 class InputError(Exception):
@@ -84,42 +71,67 @@ class ModelMissing(InputError):
         self.path = path
 
 
-# figures printed by benches
+# checked readers
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-
-
-def read_figures(path, names):
-    """The numbers printed as `name = number` for each of names; each must appear exactly once."""
+def read(path, model=False):
     path = pathlib.Path(path)
     if not path.is_file():
-        raise InputError(f"{path}: missing")
+        raise ModelMissing(path) if model else InputError(f"{path}: missing")
+    try:
+        return json.loads(path.read_text()) if path.suffix == ".json" else path.read_text(errors="replace")
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+
+
+def finite(value, where, text=True):
+    """A finite float from a log's text, or with text=False from a JSON number alone."""
+    try:
+        kinds = (int, float, str) if text else (int, float)
+        number = float(value) if isinstance(value, kinds) and not isinstance(value, bool) else math.nan
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number):
+        raise InputError(f"{where} = {value} is not a number")
+    return number
+
+
+def table_rows(path, lines, header, skip=0):
+    """The lines of a table below its header and skip more, each exactly as wide as the header."""
+    if not lines or not header(lines[0]):
+        raise InputError(f"{path}: not the table that signoff writes (header {lines[0] if lines else 'missing'})")
+    for number, cells in enumerate(lines[1 + skip:], 2 + skip):
+        if len(cells) != len(lines[0]):
+            raise InputError(f"{path}: table line {number} has {len(cells)} cells, not {len(lines[0])}")
+    return lines[1 + skip:]
+
+
+def read_figures(path, names, model=False):
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) in names:
-            found.setdefault(match.group(1), []).append(match.group(2))
-    figures = {}
+    for name, text in re.findall(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*(\S+)", read(path, model), re.M):
+        found.setdefault(name, []).append(text)
     for name in names:
-        texts = found.get(name, [])
-        if len(texts) != 1:
-            raise InputError(f"{path}: {name} is printed {len(texts)} times, not once")
-        try:
-            value = float(texts[0])
-        except ValueError:
-            raise InputError(f"{path}: {name} = {texts[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise InputError(f"{path}: {name} = {texts[0]}")
-        figures[name] = value
-    return figures
+        if len(found.get(name, [])) != 1:
+            raise InputError(f"{path}: {name} is printed {len(found.get(name, []))} times, not once")
+    return {name: finite(found[name][0], f"{path}: {name}") for name in names}
+
+
+def read_values(path):
+    lines = table_rows(path, list(csv.reader(read(path).splitlines())),
+                       lambda header: header == ["row", "where", "value", "unit", "netlist"])
+    return [{"row": row, "where": where, "value": finite(value, f"{path}: {row} at {where}")}
+            for row, where, value, _, _ in lines]
+
+
+def read_table(path):
+    """(about, limit, status) of each line of signoff's table.md, where a | inside a cell is written \\|."""
+    lines = [[cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+             for line in read(path).splitlines() if line.startswith("|")]
+    lines = table_rows(path, lines, lambda header: header[1:2] == ["Limit"] and header[-1] == "Status", skip=1)
+    return [(cells[0], cells[1], cells[-1]) for cells in lines]
 
 
 def extracted_cells(path):
-    """Cells that a run folder's cells.spice took from a layout extraction."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: missing")
-    lines = path.read_text().splitlines()
+    lines = read(path).splitlines()
     if not lines or not lines[0].startswith("* The cells of bench"):
         raise InputError(f"{path}: not a signoff cells file")
     # signoff marks its own extraction "by Magic" and one given with `extracted` "by the project"
@@ -127,316 +139,173 @@ def extracted_cells(path):
                   if line.startswith("* ") and line.endswith((", extracted by Magic", ", extracted by the project")))
 
 
-# signoff's tables
+def read_model_summary(path, keys=("ber",)):
+    summary, figures = read(path, model=True), {}
+    for key in keys:
+        if MODEL_KEYS[key] not in summary:
+            raise InputError(f"{path}: no '{MODEL_KEYS[key]}'")
+        value, where = summary[MODEL_KEYS[key]], f"{path}: {MODEL_KEYS[key]}"
+        if key.endswith("_hist"):
+            # The first failing code has a ninth count, for the draws on which no code failed.
+            size = len(CODES) + (key == "first_fail_hist")
+            if not (isinstance(value, list) and len(value) == size
+                    and all(type(count) is int and count >= 0 for count in value) and sum(value)):
+                raise InputError(f"{where} = {value!r} is not {size} counts of dies")
+            figures[key] = value
+        elif key in ("margin", "access_dies"):
+            parts = ("min",) if key == "margin" else ("min", "median", "max")
+            numbers = [finite(value[part], where, False) for part in parts if isinstance(value, dict) and part in value]
+            if len(numbers) != len(parts) or numbers != sorted(numbers):
+                raise InputError(f"{where} = {value!r} has no {', '.join(parts)} in that order")
+            figures[key] = numbers if key == "access_dies" else numbers[0]
+        else:
+            figures[key] = finite(value, where, False)
+    return figures
 
-VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
+# rows and corners
 
-def read_values(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: missing")
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != VALUE_COLUMNS:
-        raise InputError(f"{path}: header is not {','.join(VALUE_COLUMNS)}")
-    records = []
-    for number, fields in enumerate(rows[1:], 2):
-        if len(fields) != len(VALUE_COLUMNS):
-            raise InputError(f"{path}:{number}: {len(fields)} fields")
-        record = dict(zip(VALUE_COLUMNS, fields))
-        try:
-            record["value"] = float(record["value"])
-        except ValueError:
-            raise InputError(f"{path}:{number}: value '{record['value']}' is not a number") from None
-        if not math.isfinite(record["value"]):
-            raise InputError(f"{path}:{number}: value {record['value']}")
-        records.append(record)
-    return records
+def limits(row):
+    """Side, limit, and the limit as signoff's table prints it (at most 0.521)."""
+    side = "min" if "min" in row else "max"
+    if side not in row:
+        raise InputError(f"row {row['name']} has no limit")
+    return side, row[side], f"at {'least' if side == 'min' else 'most'} {row[side]:.7g}"
 
 
 def place(where):
     """Corner and condition of a values.csv place: 'ss vdd=1.5' gives ('ss', 'vdd=1.5')."""
-    head = where.split(",")[0].strip()
-    corner, _, condition = head.partition(" ")
+    corner, _, condition = where.split(",")[0].strip().partition(" ")
     return corner, condition.strip()
 
 
-def worse(a, b, side):
-    """The worse of two values against a limit on side 'min' or 'max'."""
-    if side == "min":
-        return min(a, b)
-    if side == "max":
-        return max(a, b)
-    raise ValueError(f"limit side '{side}'")
-
-
 def per_corner(records, row, side):
-    """{corner: value} of one row, the worse value where a corner has several (a 3 sigma band)."""
+    """{corner: value} of one row, the worse end where a corner has several (a 3 sigma band)."""
     values = {}
     for record in records:
-        if record["row"] != row:
-            continue
-        corner, _ = place(record["where"])
-        value = record["value"]
-        values[corner] = worse(values[corner], value, side) if corner in values else value
+        if record["row"] == row:
+            corner = place(record["where"])[0]
+            values[corner] = (min if side == "min" else max)(values.get(corner, record["value"]), record["value"])
     return values
 
 
 def worst(values, side, order):
-    """(corner, value) of the worst value over the corners, the first in order on a tie."""
-    if not values:
-        raise InputError("no values to pick a worst from")
-    best_corner = None
-    for corner in order:
-        if corner not in values:
-            continue
-        if best_corner is None or worse(values[corner], values[best_corner], side) != values[best_corner]:
-            best_corner = corner
-    if best_corner is None:
-        raise InputError(f"none of the corners {', '.join(values)} is in {', '.join(order)}")
-    return best_corner, values[best_corner]
+    """(corner, value) of the worst value, the first corner in order on a tie."""
+    corners = [corner for corner in order if corner in values]
+    if not corners:
+        raise InputError(f"no value at any of the corners {', '.join(order)} (got {', '.join(values) or 'none'})")
+    corner = (min if side == "min" else max)(corners, key=values.get)
+    return corner, values[corner]
 
 
-def table_cells(line):
-    """The cells of one markdown table line; signoff writes a | inside a cell as \\|."""
-    cells = re.split(r"(?<!\\)\|", line.strip().removeprefix("|").removesuffix("|"))
-    return [cell.strip().replace("\\|", "|") for cell in cells]
+# provenance
+
+def git(*args, repo=ROOT, text=True):
+    return subprocess.run(["git", "-C", str(repo), *args], capture_output=True, text=text)
 
 
-def read_status_lines(path):
-    """(about, limit, status) of each row in signoff's spec/table.md, in the table's order."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: missing")
-    lines = [table_cells(line) for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 2 or lines[0][1:2] != ["Limit"] or lines[0][-1] != "Status":
-        raise InputError(f"{path}: no table with Limit and Status columns")
-    for number, cells in enumerate(lines[2:], 3):
-        if len(cells) != len(lines[0]):
-            raise InputError(f"{path}: table line {number} has {len(cells)} cells, not {len(lines[0])}")
-    return [(cells[0], cells[1], cells[-1]) for cells in lines[2:]]
-
-
-def read_status_table(path):
-    """signoff's status of each row in spec/table.md, keyed by the row's about text."""
-    return {about: status for about, _, status in read_status_lines(path)}
-
-
-def signoff_limit(row):
-    """The limit as signoff's table prints it, for example 'at most 0.521'."""
-    side, limit = limit_of(row)
-    return f"at {'least' if side == 'min' else 'most'} {limit:.7g}"
-
-
-def status_of(lines, row, path):
-    """A row's status from read_status_lines, matched on its about text and its limit.
-
-    Rows may share their about text (the array's far reads differ only in corner and limit), so
-    the about text alone can pick another row's status.
-    """
-    about = row.get("about") or row["name"]
-    found = [status for text, limit, status in lines if text == about and limit == signoff_limit(row)]
-    if len(found) > 1:
-        raise InputError(f"{path}: {len(found)} rows read '{about}' with the limit {signoff_limit(row)}")
-    return found[0] if found else ""
-
-
-def read_report(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: missing; make it with signoff run")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise InputError(f"{path}: {error}") from None
-    for key in ("name", "verdict", "figures", "checks", "inputs"):
-        if key not in report:
-            raise InputError(f"{path}: no '{key}'")
-    return report
-
-
-def check_run(report, commit, repo=ROOT):
-    """Compare the report's hashed inputs with the files of a commit.
-
-    Returns (checked, untracked); raises when a tracked input differs, so that a report is never
-    put down to a commit that did not make it.
-    """
-    checked, untracked, differ = [], [], []
-    for name, digest in sorted(report["inputs"].items()):
-        shown = subprocess.run(["git", "-C", str(repo), "show", f"{commit}:{name}"], capture_output=True)
-        if shown.returncode:
-            untracked.append(name)
-            continue
-        checked.append(name)
-        if hashlib.sha256(shown.stdout).hexdigest() != digest:
-            differ.append(name)
-    if differ:
-        raise InputError(f"the {report['name']} report was not made from {commit}: "
-                         f"{', '.join(differ)} differ")
-    if not checked:
-        raise InputError(f"none of the {report['name']} report's inputs is tracked at {commit}")
-    return checked, untracked
+def dirty(*paths):
+    return [line[3:] for line in git("status", "--porcelain", "--", *paths).stdout.splitlines()]
 
 
 def resolve_commit(commit, repo=ROOT):
-    shown = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", f"{commit}^{{commit}}"],
-                           capture_output=True, text=True)
+    shown = git("rev-parse", "--short", f"{commit}^{{commit}}", repo=repo)
     if shown.returncode:
         raise InputError(f"'{commit}' is not a commit of this repository")
     return shown.stdout.strip()
 
 
-def dirty(paths, repo=ROOT):
-    """Tracked files among paths that differ from HEAD in the work tree."""
-    shown = subprocess.run(["git", "-C", str(repo), "status", "--porcelain", "--", *paths],
-                           capture_output=True, text=True, check=True)
-    return [line[3:] for line in shown.stdout.splitlines()]
-
-
-def last_change(path, commit="HEAD", repo=ROOT):
-    shown = subprocess.run(["git", "-C", str(repo), "log", "-1", "--format=%h", commit, "--", path],
-                           capture_output=True, text=True)
-    return shown.stdout.strip() if shown.returncode == 0 else ""
-
-
-def is_ancestor(older, newer, repo=ROOT):
-    return subprocess.run(["git", "-C", str(repo), "merge-base", "--is-ancestor", older, newer]).returncode == 0
-
-
-RECORD_KEYS = ("commit", "tree", "report")
-
-
-def read_record(path):
-    """The run record that make test writes beside a report: commit, tree state, report digest."""
-    path = pathlib.Path(path)
-    record = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        key, _, value = line.partition(" ")
-        if key not in RECORD_KEYS or not value or key in record:
-            raise InputError(f"{path}:{number}: cannot read '{line}'")
-        record[key] = value.strip()
-    if set(record) != set(RECORD_KEYS):
-        raise InputError(f"{path}: needs {', '.join(RECORD_KEYS)}")
-    if record["tree"] not in ("clean", "modified"):
-        raise InputError(f"{path}: tree '{record['tree']}'")
-    return record
-
-
-def commit_of_run(report_path, record_path, given=None, repo=ROOT):
-    """(commit, how it is known) of the run that wrote a report: from make test's record, else from given."""
-    report_path, record_path = pathlib.Path(report_path), pathlib.Path(record_path)
-    if record_path.is_file():
-        record = read_record(record_path)
-        if hashlib.sha256(report_path.read_bytes()).hexdigest() != record["report"]:
-            raise InputError(f"{report_path} is not the report recorded in {record_path}; "
-                             "a later run replaced it")
-        if record["tree"] != "clean":
-            raise InputError(f"{record_path}: the run was made on a work tree with uncommitted changes, "
+def provenance(report, path, record, given=None, repo=ROOT):
+    """(commit, how it is known, tracked inputs, untracked inputs) of the run that wrote a report."""
+    if record.is_file():
+        lines = read(record).splitlines()
+        fields = {key: value.strip() for key, _, value in (line.partition(" ") for line in lines)}
+        if len(lines) != 3 or sorted(fields) != ["commit", "report", "tree"] or not all(fields.values()) \
+                or fields["tree"] not in ("clean", "modified"):
+            raise InputError(f"{record}: cannot read it as lines of commit, tree (clean or modified) and report")
+        if hashlib.sha256(path.read_bytes()).hexdigest() != fields["report"]:
+            raise InputError(f"{path} is not the report recorded in {record}; a later run replaced it")
+        if fields["tree"] != "clean":
+            raise InputError(f"{record}: the run was made on a work tree with uncommitted changes, "
                              "so its figures belong to no commit")
-        commit = resolve_commit(record["commit"], repo)
+        commit, how = resolve_commit(fields["commit"], repo), "recorded by make test"
         if given and resolve_commit(given, repo) != commit:
-            raise InputError(f"RUN={given} but {record_path} records {commit}")
-        return commit, "recorded by make test"
-    if not given:
-        raise InputError(f"no record of the commit of {report_path} ({record_path} is written by make test); "
+            raise InputError(f"RUN={given} but {record} records {commit}")
+    elif given:
+        commit, how = resolve_commit(given, repo), f"given as RUN={given}"
+    else:
+        raise InputError(f"no record of the commit of {path} ({record} is written by make test); "
                          "name the commit with RUN=")
-    return resolve_commit(given, repo), f"given as RUN={given}"
+
+    tracked, untracked, differ = [], [], []
+    for name, digest in sorted(report["inputs"].items()):
+        shown = git("show", f"{commit}:{name}", repo=repo, text=False)
+        (untracked if shown.returncode else tracked).append(name)
+        if not shown.returncode and hashlib.sha256(shown.stdout).hexdigest() != digest:
+            differ.append(name)
+    if differ or not tracked:
+        raise InputError(f"the {report['name']} report was not made from {commit}: "
+                         + (f"{', '.join(differ)} differ" if differ else "none of its inputs is tracked there"))
+    return commit, how, tracked, untracked
 
 
-# configuration
+def read_config(path, commit, repo=ROOT):
+    """A configuration and its included file as they stood at the run's commit."""
+    def load(name):
+        shown = git("show", f"{commit}:{name}", repo=repo)
+        if shown.returncode:
+            raise InputError(f"{name} is not in commit {commit}")
+        return tomllib.loads(shown.stdout)
 
-def read_config(path):
-    path = ROOT / path
-    config = tomllib.loads(path.read_text())
+    config = load(path)
     for row in config.get("spec", []):
         row["own"] = True
-    if "include" in config:
-        included = tomllib.loads((ROOT / config["include"]).read_text())
-        for key in ("corner", "spec"):
-            config[key] = included.get(key, []) + config.get(key, [])
-        for key, value in included.items():
-            config.setdefault(key, value)
-    return config
+    included = load(config["include"]) if "include" in config else {}
+    return {**included, **config, **{key: included.get(key, []) + config.get(key, []) for key in ("corner", "spec")}}
 
 
-def limit_of(row):
-    if "min" in row:
-        return "min", row["min"]
-    if "max" in row:
-        return "max", row["max"]
-    raise InputError(f"row {row['name']} has no limit")
+class Run:
+    def __init__(self, build, name, given):
+        path, self.spec, self.netlists = build / name / "report.json", build / name / "spec", {}
+        self.report = read(path)
+        missing = [key for key in ("name", "verdict", "figures", "checks", "inputs") if key not in self.report]
+        if missing:
+            raise InputError(f"{path}: no {', '.join(missing)}")
+        self.values, self.table = read_values(self.spec / "values.csv"), read_table(self.spec / "table.md")
+        self.commit, self.how, self.tracked, self.untracked = provenance(self.report, path, build / f"{name}.run",
+                                                                         given)
+        self.config = read_config(f"signoff/{name}.toml", self.commit)
+        self.label = f"signoff run signoff/{name}.toml on {self.commit}"
+
+    def status(self, row):
+        # Rows may share their about text (the array's far reads differ only in corner and limit).
+        found = [status for about, limit, status in self.table
+                 if about == (row.get("about") or row["name"]) and limit == limits(row)[2]]
+        if len(found) != 1:
+            raise InputError(f"{self.spec / 'table.md'}: {len(found)} lines for row {row['name']}, not one")
+        return found[0]
+
+    def figures(self, bench, corners, names, log="run.log"):
+        return {corner: read_figures(self.spec / bench / corner / log, names) for corner in corners}
+
+    def line(self):
+        """Label, verdict with every check and item that did not pass, commit and netlists."""
+        verdict = [self.report["verdict"]]
+        for name, check in self.report["checks"].items():
+            items = [f"{item['name']} {item['status']}" for item in check.get("items", [])
+                     if item.get("status") != "pass"]
+            if check.get("status") not in ("pass", "n/a"):
+                verdict.append(f"{name} {check.get('status')}" + (f" ({', '.join(items)})" if items else ""))
+        return [self.label, "; ".join(verdict), self.how, ", ".join(self.netlists)]
 
 
-# model outputs
+# the model
 
-def histogram(value, where, extra=0):
-    """Counts by code 0..7 from a list or a {code: count} map, plus `extra` trailing counts in a list."""
-    if isinstance(value, dict):
-        try:
-            counts = {int(code): count for code, count in value.items()}
-        except ValueError:
-            raise InputError(f"{where}: histogram codes {list(value)} are not all numbers") from None
-        if not set(counts) <= set(CODES):
-            raise InputError(f"{where}: histogram codes {sorted(counts)} outside 0..7")
-        value = [counts.get(code, 0) for code in CODES]
-    if not isinstance(value, list) or len(value) != len(CODES) + extra:
-        raise InputError(f"{where}: histogram is not {len(CODES) + extra} counts")
-    if any(not isinstance(count, (int, float)) or count < 0 or count != int(count) for count in value):
-        raise InputError(f"{where}: histogram counts {value} are not whole numbers")
-    if sum(value) == 0:
-        raise InputError(f"{where}: histogram is empty")
-    return [int(count) for count in value]
-
-
-def read_model_summary(path, keys=("ber",)):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ModelMissing(path)
-    try:
-        summary = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise InputError(f"{path}: {error}") from None
-    figures = {}
-    for key in keys:
-        name = MODEL_KEYS[key]
-        if name not in summary:
-            raise InputError(f"{path}: no '{name}'")
-        if key.endswith("_hist"):
-            # the first failing code has a ninth count, for dies on which no code failed
-            figures[key] = histogram(summary[name], f"{path}: {name}", 1 if key == "first_fail_hist" else 0)
-            continue
-        value = summary[name]
-        if key == "access_dies":
-            spread = value if isinstance(value, dict) else {}
-            parts = [spread.get(part) for part in ("min", "median", "max")]
-            if any(isinstance(part, bool) or not isinstance(part, (int, float)) or not math.isfinite(part)
-                   for part in parts) or not parts[0] <= parts[1] <= parts[2]:
-                raise InputError(f"{path}: {name} = {value!r} is not a least, median and greatest access")
-            figures[key] = tuple(float(part) for part in parts)
-            continue
-        if key == "margin" and isinstance(value, dict):
-            value = value.get("min")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise InputError(f"{path}: {name} = {value!r} is not a number")
-        figures[key] = float(value)
-    return figures
-
-
-def read_wiring(path):
-    """The drawn BL0 and WL0 wiring (fF) that the draws bench printed."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ModelMissing(path)
-    return read_figures(path, WIRING_FIGURES)
-
-
-def run_model(params, ripple, draws, seed, out, root=ROOT):
-    """One call of the model's command line; returns its bit-error rate."""
+def run_model(params, ripple, out, root=ROOT):
     if not (root / "model" / "__main__.py").is_file():
         raise ModelMissing(root / "model" / "__main__.py", "the model package is not in this tree")
     command = [sys.executable, "-m", "model", "--params", str(params), "--ripple", f"{ripple:g}",
-               "--draws", str(draws), "--seed", str(seed), "--out", str(out)]
+               "--draws", str(DRAWS), "--seed", str(SEED), "--out", str(out)]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if done.returncode:
         raise InputError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
@@ -450,837 +319,468 @@ def same_curve(first, second, tolerance=1e-3):
     return len(shared) >= len(first) // 2 and all(abs(a - b) <= tolerance for a, b in shared)
 
 
-# plots
-
-def plot_setup():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    plt.rcParams.update({"font.size": 8, "figure.dpi": 100, "savefig.dpi": 100})
-    return plt
-
-
-def plot_access(plt, path, delays, access, codes, order):
-    figure, axis = plt.subplots(figsize=(6.2, 3.2))
-    for corner in order:
-        line, = axis.plot(list(CODES), [delays[corner][code] for code in CODES], marker="o", markersize=3,
-                          label=f"{corner}, RWL to SAE")
-        axis.plot([codes[corner]], [access[corner]], marker="*", markersize=9, color=line.get_color(),
-                  linestyle="none")
-    axis.plot([], [], marker="*", color="grey", linestyle="none", label="CLK to Q at the chosen code")
-    axis.set_xlabel("replica code")
-    axis.set_ylabel("ns")
-    axis.set_xticks(list(CODES))
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1))
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
-def plot_rows(plt, path, panels, order):
-    """One bar chart a row: its figure at each corner against its limit."""
-    columns = 4
-    lines = (len(panels) + columns - 1) // columns
-    figure, axes = plt.subplots(lines, columns, figsize=(8, 2.1 * lines), squeeze=False)
-    for axis, (title, unit, values, side, limit) in zip(axes.flat, panels):
-        corners = [corner for corner in order if corner in values]
-        axis.bar(corners, [values[corner] for corner in corners], color="tab:blue")
-        axis.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
-        axis.set_title(f"{title} ({'min' if side == 'min' else 'max'} {number(limit)} {unit})", fontsize=6)
-        axis.set_ylabel(unit)
-        axis.tick_params(labelsize=6)
-    for axis in list(axes.flat)[len(panels):]:
-        axis.axis("off")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
-def plot_codes(plt, path, codes, model_hists, order):
-    panels = 2 if model_hists else 1
-    figure, axes = plt.subplots(1, panels, figsize=(5 if panels == 2 else 3, 2.8), squeeze=False)
-    axis = axes[0][0]
-    axis.bar(order, [codes[corner] for corner in order], color="tab:blue")
-    axis.set_ylim(0, 7.5)
-    axis.set_yticks(list(CODES))
-    axis.set_ylabel("chosen code")
-    axis.set_title("macro bench (transistors)", fontsize=8)
-    if model_hists:
-        axis = axes[0][1]
-        width = 0.8 / len(order)
-        for index, corner in enumerate(order):
-            counts = model_hists[corner]
-            total = sum(counts)
-            axis.bar([code + (index - (len(order) - 1) / 2) * width for code in CODES],
-                     [count / total for count in counts], width=width, label=corner)
-        axis.set_xticks(list(CODES))
-        axis.set_xlabel("chosen code")
-        axis.set_ylabel("share of draws")
-        axis.set_title("mismatch draws (model)", fontsize=8)
-        axis.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
-def plot_ber(plt, path, ripples, rates, draws):
-    figure, axis = plt.subplots(figsize=(4, 2.8))
-    millivolts = [1000 * ripple for ripple in ripples]
-    seen = [(mv, rate) for mv, rate in zip(millivolts, rates) if rate > 0]
-    none = [mv for mv, rate in zip(millivolts, rates) if rate == 0]
-    if seen:
-        # a rate of zero has no place on a log axis, so those points sit at the floor, unconnected
-        floor = min(rate for _, rate in seen) / 10
-        axis.semilogy([mv for mv, _ in seen], [rate for _, rate in seen], "o-", color="tab:red",
-                      label="errors seen")
-        axis.set_ylim(bottom=floor / 2)
-    else:
-        floor = 0
-    if none:
-        axis.plot(none, [floor] * len(none), "v", mfc="none", color="tab:red",
-                  label=f"no error in {draws} draws")
-    axis.set_xlabel("ripple, peak to peak (mV)")
-    axis.set_ylabel("bit-error rate")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
-def plot_butterfly(plt, path, curves):
-    figure, axes = plt.subplots(1, len(curves), figsize=(2.6 * len(curves), 2.6), squeeze=False)
-    for axis, (corner, (up, down, inverter)) in zip(axes[0], curves.items()):
-        axis.plot([q for q, _ in up], [qb for _, qb in up], label="Schmitt, Q rising")
-        axis.plot([q for q, _ in down], [qb for _, qb in down], "--", label="Schmitt, Q falling")
-        axis.plot([q for _, q in inverter], [qb for qb, _ in inverter], label="inverter")
-        axis.set_title(corner, fontsize=8)
-        axis.set_xlabel("Q (V)")
-        axis.set_aspect("equal")
-        axis.grid(alpha=0.3)
-    axes[0][0].set_ylabel("QB (V)")
-    axes[0][0].legend(fontsize=5)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
 # document
 
 def number(value, digits=3):
-    if value is None:
-        return ""
-    if value == int(value) and abs(value) < 1e6:
-        return str(int(value))
-    return f"{value:.{digits}g}"
+    return str(int(value)) if value == int(value) and abs(value) < 1e6 else f"{value:.{digits}g}"
 
 
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
+    return "\n".join(lines + ["| " + " | ".join(map(str, row)) + " |" for row in rows])
 
 
 class Sheet:
-    def __init__(self, build, commit, out, allow_missing_model, draws, seed):
-        self.build = pathlib.Path(build)
-        self.out = pathlib.Path(out)
-        self.doc = self.out.parent
-        self.allow_missing_model = allow_missing_model
-        self.draws = draws
-        self.seed = seed
-        self.missing_model = []
-        self.lines = []
+    def __init__(self, build, commit, out, allow_missing_model):
+        self.build, self.out, self.doc = pathlib.Path(build), pathlib.Path(out), pathlib.Path(out).parent
+        self.allow_missing_model, self.missing_model, self.lines, self.figures = allow_missing_model, [], [], []
+        self.tulse, self.replica, self.array = (Run(self.build, name, commit) for name in RUNS)
+        self.corners = {corner["name"]: corner for corner in self.tulse.config["corner"]}
+        self.order = list(self.corners)
+        self.titles = {name: f"{name}, {corner['vdd']:.2f} V, {corner['temp']} C"
+                       for name, corner in self.corners.items()}
 
-        self.config = read_config(CONFIG)
-        self.replica_config = read_config(REPLICA_CONFIG)
-        self.array_config = read_config(ARRAY_CONFIG)
-        self.order = [corner["name"] for corner in self.config["corner"]]
-        self.spec = self.build / "tulse" / "spec"
-        self.replica_spec = self.build / "replica" / "spec"
-        self.array_spec = self.build / "array" / "spec"
-        self.report = read_report(self.build / "tulse" / "report.json")
-        self.replica_report = read_report(self.build / "replica" / "report.json")
-        self.array_report = read_report(self.build / "array" / "report.json")
-        self.values = read_values(self.spec / "values.csv")
-        self.replica_values = read_values(self.replica_spec / "values.csv")
-        self.array_values = read_values(self.array_spec / "values.csv")
-        self.status = read_status_table(self.spec / "table.md")
-        self.replica_status = read_status_table(self.replica_spec / "table.md")
-        self.array_status = read_status_lines(self.array_spec / "table.md")
+    def say(self, *paragraphs):
+        self.lines += [line for paragraph in paragraphs if paragraph for line in (paragraph, "")]
 
-        self.commit, self.how = commit_of_run(self.build / "tulse" / "report.json",
-                                              self.build / "tulse.run", commit)
-        self.replica_commit, self.replica_how = commit_of_run(self.build / "replica" / "report.json",
-                                                              self.build / "replica.run", commit)
-        self.array_commit, self.array_how = commit_of_run(self.build / "array" / "report.json",
-                                                          self.build / "array.run", commit)
-        checked, untracked = [], []
-        for report, run_commit in ((self.report, self.commit), (self.replica_report, self.replica_commit),
-                                   (self.array_report, self.array_commit)):
-            run_checked, run_untracked = check_run(report, run_commit)
-            checked += run_checked
-            untracked += run_untracked
-        self.checked = sorted(set(checked))
-        self.untracked = sorted(set(untracked))
-        self.run = f"signoff run {CONFIG} on {self.commit}"
-        self.replica_run = f"signoff run {REPLICA_CONFIG} on {self.replica_commit}"
-        self.array_run = f"signoff run {ARRAY_CONFIG} on {self.array_commit}"
+    def optional(self, read, fallback=None):
+        """What read() returns, or fallback when an input of the model is missing and that is allowed."""
+        try:
+            return read()
+        except ModelMissing as error:
+            if not self.allow_missing_model:
+                raise
+            path = pathlib.Path(error.path)
+            self.missing_model.append(str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path))
+            return fallback
 
-    def say(self, *lines):
-        self.lines.extend(lines)
+    def model(self, *keys):
+        return self.optional(lambda: {corner: read_model_summary(self.tulse.spec / "model" / corner / "summary.json",
+                                                                 keys) for corner in self.order}, {})
 
-    def model_missing(self, error):
-        if not self.allow_missing_model:
-            raise error
-        path = pathlib.Path(error.path)
-        self.missing_model.append(str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path))
-
-    def source(self, bench, corners):
-        """How a bench's runs at corners (one name or several) simulated the macro."""
+    def source(self, run, bench, folders):
+        """How a bench's runs in the named folders simulated the macro, for example 'schematic, one cell'."""
+        if bench in MODEL_ONLY:
+            run.netlists["model"] = None
+            return "model"
+        kind, needed = BENCHES.get(bench, (bench, ()))
         texts = []
-        for corner in [corners] if isinstance(corners, str) else corners:
-            path = self.spec / bench / corner / "cells.spice"
-            cells = extracted_cells(path)
-            lacking = [cell for cell in DRAWN if cell not in cells]
-            if bench in WHOLE_CORE and lacking:
-                raise InputError(f"{path}: the whole core ran without the extracted {' and '.join(lacking)}")
-            kind = BENCH_KIND.get(bench, bench)
-            text = f"transistors, {kind}, {' and '.join(cells)} extracted" if cells else f"schematic, {kind}"
-            if text not in texts:
-                texts.append(text)
-        return "; ".join(texts)
+        for folder in folders:
+            path = run.spec / bench / folder / "cells.spice"
+            cells = [cell for cell in extracted_cells(path) if cell in DRAWN]
+            lacking = [cell for cell in needed if cell not in cells]
+            if lacking:
+                raise InputError(f"{path}: the {bench} bench ran without the extracted {' and '.join(lacking)}")
+            cells = " and ".join(cells)
+            run.netlists[f"transistors with {cells} extracted" if cells else "schematic"] = None
+            texts.append(f"transistors, {kind}, {cells} extracted" if cells else f"schematic, {kind}")
+        return "; ".join(dict.fromkeys(texts))
+
+    def plot(self, name, size, columns=1, lines=1):
+        figure, axes = plt.subplots(lines, columns, figsize=size, squeeze=False)
+        self.figures.append((figure, self.doc / f"datasheet_{name}.png"))
+        return axes
 
     # sections
 
-    def heading(self):
+    def conditions(self):
+        timing = self.tulse.figures("macro", self.order, TIMING, "post.log")
         self.say(
             "# TULSE datasheet",
-            "",
-            "<!-- generated by scripts/datasheet.py (make datasheet) from the signoff runs in build/signoff; "
-            "edit the generator, not this file -->",
-            "",
-            "TULSE is a 256-bit synchronous SRAM macro for SKY130 (16 words of 16 bits, one read/write port) "
-            "built from single-ended Schmitt-trigger 8T cells, whose read timing comes from a replica bitline "
-            "that calibrates itself after reset.",
-            "",
-            "This file is generated by `scripts/datasheet.py` (`make datasheet`). Every figure below names the "
-            "run that made it and says whether it comes from the model, from a schematic or from an extracted "
-            "layout.",
-            "",
-        )
-
-    def runs(self):
-        tracked = len(set(self.checked))
-        self.say(
-            "## Runs",
-            "",
-            table(["run", "configuration", "verdict", "commit known from"], [
-                [self.run, f"`{CONFIG}` ({self.report['name']})", verdict_text(self.report), self.how],
-                [self.replica_run, f"`{REPLICA_CONFIG}` ({self.replica_report['name']})",
-                 verdict_text(self.replica_report), self.replica_how],
-                [self.array_run, f"`{ARRAY_CONFIG}` ({self.array_report['name']})",
-                 verdict_text(self.array_report), self.array_how],
-            ]),
-            "",
-            "Signoff's reports record neither the commit nor the time of a run, so `make test` writes a "
-            "record beside each report (`build/signoff/NAME.run`: the commit, whether the work tree had "
-            "uncommitted changes, and the report's SHA-256). The generator takes the commit from that "
-            "record, and refuses a report that differs from the recorded one or a run on a modified tree. "
-            "A run made otherwise is named with `make datasheet RUN=COMMIT`. Either way the generator "
-            f"refuses to write unless each of the {tracked} inputs that the reports hash and that git "
-            "tracks equals that commit's file. Built inputs are not in git and were not compared: "
-            + ", ".join(f"`{name}`" for name in self.untracked) + ".",
-            "",
-            "The whole-core benches simulate every block as transistors from its netlist, except the two "
-            "drawn blocks. The replica path and the array are simulated from their capacitance-only "
-            "extractions, and the array's coupling capacitors are lumped to ground first "
-            "(`scripts/lump_coupling.py`), which keeps each net's total. Each run folder's cell list says "
-            "which cells were extracted, and the generator refuses a whole-core run that lacks either block. "
-            "Signoff's status column reads \"met on the schematic\" for every row of the models "
-            "configuration, including those whole-core rows.",
-            "",
-        )
-
-    def pins(self):
-        self.say(
+            "<!-- generated by scripts/datasheet.py (make datasheet) from the signoff runs in build/signoff. "
+            "Edit the generator, not this file. -->",
+            "TULSE is a 256-bit synchronous SRAM macro for SKY130 (16 words of 16 bits, one read/write port) with "
+            "single-ended Schmitt-trigger 8T cells, timed by a replica bitline that calibrates itself after reset.",
             "## Pins",
-            "",
-            "The macro is tulse_cal (port mux and calibration) in front of tulse_core. Digital pins swing "
-            "between VSS and VDD, and inputs are captured on the rising edge of CLK.",
-            "",
-            table(["pin", "type", "direction", "function and limits"], [
-                ["CLK", "digital", "in", "clock, 50 MHz in every bench, rising edge active"],
-                ["RST_N", "digital", "in", "asynchronous reset, active low; calibration starts when it rises"],
-                ["CAL_REQ", "digital", "in", "a rising edge sampled on CLK starts a calibration; ignored until "
-                 "it has been low again"],
-                ["CEN", "digital", "in", "cycle enable, active low; high is standby"],
-                ["WEN", "digital", "in", "low writes, high reads"],
-                ["A[3:0]", "digital", "in", "word address"],
-                ["D[15:0]", "digital", "in", "write data"],
-                ["Q[15:0]", "digital", "out", "read data; changes only when a read's sense enable fires, "
-                 "holds until the next read; loaded in the benches by a sky130_fd_sc_hd__dfxtp_1 D pin and "
-                 "10 fF"],
-                ["READY", "digital", "out", "high once calibration has set the code; the user port is passed "
-                 "through from then on"],
-                ["FAULT", "digital", "out", "high if the 1s of the calibration row do not read back or code 0 "
-                 "already fails"],
-                ["CLAMP", "digital", "out", "high if calibration pinned the code at 0 or 7"],
-                ["VDD", "supply", "in", "periphery and replica, 1.62 to 1.98 V"],
-                ["VDDA", "supply", "in", "cells, bitline precharge and WWL drivers, 1.62 to 1.98 V, at VDD"],
-                ["VSS", "ground", "in", "0 V"],
-            ]),
-            "",
-        )
-
-        rows = []
-        for corner in self.order:
-            figures = read_figures(self.spec / "macro" / corner / "post.log",
-                                   ["access_ns", "budget_clk_wl_ns", "budget_wl_sae_ns", "budget_sae_q_ns",
-                                    "cal_cycles"])
-            rows.append([self.corner_text(corner), number(figures["access_ns"]),
-                         number(figures["budget_clk_wl_ns"]), number(figures["budget_wl_sae_ns"]),
-                         number(figures["budget_sae_q_ns"]), number(figures["cal_cycles"])])
-        self.say(
-            "### Timing",
-            "",
-            "Read access runs from the rising edge of CLK at the core's clock pin to the last Q bit that "
-            "crosses VDD/2, taken over every read of the checkerboard and its inverse after calibration, "
-            "with the 100 mV ripple on the supplies. The calibration column counts the clock cycles from "
-            "the release of RST_N until READY rises. Set-up and hold times of the inputs are not "
-            "characterized.",
-            "",
-            table(["corner", "CLK to Q (ns)", "CLK to WL (ns)", "WL to SAE (ns)", "SAE to Q (ns)",
-                   "calibration (cycles)"], rows),
-            "",
-            f"Source: macro bench, {self.source('macro', self.order)}; {self.run}.",
-            "",
-        )
-
-    def corner_text(self, name):
-        corner = next(corner for corner in self.config["corner"] if corner["name"] == name)
-        return f"{name}, {corner['vdd']:.2f} V, {corner['temp']} C"
-
-    def conditions(self):
-        rows = [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", corner["temp"],
-                 corner.get("res", "nominal"), corner.get("cap", "nominal")] for corner in self.config["corner"]]
-        self.say(
+            "The macro is tulse_cal (port mux and calibration) in front of tulse_core. Digital pins swing from VSS "
+            "to VDD, and inputs are captured on the rising edge of CLK.",
+            table(["pin", "type", "direction", "function and limits"], [pin.split(" | ") for pin in PINS.splitlines()]),
             "## Operating conditions",
-            "",
-            "The specification's ranges are 1.62 to 1.98 V and -20 to 85 C, with 1.8 V devices only. Every "
-            "row is judged at the five corners below unless it names fewer.",
-            "",
-            table(["corner", "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"], rows),
-            "",
-            "Unless a table says otherwise, the whole-core benches run at 50 MHz with a 100 mV peak-to-peak "
-            "square ripple (200 ps edges, 7.3 MHz, unrelated to the clock) on VDD and VDDA, each fed through "
-            "0.5 ohm. Inputs and CLK come through sky130_fd_sc_hd__buf_4 buffers, and each Q drives a "
+            "The specification allows 1.62 to 1.98 V and -20 to 85 C with 1.8 V devices only. Every row is judged "
+            "at these corners unless it names fewer.",
+            table(["corner", "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"],
+                  [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", corner["temp"],
+                    corner.get("res", "nominal"), corner.get("cap", "nominal")] for corner in self.corners.values()]),
+            "Unless a table says otherwise, the whole-core benches run at 50 MHz with a 100 mV peak-to-peak square "
+            "ripple (200 ps edges, 7.3 MHz, unrelated to the clock) on VDD and VDDA, each fed through 0.5 ohm. "
+            "Inputs and CLK come through sky130_fd_sc_hd__buf_4 buffers, and each Q drives a "
             "sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF of wire.",
-            "",
+            "## Timing",
+            "Read access runs from the rising edge of CLK at the core to the last Q bit crossing VDD/2, over every "
+            "read of the checkerboard and its inverse after calibration. Calibration is counted in clock cycles from "
+            "the release of RST_N until READY rises. Set-up and hold times are not characterized.",
+            table(["corner", *TIMING.values()],
+                  [[self.titles[corner], *map(number, figures.values())] for corner, figures in timing.items()]),
+            f"Source: macro bench, {self.source(self.tulse, 'macro', self.order)} ({self.tulse.label}).",
         )
+
+    def spec_rows(self, run, panels):
+        """A line for each row of a configuration: figure at each corner, worst, signoff's status and source."""
+        pending = {item["name"]: item.get("pending") for item in run.report["checks"].get("spec", {}).get("items", [])}
+        lines = []
+        for row in run.config["spec"]:
+            (side, limit, _), unit, bench = limits(row), row.get("unit", ""), row["figure"].split(".")[0]
+            records = [record for record in run.values if record["row"] == row["name"]]
+            values = per_corner(records, row["name"], side)
+            if len(values) > 1 and unit not in ("bits", "flag"):
+                panels.append((row["name"] + ", mean - 3 sigma" * bool(row.get("statistic")), unit, values, side,
+                               limit))
+            name = " at ".join([row["name"], *sorted({place(record["where"])[1] for record in records} - {""})])
+            if row.get("statistic"):
+                name += f", {row['statistic'].replace('3sigma', 'mean minus 3 sigma')} of {row['samples']} samples"
+            labels = [f"at {'least' if side == 'min' else 'most'} {number(limit)}", unit,
+                      "(project)" * bool(row.get("own")), "(stretch)" * bool(row.get("stretch"))]
+
+            folders = []
+            for record in records:
+                corner, condition = place(record["where"])
+                folders.append(corner + f"_{condition.replace('=', '_')}" * bool(condition)
+                               + "_sample_1" * bool(row.get("samples")))
+                if bench not in MODEL_ONLY and not (run.spec / bench / folders[-1]).is_dir():
+                    raise InputError(f"{run.spec / bench / folders[-1]}: no run folder for row {row['name']}")
+            worst_text, source = "not measured", f"{bench} bench, no run"
+            if values:
+                corner, value = worst(values, side, self.order)
+                worst_text, source = f"{number(value, 4)} ({corner})", self.source(run, bench, dict.fromkeys(folders))
+            lines.append([name, " ".join(filter(None, labels)),
+                          *[number(values[corner], 4) if corner in values else "" for corner in self.order],
+                          worst_text, f"open: {pending[row['name']]}" if pending.get(row["name"]) else run.status(row),
+                          source])
+        return lines
 
     def results(self):
-        header = ["row", "limit"] + self.order + ["worst", "signoff status", "source"]
-        rows, open_rows, panels = [], [], []
-        items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
-        for row in self.config["spec"]:
-            side, limit = limit_of(row)
-            unit = row.get("unit", "")
-            limit_text = f"{'at least' if side == 'min' else 'at most'} {number(limit)} {unit}"
-            if row.get("own"):
-                limit_text += " (project)"
-            if row.get("stretch"):
-                limit_text += " (stretch)"
-            values = per_corner(self.values, row["name"], side)
-            bench = row["figure"].split(".")[0]
-            status = self.status.get(row.get("about", ""), "")
-            item = items.get(row["name"], {})
-            if item.get("pending"):
-                status = f"open: {item['pending']}"
-                open_rows.append(row["name"])
-            if len(values) > 1 and unit not in ("bits", "flag"):
-                panels.append((row["name"] + (", mean - 3 sigma" if row.get("statistic") else ""), unit,
-                               values, side, limit))
-            if values:
-                corner, value = worst(values, side, self.order)
-                worst_text = f"{number(value, 4)} ({corner})"
-                source = self.row_source(bench, row)
-            else:
-                worst_text = "not measured"
-                source = "model" if bench in MODEL_ONLY else f"{bench} bench, no run"
-                status = status or "no figure in this run"
-            condition = ""
-            conditions = {place(record["where"])[1] for record in self.values if record["row"] == row["name"]}
-            if conditions - {""}:
-                condition = f" at {', '.join(sorted(conditions - {''}))}"
-            if row.get("statistic"):
-                condition += f", mean minus 3 sigma of {row['samples']} samples"
-            rows.append([f"{row['name']}{condition}", limit_text]
-                        + [number(values[corner], 4) if corner in values else "" for corner in self.order]
-                        + [worst_text, status, source])
+        header, panels = ["row", "limit", *self.order, "worst", "signoff status", "source"], []
+        rows, replica_rows, array_rows = (self.spec_rows(run, panels) for run in (self.tulse, self.replica, self.array))
+        normal = {corner: figures["far_normal_read_ns"]
+                  for corner, figures in self.array.figures("array", self.order, ["far_normal_read_ns"]).items()}
+        corner, value = worst(normal, "max", self.order)
+        array_rows.append(["far_normal_read (printed)", "none", *[number(normal[name], 4) for name in self.order],
+                           f"{number(value, 4)} ({corner})", "", self.source(self.array, "array", self.order)])
+        fewer = [[row["name"], ", ".join(row["corners"]), row.get("reason") or row.get("about", "")]
+                 for row in self.tulse.config["spec"] if len(row.get("corners", self.order)) < len(self.order)]
+        spec = self.tulse.report["checks"].get("spec", {})
+        open_rows = ", ".join(item["name"] for item in spec.get("items", []) if item.get("pending"))
+
+        axes = self.plot("rows", (8, 2.1 * ((len(panels) + 3) // 4)), 4, (len(panels) + 3) // 4)
+        for axis, (title, unit, values, side, limit) in zip(axes.flat, panels):
+            axis.bar([corner for corner in self.order if corner in values],
+                     [values[corner] for corner in self.order if corner in values], color="tab:blue")
+            axis.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
+            axis.set_title(f"{title} ({side} {number(limit)} {unit})", fontsize=6)
+            axis.set_ylabel(unit)
+            axis.tick_params(labelsize=6)
+        for axis in list(axes.flat)[len(panels):]:
+            axis.axis("off")
+
         self.say(
             "## Results",
-            "",
-            f"Each row with its figure at each corner ({self.run}). The limits are the specification's, "
-            "except those marked (project), which are rows the project added. An empty cell is a corner "
-            "that the row does not name.",
-            "",
+            f"The table gives every row at each corner ({self.tulse.label}). Limits marked (project) are the "
+            "project's own, and an empty cell is a corner the row does not name. Signoff writes \"met on the "
+            "schematic\" even for the whole-core rows, because only the replica path and the array are simulated "
+            "from their extractions.",
             table(header, rows),
-            "",
-        )
-        if open_rows:
-            self.say(f"Open rows, not measured in this run: {', '.join(open_rows)}. They stand in "
-                     "`signoff/pending`, and no release is cut while they do.", "")
-        notes = [note for note in self.report["checks"]["spec"]["notes"] if note.startswith("not run")]
-        for note in notes:
-            self.say(f"Signoff: {note}.", "")
-
-        replica_rows = []
-        for row in self.replica_config["spec"]:
-            side, limit = limit_of(row)
-            values = per_corner(self.replica_values, row["name"], side)
-            corner, value = worst(values, side, self.order)
-            panels.append((row["name"], row.get("unit", ""), values, side, limit))
-            replica_rows.append([row["name"], f"{'at least' if side == 'min' else 'at most'} "
-                                 f"{number(limit)} {row.get('unit', '')} (project)"]
-                                + [number(values.get(name), 4) for name in self.order]
-                                + [f"{number(value, 4)} ({corner})",
-                                   self.replica_status.get(row.get("about", ""), ""), "extracted layout"])
-        plot_rows(self.plt, self.doc / "datasheet_rows.png", panels, self.order)
-        self.say(
-            f"The replica configuration holds one row of its own ({self.replica_run}):",
-            "",
+            open_rows and f"Rows {open_rows} are open and were not measured in this run. They are listed in "
+            "`signoff/pending`, and no release is cut while they are.",
+            *[f"Signoff: {note}." for note in spec.get("notes", []) if note.startswith("not run")],
+            fewer and "These rows are judged at fewer corners:", fewer and table(["row", "corners", "reason"], fewer),
+            f"The replica configuration's own rows ({self.replica.label}):",
             table(header, replica_rows),
-            "",
-        )
-        self.array_rows(header)
-        self.say(
-            "The rows measured at more than one corner, each against its limit (dashed), with the sources "
-            "and runs of the tables above:",
-            "",
+            f"The array configuration times the far read of a 0 from the calibration row (row 16, column 0) at each "
+            f"corner ({self.array.label}), from WL16 at half the supply until BL0 is 150 mV below the sense trip, "
+            "with the column's other cells at 1. "
+            "The limits are the WL to SAE budgets of the CI run of a291ea8, which assumed the estimated bitline wire "
+            "and are therefore tighter than the timing table's. The last line is a normal cell's read (row 15 into "
+            "BL1), which no row judges.",
+            table(header, array_rows),
+            "The rows measured at more than one corner against their limits (dashed):",
             "![rows against their limits](datasheet_rows.png)",
-            "",
-            "TULSE has no feedback amplifier and no bias circuit, so no stability or bias start-up row "
-            "applies. The start-up shown is the calibration after reset (row cal_startup, with cal_clamp "
-            "beside it).",
-            "",
+            "TULSE has no feedback amplifier and no bias circuit, so no stability or bias start-up row applies. Its "
+            "start-up is the calibration after reset (rows cal_startup and cal_clamp).",
         )
-
-    def array_rows(self, header):
-        rows = []
-        for row in self.array_config["spec"]:
-            side, limit = limit_of(row)
-            values = per_corner(self.array_values, row["name"], side)
-            worst_text = "not measured"
-            if values:
-                corner, value = worst(values, side, self.order)
-                worst_text = f"{number(value, 4)} ({corner})"
-            rows.append([row["name"], f"{'at least' if side == 'min' else 'at most'} "
-                         f"{number(limit)} {row.get('unit', '')} (project)"]
-                        + [number(values.get(name), 4) for name in self.order]
-                        + [worst_text, status_of(self.array_status, row, self.array_spec / "table.md"),
-                           "extracted layout"])
-
-        normal = {}
-        for corner in self.order:
-            folder = self.array_spec / "array" / corner
-            if "tulse_array" not in extracted_cells(folder / "cells.spice"):
-                raise InputError(f"{folder / 'cells.spice'}: the array bench did not simulate the extracted "
-                                 "tulse_array")
-            normal[corner] = read_figures(folder / "run.log", ["far_normal_read_ns"])["far_normal_read_ns"]
-        corner, value = worst(normal, "max", self.order)
-        rows.append(["far_normal_read (printed)", "none"] + [number(normal[name], 4) for name in self.order]
-                    + [f"{number(value, 4)} ({corner})", "", "extracted layout"])
-
-        self.say(
-            f"The array configuration holds {len(self.array_config['spec'])} rows of its own, one for each "
-            f"corner ({self.array_run}). A row times the far read of a 0 from the calibration row (row 16, "
-            "column 0) into the drawn bitline, from WL16 at half the supply to BL0 150 mV below the sense trip, "
-            "with the column's other cells at 1. Its limit is that corner's WL to SAE time in the read-access "
-            "budget at the calibrated code of the CI run of a291ea8, made with the estimated bitline wire and "
-            "tighter than the budget of the drawn design in the timing table above. The last line is the same read of a 0 from a normal cell in row 15 "
-            "into BL1, which the bench prints and no row judges.",
-            "",
-            table(header, rows),
-            "",
-        )
-
-    def row_source(self, bench, row):
-        if bench in MODEL_ONLY:
-            return "model"
-        folders = []
-        for record in self.values:
-            if record["row"] != row["name"]:
-                continue
-            corner, condition = place(record["where"])
-            folder = corner + (f"_{condition.replace('=', '_')}" if condition else "")
-            if row.get("samples"):
-                folder += "_sample_1"
-            if not (self.spec / bench / folder).is_dir():
-                raise InputError(f"{self.spec / bench / folder}: no run folder for row {row['name']}")
-            if folder not in folders:
-                folders.append(folder)
-        return self.source(bench, folders)
 
     def calibration(self):
-        codes, rows = {}, []
-        for corner in self.order:
-            figures = read_figures(self.spec / "macro" / corner / "post.log",
-                                   ["cal_code", "cal_fault", "cal_clamp", "cal_cycles"])
-            code = int(figures["cal_code"])
+        flags = {corner: list(map(int, figures.values())) for corner, figures in self.tulse.figures(
+            "macro", self.order, ["cal_code", "cal_fault", "cal_clamp", "cal_cycles"], "post.log").items()}
+        self.codes = {corner: code for corner, (code, *_) in flags.items()}
+        for corner, code in self.codes.items():
             if code not in CODES:
                 raise InputError(f"macro at {corner}: chosen code {code} outside 0..7")
-            codes[corner] = code
-            flags = figures["cal_fault"] or figures["cal_clamp"]
-            first = "" if flags else str(code + 2)
-            rows.append([self.corner_text(corner), code, first, int(figures["cal_fault"]),
-                         int(figures["cal_clamp"]), int(figures["cal_cycles"])])
-        self.codes = codes
+        model = self.model("chosen_hist", "first_fail_hist")
 
-        model_hists, model_rows = {}, []
-        try:
-            for corner in self.order:
-                summary = read_model_summary(self.spec / MODEL_BENCH / corner / "summary.json",
-                                             ("chosen_hist", "first_fail_hist"))
-                model_hists[corner] = summary["chosen_hist"]
-                model_rows.append([corner] + summary["chosen_hist"] + [
-                    " ".join(str(count) for count in summary["first_fail_hist"])])
-        except ModelMissing as error:
-            self.model_missing(error)
-            model_hists = {}
+        axes = self.plot("codes", (5 if model else 3, 2.8), 2 if model else 1)[0]
+        axes[0].bar(self.order, self.codes.values(), color="tab:blue")
+        axes[0].set(ylim=(0, 7.5), yticks=list(CODES), ylabel="chosen code")
+        axes[0].set_title("macro bench (transistors)", fontsize=8)
+        for index, (corner, figures) in enumerate(model.items()):
+            width, counts = 0.8 / len(self.order), figures["chosen_hist"]
+            axes[1].bar([code + (index - (len(self.order) - 1) / 2) * width for code in CODES],
+                        [count / sum(counts) for count in counts], width=width, label=corner)
+        if model:
+            axes[1].set(xticks=list(CODES), xlabel="chosen code", ylabel="share of draws")
+            axes[1].set_title("mismatch draws (model)", fontsize=8)
+            axes[1].legend(fontsize=6)
 
-        plot_codes(self.plt, self.doc / "datasheet_codes.png", codes, model_hists, self.order)
         self.say(
             "## Calibration",
-            "",
-            "After reset the calibration writes 1s into the weak calibration row and reads them at code 0, "
-            "then writes 0s and reads them at codes 0, 1, ... until a read returns a 1. It keeps the code two "
-            "below that first failing code. With FAULT and CLAMP low, the first failing code is therefore "
-            "the chosen code plus two.",
-            "",
-            table(["corner", "chosen code", "first failing code", "FAULT", "CLAMP", "cycles"], rows),
-            "",
-            f"Source: macro bench, {self.source('macro', self.order)}, 100 mV ripple running through the "
-            f"calibration; {self.run}.",
-            "",
+            "After reset the calibration writes 1s into the weak calibration row and reads them at code 0, then "
+            "writes 0s and reads them at codes 0, 1, ... until a read returns a 1. It keeps the code two below that "
+            "first failing code, so with FAULT and CLAMP low the first failing code is the chosen code plus two.",
             "![chosen replica code](datasheet_codes.png)",
-            "",
+            table(["corner", "chosen code", "first failing code", "FAULT", "CLAMP", "cycles"],
+                  [[self.titles[corner], code, "" if fault or clamp else code + 2, fault, clamp, cycles]
+                   for corner, (code, fault, clamp, cycles) in flags.items()]),
+            f"Source: macro bench, {self.source(self.tulse, 'macro', self.order)}, with the 100 mV ripple running "
+            f"through the calibration ({self.tulse.label}).",
+            "The model's mismatch draws give these counts by chosen code, and by first failing code from 0 to 7 "
+            f"followed by the draws on which no code failed (model, bench model, {self.tulse.label})." if model else
+            "The model's chosen codes are not built, because the model bench left no summary.json in this run.",
+            model and table(["corner", *[f"code {code}" for code in CODES], "first failing code 0..7, none"],
+                            [[corner, *figures["chosen_hist"], " ".join(map(str, figures["first_fail_hist"]))]
+                             for corner, figures in model.items()]),
         )
-        if model_hists:
-            self.say(
-                "Across mismatch draws the model chooses the codes below (counts of draws by chosen code, "
-                f"and of first failing code from 0 to 7, then the dies on which no code failed). Source: model, "
-                f"bench {MODEL_BENCH}; {self.run}.",
-                "",
-                table(["corner"] + [f"code {code}" for code in CODES] + ["first failing code 0..7, none"],
-                      model_rows),
-                "",
-            )
-        else:
-            self.say("The chosen code across mismatch draws (model): not built. The model bench left no "
-                     f"summary.json under `build/signoff/tulse/spec/{MODEL_BENCH}/` in this run.", "")
 
     def access(self):
-        delays, access, rows = {}, {}, []
-        names = [f"sae_ps_{code}" for code in CODES]
+        delays = {corner: [value / 1000 for value in figures.values()] for corner, figures in
+                  self.replica.figures("replica", self.order, [f"sae_ps_{code}" for code in CODES]).items()}
+        access = {corner: figures["access_ns"]
+                  for corner, figures in self.tulse.figures("macro", self.order, ["access_ns"], "post.log").items()}
+        model = self.model("access_model", "access_tran", "access_err", "margin", "ber", "timing_margin",
+                           "access_dies")
+
+        axis = self.plot("access", (6.2, 3.2))[0][0]
         for corner in self.order:
-            figures = read_figures(self.replica_spec / "replica" / corner / "run.log", names)
-            delays[corner] = [figures[name] / 1000 for name in names]
-            access[corner] = read_figures(self.spec / "macro" / corner / "post.log", ["access_ns"])["access_ns"]
-            rows.append([corner] + [number(delay, 3) for delay in delays[corner]]
-                        + [f"{number(access[corner], 3)} at code {self.codes[corner]}"])
-        replica_cells = extracted_cells(self.replica_spec / "replica" / "tt" / "cells.spice")
-        if "tulse_replica" not in replica_cells:
-            raise InputError("the replica bench did not simulate the extracted tulse_replica")
-        plot_access(self.plt, self.doc / "datasheet_access.png", delays, access, self.codes, self.order)
+            line, = axis.plot(list(CODES), delays[corner], marker="o", markersize=3, label=f"{corner}, RWL to SAE")
+            axis.plot([self.codes[corner]], [access[corner]], marker="*", markersize=9, color=line.get_color(),
+                      linestyle="none")
+        axis.plot([], [], marker="*", color="grey", linestyle="none", label="CLK to Q at the chosen code")
+        axis.set(xlabel="replica code", ylabel="ns", xticks=list(CODES))
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1))
+
         self.say(
             "## Read access against code",
-            "",
-            "Each code switches more replica cells onto the replica bitline, so sense enable fires sooner. "
-            "The lines give the delay from RWL to SAE of the replica path alone, at each code, loaded by 16 "
-            "sense registers (replica bench, extracted layout, capacitance only, "
-            f"{self.replica_run}). The stars give the whole macro's read access from CLK to Q at the code "
-            f"its calibration chose (macro bench, {self.source('macro', self.order)}, {self.run}). The macro's "
-            "access was measured at the chosen code alone, and the model's access is not plotted here.",
-            "",
+            "Each code switches more replica cells onto the replica bitline, so sense enable fires sooner. The lines "
+            "are the replica path's delay from RWL to SAE, and the stars are the whole macro's access at the code "
+            "its calibration chose, the only code at which it was measured.",
             "![read timing against code](datasheet_access.png)",
-            "",
-            table(["corner"] + [f"code {code} (ns)" for code in CODES] + ["CLK to Q (ns)"], rows),
-            "",
+            table(["corner", *[f"code {code} (ns)" for code in CODES], "CLK to Q (ns)"],
+                  [[corner, *map(number, delays[corner]), f"{number(access[corner])} at code {self.codes[corner]}"]
+                   for corner in self.order]),
+            f"Source: replica bench, {self.source(self.replica, 'replica', self.order)}, capacitance only, loaded by "
+            f"16 sense registers ({self.replica.label}). CLK to Q from the macro bench, "
+            f"{self.source(self.tulse, 'macro', self.order)} ({self.tulse.label}).",
+            "### Model against transistors",
+            f"The model's read access is set beside the model bench's own short transistor read at the model's code "
+            f"(model, bench model, {self.tulse.label}). The margins are the least over the draws for a read of 0, "
+            "and the access over dies is each draw's access at its own chosen code at the ripple's low level."
+            if model else
+            "Not built, because the model bench has not run. Rows model_access and bl_margin_model are not measured.",
+            model and table(["corner", "model access (ns)", "transistor access (ns)", "difference (%)",
+                             "least margin (mV)", "bit-error rate", "timing margin (ps)",
+                             "access over dies, least / median / greatest (ns)"],
+                            [[corner, *map(number, list(figures.values())[:6]),
+                              " / ".join(map(number, figures["access_dies"]))] for corner, figures in model.items()]),
         )
-        self.model_agreement()
-
-    def model_agreement(self):
-        rows = []
-        try:
-            for corner in self.order:
-                summary = read_model_summary(self.spec / MODEL_BENCH / corner / "summary.json",
-                                             ("access_model", "access_tran", "access_err", "margin", "ber",
-                                              "timing_margin", "access_dies"))
-                rows.append([corner, number(summary["access_model"]), number(summary["access_tran"]),
-                             number(summary["access_err"]), number(summary["margin"]), number(summary["ber"]),
-                             number(summary["timing_margin"]),
-                             " / ".join(number(part) for part in summary["access_dies"])])
-        except ModelMissing as error:
-            self.model_missing(error)
-            rows = []
-        self.say("### Model against transistors", "")
-        if rows:
-            self.say(
-                "The model's read access beside the model bench's own short transistor read at the model's "
-                f"code, and the least read '0' bitline margin over the draws (model, bench {MODEL_BENCH}; "
-                f"{self.run}). The timing margin is the least slack of a read of 0 over the draws, and the "
-                "access over dies is each draw's read access at its own chosen code, at the ripple's low level.",
-                "",
-                table(["corner", "model access (ns)", "transistor access (ns)", "difference (%)",
-                       "least margin (mV)", "bit-error rate", "timing margin (ps)",
-                       "access over dies, least / median / greatest (ns)"], rows),
-                "",
-            )
-        else:
-            self.say("Not built. The model bench has not run, so rows model_access and bl_margin_model are "
-                     "not measured.", "")
-        self.dies()
 
     def dies(self):
-        """Whole-core dies of make dies, from the records that scripts/dies.py wrote into doc/dies."""
-        self.say("### Transistor dies", "")
-        records = sorted((self.doc / "dies").glob("*.json"))
-        if not records:
-            self.say("No transistor dies are recorded in `doc/dies` (make dies).", "")
-            return
-        rows, commits, model_runs = [], set(), set()
-        for path in records:
+        rows, commits, models = [], set(), set()
+        for path in sorted((self.doc / "dies").glob("*.json")):
             try:
-                record = json.loads(path.read_text())
-                dies, corner, commit = record["dies"], record["corner"], record["commit"]
-                shares = record["model_shares"]
-                chosen = [int(die["chosen"]) for die in dies]
-                first = ["none" if die["first_fail"] is None else str(int(die["first_fail"])) for die in dies]
-                access = [float(die["access_ns"]) for die in dies]
-                margin = min(float(die["margin_mv"]) for die in dies)
-                errors = sum(int(die["errors"]) for die in dies)
-                own, at_dies = (shares[name]["at_dies_codes"] for name in ("own_phase", "dies_phase"))
-            except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+                record = read(path)
+                dies, shares = record["dies"], record["model_shares"]
+                access = [finite(die["access_ns"], f"{path}: access_ns", False) for die in dies]
+                own, at_dies = ({code: finite(share, f"{path}: {name}", False)
+                                 for code, share in shares[name]["at_dies_codes"].items()}
+                                for name in ("own_phase", "dies_phase"))
+                rows.append([record["corner"], len(dies), " ".join(str(int(die["chosen"])) for die in dies),
+                             " ".join("none" if die["first_fail"] is None else str(int(die["first_fail"]))
+                                      for die in dies), f"{number(min(access))}-{number(max(access))}",
+                             number(min(finite(die["margin_mv"], f"{path}: margin_mv", False) for die in dies)),
+                             sum(int(die["errors"]) for die in dies),
+                             ", ".join(f"{code}: {100 * own[code]:.1f} / {100 * at_dies[code]:.1f} %"
+                                       for code in sorted(own))])
+                commits.add(record["commit"])
+                # make dies writes no model_run, as its shares come from the draws bench of its own run
+                models.add(record.get("model_run", f"the draws bench of {record['commit']}"))
+            except (InputError, KeyError, TypeError, ValueError) as error:
                 raise InputError(f"{path}: not a record of scripts/dies.py ({error!r})") from None
-            if not dies:
-                raise InputError(f"{path}: no dies")
-            commits.add(commit)
-            model_runs.add(record.get("model_run", f"the draws bench of {commit}"))
-            share = ", ".join(f"{code}: {100 * own[code]:.1f} / {100 * at_dies[code]:.1f} %" for code in sorted(own))
-            rows.append([corner, str(len(dies)), " ".join(map(str, chosen)), " ".join(first),
-                         f"{number(min(access))}-{number(max(access))}", number(margin), str(errors), share])
         self.say(
-            "Whole-core dies with mismatch in every transistor, each calibrating through tulse_cal and then "
-            "reading the checkerboard and its inverse (macro bench, `make dies`, seeds 1 to n, outside CI; "
-            f"transistors, on {' and '.join(sorted(commits))}). The last column gives the share of the model's "
-            "1000 draws that choose each of the dies' codes, with each draw at its own ripple phase and with "
-            f"every draw at the dies' phase (model of {' and '.join(sorted(model_runs))}).",
-            "",
-            table(["corner", "dies", "chosen codes", "first failing codes", "access (ns)", "least margin (mV)",
-                   "errors", "model's draws at the dies' codes (own / dies' phase)"], rows),
-            "",
+            "### Transistor dies",
+            "These are whole-core dies with mismatch in every transistor, each calibrating and then reading the "
+            f"checkerboard and its inverse (macro bench, `make dies` outside CI, transistors, on "
+            f"{' and '.join(sorted(commits))}). "
+            "The last column is the share of the model's 1000 draws that choose each die's code, at each draw's own "
+            f"ripple phase and at the dies' phase (model of {' and '.join(sorted(models))})." if rows else
+            "No transistor dies are recorded in `doc/dies` (make dies).",
+            rows and table(["corner", "dies", "chosen codes", "first failing codes", "access (ns)",
+                            "least margin (mV)", "errors", "model's draws at the dies' codes (own / dies' phase)"],
+                           rows),
         )
 
     def ber(self):
-        self.say("## Bit-error rate against ripple", "")
-        params = self.spec / MODEL_BENCH / "tt" / "params.json"
-        try:
+        params = self.tulse.spec / "model" / "tt" / "params.json"
+
+        def sweep():
             if not params.is_file():
                 raise ModelMissing(params)
-            rates = []
-            for ripple in MODEL_RIPPLES:
-                out = self.build.parent / "datasheet" / f"ber_{ripple:g}"
-                rates.append(run_model(params, ripple, self.draws, self.seed, out))
-        except ModelMissing as error:
-            self.model_missing(error)
-            self.say("Not built. The model and its parameters from the model bench at tt are not in this "
-                     "tree yet.", "")
-            return
-        changed = dirty(["model"])
-        if changed:
-            raise InputError(f"the model's code differs from HEAD ({', '.join(changed)}), so the sweep would "
-                             "belong to no commit; commit it first")
-        plot_ber(self.plt, self.doc / "datasheet_ber.png", MODEL_RIPPLES, rates, self.draws)
+            if (ROOT / "model").is_dir() and dirty("model"):
+                raise InputError(f"the model's code differs from HEAD ({', '.join(dirty('model'))}), so the sweep "
+                                 "would belong to no commit; commit it first")
+            return [run_model(params, ripple, self.build.parent / "datasheet" / f"ber_{ripple:g}")
+                    for ripple in RIPPLES]
+
+        rates = self.optional(sweep)
+        if not rates:
+            return self.say("## Bit-error rate against ripple", "Not built, because the model and its parameters "
+                            "from the model bench at tt are not in this tree yet.")
+        axis = self.plot("ber", (4, 2.8))[0][0]
+        seen = [(1000 * ripple, rate) for ripple, rate in zip(RIPPLES, rates) if rate > 0]
+        none = [1000 * ripple for ripple, rate in zip(RIPPLES, rates) if rate == 0]
+        floor = min(rate for _, rate in seen) / 10 if seen else 0
+        if seen:
+            axis.semilogy(*zip(*seen), "o-", color="tab:red", label="errors seen")
+            axis.set_ylim(bottom=floor / 2)
+        # A rate of zero has no place on a log axis, so we put those points at the floor, unconnected.
+        if none:
+            axis.plot(none, [floor] * len(none), "v", mfc="none", color="tab:red", label=f"no error in {DRAWS} draws")
+        axis.set(xlabel="ripple, peak to peak (mV)", ylabel="bit-error rate")
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=6)
+
         self.say(
-            f"The model at tt with its parameters from the model bench ({self.run}), run by the generator "
-            f"with {self.draws} draws and seed {self.seed} at each ripple (`python -m model`, model code of "
-            f"{resolve_commit('HEAD')}). The block runs take the supply 50 mV either side of the corner's, "
-            "so the sweep ends at 100 mV peak to peak. Every read of a draw carries one ripple edge inside "
-            "its window, so these rates are a stress figure, not the rate of a die in the field.",
-            "",
+            "## Bit-error rate against ripple",
+            "These rates come from the model at tt, where every read of a draw takes one ripple edge inside its "
+            "window, so they are a stress figure and not the rate of a die in the field. The sweep stops at 100 mV "
+            "peak to peak because the block runs cover the corner's supply 50 mV either way.",
             "![bit-error rate against ripple](datasheet_ber.png)",
-            "",
             table(["ripple (mV)", "bit-error rate"],
-                  [[number(1000 * ripple), number(rate)] for ripple, rate in zip(MODEL_RIPPLES, rates)]),
-            "",
+                  [[number(1000 * ripple), number(rate)] for ripple, rate in zip(RIPPLES, rates)]),
+            f"Source: model (`python -m model`, code of {resolve_commit('HEAD')}) with {DRAWS} draws and seed {SEED} "
+            f"at each ripple, on the parameters of the model bench ({self.tulse.label}).",
         )
 
     def butterfly(self):
-        values = per_corner(self.values, "rsnm", "min")
-        weakest, _ = worst(values, "min", self.order)
-        shown = ["tt"] + ([weakest] if weakest != "tt" else [])
-        curves, rows, zero_binds = {}, [], True
-        for corner in self.order:
-            folder = self.spec / "snm" / corner
-            lobes = read_figures(folder / "post.log", ["rsnm0_mv", "rsnm1_mv", "rsnm_mv"])
-            rows.append([corner, number(lobes["rsnm0_mv"], 4), number(lobes["rsnm1_mv"], 4),
-                         number(lobes["rsnm_mv"], 4)])
-            zero_binds = zero_binds and lobes["rsnm0_mv"] <= lobes["rsnm1_mv"]
-            if corner in shown:
-                try:
-                    curves[corner] = (snm.read_curve(folder / "snm_schmitt_up.txt"),
-                                      snm.read_curve(folder / "snm_schmitt_down.txt"),
-                                      snm.read_curve(folder / "snm_inverter.txt"))
-                except (snm.CurveError, OSError) as error:
-                    raise InputError(str(error)) from None
-        plot_butterfly(self.plt, self.doc / "datasheet_butterfly.png", curves)
-        same = [corner for corner, (up, down, _) in curves.items() if same_curve(up, down)]
-        same_text = ""
-        if same:
-            same_text = (f" At {' and '.join(same)} the two sweep directions of the Schmitt inverter gave the "
-                         "same curve within 1 mV, because ngspice's dc analysis does not hold the state across "
-                         "the snap. A transient ramp shows the hysteresis, so the stored '1' lobe, judged on the "
-                         "rising branch, is understated.")
-            if zero_binds:
-                same_text += (" At every corner the read SNM rests on the stored '0' lobe, which the rising "
-                              "branch bounds correctly.")
+        weakest = worst(per_corner(self.tulse.values, "rsnm", "min"), "min", self.order)[0]
+        lobes = self.tulse.figures("snm", self.order, ["rsnm0_mv", "rsnm1_mv", "rsnm_mv"], "post.log")
+        curves = {}
+        for corner in dict.fromkeys(("tt", weakest)):
+            try:
+                curves[corner] = [snm.read_curve(self.tulse.spec / "snm" / corner / f"snm_{name}.txt")
+                                  for name in ("schmitt_up", "schmitt_down", "inverter")]
+            except (snm.CurveError, OSError) as error:
+                raise InputError(str(error)) from None
+            if not all(math.isfinite(value) for curve in curves[corner] for point in curve for value in point):
+                raise InputError(f"{self.tulse.spec / 'snm' / corner}: a butterfly curve holds a nan")
+
+        axes = self.plot("butterfly", (2.6 * len(curves), 2.6), len(curves))[0]
+        for axis, (corner, (up, down, inverter)) in zip(axes, curves.items()):
+            axis.plot(*zip(*up), label="Schmitt, Q rising")
+            axis.plot(*zip(*down), "--", label="Schmitt, Q falling")
+            axis.plot([q for _, q in inverter], [qb for qb, _ in inverter], label="inverter")
+            axis.set_title(corner, fontsize=8)
+            axis.set(xlabel="Q (V)", aspect="equal")
+            axis.grid(alpha=0.3)
+        axes[0].set_ylabel("QB (V)")
+        axes[0].legend(fontsize=5)
+
+        same = " and ".join(corner for corner, (up, down, _) in curves.items() if same_curve(up, down))
+        note = same and (f" At {same} both sweep directions of the Schmitt inverter gave the same curve within 1 mV, "
+                         "because ngspice's dc analysis does not hold the state across the snap, so the stored '1' "
+                         "lobe (judged on the rising branch) is understated.")
+        if same and all(lobe["rsnm0_mv"] <= lobe["rsnm1_mv"] for lobe in lobes.values()):
+            note += " At every corner the read SNM is set by the stored '0' lobe, which the rising branch bounds."
         self.say(
             "## Read stability",
-            "",
-            "The butterfly curves of one cell in the read condition, with its supply, wordline, WWL and "
-            "bitline all at VDD less 50 mV: the Schmitt inverter's transfer swept in both directions and the "
-            "standard inverter's. The read SNM is the side of the largest square in the smaller lobe. Shown "
-            f"are tt and the corner of the least margin ({weakest}).{same_text}",
-            "",
+            "The plot shows the butterfly curves of one cell in the read condition (supply, wordline, WWL and "
+            "bitline at VDD less 50 mV), with the Schmitt inverter swept both ways. The read SNM is the side of the "
+            f"largest square in the smaller lobe. Shown are tt and the corner of the least margin ({weakest}).{note}",
             "![butterfly curves](datasheet_butterfly.png)",
-            "",
-            table(["corner", "stored '0' lobe (mV)", "stored '1' lobe (mV)", "read SNM (mV)"], rows),
-            "",
-            f"Source: snm bench, {self.source('snm', list(curves))}, nominal devices; {self.run}. The mismatch "
-            "figures are in the results (rsnm_mc).",
-            "",
+            table(["corner", "stored '0' lobe (mV)", "stored '1' lobe (mV)", "read SNM (mV)"],
+                  [[corner, *[number(value, 4) for value in lobe.values()]] for corner, lobe in lobes.items()]),
+            f"Source: snm bench, {self.source(self.tulse, 'snm', list(curves))}, nominal devices "
+            f"({self.tulse.label}). The mismatch figures are in the results (rsnm_mc).",
         )
 
-    def drawn(self, report, cell, picture):
-        """Area, wiring, DRC and LVS of a drawn block from its report; its picture must exist."""
-        area = report["figures"].get(f"{cell}.area_um2")
-        wiring = report["figures"].get(f"{cell}.wiring_fF")
-        for value in (area, wiring):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise InputError(f"the {report['name']} report has no positive {cell}.area_um2 and wiring_fF")
-        checks = report["checks"]
-        drc = checks.get("drc", {}).get("status", "not run")
-        lvs = checks.get("lvs", {}).get("status", "not run")
+    def layouts(self):
+        log = self.tulse.spec / "draws" / "tt" / "command.log"
+        wires = self.optional(lambda: read_figures(log, ["c_bl_wire_ff", "c_wl_wire_ff"], model=True))
+        self.layout(self.replica, "tulse_replica", "Replica path layout",
+                    "The replica path (replica cells in binary groups, load, code switches, detector and SAE driver) "
+                    "is drawn in Magic under logic rules. The periphery is not drawn.",
+                    lambda area, wiring: [["extracted wiring capacitance", wiring]])
+        self.layout(self.array, "tulse_array", "Array layout",
+                    "The array is drawn in Magic from the kit's device generators as 16 columns by 17 rows. Rows 0 to "
+                    "15 are tulse_cell, and row 16, farthest from the sense stage, is the calibration row of "
+                    "tulse_ccell. The area per bit divides the whole array, calibration row included, by the "
+                    f"{USER_BITS} user bits. A line's wiring counts every extracted capacitor that touches it, "
+                    "coupling ones in full.",
+                    lambda area, wiring: [["area per user bit", f"{number(area / USER_BITS, 4)} um²"],
+                                          ["extracted wiring capacitance, whole array", wiring],
+                                          *[[f"wiring of one {line}", f"{number(wires[name], 4)} fF" if wires else
+                                             "not built"] for line, name in (("bitline (BL0)", "c_bl_wire_ff"),
+                                                                              ("wordline (WL0)", "c_wl_wire_ff"))]],
+                    "The line wirings are summed by the draws bench at tt from the lumped extraction that the "
+                    f"whole-core benches simulate ({self.tulse.label}). " if wires else "The line wirings are not "
+                    f"built, because the draws bench left no `{log.name}` at tt in {self.tulse.label}. ")
+
+    def layout(self, run, cell, title, text, rows, note=""):
+        area, wiring = (finite(run.report["figures"].get(f"{cell}.{name}"),
+                               f"the {run.report['name']} report's {cell}.{name}", False)
+                        for name in ("area_um2", "wiring_fF"))
+        picture = f"{cell.removeprefix('tulse_')}_layout.png"
+        if min(area, wiring) <= 0:
+            raise InputError(f"the {run.report['name']} report gives {cell} an area of {area} and a wiring of {wiring}")
         if not (self.doc / picture).is_file():
             raise InputError(f"{self.doc / picture}: missing; make it with make layout-png")
-        return area, wiring, drc, lvs
 
-    def layout(self):
-        area, wiring, drc, lvs = self.drawn(self.replica_report, "tulse_replica", "replica_layout.png")
+        # The picture is a committed file, so it can lag the layout script of the run.
+        committed, changed = (git("log", "-1", "--format=%h", commit, "--", path).stdout.strip()
+                              for commit, path in (("HEAD", f"doc/{picture}"), (run.commit, f"layout/{cell}.tcl")))
+        if not committed or not changed or dirty(f"doc/{picture}"):
+            when = "is not the committed one, so its commit is unknown."
+        elif git("merge-base", "--is-ancestor", changed, committed).returncode == 0:
+            when = (f"was committed in {committed}, with or after the layout script's last change before the run "
+                    f"({changed}).")
+        else:
+            when = (f"was committed in {committed}, before the layout script's last change ({changed}), so it may "
+                    "not show the layout that was run.")
+        rows = [["area", f"{number(area, 5)} um²"], *rows(area, f"{number(wiring, 4)} fF")]
+        rows += [[check.upper(), run.report["checks"].get(check, {}).get("status", "not run")]
+                 for check in ("drc", "lvs")]
+        self.say(f"## {title}", text, f"![{title.lower()}]({picture})", table(["figure", "value"], rows),
+                 f"Source: extracted layout, {run.label}. {note}The picture (`make layout-png`) {when}")
+
+    def runs(self):
+        runs = (self.tulse, self.replica, self.array)
         self.say(
-            "## Replica path layout",
-            "",
-            "The replica path (replica cells in binary groups, load, code switches, detector and SAE driver) "
-            "is drawn in Magic under logic rules. The array is drawn too (next section), and the periphery "
-            "is not.",
-            "",
-            "![replica path layout](replica_layout.png)",
-            "",
-            table(["figure", "value"], [
-                ["area", f"{number(area, 5)} um²"],
-                ["extracted wiring capacitance", f"{number(wiring, 4)} fF"],
-                ["DRC", drc],
-                ["LVS", lvs],
-            ]),
-            "",
-            f"Source: extracted layout, {self.replica_run}. "
-            + self.picture_text("doc/replica_layout.png", "layout/tulse_replica.tcl", self.replica_commit),
-            "",
+            "## Runs",
+            table(["run", "verdict", "commit known from", "simulated"], [run.line() for run in runs]),
+            "A run's commit comes from the record that `make test` writes beside its report "
+            "(`build/signoff/NAME.run`), or from `make datasheet RUN=COMMIT`. The configurations were read at that "
+            f"commit, and the {len({name for run in runs for name in run.tracked})} inputs that the reports hash and "
+            "git tracks equal its files. The built inputs are not in git and were not compared: "
+            + ", ".join(f"`{name}`" for name in sorted({name for run in runs for name in run.untracked})) + ".",
+            "The whole-core benches simulate every block from its netlist except the replica path and the array, "
+            "which come from their capacitance-only extractions. The array's coupling capacitors are lumped to "
+            "ground first (`scripts/lump_coupling.py`), which keeps each net's total.",
         )
-
-    def array_layout(self):
-        area, wiring, drc, lvs = self.drawn(self.array_report, "tulse_array", "array_layout.png")
-
-        log = self.spec / WIRING_BENCH / "tt" / "command.log"
-        try:
-            lines = read_wiring(log)
-            bitline = f"{number(lines['c_bl_wire_ff'], 4)} fF"
-            wordline = f"{number(lines['c_wl_wire_ff'], 4)} fF"
-            wiring_source = (f"The line wirings come from the {WIRING_BENCH} bench at tt, which sums them from the "
-                             "extraction that the whole-core benches simulate (extracted layout, lumped to "
-                             f"ground), {self.run}.")
-        except ModelMissing as error:
-            self.model_missing(error)
-            bitline = wordline = "not built"
-            wiring_source = (f"The line wirings are not built, because the {WIRING_BENCH} bench left no "
-                             f"`{log.name}` at tt in {self.run}.")
-
-        self.say(
-            "## Array layout",
-            "",
-            "The array is drawn in Magic from the kit's device generators (`layout/tulse_array.tcl`) as 16 "
-            "columns by 17 rows. Rows 0 to 15 are tulse_cell, and row 16, farthest from the sense stage, is "
-            "the calibration row of tulse_ccell. The area per bit divides the whole array, calibration row "
-            f"included, by the {USER_BITS} user bits. A line's wiring counts every extracted capacitor that "
-            "touches it, coupling ones in full.",
-            "",
-            "![array layout](array_layout.png)",
-            "",
-            table(["figure", "value"], [
-                ["area", f"{number(area, 5)} um²"],
-                ["area per user bit", f"{number(area / USER_BITS, 4)} um²"],
-                ["extracted wiring capacitance, whole array", f"{number(wiring, 4)} fF"],
-                ["wiring of one bitline (BL0)", bitline],
-                ["wiring of one wordline (WL0)", wordline],
-                ["DRC", drc],
-                ["LVS", lvs],
-            ]),
-            "",
-            f"Source: extracted layout, {self.array_run}. {wiring_source} "
-            + self.picture_text("doc/array_layout.png", "layout/tulse_array.tcl", self.array_commit),
-            "",
-        )
-
-    def picture_text(self, path, script_path, commit):
-        picture = last_change(path)
-        script = last_change(script_path, commit)
-        if not picture or not script or dirty([path]):
-            return "The picture (`make layout-png`) is not the committed one, so its commit is unknown."
-        if is_ancestor(script, picture):
-            return (f"The picture (`make layout-png`) was committed in {picture}, with or after the last change "
-                    f"of the layout script before the run ({script}).")
-        return (f"The picture (`make layout-png`) was committed in {picture}, before the layout script's last "
-                f"change ({script}), so it may not show the layout that was run.")
-
-    def missing(self):
-        if not self.missing_model:
-            return
-        self.say(
-            "## Not built",
-            "",
-            "The model has not run, so the sections that rest on it print \"not built\". The inputs that "
-            "were looked for and are missing:",
-            "",
-        )
-        self.say(*[f"- `{path}`" for path in dict.fromkeys(self.missing_model)])
-        self.say("")
 
     def write(self):
-        self.plt = plot_setup()
-        self.heading()
-        self.runs()
-        self.pins()
-        self.conditions()
-        self.results()
-        self.calibration()
-        self.access()
-        self.ber()
-        self.butterfly()
-        self.layout()
-        self.array_layout()
-        self.missing()
+        try:
+            for section in (self.conditions, self.results, self.calibration, self.access, self.dies, self.ber,
+                            self.butterfly, self.layouts, self.runs):
+                section()
+            if self.missing_model:
+                self.say("## Not built", "The model has not run, so the sections that rest on it are not built. "
+                         "These inputs were looked for and are missing:",
+                         "\n".join(f"- `{path}`" for path in dict.fromkeys(self.missing_model)))
+            # We save the plots only once every section has read its inputs, so a failed run leaves none behind.
+            for figure, path in self.figures:
+                figure.tight_layout()
+                figure.savefig(path)
+        finally:
+            for figure, _ in self.figures:
+                plt.close(figure)
         self.out.write_text("\n".join(self.lines).rstrip() + "\n")
 
 
@@ -1289,22 +789,15 @@ def main(argv=None):
     parser.add_argument("--build", default=ROOT / "build" / "signoff", type=pathlib.Path)
     parser.add_argument("--run", help="commit of the signoff runs in --build, where make test left no record")
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet.md", type=pathlib.Path)
-    parser.add_argument("--draws", default=1000, type=int)
-    parser.add_argument("--seed", default=1, type=int)
     parser.add_argument("--allow-missing-model", action="store_true",
                         help="print the sections that need the model as not built instead of failing")
     args = parser.parse_args(argv)
-    if args.draws <= 0:
-        parser.error("--draws must be a positive count")
     try:
-        sheet = Sheet(args.build, args.run, args.out, args.allow_missing_model, args.draws, args.seed)
+        sheet = Sheet(args.build, args.run, args.out, args.allow_missing_model)
         sheet.write()
-    except ModelMissing as error:
-        print(f"datasheet: the model's input {error} (the model has not run); --allow-missing-model "
-              "prints its sections as not built", file=sys.stderr)
-        return 1
     except InputError as error:
-        print(f"datasheet: {error}", file=sys.stderr)
+        hint = " (the model has not run; --allow-missing-model prints its sections as not built)"
+        print(f"datasheet: {error}{hint if isinstance(error, ModelMissing) else ''}", file=sys.stderr)
         return 1
     for path in dict.fromkeys(sheet.missing_model):
         print(f"datasheet: not built, no {path}", file=sys.stderr)

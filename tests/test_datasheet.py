@@ -16,7 +16,29 @@ CASE = ROOT / "tests" / "cases" / "datasheet"
 ORDER = ["tt", "ss", "ff", "sf", "fs"]
 
 
-# figures printed by benches
+def git(repo, *args):
+    subprocess.run(["git", "-C", str(repo), *args], check=True, capture_output=True)
+
+
+def commit_all(repo, message="first"):
+    git(repo, "add", "-A")
+    git(repo, "-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-m", message)
+
+
+def head(repo):
+    return subprocess.run(["git", "-C", str(repo), "rev-parse", "HEAD"], capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+@pytest.fixture
+def repo(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "bench.sp").write_text("first deck\n")
+    commit_all(tmp_path)
+    return tmp_path
+
+
+# bench logs and signoff's tables
 
 def test_figures_known_answer():
     figures = datasheet.read_figures(CASE / "replica/spec/replica/ss/run.log", ["sae_ps_0", "sae_ps_7"])
@@ -26,7 +48,8 @@ def test_figures_known_answer():
 @pytest.mark.parametrize("text, error", [
     ("access_ns = 2.1\naccess_ns = 2.2\n", "printed 2 times"),
     ("errors = 0\n", "printed 0 times"),
-    ("access_ns = nan\n", "access_ns = nan"),
+    ("access_ns =\n2.1\n", "printed 0 times"),
+    ("access_ns = nan\n", "access_ns = nan is not a number"),
     ("access_ns = 2.1ns\n", "not a number"),
 ])
 def test_figures_garbled(tmp_path, text, error):
@@ -34,39 +57,37 @@ def test_figures_garbled(tmp_path, text, error):
     path.write_text(text)
     with pytest.raises(datasheet.InputError, match=error):
         datasheet.read_figures(path, ["access_ns"])
-
-
-def test_figures_missing_file(tmp_path):
     with pytest.raises(datasheet.InputError, match="missing"):
-        datasheet.read_figures(tmp_path / "post.log", ["access_ns"])
+        datasheet.read_figures(tmp_path / "other.log", ["access_ns"])
 
 
-def test_extracted_cells():
+def test_extracted_cells(tmp_path):
     assert datasheet.extracted_cells(CASE / "tulse/spec/macro/tt/cells.spice") == ["tulse_array", "tulse_replica"]
-    assert datasheet.extracted_cells(CASE / "array/spec/array/tt/cells.spice") == ["tulse_array"]
     assert datasheet.extracted_cells(CASE / "tulse/spec/snm/tt/cells.spice") == []
-
-
-def test_cells_file_garbled(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(".subckt tulse_cell BL WL WWL VDDA VSS\n")
+    (tmp_path / "cells.spice").write_text(".subckt tulse_cell BL WL WWL VDDA VSS\n")
     with pytest.raises(datasheet.InputError, match="not a signoff cells file"):
-        datasheet.extracted_cells(path)
+        datasheet.extracted_cells(tmp_path / "cells.spice")
 
-
-# signoff's tables
 
 def test_values_known_answer():
+    # the case lists the lower end of the rsnm_mc band first at tt and last at ss and sf
     records = datasheet.read_values(CASE / "tulse/spec/values.csv")
-    assert datasheet.per_corner(records, "read_access", "max") == {
-        "tt": 2.0, "ss": 3.5, "ff": 1.5, "sf": 3.0, "fs": 4.1}
+    assert datasheet.per_corner(records, "read_access", "max") == {"tt": 2.0, "ss": 3.5, "ff": 1.5, "sf": 3.0,
+                                                                   "fs": 4.1}
+    assert datasheet.per_corner(records, "rsnm_mc", "min") == {"tt": 180.0, "ss": 290.0, "ff": 230.0, "sf": 210.0,
+                                                               "fs": 300.0}
+    assert datasheet.per_corner(records, "rsnm_mc", "max") == {"tt": 460.0, "ss": 470.0, "ff": 440.0, "sf": 400.0,
+                                                               "fs": 490.0}
+    assert datasheet.place("ss vdd=1.5") == ("ss", "vdd=1.5")
+    assert datasheet.place("tt, 3sigma of 40 samples") == ("tt", "")
 
 
 @pytest.mark.parametrize("text, error", [
+    ("", "header"),
     ("row,where,value\nread_access,tt,2.0\n", "header"),
-    ("row,where,value,unit,netlist\nread_access,tt,2.0,ns\n", "4 fields"),
-    ("row,where,value,unit,netlist\nread_access,tt,fast,ns,schematic\n", "not a number"),
-    ("row,where,value,unit,netlist\nread_access,tt,inf,ns,schematic\n", "value inf"),
+    ("row,where,value,unit,netlist\nread_access,tt,2.0,ns\n", "line 2 has 4 cells, not 5"),
+    ("row,where,value,unit,netlist\nread_access,tt,fast,ns,schematic\n", "read_access at tt = fast is not a number"),
+    ("row,where,value,unit,netlist\nread_access,tt,-inf,ns,schematic\n", "read_access at tt = -inf"),
 ])
 def test_values_garbled(tmp_path, text, error):
     path = tmp_path / "values.csv"
@@ -75,26 +96,12 @@ def test_values_garbled(tmp_path, text, error):
         datasheet.read_values(path)
 
 
-def test_place():
-    assert datasheet.place("ss vdd=1.5") == ("ss", "vdd=1.5")
-    assert datasheet.place("tt, 3sigma of 40 samples") == ("tt", "")
-    assert datasheet.place("ff") == ("ff", "")
-
-
-def test_band_takes_the_side_of_the_limit_in_either_order():
-    # the case lists the lower value first at tt and last at ss and sf
-    records = datasheet.read_values(CASE / "tulse/spec/values.csv")
-    low = datasheet.per_corner(records, "rsnm_mc", "min")
-    high = datasheet.per_corner(records, "rsnm_mc", "max")
-    assert low == {"tt": 180.0, "ss": 290.0, "ff": 230.0, "sf": 210.0, "fs": 300.0}
-    assert high == {"tt": 460.0, "ss": 470.0, "ff": 440.0, "sf": 400.0, "fs": 490.0}
-
-
 @pytest.mark.parametrize("values, side, expected", [
     ({"tt": 1.0, "ss": 2.0}, "max", ("ss", 2.0)),
     ({"tt": 2.0, "ss": 1.0}, "max", ("tt", 2.0)),
     ({"tt": 1.0, "ss": 2.0}, "min", ("tt", 1.0)),
     ({"tt": 2.0, "ss": 1.0}, "min", ("ss", 1.0)),
+    ({"tt": -0.5, "ss": 0.25}, "min", ("tt", -0.5)),
     ({"fs": 5.0, "tt": 5.0}, "max", ("tt", 5.0)),
 ])
 def test_worst_in_both_orders(values, side, expected):
@@ -102,186 +109,160 @@ def test_worst_in_both_orders(values, side, expected):
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(datasheet.InputError):
-        datasheet.worst({}, "min", ORDER)
-    with pytest.raises(datasheet.InputError):
-        datasheet.worst({"nokit": 1.0}, "min", ORDER)
+    for values in ({}, {"nokit": 1.0}):
+        with pytest.raises(datasheet.InputError, match="no value"):
+            datasheet.worst(values, "min", ORDER)
 
 
-def test_status_table_garbled(tmp_path):
-    path = tmp_path / "table.md"
-    path.write_text("| Row | Limit |\n|---|---|\n| a | b |\n")
-    with pytest.raises(datasheet.InputError, match="Status"):
-        datasheet.read_status_table(path)
-
-
-def test_status_of_rows_that_share_their_about_text(tmp_path):
+def test_status_by_about_text_and_limit(tmp_path):
     about = "far read of the calibration row"
     path = tmp_path / "table.md"
     path.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n" + "|---" * 8 + "|\n"
                     f"| {about} | at most 0.521 | 0.415 | ns | tt | 0.415 | 0.415 | met |\n"
                     f"| {about} | at most 0.952 | 0.99 | ns | ss | 0.99 | 0.99 | missed |\n"
                     "| a \\| b | at least 2 | 3 | % | sf | 3 | 4 | met |\n")
-    lines = datasheet.read_status_lines(path)
-    assert datasheet.status_of(lines, {"name": "far_read_tt", "about": about, "max": 0.521}, path) == "met"
-    assert datasheet.status_of(lines, {"name": "far_read_ss", "about": about, "max": 0.952}, path) == "missed"
-    assert datasheet.status_of(lines, {"name": "other", "about": "a | b", "min": 2}, path) == "met"
-    assert datasheet.status_of(lines, {"name": "far_read_ff", "about": about, "max": 0.343}, path) == ""
-    path.write_text(path.read_text() + f"| {about} | at most 0.521 | 0.4 | ns | tt | 0.4 | 0.4 | met |\n")
-    with pytest.raises(datasheet.InputError, match="2 rows"):
-        datasheet.status_of(datasheet.read_status_lines(path), {"name": "far_read_tt", "about": about,
-                                                                "max": 0.521}, path)
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.spec, run.table = tmp_path, datasheet.read_table(path)
+    assert run.status({"name": "far_read_tt", "about": about, "max": 0.521}) == "met"
+    assert run.status({"name": "far_read_ss", "about": about, "max": 0.952}) == "missed"
+    assert run.status({"name": "other", "about": "a | b", "min": 2}) == "met"
+    with pytest.raises(datasheet.InputError, match="0 lines for row far_read_ff"):
+        run.status({"name": "far_read_ff", "about": about, "max": 0.343})
+    run.table.append((about, "at most 0.521", "met"))
+    with pytest.raises(datasheet.InputError, match="2 lines for row far_read_tt"):
+        run.status({"name": "far_read_tt", "about": about, "max": 0.521})
 
 
-def test_wiring_figures(tmp_path):
-    path = tmp_path / "command.log"
-    with pytest.raises(datasheet.ModelMissing):
-        datasheet.read_wiring(path)
-    path.write_text("c_bl_wire_ff = 23.5939\n")
-    with pytest.raises(datasheet.InputError, match="c_wl_wire_ff is printed 0 times"):
-        datasheet.read_wiring(path)
-    path.write_text("c_bl_ff = 44.7092\nc_bl_wire_ff = 23.5939\nc_wl_wire_ff = 16.6684\n")
-    assert datasheet.read_wiring(path) == {"c_bl_wire_ff": 23.5939, "c_wl_wire_ff": 16.6684}
+@pytest.mark.parametrize("text, error", [
+    ("| Row | Limit |\n|---|---|\n| a | b |\n", "not the table that signoff writes"),
+    ("| Row | Limit | Status |\n|---|---|---|\n| a | at most 1 |\n", "line 3 has 2 cells"),
+])
+def test_table_garbled(tmp_path, text, error):
+    (tmp_path / "table.md").write_text(text)
+    with pytest.raises(datasheet.InputError, match=error):
+        datasheet.read_table(tmp_path / "table.md")
 
 
-def test_report_garbled(tmp_path):
-    path = tmp_path / "report.json"
-    path.write_text('{"name": "tulse", "verdict": "PASS"')
-    with pytest.raises(datasheet.InputError):
-        datasheet.read_report(path)
-    path.write_text('{"name": "tulse", "verdict": "PASS", "figures": {}, "checks": {}}')
-    with pytest.raises(datasheet.InputError, match="inputs"):
-        datasheet.read_report(path)
+def test_config_comes_from_the_commit(repo):
+    (repo / "signoff").mkdir()
+    shutil.copy(CASE / "signoff/tulse.toml", repo / "signoff")
+    shutil.copy(CASE / "signoff/tulse.limits.toml", repo / "signoff")
+    commit_all(repo, "configuration")
+    # a row added in the work tree after the run must not reach the sheet
+    with open(repo / "signoff/tulse.toml", "a") as handle:
+        handle.write('\n[[spec]]\nname = "later"\nfigure = "macro.later"\nmax = 1\n')
+    config = datasheet.read_config("signoff/tulse.toml", "HEAD", repo)
+    assert [row["name"] for row in config["spec"]] == ["read_access", "rsnm", "rsnm_mc", "model_access", "cal_clamp"]
+    assert [row.get("own", False) for row in config["spec"]] == [False] * 4 + [True]
+    assert [corner["name"] for corner in config["corner"]] == ORDER and config["kit"] == "sky130"
+    with pytest.raises(datasheet.InputError, match="signoff/array.toml is not in commit"):
+        datasheet.read_config("signoff/array.toml", "HEAD", repo)
 
 
 # the run's commit
 
-def git(repo, *args):
-    subprocess.run(["git", "-C", str(repo), *args], check=True, capture_output=True)
-
-
-@pytest.fixture
-def repo(tmp_path):
-    git(tmp_path, "init", "-q")
-    (tmp_path / "bench.sp").write_text("first deck\n")
-    git(tmp_path, "add", "bench.sp")
-    git(tmp_path, "-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-m", "first")
-    return tmp_path
-
-
-def test_run_matches_its_commit(repo):
-    report = {"name": "tulse", "inputs": {
-        "bench.sp": hashlib.sha256(b"first deck\n").hexdigest(), "build/cells/x.spice": "0" * 64}}
-    assert datasheet.check_run(report, "HEAD", repo) == (["bench.sp"], ["build/cells/x.spice"])
-
-
-def test_run_of_another_commit_is_refused(repo):
-    report = {"name": "tulse", "inputs": {"bench.sp": hashlib.sha256(b"second deck\n").hexdigest()}}
-    with pytest.raises(datasheet.InputError, match="bench.sp differ"):
-        datasheet.check_run(report, "HEAD", repo)
-
-
-def test_run_with_nothing_tracked_is_refused(repo):
-    report = {"name": "tulse", "inputs": {"build/cells/x.spice": "0" * 64}}
-    with pytest.raises(datasheet.InputError, match="none of"):
-        datasheet.check_run(report, "HEAD", repo)
-
-
-def test_unknown_commit_is_refused(repo):
-    with pytest.raises(datasheet.InputError, match="not a commit"):
-        datasheet.resolve_commit("nokit", repo)
-
-
-def head(repo):
-    return subprocess.run(["git", "-C", str(repo), "rev-parse", "HEAD"], capture_output=True, text=True,
-                          check=True).stdout.strip()
-
-
-def write_run(repo, tree="clean", report=b'{"name": "tulse"}', recorded=None):
-    (repo / "report.json").write_bytes(report)
-    digest = hashlib.sha256(recorded if recorded is not None else report).hexdigest()
+def write_run(repo, tree="clean", recorded=None):
+    (repo / "report.json").write_bytes(b'{"name": "tulse"}')
+    digest = hashlib.sha256(recorded or b'{"name": "tulse"}').hexdigest()
     (repo / "tulse.run").write_text(f"commit {head(repo)}\ntree {tree}\nreport {digest}\n")
     return repo / "report.json", repo / "tulse.run"
 
 
-def test_commit_from_the_record(repo):
-    report, record = write_run(repo)
-    commit, how = datasheet.commit_of_run(report, record, None, repo)
+def run_provenance(repo, given=None, inputs=None, recorded=None, tree="clean"):
+    report, record = write_run(repo, tree, recorded)
+    inputs = inputs or {"bench.sp": hashlib.sha256(b"first deck\n").hexdigest(), "build/cells/x.spice": "0" * 64}
+    return datasheet.provenance({"name": "tulse", "inputs": inputs}, report, record, given, repo)
+
+
+def test_commit_from_the_record_or_given(repo):
+    commit, how, tracked, untracked = run_provenance(repo)
     assert head(repo).startswith(commit) and how == "recorded by make test"
-    assert datasheet.commit_of_run(report, record, "HEAD", repo)[0] == commit
+    assert (tracked, untracked) == (["bench.sp"], ["build/cells/x.spice"])
+    assert run_provenance(repo, "HEAD")[:2] == (commit, how)
+    (repo / "tulse.run").unlink()
+    inputs = {"bench.sp": hashlib.sha256(b"first deck\n").hexdigest()}
+    assert datasheet.provenance({"name": "tulse", "inputs": inputs}, repo / "report.json", repo / "tulse.run",
+                                "HEAD", repo)[:2] == (commit, "given as RUN=HEAD")
+    with pytest.raises(datasheet.InputError, match="name the commit with RUN="):
+        datasheet.provenance({"name": "tulse", "inputs": inputs}, repo / "report.json", repo / "tulse.run", None, repo)
+    with pytest.raises(datasheet.InputError, match="not a commit"):
+        datasheet.resolve_commit("nokit", repo)
 
 
-def test_commit_given_without_a_record(repo):
-    (repo / "report.json").write_text("{}")
-    commit, how = datasheet.commit_of_run(repo / "report.json", repo / "tulse.run", "HEAD", repo)
-    assert head(repo).startswith(commit) and how == "given as RUN=HEAD"
-
-
-def test_no_record_and_no_commit_is_refused(repo):
-    (repo / "report.json").write_text("{}")
-    with pytest.raises(datasheet.InputError, match="RUN="):
-        datasheet.commit_of_run(repo / "report.json", repo / "tulse.run", None, repo)
-
-
-def test_replaced_report_is_refused(repo):
-    report, record = write_run(repo, recorded=b'{"name": "earlier"}')
+def test_run_that_does_not_fit_its_commit_is_refused(repo):
+    with pytest.raises(datasheet.InputError, match="bench.sp differ"):
+        run_provenance(repo, inputs={"bench.sp": hashlib.sha256(b"second deck\n").hexdigest()})
+    with pytest.raises(datasheet.InputError, match="none of its inputs is tracked"):
+        run_provenance(repo, inputs={"build/cells/x.spice": "0" * 64})
     with pytest.raises(datasheet.InputError, match="a later run replaced it"):
-        datasheet.commit_of_run(report, record, None, repo)
-
-
-def test_run_on_a_modified_tree_is_refused(repo):
-    report, record = write_run(repo, tree="modified")
+        run_provenance(repo, recorded=b'{"name": "earlier"}')
     with pytest.raises(datasheet.InputError, match="uncommitted changes"):
-        datasheet.commit_of_run(report, record, None, repo)
-
-
-def test_commit_against_the_record_is_refused(repo):
-    report, record = write_run(repo)
+        run_provenance(repo, tree="modified")
+    write_run(repo)
     (repo / "bench.sp").write_text("second deck\n")
-    git(repo, "-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-am", "second")
+    commit_all(repo, "second")
     with pytest.raises(datasheet.InputError, match="records"):
-        datasheet.commit_of_run(report, record, "HEAD", repo)
+        datasheet.provenance({"name": "tulse", "inputs": {}}, repo / "report.json", repo / "tulse.run", "HEAD", repo)
 
 
 @pytest.mark.parametrize("text", ["commit abc\ntree clean\n", "commit abc\ntree dirty\nreport 00\n",
-                                  "commit abc\ncommit abd\ntree clean\nreport 00\n", "abc\n"])
+                                  "commit abc\ncommit abd\ntree clean\nreport 00\n", "abc\n",
+                                  "commit abc\n\ntree clean\nreport 00\n", "commit\ntree clean\nreport 00\n"])
 def test_record_garbled(tmp_path, text):
-    path = tmp_path / "tulse.run"
-    path.write_text(text)
-    with pytest.raises(datasheet.InputError):
-        datasheet.read_record(path)
+    (tmp_path / "report.json").write_text("{}")
+    (tmp_path / "tulse.run").write_text(text)
+    with pytest.raises(datasheet.InputError, match="cannot read it"):
+        datasheet.provenance({"name": "tulse", "inputs": {}}, tmp_path / "report.json", tmp_path / "tulse.run")
 
 
 # model outputs
 
-def test_histogram_forms():
-    assert datasheet.histogram([0, 0, 1, 5, 3, 1, 0, 0], "case") == [0, 0, 1, 5, 3, 1, 0, 0]
-    assert datasheet.histogram({"3": 9, "2": 1}, "case") == [0, 0, 1, 9, 0, 0, 0, 0]
+MODEL_SUMMARY = {"ber": 0.0, "chosen_code_histogram": [0, 0, 10, 80, 10, 0, 0, 0],
+                 "first_failing_code_histogram": [0, 0, 0, 0, 10, 80, 10, 0, 0],
+                 "least_margin_mv": {"min": 420.0, "median": 600.0}, "access_model_ns": 2.2,
+                 "access_tran_ns": 2.1, "access_err_pct": 4.76, "timing_margin_ps": -3.56,
+                 "access_over_dies_ns": {"min": 2.1, "median": 2.19, "max": 2.28}}
 
 
-@pytest.mark.parametrize("value", [
-    [1, 2, 3], {"8": 1}, {"x": 1}, [0, 0, 0, 0, 0, 0, 0, 0], [0, 0, -1, 2, 0, 0, 0, 0], [0.5] * 8, "3",
+def test_model_summary_known_answer(tmp_path):
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps(MODEL_SUMMARY))
+    assert datasheet.read_model_summary(path, list(datasheet.MODEL_KEYS)) == {
+        "ber": 0.0, "chosen_hist": [0, 0, 10, 80, 10, 0, 0, 0], "first_fail_hist": [0, 0, 0, 0, 10, 80, 10, 0, 0],
+        "access_model": 2.2, "access_tran": 2.1, "access_err": 4.76, "margin": 420.0, "timing_margin": -3.56,
+        "access_dies": [2.1, 2.19, 2.28]}
+
+
+@pytest.mark.parametrize("change, error", [
+    ({"ber": True}, "ber = True is not a number"),
+    ({"ber": "2.5e-6"}, "not a number"),
+    ({"ber": float("nan")}, "not a number"),
+    ({"ber": None}, "not a number"),
+    ({"chosen_code_histogram": [1, 2]}, "not 8 counts"),
+    ({"chosen_code_histogram": [0] * 8}, "not 8 counts"),
+    ({"chosen_code_histogram": [0, 0, -1, 2, 0, 0, 0, 0]}, "not 8 counts"),
+    ({"first_failing_code_histogram": [0, 0, 0, 0, 10, 80, 10, 0]}, "not 9 counts"),
+    ({"least_margin_mv": 420.0}, "has no min"),
+    ({"access_over_dies_ns": {"min": 2.2, "median": 2.1, "max": 2.3}}, "has no min, median, max"),
+    ({"access_over_dies_ns": {"min": 2.1, "max": 2.3}}, "has no min, median, max"),
 ])
-def test_histogram_garbled(value):
-    with pytest.raises(datasheet.InputError):
-        datasheet.histogram(value, "case")
+def test_model_summary_garbled(tmp_path, change, error):
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps({**MODEL_SUMMARY, **change}))
+    with pytest.raises(datasheet.InputError, match=error):
+        datasheet.read_model_summary(path, list(datasheet.MODEL_KEYS))
 
 
-def test_model_summary(tmp_path):
+def test_model_summary_missing_or_unreadable(tmp_path):
     path = tmp_path / "summary.json"
     with pytest.raises(datasheet.ModelMissing):
         datasheet.read_model_summary(path)
-    path.write_text("{\"ber\": ")
-    with pytest.raises(datasheet.InputError):
+    path.write_text('{"ber": ')
+    with pytest.raises(datasheet.InputError, match="summary.json"):
         datasheet.read_model_summary(path)
-    path.write_text(json.dumps({"ber": True}))
-    with pytest.raises(datasheet.InputError, match="not a number"):
-        datasheet.read_model_summary(path)
-    path.write_text(json.dumps({"bl_margin_min_mv": 400}))
+    path.write_text('{"bl_margin_min_mv": 400}')
     with pytest.raises(datasheet.InputError, match="no 'ber'"):
         datasheet.read_model_summary(path)
-    path.write_text(json.dumps({"ber": 2.5e-6}))
-    assert datasheet.read_model_summary(path) == {"ber": 2.5e-6}
 
 
 MODEL_STUB = """import argparse, json, pathlib
@@ -299,291 +280,224 @@ out.mkdir(parents=True, exist_ok=True)
 
 def test_model_command_line(tmp_path):
     with pytest.raises(datasheet.ModelMissing):
-        datasheet.run_model(tmp_path / "params.json", 0.1, 10, 1, tmp_path / "out", root=tmp_path)
+        datasheet.run_model(tmp_path / "params.json", 0.1, tmp_path / "out", root=tmp_path)
     (tmp_path / "model").mkdir()
     (tmp_path / "model" / "__main__.py").write_text(MODEL_STUB)
-    rate = datasheet.run_model(tmp_path / "params.json", 0.2, 10, 1, tmp_path / "out", root=tmp_path)
-    assert rate == pytest.approx(2e-4)
+    assert datasheet.run_model(tmp_path / "params.json", 0.2, tmp_path / "out", root=tmp_path) == 2e-4
     with pytest.raises(datasheet.InputError, match="failed"):
-        datasheet.run_model(tmp_path / "params.json", 0.5, 10, 1, tmp_path / "out", root=tmp_path)
-
-
-# the whole sheet on the case runs
-
-@pytest.fixture
-def sheet_case(tmp_path, monkeypatch):
-    build = tmp_path / "build"
-    shutil.copytree(CASE, build)
-    doc = tmp_path / "doc"
-    doc.mkdir()
-    (doc / "replica_layout.png").write_bytes(b"")
-    (doc / "array_layout.png").write_bytes(b"")
-    # the case reports hash no real files, so the run is put down to a fixed commit
-    monkeypatch.setattr(datasheet, "commit_of_run", lambda report, record, given, repo=None: ("abc1234", "given"))
-    monkeypatch.setattr(datasheet, "check_run",
-                        lambda report, commit, repo=None: (["benches/snm.sp"], ["build/cells/tulse_cell.spice"]))
-    return build, doc
-
-
-def make(build, doc, allow):
-    return datasheet.Sheet(build, "abc1234", doc / "datasheet.md", allow, draws=100, seed=1)
-
-
-def test_sheet_without_model_fails(sheet_case):
-    build, doc = sheet_case
-    with pytest.raises(datasheet.ModelMissing, match="summary.json"):
-        make(build, doc, allow=False).write()
-    assert not (doc / "datasheet.md").exists()
-
-
-def test_sheet_known_answers(sheet_case):
-    build, doc = sheet_case
-    sheet = make(build, doc, allow=True)
-    sheet.write()
-    text = (doc / "datasheet.md").read_text()
-    assert "generated by scripts/datasheet.py" in text
-    assert "signoff run signoff/tulse.toml on abc1234" in text
-    row = next(line for line in text.splitlines() if line.startswith("| read_access |"))
-    assert "4.1 (fs)" in row and "tulse_replica extracted" in row
-    row = next(line for line in text.splitlines() if line.startswith("| rsnm_mc"))
-    assert "180 (tt)" in row
-    assert "| sf, 1.62 V, -20 C | 1 | 3 | 0 | 0 | 11 |" in text
-    assert "| ss | 1.8 | 1.76 | 1.72 |" in text
-    assert "1234.5 um²" in text
-    assert "signoff run signoff/array.toml on abc1234" in text
-    row = next(line for line in text.splitlines() if line.startswith("| far_read_tt |"))
-    assert row == ("| far_read_tt | at most 0.521 ns (project) | 0.415 |  |  |  |  | 0.415 (tt) | met "
-                   "| extracted layout |")
-    assert "| far_read_fs | at most 0.729 ns (project) |  |  |  |  | 0.617 | 0.617 (fs) | met |" in text
-    assert "| far_normal_read (printed) | none | 0.352 | 0.561 | 0.236 | 0.392 | 0.524 | 0.561 (ss) |  |" in text
-    assert "| area per user bit | 24.82 um² |" in text
-    assert "tulse_array and tulse_replica extracted" in text
-    assert "Shown are tt and the corner of the least margin (ss)" in text
-    assert "no stability or bias start-up row" in text
-    for png in ("datasheet_codes.png", "datasheet_access.png", "datasheet_butterfly.png", "datasheet_rows.png"):
-        assert (doc / png).stat().st_size > 1000
-    # the model's sections say so plainly and print no figure
-    assert text.count("Not built.") == 2
-    assert "The chosen code across mismatch draws (model): not built." in text
-    assert "- `" in text and "summary.json" in text
-    assert not (doc / "datasheet_ber.png").exists()
-
-
-def write_model(build, corner, summary):
-    folder = build / "tulse" / "spec" / "model" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "summary.json").write_text(json.dumps(summary))
-
-
-def model_summary(**changes):
-    keys = datasheet.MODEL_KEYS
-    summary = {keys["ber"]: 0.0, keys["chosen_hist"]: [0, 0, 10, 80, 10, 0, 0, 0],
-               keys["first_fail_hist"]: [0, 0, 0, 0, 10, 80, 10, 0, 0],
-               keys["margin"]: {"min": 420.0, "median": 600.0},
-               keys["access_model"]: 2.2, keys["access_tran"]: 2.1, keys["access_err"]: 4.76,
-               keys["timing_margin"]: 101.25, keys["access_dies"]: {"min": 2.1, "median": 2.19, "max": 2.28}}
-    summary.update(changes)
-    return summary
-
-
-def write_wiring(build, text):
-    folder = build / "tulse" / "spec" / "draws" / "tt"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "command.log").write_text(text)
-
-
-def test_sheet_array_layout(sheet_case):
-    build, doc = sheet_case
-    write_wiring(build, "# draws bench at tt\nc_bl_ff = 44.7092\nc_bl_wire_ff = 23.5939\nc_wl_wire_ff = 16.6684\n")
-    make(build, doc, allow=True).write()
-    text = (doc / "datasheet.md").read_text()
-    section = text[text.index("## Array layout"):]
-    assert "| area | 6353.4 um² |" in section
-    assert "| area per user bit | 24.82 um² |" in section
-    assert "| extracted wiring capacitance, whole array | 2150 fF |" in section
-    assert "| wiring of one bitline (BL0) | 23.59 fF |" in section
-    assert "| wiring of one wordline (WL0) | 16.67 fF |" in section
-    assert "| DRC | pass |" in section and "| LVS | pass |" in section
-    assert "Source: extracted layout, signoff run signoff/array.toml on abc1234." in section
-    assert "draws bench at tt" in section and "signoff run signoff/tulse.toml on abc1234" in section
-    assert "![array layout](array_layout.png)" in section
-
-
-def test_sheet_without_the_draws_bench(sheet_case):
-    build, doc = sheet_case
-    sheet = make(build, doc, allow=True)
-    sheet.write()
-    text = (doc / "datasheet.md").read_text()
-    assert "| wiring of one bitline (BL0) | not built |" in text
-    assert any(path.endswith("draws/tt/command.log") for path in sheet.missing_model)
-
-
-def test_sheet_garbled_wiring_fails(sheet_case):
-    build, doc = sheet_case
-    write_wiring(build, "c_bl_wire_ff = 23.5939\nc_wl_wire_ff = nan\n")
-    with pytest.raises(datasheet.InputError, match="c_wl_wire_ff = nan"):
-        make(build, doc, allow=True).write()
-
-
-def test_sheet_missing_array_run_fails(sheet_case):
-    build, doc = sheet_case
-    shutil.rmtree(build / "array")
-    with pytest.raises(datasheet.InputError, match="array/report.json: missing"):
-        make(build, doc, allow=True)
-
-
-@pytest.mark.parametrize("text, error", [
-    ('{"name": "array", "verdict": "PASS", "figures": {', "report.json"),
-    ('{"name": "array", "verdict": "PASS", "figures": {}, "checks": {}}', "no 'inputs'"),
-])
-def test_sheet_garbled_array_report_fails(sheet_case, text, error):
-    build, doc = sheet_case
-    (build / "array/report.json").write_text(text)
-    with pytest.raises(datasheet.InputError, match=error):
-        make(build, doc, allow=True)
-
-
-@pytest.mark.parametrize("figures", [{}, {"tulse_array.area_um2": "large", "tulse_array.wiring_fF": 2149.61},
-                                     {"tulse_array.area_um2": 6353.36, "tulse_array.wiring_fF": 0}])
-def test_sheet_array_report_without_its_figures_fails(sheet_case, figures):
-    build, doc = sheet_case
-    path = build / "array/report.json"
-    report = json.loads(path.read_text())
-    report["figures"] = figures
-    path.write_text(json.dumps(report))
-    with pytest.raises(datasheet.InputError, match="tulse_array.area_um2"):
-        make(build, doc, allow=True).write()
-
-
-def test_sheet_array_row_status_by_its_limit(sheet_case):
-    build, doc = sheet_case
-    path = build / "array/spec/table.md"
-    lines = path.read_text().splitlines()
-    lines[3] = lines[3].replace("| met |", "| missed |")
-    path.write_text("\n".join(lines) + "\n")
-    make(build, doc, allow=True).write()
-    text = (doc / "datasheet.md").read_text()
-    row = next(line for line in text.splitlines() if line.startswith("| far_read_ss |"))
-    assert "| missed |" in row
-    for name in ("far_read_tt", "far_read_ff", "far_read_sf", "far_read_fs"):
-        row = next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
-        assert "| met |" in row
-
-
-def test_sheet_array_bench_on_the_schematic_fails(sheet_case):
-    build, doc = sheet_case
-    (build / "array/spec/array/sf/cells.spice").write_text("* The cells of bench array\n* tulse_array\n")
-    with pytest.raises(datasheet.InputError, match="did not simulate the extracted tulse_array"):
-        make(build, doc, allow=True).write()
-
-
-def test_sheet_whole_core_without_the_drawn_array_fails(sheet_case):
-    build, doc = sheet_case
-    path = build / "tulse/spec/macro/ss/cells.spice"
-    path.write_text(path.read_text().replace("* tulse_array, extracted by the project", "* tulse_array"))
-    with pytest.raises(datasheet.InputError, match="without the extracted tulse_array"):
-        make(build, doc, allow=True).write()
-
-
-def test_sheet_missing_array_picture_fails(sheet_case):
-    build, doc = sheet_case
-    (doc / "array_layout.png").unlink()
-    with pytest.raises(datasheet.InputError, match="array_layout.png: missing"):
-        make(build, doc, allow=True).write()
-
-
-def test_sheet_reads_the_model(sheet_case):
-    build, doc = sheet_case
-    for corner in ORDER:
-        write_model(build, corner, model_summary())
-    make(build, doc, allow=True).write()
-    text = (doc / "datasheet.md").read_text()
-    assert "| tt | 0 | 0 | 10 | 80 | 10 | 0 | 0 | 0 | 0 0 0 0 10 80 10 0 0 |" in text
-    assert "| fs | 2.2 | 2.1 | 4.76 | 420 | 0 | 101 | 2.1 / 2.19 / 2.28 |" in text
-    assert "No transistor dies are recorded" in text
-    # the sweep still waits for the model's command line
-    assert text.count("Not built.") == 1
-
-
-def write_dies(doc, corner, chosen, commit="def5678"):
-    folder = doc / "dies"
-    folder.mkdir(exist_ok=True)
-    dies = [{"first_fail": code + 2, "chosen": code, "access_ns": 3.9 + 0.05 * index, "margin_mv": 640.0 + index,
-             "errors": 0} for index, code in enumerate(chosen)]
-    shares = {"own_phase": {"at_dies_codes": {"2": 0.959, "3": 0.039}},
-              "dies_phase": {"at_dies_codes": {"2": 0.989, "3": 0.011}}}
-    (folder / f"{corner}.json").write_text(json.dumps({"corner": corner, "commit": commit, "dies": dies,
-                                                       "model_shares": shares}))
-
-
-def test_sheet_reads_the_dies(sheet_case):
-    build, doc = sheet_case
-    for corner in ORDER:
-        write_model(build, corner, model_summary())
-    write_dies(doc, "ss", [3, 2, 2])
-    make(build, doc, allow=True).write()
-    text = (doc / "datasheet.md").read_text()
-    assert "| ss | 3 | 3 2 2 | 5 4 4 | 3.9-4 | 640 | 0 | 2: 95.9 / 98.9 %, 3: 3.9 / 1.1 % |" in text
-    assert "transistors, on def5678" in text
-    (doc / "dies" / "ss.json").write_text('{"corner": "ss", "dies": []}')
-    with pytest.raises(datasheet.InputError, match="not a record of scripts/dies.py"):
-        make(build, doc, allow=True).write()
-
-
-@pytest.mark.parametrize("spread", [{"min": 2.2, "median": 2.1, "max": 2.3}, {"min": 2.1, "max": 2.3}, "2.2"])
-def test_sheet_garbled_access_over_dies_fails(sheet_case, spread):
-    build, doc = sheet_case
-    for corner in ORDER:
-        write_model(build, corner, model_summary(**{datasheet.MODEL_KEYS["access_dies"]: spread}))
-    with pytest.raises(datasheet.InputError, match="least, median and greatest"):
-        make(build, doc, allow=True).write()
-
-
-def test_sheet_garbled_model_fails_even_when_allowed(sheet_case):
-    build, doc = sheet_case
-    for corner in ORDER:
-        write_model(build, corner, model_summary())
-    write_model(build, "sf", model_summary(**{datasheet.MODEL_KEYS["chosen_hist"]: [1, 2]}))
-    with pytest.raises(datasheet.InputError, match="not 8 counts"):
-        make(build, doc, allow=True).write()
-
-
-def test_sheet_missing_bench_output_fails(sheet_case):
-    build, doc = sheet_case
-    (build / "tulse/spec/macro/ff/post.log").unlink()
-    with pytest.raises(datasheet.InputError, match="ff/post.log: missing"):
-        make(build, doc, allow=True).write()
-
-
-def test_sheet_chosen_code_out_of_range_fails(sheet_case):
-    build, doc = sheet_case
-    log = build / "tulse/spec/macro/tt/post.log"
-    log.write_text(log.read_text().replace("cal_code = 3", "cal_code = 9"))
-    with pytest.raises(datasheet.InputError, match="outside 0..7"):
-        make(build, doc, allow=True).write()
+        datasheet.run_model(tmp_path / "params.json", 0.5, tmp_path / "out", root=tmp_path)
 
 
 def test_same_curve():
     up = [(0.1 * i, 1.8 - 0.1 * i) for i in range(10)]
     assert datasheet.same_curve(up, list(reversed(up)))
-    shifted = [(x, y + 0.01) for x, y in up]
-    assert not datasheet.same_curve(up, shifted)
+    assert not datasheet.same_curve(up, [(x, y + 0.01) for x, y in up])
     assert not datasheet.same_curve(up, [(5.0, 1.0)])
 
 
+# the whole sheet on the case runs
+
+@pytest.fixture
+def case(tmp_path, monkeypatch):
+    build, doc, configs = tmp_path / "build", tmp_path / "doc", tmp_path / "configs"
+    shutil.copytree(CASE, build)
+    shutil.copytree(CASE / "signoff", configs / "signoff")
+    git(configs, "init", "-q")
+    commit_all(configs)
+    doc.mkdir()
+    (doc / "replica_layout.png").write_bytes(b"")
+    (doc / "array_layout.png").write_bytes(b"")
+    # The case reports hash no real files, so we put the runs down to a fixed commit and read the
+    # configurations from a small repository of their own.
+    read_config = datasheet.read_config
+    monkeypatch.setattr(datasheet, "read_config", lambda path, commit: read_config(path, "HEAD", configs))
+    monkeypatch.setattr(datasheet, "provenance", lambda report, path, record, given: (
+        "abc1234", "given as RUN=abc1234", ["benches/snm.sp"], ["build/cells/tulse_cell.spice"]))
+    return build, doc
+
+
+def write(build, doc, allow=True):
+    datasheet.Sheet(build, "abc1234", doc / "datasheet.md", allow).write()
+    return (doc / "datasheet.md").read_text()
+
+
+def line(text, start):
+    return next(line for line in text.splitlines() if line.startswith(start))
+
+
+def test_sheet_known_answers(case):
+    build, doc = case
+    text = write(build, doc)
+    assert "generated by scripts/datasheet.py" in text
+    assert line(text, "| signoff run signoff/tulse.toml on abc1234 |") == (
+        "| signoff run signoff/tulse.toml on abc1234 | OPEN; spec open (model_access fail) | given as RUN=abc1234 "
+        "| transistors with tulse_array and tulse_replica extracted, schematic |")
+    assert "| sf, 1.62 V, -20 C | 3 | 1.5 | 0.9 | 0.6 | 11 |" in text
+    assert line(text, "| read_access |") == (
+        "| read_access | at most 6 ns | 2 | 3.5 | 1.5 | 3 | 4.1 | 4.1 (fs) | met on the schematic "
+        "| transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |")
+    assert line(text, "| rsnm |").endswith("| 250 (ss) | met on the schematic | schematic, one cell |")
+    assert line(text, "| rsnm_mc, mean minus 3 sigma of 40 samples |").startswith(
+        "| rsnm_mc, mean minus 3 sigma of 40 samples | at least 150 mV | 180 | 290 | 230 | 210 | 300 | 180 (tt) |")
+    assert line(text, "| cal_clamp |") == ("| cal_clamp | at most 0 flag (project) | 0 |  |  |  |  | 0 (tt) "
+                                           "| met on the schematic | transistors, whole core with tulse_cal, "
+                                           "tulse_array and tulse_replica extracted |")
+    assert "| cal_clamp | tt | the clamp flag is read at the typical corner only in this case |" in text
+    assert line(text, "| model_access |") == ("| model_access | at most 10 % |  |  |  |  |  | not measured "
+                                              "| open: the model is not built | model bench, no run |")
+    assert "Signoff: not run, as no row uses them: cal." in text
+    assert line(text, "| code_step |").startswith("| code_step | at least 2 % (project) | 3.5 | 3.4 | 3 | 2.5 | 3.9 "
+                                                  "| 2.5 (sf) | met | transistors, replica path alone, tulse_replica")
+    assert line(text, "| far_read_tt |") == ("| far_read_tt | at most 0.521 ns (project) | 0.415 |  |  |  |  "
+                                             "| 0.415 (tt) | met | transistors, array alone, tulse_array extracted |")
+    assert "| far_normal_read (printed) | none | 0.352 | 0.561 | 0.236 | 0.392 | 0.524 | 0.561 (ss) |  |" in text
+    assert "| sf, 1.62 V, -20 C | 1 | 3 | 0 | 0 | 11 |" in text
+    assert "| ss | 1.8 | 1.76 | 1.72 | 1.68 | 1.64 | 1.6 | 1.56 | 1.52 | 3.5 at code 3 |" in text
+    assert "Shown are tt and the corner of the least margin (ss)." in text
+    assert "| ss | 250 | 550 | 250 |" in text
+    assert "| area | 1234.5 um² |" in text and "| extracted wiring capacitance | 250.2 fF |" in text
+    assert "| area per user bit | 24.82 um² |" in text
+    assert "| DRC | pass |" in text and "| LVS | pass |" in text
+    for png in ("codes", "access", "butterfly", "rows"):
+        assert (doc / f"datasheet_{png}.png").stat().st_size > 1000
+
+
+def test_sheet_without_the_model(case):
+    build, doc = case
+    with pytest.raises(datasheet.ModelMissing, match="summary.json"):
+        write(build, doc, allow=False)
+    assert not list(doc.glob("datasheet*"))
+    text = write(build, doc)
+    assert "Not built, because the model bench has not run." in text
+    assert "Not built, because the model and its parameters" in text
+    assert "The model's chosen codes are not built" in text
+    assert "| wiring of one bitline (BL0) | not built |" in text
+    section = text[text.index("## Not built"):]
+    assert all(name in section for name in ("model/tt/summary.json", "draws/tt/command.log", "params.json"))
+    assert not (doc / "datasheet_ber.png").exists()
+
+
+def write_model(build, corner, **changes):
+    folder = build / "tulse/spec/model" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "summary.json").write_text(json.dumps({**MODEL_SUMMARY, **changes}))
+
+
+def test_sheet_reads_the_model_and_the_dies(case):
+    build, doc = case
+    for corner in ORDER:
+        write_model(build, corner)
+    folder = build / "tulse/spec/draws/tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("c_bl_ff = 44.7092\nc_bl_wire_ff = 23.5939\nc_wl_wire_ff = 16.6684\n")
+    text = write(build, doc)
+    assert "| tt | 0 | 0 | 10 | 80 | 10 | 0 | 0 | 0 | 0 0 0 0 10 80 10 0 0 |" in text
+    assert "| fs | 2.2 | 2.1 | 4.76 | 420 | 0 | -3.56 | 2.1 / 2.19 / 2.28 |" in text
+    assert "| wiring of one bitline (BL0) | 23.59 fF |" in text and "| wiring of one wordline (WL0) | 16.67 fF |" in text
+    assert "No transistor dies are recorded" in text
+
+    (doc / "dies").mkdir()
+    dies = [{"first_fail": code + 2, "chosen": code, "access_ns": 3.9 + 0.05 * index, "margin_mv": 640.0 + index,
+             "errors": 0} for index, code in enumerate([3, 2, 2])]
+    shares = {"own_phase": {"at_dies_codes": {"2": 0.959, "3": 0.039}},
+              "dies_phase": {"at_dies_codes": {"2": 0.989, "3": 0.011}}}
+    record = {"corner": "ss", "commit": "def5678", "dies": dies, "model_shares": shares}
+    (doc / "dies/ss.json").write_text(json.dumps(record))
+    text = write(build, doc)
+    assert "| ss | 3 | 3 2 2 | 5 4 4 | 3.9-4 | 640 | 0 | 2: 95.9 / 98.9 %, 3: 3.9 / 1.1 % |" in text
+    assert "transistors, on def5678" in text and "(model of the draws bench of def5678)" in text
+    rerun = "the draws bench of the CI run of abc1234"
+    (doc / "dies/ss.json").write_text(json.dumps({**record, "model_run": rerun}))
+    assert f"(model of {rerun})" in write(build, doc)
+    dies[1]["access_ns"] = float("nan")
+    (doc / "dies/ss.json").write_text(json.dumps(record))
+    with pytest.raises(datasheet.InputError, match="access_ns = nan is not a number"):
+        write(build, doc)
+    dies[1]["access_ns"] = 3.95
+    for garbled in ({**record, "dies": []}, {key: value for key, value in record.items() if key != "model_shares"}):
+        (doc / "dies/ss.json").write_text(json.dumps(garbled))
+        with pytest.raises(datasheet.InputError, match="not a record of scripts/dies.py"):
+            write(build, doc)
+
+
+def break_file(path, old, new):
+    path.write_text(path.read_text().replace(old, new))
+
+
+@pytest.mark.parametrize("damage, error", [
+    (lambda build, doc: (build / "tulse/spec/macro/ff/post.log").unlink(), "ff/post.log: missing"),
+    (lambda build, doc: shutil.rmtree(build / "array"), "array/report.json: missing"),
+    (lambda build, doc: (build / "array/report.json").write_text('{"name": "array"'), "report.json"),
+    (lambda build, doc: break_file(build / "array/report.json", '"inputs"', '"outputs"'), "report.json: no inputs"),
+    (lambda build, doc: break_file(build / "tulse/spec/macro/tt/post.log", "cal_code = 3", "cal_code = 9"),
+     "outside 0..7"),
+    (lambda build, doc: break_file(build / "replica/spec/replica/fs/run.log", "1.22000e+03", "nan"),
+     "sae_ps_7 = nan"),
+    (lambda build, doc: break_file(build / "tulse/spec/values.csv", "3.5,ns", "3.5ns,ns"), "not a number"),
+    (lambda build, doc: break_file(build / "tulse/spec/table.md", "| at least 220 |", "| at least 200 |"),
+     "0 lines for row rsnm"),
+    (lambda build, doc: break_file(build / "tulse/spec/macro/ss/cells.spice", "tulse_array, extracted by the project",
+                                   "tulse_array"), "macro bench ran without the extracted tulse_array"),
+    (lambda build, doc: (build / "array/spec/array/sf/cells.spice").write_text("* The cells of bench array\n"),
+     "array bench ran without the extracted tulse_array"),
+    (lambda build, doc: shutil.rmtree(build / "tulse/spec/snm/tt_sample_1"), "no run folder for row rsnm_mc"),
+    (lambda build, doc: break_file(build / "tulse/spec/snm/ss/snm_inverter.txt", "7.7078777128e-04", "nan"),
+     "butterfly curve holds a nan"),
+    (lambda build, doc: break_file(build / "array/report.json", '"tulse_array.wiring_fF": 2149.61',
+                                   '"tulse_array.wiring_fF": 0'), "area of 6353.36 and a wiring of 0.0"),
+    (lambda build, doc: (doc / "array_layout.png").unlink(), "array_layout.png: missing"),
+])
+def test_sheet_damaged_input_fails(case, damage, error):
+    build, doc = case
+    damage(build, doc)
+    with pytest.raises(datasheet.InputError, match=error):
+        write(build, doc)
+    assert not list(doc.glob("datasheet*"))
+
+
+def test_sheet_garbled_model_fails_even_when_allowed(case):
+    build, doc = case
+    for corner in ORDER:
+        write_model(build, corner)
+    write_model(build, "sf", chosen_code_histogram=[1, 2])
+    with pytest.raises(datasheet.InputError, match="not 8 counts"):
+        write(build, doc)
+    write_model(build, "sf")
+    folder = build / "tulse/spec/draws/tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("c_bl_wire_ff = 23.5939\nc_wl_wire_ff = nan\n")
+    with pytest.raises(datasheet.InputError, match="c_wl_wire_ff = nan"):
+        write(build, doc)
+
+
+def test_sheet_shows_a_missed_array_row(case):
+    build, doc = case
+    path = build / "array/spec/table.md"
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace("| met |", "| missed |")
+    path.write_text("\n".join(lines) + "\n")
+    text = write(build, doc)
+    assert line(text, "| far_read_ss |").endswith("| missed | transistors, array alone, tulse_array extracted |")
+    assert all("| met |" in line(text, f"| far_read_{corner} |") for corner in ("tt", "ff", "sf", "fs"))
+
+
 def test_verdict_names_what_did_not_pass():
-    report = {"verdict": "FAIL", "checks": {
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.report = {"verdict": "FAIL", "checks": {
         "spec": {"status": "pass", "items": [{"name": "a", "status": "pass"}]},
         "lock": {"status": "n/a", "items": []},
         "faults": {"status": "fail", "items": [{"name": "x", "status": "pass"}, {"name": "y", "status": "fail"},
                                                {"name": "z", "status": "error"}]}}}
-    assert datasheet.verdict_text(report) == "FAIL; faults fail (y fail, z error)"
-    report["checks"]["faults"] = {"status": "pass", "items": []}
-    report["verdict"] = "PASS"
-    assert datasheet.verdict_text(report) == "PASS"
+    run.label, run.how, run.netlists = "signoff run", "recorded by make test", {"schematic": None, "model": None}
+    assert run.line() == ["signoff run", "FAIL; faults fail (y fail, z error)", "recorded by make test",
+                          "schematic, model"]
+    run.report["checks"]["faults"] = {"status": "pass", "items": []}
+    run.report["verdict"] = "PASS"
+    assert run.line()[1] == "PASS"
 
 
-@pytest.mark.parametrize("bench", ["model", "draws"])
-def test_rows_of_the_model_benches_come_from_the_model(bench):
-    # no run folder is looked at: the draws bench simulates blocks, but its figures are the model's
-    assert datasheet.Sheet.row_source(None, bench, {"name": "cal_clamp_model"}) == "model"
+def test_command_line_fails_without_writing(tmp_path, capsys):
+    out = tmp_path / "doc" / "datasheet.md"
+    assert datasheet.main(["--build", str(tmp_path / "signoff"), "--out", str(out)]) == 1
+    assert "tulse/report.json: missing" in capsys.readouterr().err
+    assert not out.parent.exists()

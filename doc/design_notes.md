@@ -110,12 +110,22 @@ whole-core runs, named with the bench and corner that made them.
 - **The leak bench gave a negative array current at tt and 37 C with the
   drawn array.** `signoff sim signoff/tulse.toml leak --corner tt --at
   temp=37` on 1187266 (972 CPU seconds) printed -4.4 nA for the array
-  with 0s and 3.2 nA with 1s, against 4.6 and 5.5 nA on 214e700 with the
-  estimated wire. The charge drawn from VDDA over the 274 ns window was
-  -0.9 to 1.2 fC, where 0.5 fC is 1.8 nA, so at tt the figure is within
-  what the window resolves; where the negative charge comes from was not
-  isolated. A longer window would be needed for a tt figure. It was not
-  made, and the README gives no tt figure for the drawn array.
+  with 0s and 3.2 nA with 1s (periphery 2.9 and 6.9 nA), against 4.6 and
+  5.5 nA on 214e700 with the estimated wire and the 12 x 12 um MIM. The
+  charge drawn from VDDA over the 274 ns window was -0.9 to 1.2 fC, where
+  0.5 fC is 1.8 nA, so at tt the figure is within what the window
+  resolves. The run on 214e700 held only 1.0-2.4 fC in the same window,
+  so its tt figures are coarse too. Where the negative charge comes from
+  was not isolated. A longer window would be needed for a tt figure. It
+  was not made, and the README gives no tt figure for the drawn array.
+- **The ff leakage with 1s moved with the drawn array and back with the
+  sense register.** In the CI run of 30cd307 (drawn array) the ff figures
+  with 1s fell from 20.9 to 11.4 nA in the array and from 41.6 to 37.3 nA
+  in the periphery. With the sense register of its own (CI run of
+  1187266) they are back at 20.0 and 42.3 nA. The figures with 0s moved
+  by 1 nA at most. None of these moves was looked into, and neither was
+  the difference between the two periphery figures at tt (leak bench on
+  214e700), although the stored data does not reach the periphery.
 - **Whole-core runs need about 3.3 GB each.** The kit's continuous models
   make a model per device instance ("Maximum ngspice program size =
   3282 MB", leak run at ff). Eight at once would exceed the 24 GB machine,
@@ -320,7 +330,7 @@ tolerance).
   SIGNOFF PASS; `signoff/pending` printed the one listed miss. Its
   `values.csv` and results table are the same as ba85a44's to the last
   digit, the leakage of 0.0413 uA included. The README and the datasheet
-  give the figures of this run.
+  were then written from this run.
 - **CI time stays over the aim.** 95-96 minutes is inside the 120 minutes at
   which CI is cut and three times the 30 minute aim. The spec step
   (63 minutes, set by the seven macro runs of about half an hour on six
@@ -535,6 +545,9 @@ were seen but not tried in this round.
   whole-core runs would fit on 24 GB and the seven macro runs would make
   one wave, but the models and their loading are the kit's and signoff's.
 
+The CI runs with the drawn array (30cd307, 1187266, 927433a and 4f1fc70)
+are recorded under "Array as drawn".
+
 ## Ripple edge between the replica trip and SAE (second review, case 1)
 
 - **The first ripplewin runs never put the edge in the window.** Stepping
@@ -647,6 +660,13 @@ different timing, which is what a die in the patch would see.
   net named rbl; the cause in the script's MIM wiring was not isolated. The
   chosen 12 x 12 um MIM passes DRC and LVS.
 
+With the 14 x 14 um MIM that the drawn array needs (next section), `signoff
+run signoff/replica.toml` in the CI run of 1187266 ended SIGNOFF PASS, and
+its planted fault of two swapped code wires failed LVS. On the
+capacitance-only extraction every code fires SAE sooner than the one
+before it at all five corners. The least step is 3.92 % (tt), 3.88 % (ss),
+3.42 % (ff), 2.99 % (sf) and 4.29 % (fs), against the project's 2 %.
+
 ## Array as drawn
 
 `layout/tulse_array.tcl` draws tulse_cell and tulse_ccell once each and
@@ -663,8 +683,9 @@ channel, QB up the right edge and across above it), BL runs down the cell's
 left edge on metal2, and WL and WWL cross the row on metal3. Rows are
 mirrored in pairs, so that each VSS and VDDA rail with its taps is shared,
 and two metal2 straps at the left join the rails. The cell is 3.6 x 6.2 um
-(22.3 um2) and the array 6353.4 um2 (signoff's area figure), 24.8 um2 for
-each of the 256 user bits. It passes Magic's DRC, the kit's KLayout deck
+(22.3 um2, the script's pitch, not a signoff figure) and the array
+6353.4 um2 (signoff's area figure), 24.8 um2 for each of the 256 user
+bits. It passes Magic's DRC, the kit's KLayout deck
 and netgen LVS (`signoff run signoff/array.toml`).
 
 - **Same-net notches beside the gate joins.** The first cut put 0.32 um
@@ -690,11 +711,33 @@ alone with its 16 columns, about 2,700 transistors, for 6 ns. A run took
 minutes, and the spec step of `signoff/array.toml` took 132 s of wall
 time in the CI run of 30cd307.
 
+The array configuration has one row of its own. It times the far cell's
+read of '0' (row 16, column 0) into the drawn bitline precharged to the
+supply, with the column's other 16 cells holding '1', from WL16 at half
+the supply to the bitline 150 mV below the sense trip. Its limit at each
+corner is WL to SAE at the calibrated code in the read-access budget of
+the CI run of a291ea8 (estimated wire, 12 x 12 um MIM), which is tighter
+than the budget of the drawn design. The bench also prints the far user
+cell's read (row 15) without a row. In the CI run of 1187266 (`signoff
+run signoff/array.toml`, coupled extraction, capacitance only) the
+configuration ended SIGNOFF PASS, and its planted fault of two exchanged
+wordlines failed LVS.
+
+| corner | far read, row 16 (ns) | limit (ns) | far user cell, row 15 (ns) |
+|---|---|---|---|
+| tt | 0.415 | 0.521 | 0.295 |
+| ss | 0.662 | 0.952 | 0.463 |
+| ff | 0.279 | 0.343 | 0.203 |
+| sf | 0.463 | 0.718 | 0.348 |
+| fs | 0.616 | 0.729 | 0.417 |
+
 ### The drawn bitline against the estimate
 
 The replica's load ratio was sized against an estimated 10 fF of wire on
-each bitline. The extraction carries 23.6 fF on BL0 (every capacitor that
-touches it, coupling ones counted in full), 2.4 times the estimate. The
+each bitline. The extraction (capacitance only, array configuration of
+the CI run of 1187266) carries 2150 fF of wiring over the whole array and
+23.6 fF on BL0 (every capacitor that touches it, coupling ones counted in
+full), 2.4 times the estimate. The
 largest parts are the coupling to the cells' own Q (5.8 fF) and QB (5.3
 fF, mostly the neighbouring cell's QB line beside the bitline), VSS
 (3.0 fF), F (2.5 fF), the wordlines crossing above (2.2 and 1.8 fF) and
@@ -749,6 +792,14 @@ figures.
 | model timing margin (printed) | 37 ps (sf) | 108 ps (sf) | as bl_margin_model |
 | pattern_errors_1v5 access (stretch, printed) | 5.17 ns (ss) | 5.68 ns (ss) | as read_access |
 
+A cycle of the power bench at tt took 5.37 pJ with the estimated bitline
+wire and the 12 x 12 um MIM (CI run of a291ea8): 1.09 pJ in the array,
+0.58 pJ to recharge the replica bitline and 3.69 pJ in the rest of the
+periphery. The periphery's share was 3.70 pJ in the CI run of 30cd307,
+and the sense register of its own added about 0.1 pJ to it (3.79 of
+6.01 pJ, CI run of 4f1fc70). The first cut's 0.6 pF replica load took
+about 2 pJ of 5.6 pJ.
+
 ### Read access at ss against the stretch row
 
 - **The stretch row of 4 ns access was missed at ss (4.03 ns, CI run of
@@ -783,6 +834,14 @@ figures.
   cause, not checked by a run of its own, is that the wider slave gates
   load CK and CKB more, so the master closes a little later after SAE,
   most at fs with its slow PMOS. Active power rose from 0.296 to 0.300 mW.
+- **The split at tt and ss.** Against the CI run of a291ea8 (estimated
+  bitline wire, WL to SAE 0.52 ns at tt and 0.95 ns at ss), WL to SAE grew
+  by 0.18 ns at tt and 0.20 ns at ss (0.70 and 1.15 ns in the CI run of
+  4f1fc70), because the drawn bitline is slower and the calibration keeps
+  SAE two codes after the calibration row's read. The sense register of
+  its own took SAE to Q from 0.69 to 0.50 ns at ss and from 0.36 to
+  0.28 ns at tt. CLK to WL is 1.28 ns at tt and 2.20 ns at ss in the CI
+  run of 4f1fc70.
 
 ### Whole-core run time with the drawn array
 
@@ -923,9 +982,13 @@ in CLAMP, so cal_clamp_model caught it, and the model's least margin was
 
 `.ci/run` on a clean clone of 4f1fc70 (each column's capture spread in
 the model, same circuits), empty HOME, under /usr/bin/time: exit 0 in
-6076 s, 28729 s user and 347 s system time (485 CPU minutes). The three
-configurations ended SIGNOFF PASS. The spec step of `signoff/tulse.toml`
-passed 20 of 20 in 3860 s and the faults step caught 3 of 3 in 1838 s.
+6076 s, 28729 s user and 347 s system time (485 CPU minutes), with
+`signoff run -j 6` on each configuration on the machine of 8 cores and
+24 GB. The three configurations ended SIGNOFF PASS. The spec step of
+`signoff/tulse.toml` passed 20 of 20 in 3860 s (64 minutes) and the
+faults step caught 3 of 3 in 1838 s (31 minutes). The run is 19 minutes
+under the 120 minutes at which CI is cut and over three times the
+30 minute aim.
 Beside it ran only the unit tests and the model's judgement of the
 recorded dies, a few CPU seconds each. Every transistor figure equals
 that of the CI run of 927433a. The clean-clone run of 8c63cc4 had taken
@@ -935,7 +998,9 @@ corners one after another, 330-430 s each, and the two
 capture decks add about 70 CPU seconds to each of them. Under that fault
 the draws bench ended 4 (tt), 966 (ss), 115 (fs) and 0 (ff, sf) dies of
 1000 in CLAMP, so cal_clamp_model caught it, and the model's least margin
-was 174-380 mV.
+was 174-380 mV. The timing margin went negative under the fault (-31 to
+-205 ps). The fault entry on bl_margin_model is a listed miss and runs
+only with `make release`, which was not run.
 
 ## Calibration logic in ngspice
 
@@ -1031,7 +1096,15 @@ an error of the sim bench's time-step control, not of the circuit.
   79 minutes beside one other whole-core run and passed all ten cases.
   Calibration chose code 2 or 3 everywhere, one lower than on 509ac3d in
   six cases, and the least margin was 604 mV (sf, calibrated hot and read
-  cold). The README has the table.
+  cold).
+
+  | process | calibrated hot, read cold: code, errors, margin | calibrated cold, read hot: code, errors, margin | result |
+  |---|---|---|---|
+  | tt | 2, 0, 657 mV | 2, 0, 821 mV | pass |
+  | ss | 3, 0, 652 mV | 3, 0, 804 mV | pass |
+  | ff | 2, 0, 663 mV | 3, 0, 681 mV | pass |
+  | sf | 2, 0, 604 mV | 2, 0, 805 mV | pass |
+  | fs | 2, 0, 717 mV | 2, 0, 845 mV | pass |
 
 ## Crossings of the ranges
 
@@ -1236,6 +1309,10 @@ after SAE, so the bit-error rate is that of reads with an edge in them, a
 stress rather than the patch's rate. Not modelled: reads of 1, the
 calibration's first read of 1s, drift between calibration and use (the
 cross runs cover it), and mismatch of the logic delays.
+
+`make model` runs the model bench and then the model again on its
+parameters with other ripple or draw counts, and the datasheet plots the
+model's bit-error rate against ripple.
 
 ### Block runs
 
@@ -1528,8 +1605,9 @@ The read-access stretch row (4 ns) is met by the nominal die at ss
 draws at ss is 3.66-3.98 ns, 3.8 % short of the transistors as its
 access always is.
 
-An ss die was lost to the kernel's OOM killer (sample 3 of the first
-`make dies` run at ss): two model block runs were started beside the six
+The ss dies ran on 064156e (the circuits of 1187266) and the tt dies on
+927433a. An ss die was lost to the kernel's OOM killer (sample 3 of the
+first `make dies` run at ss): two model block runs were started beside the six
 whole-core dies, and six 3.3 GB runs leave no room on 24 GB. Nothing else
 may run beside a full set of whole-core runs. That die was started again
 from the deck that signoff had written (`run.sp`, the same seed), with the
@@ -1597,15 +1675,18 @@ run alone).
 **The model's draws** (draws bench in the CI run of 4f1fc70 at each
 corner, 1000 draws, seed 1, 100 mV ripple). The dies draw one more array now, so the
 ripple phases and edges of the draws differ from the earlier runs as
-well.
+well. The access over dies is given as least / median / greatest. The
+last column is the model bench of the same CI run, its model access
+against its own 90 ns transistor read at the code that most dies
+chose.
 
-| corner | chosen codes (dies) | timing margin (ps, %) | BER | least margin (mV) | access over dies (ns) |
-|---|---|---|---|---|---|
-| tt | 1 (144), 2 (856) | 143, 23.1 | 0 | 723 | 2.17 / 2.19 / 2.29 |
-| ss | 1 (4), 2 (979), 3 (17) | 150, 16.4 | 0 | 671 | 3.66 / 3.83 / 3.97 |
-| ff | 1 (924), 2 (76) | 82, 20.1 | 0 | 736 | 1.57 / 1.63 / 1.64 |
-| sf | 0 (3), 1 (686), 2 (308), 3 (3) | -3.6, -0.6 | 7.8e-6 | 511 | 2.95 / 3.14 / 3.28 |
-| fs | 0 (1), 1 (586), 2 (412), 3 (1) | 112, 14.6 | 0 | 595 | 2.71 / 2.94 / 3.15 |
+| corner | chosen codes (dies) | timing margin (ps, %) | BER | least margin (mV) | access over dies (ns) | access, model / transistors (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1 (144), 2 (856) | 143, 23.1 | 0 | 723 | 2.17 / 2.19 / 2.29 | 2.19 / 2.25 |
+| ss | 1 (4), 2 (979), 3 (17) | 150, 16.4 | 0 | 671 | 3.66 / 3.83 / 3.97 | 3.83 / 3.97 |
+| ff | 1 (924), 2 (76) | 82, 20.1 | 0 | 736 | 1.57 / 1.63 / 1.64 | 1.63 / 1.67 |
+| sf | 0 (3), 1 (686), 2 (308), 3 (3) | -3.6, -0.6 | 7.8e-6 | 511 | 2.95 / 3.14 / 3.28 | 3.15 / 3.20 |
+| fs | 0 (1), 1 (586), 2 (412), 3 (1) | 112, 14.6 | 0 | 595 | 2.71 / 2.94 / 3.15 | 2.96 / 3.05 |
 
 Against the recorded dies (`scripts/dies.py --record doc/dies/C.json
 --params` on the params.json of these runs, which now keeps these shares
@@ -1636,3 +1717,194 @@ normal read's register, which holds a 1, needs about 15 ps more than the
 calibration read's, which holds the 0. This stands in `signoff/pending`
 as model_timing_margin_sf. The code step and a register that captures
 from one state are the work that takes it up.
+
+## Capture from one state
+
+In the first tulse_sreg the slave's PMOS opened on CKB, one inverter
+before CK shut the master's PMOS and turned its keeper on. For that
+moment the slave's old value drove back into a master that had not yet
+decided. A read of 0 into a register holding 0 was helped and one holding
+1 was held back, so calibration (whose reads of 0 follow passing reads of
+0) found its first failing code on the easy case.
+
+The slave's pass gates and keeper halves now run on their own clock pair,
+SCKB = NAND(CLK, CK) and SCK its inverse. The slave opens one gate after
+CK and shuts on the fall of CLK, as early as the master opens, so there is
+no window in which both are open.
+
+### The capture bench
+
+`benches/capture.sp` is one column's sense path: the bitline ramps through
+the trip of tulse_senseinv, SO drives the register, and SAE comes from a
+kit buf_4 that also drives the other 15 columns' registers and 15 fF of
+wire. Q is taken after the column's own output driver with a flop pin and
+10 fF on it. The deck bisects the lead of SAE (at the register's clock
+pin) over SO's half-supply crossing, first with 1 held and then with 0
+held, to 0.78 ps. A capture of the 0 passes when, with 1 held, Q is below
+half the supply at 1.1 times the nominal SAE to Q and stays there, and,
+with 0 held, Q never rises above a tenth of the supply. After SAE the
+bitline is precharged and a standby window follows, so a register that
+lets the precharged SO through on SAE's fall fails too. Both ends of the
+search are run first, and the deck stops with an error if the early end
+passes or the late end fails. A corner takes about a minute on one core.
+
+Least lead of SAE over SO that captures a 0, and SAE to Q (capture bench,
+schematic cells, scratch runs of the working tree on 9575bb3):
+
+| corner | before: 1 held / 0 held | difference | after: 1 held / 0 held | difference | SAE to Q before / after |
+|---|---|---|---|---|---|
+| tt | 3.9 / -28.9 ps | 32.8 ps | -10.9 / -18.0 ps | 7.0 ps | 379 / 493 ps |
+| ss | -10.1 / -62.5 ps | 52.4 ps | -43.0 / -59.4 ps | 16.4 ps | 600 / 794 ps |
+| ff | 5.5 / -18.7 ps | 24.2 ps | 1.6 / -1.6 ps | 3.1 ps | 296 / 385 ps |
+| sf | 3.9 / -28.9 ps | 32.8 ps | -5.5 / -16.4 ps | 11.0 ps | 501 / 669 ps |
+| fs | 8.6 / -45.3 ps | 53.9 ps | -24.2 / -36.7 ps | 12.5 ps | 470 / 604 ps |
+
+The row capture_held_difference asks for at most 5 ps, which ff alone
+meets. The difference fell to a third at every corner, but it stands in
+`signoff/pending` with its best figure.
+
+### Attempts on the held difference
+
+Each attempt below is a scratch copy of the register, run with the capture
+bench at ss and sf.
+
+| attempt | ss | sf | SAE to Q at ss |
+|---|---|---|---|
+| 1. slave pass gates and keeper on SCK/SCKB (kept) | 16.4 ps | 11.0 ps | 794 ps |
+| 2. as 1, with the master keeper fed from its own small inverter, so that the slave drives only the inverter of M | 15.6 ps | 12.5 ps | 794 ps |
+| 3. as 1, with the slave keeper left on CK/CKB, so that it is off before the pass gates open | 19.5 ps | 14.1 ps | 798 ps |
+| 4. as 1 and as 2, with a master keeper three times as wide | 18.0 / 15.6 ps | 10.2 / 7.8 ps | 827 ps |
+
+Near the limit, the trials with 1 held go from a wrong capture to a Q
+that crosses half the supply late within about 2 ps of lead (sf). With 0
+held the wrong capture starts about 9 ps sooner. So the master still
+resolves differently with the two held values, although the slave now
+opens one gate after CK. The likely path is the gate-drain capacitance of
+the inverter that drives the slave, which couples the slave's charge back
+onto MD while the master is still resolving. The isolating inverter of
+attempt 2 did not remove it. Attempt 1 is kept because it has the fewest
+devices and the others gain at most 1-3 ps at the worst corner.
+
+### What the change costs
+
+The new NAND adds 1.26 um of gate to each register's clock, so SAE rises
+later from the replica's driver. The model's replica runs fire SAE about
+68 ps later at every code at sf, and SAE to Q grows by 30 % (sense deck,
+t_sae_q, 358 to 469 ps at sf and 1.57 V). The later SAE moves the first
+failing code up by about one code, which more than pays for the harder
+calibration read.
+
+Model over 1000 dies a corner (draws bench, scratch runs of the working
+tree on 9575bb3, extracted replica and drawn array; before is the CI run
+of 4f1fc70):
+
+| corner | first failing code, main (share) | timing margin before | timing margin after | access before / after | dies' access, most |
+|---|---|---|---|---|---|
+| tt | 4 (98.6 %) | 143.0 ps, 23.1 % | 130.5 ps, 22.4 % | 2.19 / 2.31 ns | 2.39 ns |
+| ss | 5 (79.7 %), 4 (19.1 %) | 150.4 ps, 16.4 % | 101.9 ps, 11.9 % | 3.83 / 3.89 ns | 4.18 ns |
+| ff | 4 (94.3 %) | 81.9 ps, 20.1 % | 82.2 ps, 20.1 % | 1.63 / 1.68 ns | 1.73 ns |
+| sf | 4 (99.1 %) | -3.6 ps, -0.6 % | 39.5 ps, 6.0 % | 3.15 / 3.23 ns | 3.45 ns |
+| fs | 4 (87.5 %), 3 (12.2 %) | 111.5 ps, 14.6 % | 170.8 ps, 21.4 % | 2.96 / 2.99 ns | 3.14 ns |
+
+No die ends with CLAMP or FAULT and none reads a bit wrong. One sf die in
+1000 fails first at code 2. The least bitline margin is 567 mV (sf). At ss
+the slowest die's access is 4.18 ns, over the 4 ns of the stretch row,
+against 3.97 ns before.
+
+The new row timing_margin_model holds the model's timing margin at the
+10 % aim at every corner. sf misses it with 6.0 % and stands in
+`signoff/pending`.
+
+### The code step against WL to SAE
+
+The plan sets the code step to 5-8 % of WL to SAE, reading today's step
+as 3-4 %. That figure is the replica configuration's code_step row, the
+least step over codes 0-7 as a share of the replica's own RWL to SAE
+(about 1.4 ns at sf), and the least step lies between the top codes. The
+model's replica runs give the step at each code, and against the array
+read's WL to SAE it is larger (draws bench at the five corners, same
+runs as above):
+
+| corner | WL to SAE | step at the chosen code | two-code back-off | least step, codes 0-7 |
+|---|---|---|---|---|
+| tt | 584 ps | 75.5 ps, 12.9 % | 24.3 % | 6.3 % |
+| ss | 853 ps | 130.8 ps, 15.3 % | 23.3 % | 7.4 % |
+| ff | 410 ps | 51.4 ps, 12.6 % | 20.7 % | 5.7 % |
+| sf | 654 ps | 89.1 ps, 13.6 % | 27.9 % | 5.9 % |
+| fs | 800 ps | 105.2 ps, 13.2 % | 24.0 % | 6.4 % |
+
+So every step is already at least 5.7 % of WL to SAE, and two codes of
+back-off are 21-28 %, before any change to the groups. The earlier note
+that the back-off is about 36 ps at sf (third attempt above) took the
+least step for the step at the chosen code.
+
+What eats the back-off shows when the model is rerun on the same
+parameters with one term taken out at a time (1000 dies, seed 1, the
+params.json of the draws runs above, not a bench of the project):
+
+| model run | tt | ss | sf |
+|---|---|---|---|
+| as built | 130.5 ps, 22.4 % | 101.9 ps, 11.9 % | 39.5 ps, 6.0 % |
+| no ripple | 182.2 ps, 29.3 % | 282.2 ps, 28.4 % | 229.7 ps, 28.0 % |
+| no capture spread | 137.1 ps, 23.5 % | 108.4 ps, 12.6 % | 65.6 ps, 10.0 % |
+| no mismatch of any kind | 89.2 ps, 17.0 % | 79.7 ps, 10.1 % | 97.4 ps, 14.7 % |
+| no mismatch and no ripple | 201.2 ps, 33.0 % | 308.0 ps, 32.3 % | 306.4 ps, 37.0 % |
+
+At sf the falling ripple edge, which the model draws across every read
+as a stress while calibration runs at the die's own phase, takes about
+190 ps of the margin, and mismatch about 60 ps (user cells 14 ps, replica
+cells and trips 11 ps, capture spread 26 ps). A larger code step would buy
+margin only by adding access at every corner. The lever that the figures
+point to is the read's tracking of the supply's edge, which comes before
+any change to the replica's groups.
+
+### The model at the cross ends
+
+The draws bench at the calibration ends of `make cross` (1.98 V and 85 C,
+1.62 V and -20 C) with the new register, scratch runs of the working tree
+on 9575bb3:
+
+| process | end | first failing codes over 1000 dies | median | k <= 2 | timing margin |
+|---|---|---|---|---|---|
+| tt | hot | 3: 2, 4: 996, 5: 2 | 4 | 0 | 24.8 % |
+| tt | cold | 3: 5, 4: 989, 5: 6 | 4 | 0 | 15.7 % |
+| ss | hot | 4: 59, 5: 935, 6: 6 | 5 | 0 | 23.2 % |
+| ss | cold | 3: 2, 4: 191, 5: 797, 6: 10 | 5 | 0 | 11.9 % |
+| ff | hot | 3: 2, 4: 943, 5: 55 | 4 | 0 | 20.1 % |
+| ff | cold | 3: 3, 4: 319, 5: 673, 6: 5 | 5 | 0 | 9.7 % |
+| sf | hot | 4: 941, 5: 58, 6: 1 | 4 | 0 | 14.5 % |
+| sf | cold | 2: 1, 3: 3, 4: 991, 5: 5 | 4 | 1 | 6.0 % |
+| fs | hot | 3: 26, 4: 974 | 4 | 0 | 30.8 % |
+| fs | cold | 2: 1, 3: 54, 4: 940, 5: 5 | 4 | 1 | 21.3 % |
+
+No die ends with CLAMP or FAULT, the median die fails first at 4 or 5,
+and the model puts 1 die in 1000 at k <= 2 at sf and fs cold, the most
+that the range rule allows. On the transistors the nominal die's first
+failing code is one above the model's at ss: the cal bench at ss
+(scratch run) chose code 4 after its first failing code 6, the most that
+the range rule allows, against 5 before the change. `make cross` was not
+run with the new register.
+
+### Tools changed with it
+
+- **Block runs sized by the machine.** The model's block runs used two
+  ngspice runs at a time, so that a third would not crowd five whole-core
+  runs in 24 GB. They now take two beside any other simulation or model
+  run, and up to six on an otherwise idle machine, as many as the cores
+  and memory allow (1.2 GB a run). Free memory when a run starts says
+  little, because a whole-core run grows to 3.8 GB after it starts, so
+  the rule looks at the other processes instead. The draws bench at sf
+  alone took 159 s with six runs against 340 s with two, with every
+  figure of its summary and parameters the same (scratch runs). This is
+  aimed at the faults step, where the calibration-row fault reruns the
+  draws bench at the five corners one after another.
+- **`make cross` fails a case on FAULT or CLAMP.** A calibration pinned at
+  either end leaves the code range, so it now fails its case even when
+  the reads at its code hold.
+- **`make dies` runs at trtol=1, with die 1 again at the default
+  tolerance.** Five dies run at `.options trtol=1` (the dies
+  configuration now includes a common file and adds the option) and die
+  1 runs again at ngspice's default tolerance in the same wave of six.
+  `scripts/dies.py --default-tolerance` sets the two runs of die 1 side by
+  side. The dies' per-column leads are not read from the raw files yet,
+  since the macro bench saves SAE and the bitlines but not SO.
