@@ -43,7 +43,7 @@ First review
        die of 1000 read two bits wrong (CI run of 4f1fc70). With the
        register that captures from one state the sf margin is 6.0 % of WL
        to SAE and no die reads a bit wrong (row timing_margin_model at
-       10 %, pending at sf; draws bench, scratch runs on 9575bb3). Whole-core dies with mismatch (``make
+       10 %, pending at sf; draws bench, CI run of 3cd2939). Whole-core dies with mismatch (``make
        dies`` on bf1381c) choose code 2 at ss and 0-1 at sf, first failing
        code 2-4, read without errors and keep at least 591 mV (design
        notes, "Calibration against transistor dies").
@@ -260,7 +260,8 @@ which the plan dropped, so the fix is the read timing that was built.
        (design notes, "Replica timing and calibration").
      - read_access after calibration: 3.79 ns at ss (under the 4 ns
        stretch) and 2.13 ns at tt, split CLK to WL 2.15 / 1.25 ns, WL to
-       SAE 0.95 / 0.52 ns, SAE to Q 0.69 / 0.36 ns (README). macro.cal_code
+       SAE 0.95 / 0.52 ns, SAE to Q 0.69 / 0.36 ns (design notes, "Read access
+       at ss against the stretch row"). macro.cal_code
        is 3 at tt, ss, ff and fs and 2 at sf (first failing codes 5, 5, 5,
        5 and 4), and the project's row cal_clamp is 0 at all five corners.
        All from the signoff run of 2d6436b, extracted replica. With the
@@ -427,7 +428,7 @@ dies after the change are not yet.
        prints the supply current there. The held difference fell from
        24-54 ps to 3.1-16.4 ps over the five corners (row
        capture_held_difference, at most 5 ps, pending with that figure,
-       schematic, scratch runs on 9575bb3).
+       schematic, CI run of 3cd2939).
    * - 26
      - Reading 1s before each calibration read of 0 costs three cycles a
        code and overruns the stimulus' first user edge.
@@ -464,8 +465,8 @@ dies after the change are not yet.
        register and the groups are in.
      - Row timing_margin_model at 10 %. The model's back-off is 21-28 % of
        WL to SAE, not 35 ps, and the sf margin is 6.0 % with the new
-       register (pending), 11.9-22.4 % elsewhere (draws bench, scratch runs
-       on 9575bb3).
+       register (pending), 11.9-22.4 % elsewhere (draws bench, CI run of
+       3cd2939).
    * - 30
      - Six dies cannot check a 1-in-1000 tail.
      - minor
@@ -480,5 +481,7 @@ dies after the change are not yet.
      - minor
      - Access at the new chosen code per corner against the 6 ns row, the
        4 ns stretch printed, and energy a cycle.
-     - Model access 1.68-3.89 ns at the five corners, the slowest ss die
-       4.18 ns. SAE to Q grew by about 30 %. Energy not yet rerun.
+     - Transistor access 1.68-3.95 ns at the chosen codes (3.95 ns at ss
+       against the 4 ns stretch), SAE to Q up 0.10-0.18 ns, the model's
+       slowest ss die 4.18 ns, and 6.25 pJ a cycle at tt against 6.01
+       (macro, power and draws benches, CI run of 3cd2939).

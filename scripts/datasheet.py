@@ -479,8 +479,8 @@ class Sheet:
             "schematic\" even for the whole-core rows, because only the replica path and the array are simulated "
             "from their extractions.",
             table(header, rows),
-            open_rows and f"Rows {open_rows} are open and were not measured in this run. They are listed in "
-            "`signoff/pending`, and no release is cut while they are.",
+            open_rows and f"Rows {open_rows} are open: each misses its limit or was not measured in this run, and "
+            "stands in `signoff/pending` with its reason. No release is cut while they are.",
             *[f"Signoff: {note}." for note in spec.get("notes", []) if note.startswith("not run")],
             fewer and "These rows are judged at fewer corners:", fewer and table(["row", "corners", "reason"], fewer),
             f"The replica configuration's own rows ({self.replica.label}):",

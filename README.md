@@ -69,23 +69,25 @@ touched. Once READY rises, the user port is passed straight through.
 | mem_cen, mem_wen, mem_a[3:0], mem_d[15:0], mem_calsel, mem_code[2:0] | out | to the macro, launched on the falling edge |
 | ready, fault, clamp | out | calibration status |
 
-A calibration that stops at its first failing code takes 10 to 12 clock cycles
+A calibration that stops at its first failing code takes 11 to 13 clock cycles
 after reset in the benches, and 14 when no code fails, so the benches that
 calibrate wait 14 cycles before their first user edge. The codes below come
-from the macro bench in the CI run of 1187266 (whole core with the drawn array
+from the macro bench in the CI run of 3cd2939 (whole core with the drawn array
 and replica extracted, 100 mV ripple running through the calibration).
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code | 4 | 5 | 4 | 4 | 5 |
-| chosen code | 2 | 3 | 2 | 2 | 3 |
+| first failing code | 5 | 6 | 5 | 4 | 5 |
+| chosen code | 3 | 4 | 3 | 2 | 3 |
 
 ## Results
 
 Unless a line says otherwise, every figure here comes from the CI run of
-4f1fc70 (`.ci/run` on a clean clone, `signoff run -j 6` on each configuration,
-a machine of 8 cores and 24 GB), in which all three configurations ended
-SIGNOFF PASS in 101 minutes. The whole-core benches simulate the transistors
+3cd2939 (`.ci/run` on a clean clone, `signoff run -j 6` on each configuration,
+a machine of 8 cores and 24 GB), which exited 0 in 126 minutes. The array and
+replica configurations ended SIGNOFF PASS, and `signoff/tulse.toml` ended
+SIGNOFF OPEN, with its two open rows (capture_held_difference and
+timing_margin_model) in `signoff/pending`. The whole-core benches simulate the transistors
 with the drawn array and replica path extracted (capacitance only, the array's
 coupling lumped to ground) and the kit's standard cells. Each calibrates first
 and then reads at the code it chose, with 100 mV of ripple on VDD. Rows hold at
@@ -98,19 +100,20 @@ row at every corner (`make datasheet`).
 | pattern_errors | 0 bits | 0 | 0 at all five | whole core, extracted |
 | cal_startup (FAULT) | 0 | 0 | 0 at all five | whole core, extracted, with tulse_cal |
 | cal_clamp (own row) | 0 | 0 | 0 at all five | whole core, extracted, with tulse_cal |
-| read_access | 6 ns | 3.85 ns (ss) | 1.62-3.85 ns | whole core, extracted |
-| read_access_stretch | 4 ns | 3.85 ns (ss), met | 1.62-3.85 ns | whole core, extracted |
-| bl_margin | 150 mV | 602 mV (sf) | 602-800 mV | whole core, extracted |
-| read timing margin (printed, no row) | | -3.6 ps, -0.6 % of WL to SAE (sf), missed | -3.6 to 150 ps | model, 1000 dies with mismatch and ripple |
-| pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.41 ns at ss | whole core, extracted |
-| bl_margin_ripple_window (own row) | 150 mV | 614 mV (sf) | 614-663 mV, ss and sf | whole core, extracted |
+| read_access | 6 ns | 3.95 ns (ss) | 1.68-3.95 ns | whole core, extracted |
+| read_access_stretch | 4 ns | 3.95 ns (ss), met | 1.68-3.95 ns | whole core, extracted |
+| bl_margin | 150 mV | 616 mV (sf) | 616-802 mV | whole core, extracted |
+| timing_margin_model (own row) | 10 % of WL to SAE | 6.0 % (sf, 39.5 ps), missed | 6.0-22.4 % | model, 1000 dies with mismatch and ripple |
+| capture_held_difference (own row) | 5 ps | 16.4 ps (ss), missed | 3.1-16.4 ps | one column's sense path, schematic |
+| pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.57 ns at ss | whole core, extracted |
+| bl_margin_ripple_window (own row) | 150 mV | 624 mV (sf) | 624-645 mV, ss and sf | whole core, extracted |
 | rsnm | 220 mV | 303 mV (sf) | 303-396 mV | cell schematic |
 | rsnm_mc (3 sigma, 40 samples) | 150 mV | 218 mV (sf) | | cell schematic |
 | wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
-| leakage (array) | 1 uA | 0.040 uA (ff, 85 C) | ff only, periphery 0.042 uA beside it | whole core, extracted |
-| active_power | 0.5 mW | 0.300 mW (tt) | tt only | whole core, extracted |
-| model_access | 10 % | 3.8 % (ss) | 1.6-3.8 % | model against the model bench's own transistor read |
-| bl_margin_model | 150 mV | 511 mV (sf) | 511-736 mV | model, 1000 dies with mismatch and ripple |
+| leakage (array) | 1 uA | 0.033 uA (ff, 85 C) | ff only, periphery 0.039 uA beside it | whole core, extracted |
+| active_power | 0.5 mW | 0.313 mW (tt) | tt only | whole core, extracted |
+| model_access | 10 % | 3.1 % (fs) | 1.3-3.1 % | model against the model bench's own transistor read |
+| bl_margin_model | 150 mV | 567 mV (sf) | 567-738 mV | model, 1000 dies with mismatch and ripple |
 | cal_clamp_model (own row) | 0 dies | 0 | 0 at all five | model, 1000 dies |
 | cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
 | cal_reset | 0 outputs | 0 unknown after reset | no corner | logic, Icarus |
@@ -119,8 +122,8 @@ row at every corner (`make datasheet`).
 | flow_hold_slack | 0 ns | 0.113 ns (fast) | 0.113-0.565 ns | routed logic, 5 % derate |
 | array: area, DRC (Magic, KLayout), LVS | pass | 6353.4 um² (24.8 um² a user bit), pass | | drawn array, CI run of 1187266 |
 | array: far read of row 16 | 0.343-0.952 ns by corner | met at all five | 0.279-0.662 ns | array's coupled extraction, CI run of 1187266 |
-| replica: area, DRC, LVS, code_step | 2 % | 1378.4 um² with the 14 x 14 um MIM, pass, 2.99 % (sf) | 2.99-4.29 % | replica extraction, CI run of 1187266 |
-| cross runs (`make cross`, ten cases) | 0 bits, 150 mV | 0 bits, 604 mV (sf, calibrated hot, read cold) | all ten pass, codes 2-3 | whole core, extracted, run on db045d4 |
+| replica: area, DRC, LVS, code_step | 2 % | 1378.4 um² with the 14 x 14 um MIM, pass, 2.86 % (sf) | 2.86-4.15 % | replica extraction |
+| cross runs (`make cross`, ten cases) | 0 bits, 150 mV | 0 bits, 604 mV (sf, calibrated hot, read cold) | all ten pass, codes 2-3 | whole core, extracted, first sense register, run on db045d4 |
 
 The routed tulse_cal has 321 standard cells (96 of them tap cells) of 2429 um²
 on a die of 86 x 86 um. In the CI run of 1187266 the planted fault of one code
@@ -134,16 +137,16 @@ The slowest read of each macro run splits as follows (whole core, extracted).
 
 | corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | access (ns) |
 |---|---|---|---|---|
-| tt, 1.8 V, 25 C | 1.28 | 0.70 | 0.28 | 2.26 |
-| ss, 1.62 V, -20 C | 2.20 | 1.15 | 0.50 | 3.85 |
+| tt, 1.8 V, 25 C | 1.27 | 0.67 | 0.38 | 2.31 |
+| ss, 1.62 V, -20 C | 2.20 | 1.07 | 0.68 | 3.95 |
 
-With the estimated bitline wire and the first sense register (CI runs of
-a291ea8 and 30cd307), WL to SAE was 0.52 and 0.95 ns and SAE to Q 0.36 and 0.69
-ns at tt and ss (design notes, "Read access at ss against the stretch row").
+Against the first sense register, SAE to Q grew by 0.10-0.18 ns, and WL to SAE
+fell by 0.04-0.08 ns because calibration chose one code higher (design notes,
+"Capture from one state").
 
-At tt a cycle of the power bench takes 6.01 pJ (0.300 mW at 50 MHz): 1.47 pJ in
-the array (VDDA, measured), 0.74 pJ to recharge the replica bitline (C_RBL of
-464 fF from the extracted MIM and wiring, `benches/energysplit.py`) and 3.79 pJ
+At tt a cycle of the power bench takes 6.25 pJ (0.313 mW at 50 MHz): 1.47 pJ in
+the array (VDDA, measured), 0.76 pJ to recharge the replica bitline (C_RBL of
+464 fF from the extracted MIM and wiring, `benches/energysplit.py`) and 4.02 pJ
 in the rest of the periphery.
 
 ### Standby leakage
@@ -151,21 +154,20 @@ in the rest of the periphery.
 The leak bench stops the clock after calibration and averages the supply
 currents over two ripple periods (274 ns), with every cell at 0 and then at 1.
 An ECG patch writes a sample every 2-4 ms and idles in between, so the last
-column sets standby power against 500 writes a second at 6.01 pJ (3.00 nW). The
-ff rows come from the CI run of 1187266 (extracted), the tt rows from `make
+column sets standby power against 500 writes a second at 6.25 pJ (3.13 nW). The
+ff rows come from the CI run of 3cd2939 (extracted), the tt rows from `make
 leak CORNER=tt TEMP=37` on 214e700 (schematic array with estimated wire, 12 x
 12 um MIM).
 
 | corner | data | array (nA) | periphery (nA) | macro (nA) | standby power (nW) | standby / 500 writes a second |
 |---|---|---|---|---|---|---|
-| ff, 1.98 V, 85 C | 0s | 40.3 | 42.3 | 82.6 | 164 | 54 |
-| ff, 1.98 V, 85 C | 1s | 20.0 | 42.3 | 62.3 | 123 | 41 |
-| tt, 1.8 V, 37 C | 0s | 4.6 | 3.8 | 8.5 | 15.2 | 5.1 |
-| tt, 1.8 V, 37 C | 1s | 5.5 | 8.6 | 14.1 | 25.3 | 8.4 |
+| ff, 1.98 V, 85 C | 0s | 33.1 | 38.6 | 71.7 | 142 | 45 |
+| ff, 1.98 V, 85 C | 1s | 12.8 | 38.6 | 51.4 | 102 | 33 |
+| tt, 1.8 V, 37 C | 0s | 4.6 | 3.8 | 8.5 | 15.2 | 4.9 |
+| tt, 1.8 V, 37 C | 1s | 5.5 | 8.6 | 14.1 | 25.3 | 8.1 |
 
-Even at body temperature the leakage costs five to nine times the energy of the
-writes, and the retention mode planned after the drawn array starts from these
-figures. The tt figures are coarse (1.0-2.4 fC in the window, where 0.5 fC is
+Even at body temperature the leakage costs five to eight times the energy of the
+writes, and the planned retention mode starts from these figures. The tt figures are coarse (1.0-2.4 fC in the window, where 0.5 fC is
 1.8 nA), and with the drawn array the bench does not resolve the array's
 leakage at tt at all (design notes, "Whole core").
 
@@ -175,38 +177,37 @@ leakage at tt at all (design notes, "Whole core").
 
 | item | best figure | source |
 |---|---|---|
-| model_timing_margin_sf | the weakest read at sf misses its capture by 3.6 ps (-0.6 % of WL to SAE), and 1 die of 1000 reads 2 bits wrong (BER 7.8e-6) | model, draws bench, CI run of 4f1fc70 |
-| model_code_spread | one of six sf transistor dies chose code 0, which the model gives 0.3 % of its draws (none at the dies' ripple phase), and the model's nominal first failing code at fs is 4 against the macro bench's 5 | model against `make dies` on bf1381c and the CI run of 1187266 |
-| calibration_row_normal_margin | under the planted calibration-row fault the model's least margin stays 174-380 mV, above the 150 mV of bl_margin_model, so that row misses the fault | model, draws bench, CI run of 4f1fc70 |
+| capture_held_difference | the sense register's least lead of SAE with 1 held and with 0 held differ by 16.4 ps at ss (3.1-16.4 ps over the corners) against 5 ps, down from 24-54 ps with the first register | capture bench, schematic, CI run of 3cd2939 |
+| timing_margin_model | the weakest read of the model's 1000 dies at sf keeps 39.5 ps, 6.0 % of its WL to SAE, against the 10 % aim (11.9-22.4 % at the other corners) | model, draws bench, CI run of 3cd2939 |
+| model_code_spread | one of six sf transistor dies of the first register chose code 0, which the model then gave 0.3 % of its draws, and the model's nominal first failing code at fs was 4 against the macro bench's 5 | model against `make dies` on bf1381c and the CI run of 1187266 |
+| calibration_row_normal_margin | under the planted calibration-row fault the model's least margin stays 195-352 mV, above the 150 mV of bl_margin_model, so that row misses the fault | model, draws bench, CI run of 3cd2939 |
 
 The model's timing margin (how much earlier SAE could fire before the weakest
 normal cell fails) is the figure to watch, because a read fails on the sense
-register's capture time while its bitline may already be far below the trip. No
-transistor run has shown the miss. Whole-core dies with mismatch in every
-transistor (`make dies`, extracted) read without an error and with at least
-591.4 mV of margin, six at sf (bf1381c), six at ss (064156e) and four at tt
-(927433a). The item stays open until the code step and the sense register's
-capture are reworked (design notes, "Calibration against transistor dies").
+register's capture time while its bitline may be far below the trip. At sf the
+falling ripple edge that the model draws across every read takes about 190 ps
+of it, while the two-code back-off is already 21-28 % of WL to SAE at every
+corner (design notes, "Capture from one state"). No transistor run has shown a
+miss. Whole-core dies with mismatch in every transistor (`make dies`) read
+without an error and with at least 591.4 mV of margin, six at sf (bf1381c), six
+at ss (064156e) and four at tt (927433a), all with the first sense register.
 
-The calibration-row fault is caught by cal_clamp_model instead (CLAMP on 4, 966
-and 115 of 1000 dies at tt, ss and fs, draws bench in the CI run of 4f1fc70).
-Its entry on bl_margin_model runs only with `make release`, which was not run.
-Three other figures fall short or are missing. The ss transistor dies read at
-code 2 in 3.990-4.082 ns, so five of six miss the 4 ns stretch row that the
-nominal die meets with 3.85 ns. The CI run of 4f1fc70 took 101 minutes, under
-the 120 at which CI is cut but over three times the 30 minute aim (design
-notes, "Run times"). The leak bench does not resolve the drawn array's standby
-leakage at tt, and the longer window that would was not run.
+The calibration-row fault is caught by cal_clamp_model (CLAMP on 41 to 992 of
+1000 dies by corner, CI run of 3cd2939). Its entry on bl_margin_model runs only
+with `make release`, which was not run. The ss dies of the first register read
+in 3.990-4.082 ns, and the model's slowest ss die now in 4.18 ns, over the 4 ns
+stretch that the nominal die meets with 3.95 ns. The CI run of 3cd2939 took 126
+minutes, over the 120 at which CI is cut (design notes, "CI run of 3cd2939").
+The leak bench does not resolve the drawn array's standby leakage at tt.
 
 ## Files
 
-The cells are hand-drawn xschem schematics in `cells/`, and the netlists that
-LVS compares are in `netlist/` (the array's from `scripts/gen_array.py`).
+The cells are hand-drawn xschem schematics in `cells/`, the netlists that LVS
+compares are in `netlist/` (the array's from `scripts/gen_array.py`), and
 `layout/` draws the array and replica path in Magic. `rtl/tulse_cal.sv` is the
-calibration logic, and `benches/` holds the ngspice benches, their stimuli, the
-cosim wrapper, the cocotb testbench and the model's decks. `model/` is the
-error model, `flow/` the logic's OpenROAD flow, and `scripts/lump_coupling.py`
-lumps the array's coupling to ground for the whole-core benches.
+calibration logic, `benches/` holds the ngspice benches, their stimuli, the
+cosim wrapper, the cocotb testbench and the model's decks, `model/` is the
+error model and `flow/` the logic's OpenROAD flow.
 
 ## Use
 

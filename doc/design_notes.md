@@ -1749,7 +1749,8 @@ search are run first, and the deck stops with an error if the early end
 passes or the late end fails. A corner takes about a minute on one core.
 
 Least lead of SAE over SO that captures a 0, and SAE to Q (capture bench,
-schematic cells, scratch runs of the working tree on 9575bb3):
+schematic cells; before, scratch runs on 9575bb3; after, the CI run of
+3cd2939, which gave the same figures as the scratch runs):
 
 | corner | before: 1 held / 0 held | difference | after: 1 held / 0 held | difference | SAE to Q before / after |
 |---|---|---|---|---|---|
@@ -1794,9 +1795,9 @@ t_sae_q, 358 to 469 ps at sf and 1.57 V). The later SAE moves the first
 failing code up by about one code, which more than pays for the harder
 calibration read.
 
-Model over 1000 dies a corner (draws bench, scratch runs of the working
-tree on 9575bb3, extracted replica and drawn array; before is the CI run
-of 4f1fc70):
+Model over 1000 dies a corner (draws bench at the five corners, extracted
+replica and drawn array, scratch runs of the working tree on 9575bb3, whose
+figures the CI run of 3cd2939 repeated; before is the CI run of 4f1fc70):
 
 | corner | first failing code, main (share) | timing margin before | timing margin after | access before / after | dies' access, most |
 |---|---|---|---|---|---|
@@ -1908,3 +1909,35 @@ run with the new register.
   `scripts/dies.py --default-tolerance` sets the two runs of die 1 side by
   side. The dies' per-column leads are not read from the raw files yet,
   since the macro bench saves SAE and the bitlines but not SO.
+
+### CI run of 3cd2939: exit 0 in 126 minutes, over the cut
+
+`.ci/run` on a clean clone of 3cd2939, empty HOME, under /usr/bin/time:
+exit 0 in 7578 s (126 minutes), 43376 s user and 432 s system time (730
+CPU minutes), with `signoff run -j 6` on each configuration on the
+machine of 8 cores and 24 GB. Nothing else ran beside it but two short
+ngspice runs of four registers (about 2 CPU minutes). The array and
+replica configurations ended SIGNOFF PASS. `signoff/tulse.toml` ended
+SIGNOFF OPEN: its spec step passed 20 of 22 rows in 5718 s (95 minutes),
+and capture_held_difference (16.4 ps at ss) and timing_margin_model (6.0 %
+at sf) stand in `signoff/pending`. The faults step caught 3 of 3 in 1247
+s (21 minutes, against 31 in the run of 4f1fc70), because four of the
+five draws runs under the calibration-row fault took six block runs at
+a time (176-200 s each) and the ss one, which started beside another
+simulation, took two (459 s). Under that fault CLAMP ended 933 (tt), 992
+(ss), 835 (ff), 41 (sf) and 908 (fs) dies of 1000, and the model's least
+margin was 195-352 mV.
+
+The run is 6 minutes over the 120 at which CI is cut, and 25 minutes over
+the run of 4f1fc70. The spec step took 31 minutes more: the seven macro
+runs took 38-44 minutes each, against 28-32, and the two ripple-window
+runs 24 minutes, against about 15, with the same number of time points
+(17503 against 17502 in the macro run at sf). All CPU minutes rose by
+about half.
+
+Every transistor figure moved with the register. Against the run of
+4f1fc70: read access 1.68-3.95 ns (1.62-3.85), bl_margin 616-802 mV
+(602-800), ripple window 624-645 mV (614-663), power 0.313 mW (0.300),
+array leakage at ff 33.1 nA with 0s (40.3) and periphery 38.6 nA (42.3),
+the replica's least code step 2.86 % at sf (2.99). The calibrated codes
+rose by one at tt, ss and ff (3, 4, 3, 2, 3 at tt, ss, ff, sf, fs).
