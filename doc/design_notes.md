@@ -1941,3 +1941,18 @@ Every transistor figure moved with the register. Against the run of
 array leakage at ff 33.1 nA with 0s (40.3) and periphery 38.6 nA (42.3),
 the replica's least code step 2.86 % at sf (2.99). The calibrated codes
 rose by one at tt, ss and ff (3, 4, 3, 2, 3 at tt, ss, ff, sf, fs).
+
+To tell the register's share from the machine's, the sim bench at tt ran
+twice at once on the otherwise idle machine after the CI run, once with
+the first register and once with the new one (scratch copies of the CI
+clone, `rusage all` after the run). With the first register it took 1211
+s (1110 s of analysis, 713 s of device loads, 38974 iterations, 9615
+time points), with the new one 1275 s (1168, 752, 39354, 9648). So the
+register lengthens a whole-core run by about 5 %: its six new devices in
+each of the 16 columns add device loads, with 1 % more iterations. The
+rest of the rise is the machine, on which the sim run with the first
+register took 20 minutes alone against 12-14 minutes in earlier CI runs
+beside five others. CI needs about 10 minutes back before the next
+issue. Device bypass on the whole-core benches other than the leak bench
+(14 % of a macro run's transient in the scratch runs on ac6dc18) is the
+lever not yet tried.
