@@ -9,8 +9,8 @@ XPC1 CK CKB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.84 ad=0.2436 as=0.243
 XNC1 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * slave clock, open only while both CLK and CK are high
-* The slave opens after CK has shut the master and turned its keeper on, so a held value never
-* drives M while the master decides, and it shuts on CLK's fall, as early as the master opens.
+* The slave opens one gate after CK has shut the master and turned its keeper on, so a held value
+* reaches M only once the master is shut. It shuts on CLK's fall, as early as the master opens.
 XPL1 SCKB CLK VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum SAE load
 XPL2 SCKB CK VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XNL1 SCKB CK NL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ last to switch, nearest the output

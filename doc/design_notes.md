@@ -1956,3 +1956,18 @@ beside five others. CI needs about 10 minutes back before the next
 issue. Device bypass on the whole-core benches other than the leak bench
 (14 % of a macro run's transient in the scratch runs on ac6dc18) is the
 lever not yet tried.
+
+### Failures met
+
+- **The capture deck's first search never moved.** `let passed = (a <
+  half) & (b < half)` left no vector, so every trial kept its end and the
+  deck printed the search's late end as the lead. ngspice's control
+  language takes `lt` and a product, not `&`, and the deck now checks
+  both ends of the search before it bisects, stopping with an error if
+  the early end passes or the late end fails.
+- **The datasheet said the open rows were not measured.** Its line for
+  rows in `signoff/pending` assumed that an open row has no figure, while
+  both new rows are measured and miss their limits. The line now says
+  that each open row misses its limit or was not measured.
+- **CI went over its cut.** See the CI run of 3cd2939 above: about 5 % of
+  every whole-core run is the register, the rest the machine.
