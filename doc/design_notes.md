@@ -1971,3 +1971,24 @@ lever not yet tried.
   that each open row misses its limit or was not measured.
 - **CI went over its cut.** See the CI run of 3cd2939 above: about 5 % of
   every whole-core run is the register, the rest the machine.
+
+### Device bypass on the whole-core benches, measured
+
+After the CI run of 3cd2939, three whole-core benches ran once more on a
+scratch copy of its clone with `.options bypass=1` added to
+`benches/core_common.spice` (three runs at once, nothing else beside them),
+and were set against that CI run:
+
+| bench | corner | figure | without bypass (CI) | with bypass |
+|---|---|---|---|---|
+| sim | tt | errors, access | 0, 2.31355 ns | 0, 2.3135 ns |
+| power | tt | power, energy a cycle (array, replica, rest) | 0.31252 mW, 6.2504 pJ (1.472, 0.757, 4.022) | 0.31262 mW, 6.2525 pJ (1.473, 0.757, 4.023) |
+| ripplewin | ss | window margin, bl_margin, access | 645.09 mV, 635.61 mV, 3.96634 ns | 645.38 mV, 635.62 mV, 3.9682 ns |
+
+The sim run's analysis took 935 s with bypass against 1168 s without
+(the A/B run above, two runs at once), 20 % less. Every figure moved by
+less than 0.3 mV, 2 ps or 0.05 %, as the macro run at tt did on ac6dc18
+(0.6 ps, 0.2 mV). Bypass stays off for now, because a change to every
+whole-core deck needs a CI run of its own. It is the first lever for
+the next CI run, on every whole-core bench except the leak bench, whose
+figures it moved by up to 4 %.
