@@ -10,7 +10,7 @@ Sense register capture with 0 held and with 1 held: least lead of SAE over the s
 
 .options klu
 .param held=1 t_sae=3n
-.csparam half={vdd/2} tenth={vdd/10} t_bl={t_bl} t_end={t_end}
+.csparam half={vdd/2} tenth={vdd/10} t_end={t_end}
 .param t_bl=1n t_fall=0.8n t_end={t_sae + 4n}
 
 vsupply s 0 {vdd}
@@ -126,7 +126,6 @@ foreach state 1 0
         set low = "$trial"
       end
     end
-    destroy all
     let next = $checked + 1
     set checked = "$&next"
     destroy all

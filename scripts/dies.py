@@ -128,15 +128,20 @@ def model_shares(params, rows, rise_s=None):
     return shares
 
 
+COLUMNS = "first failing code | chosen code | failing columns | access (ns) | bitline margin (mV) | errors |"
+
+
+def table_line(name, row):
+    first = "none" if row["first_fail"] is None else row["first_fail"]
+    columns = "-" if row["failing_columns"] is None else row["failing_columns"]
+    return (f"| {name} | {first} | {row['chosen']} | {columns} | {row['access_ns']:.3f} | "
+            f"{row['margin_mv']:.1f} | {row['errors']} |")
+
+
 def table(corner, rows, shares=None):
     lines = [f"# make dies at {corner}: {len(rows)} whole-core dies with mismatch (transistors)",
-             "| die | first failing code | chosen code | failing columns | access (ns) | bitline margin (mV) | errors |",
-             "|---|---|---|---|---|---|---|"]
-    for number, row in enumerate(rows, 1):
-        first = "none" if row["first_fail"] is None else row["first_fail"]
-        columns = "-" if row["failing_columns"] is None else row["failing_columns"]
-        lines.append(f"| {number} | {first} | {row['chosen']} | {columns} | {row['access_ns']:.3f} | "
-                     f"{row['margin_mv']:.1f} | {row['errors']} |")
+             "| die | " + COLUMNS, "|---|---|---|---|---|---|---|"]
+    lines += [table_line(number, row) for number, row in enumerate(rows, 1)]
     access = [row["access_ns"] for row in rows]
     lines.append(f"access {min(access):.3f}-{max(access):.3f} ns, least margin "
                  f"{min(row['margin_mv'] for row in rows):.1f} mV, errors {sum(row['errors'] for row in rows)}, "
@@ -155,13 +160,8 @@ def tolerance_lines(rows, default):
     """Die 1 at trtol=1 and again at the default tolerance, and what moved."""
     same = rows[0]
     lines = ["die 1 at the default truncation tolerance against trtol=1:",
-             "| tolerance | first failing code | chosen code | failing columns | access (ns) | bitline margin (mV) | errors |",
-             "|---|---|---|---|---|---|---|"]
-    for name, row in (("trtol=1", same), ("default", default)):
-        first = "none" if row["first_fail"] is None else row["first_fail"]
-        columns = "-" if row["failing_columns"] is None else row["failing_columns"]
-        lines.append(f"| {name} | {first} | {row['chosen']} | {columns} | {row['access_ns']:.3f} | "
-                     f"{row['margin_mv']:.1f} | {row['errors']} |")
+             "| tolerance | " + COLUMNS, "|---|---|---|---|---|---|---|",
+             table_line("trtol=1", same), table_line("default", default)]
     moved = [name for name in ("first_fail", "chosen", "failing_columns", "errors") if same[name] != default[name]]
     lines.append("moved: " + (", ".join(moved) if moved else "no code, column count or error") +
                  f"; access by {1e3 * (default['access_ns'] - same['access_ns']):+.1f} ps")
