@@ -258,8 +258,11 @@ plot: netlists venv layout lumped
 unit: netlists venv lint $(COSIM)
 	$(PYTHON) -m pytest -q tests
 
+# the model's store of finished block runs starts empty, so that every block run of a test was
+# made by it (model/blocks.py, run)
 test: unit layout lumped
 	@mkdir -p build
+	@rm -rf build/blocks
 	@echo "== signoff runs $(SIGNOFF_JOBS) jobs at once ($(CORES) cores, $(MEMORY_MB) MB)"
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  name=$$(basename $$config .toml); \

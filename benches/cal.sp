@@ -17,6 +17,10 @@
 * the sense register captures within a few tens of ps of SAE; the default trtol
 * steps over that edge (design notes, "Cross runs")
 .options trtol=1
+* device bypass: a device whose terminal voltages moved less than the tolerances keeps its last
+* evaluation; a fifth off the transient, figures within 0.3 mV and 2 ps (design notes, "Device
+* bypass on the whole-core benches"). The leak bench runs without it.
+.options bypass=1
 .tran 0.5n {t_end}
 
 .control

@@ -4,7 +4,10 @@
 Reads the binary raw file of a calibrated bench and prints, as `name = number`,
 the code that the logic chose, its FAULT and CLAMP pins, the length of the
 calibration in clock cycles and, with --reads, the code and Q word of every
-calibration read. Exits non-zero when a figure can't be made.
+calibration read. With --leads it also prints, for every calibration read, each
+column's lead of SAE over its sense inverter's switch (SAE's rise less SO's,
+both through half the supply, in the read's cycle) and how many columns' SO had
+not switched by the next clock edge. Exits non-zero when a figure can't be made.
 """
 
 import argparse
@@ -36,6 +39,21 @@ def calibration_reads(vectors, edges, vdd):
         word = sum(bit << index for index, bit in enumerate(levels(vectors, [f"v(q{i})" for i in range(WORD_BITS)], following, vdd)))
         reads.append((edge, code, word))
     return reads
+
+
+def column_leads(vectors, edge, following, vdd):
+    """Each column's lead of SAE over its SO in the cycle from edge to following (s), None for a
+    column whose SO did not rise in that cycle. SAE must rise once in the cycle."""
+    time = vectors["time"]
+    inside = lambda times: times[(times > edge) & (times < following)]  # noqa: E731
+    sae = inside(crossings(time, vectors["v(xcore.sae)"], vdd / 2, rising=True))
+    if len(sae) != 1:
+        raise CheckError(f"SAE rises {len(sae)} times in the read at {edge * 1e9:.2f} ns, expected once")
+    leads = []
+    for column in range(WORD_BITS):
+        switched = inside(crossings(time, vectors[f"v(xcore.xcol{column}.so)"], vdd / 2, rising=True))
+        leads.append(float(sae[0] - switched[0]) if len(switched) else None)
+    return leads
 
 
 def expected_outcome(reads):
@@ -112,6 +130,8 @@ def main(argv=None):
     parser.add_argument("--expect", help="user operations, which must all find READY high")
     parser.add_argument("--vdd", type=float, default=None, help="default: SIGNOFF_VDD")
     parser.add_argument("--reads", action="store_true", help="also print the code and Q word of every calibration read")
+    parser.add_argument("--leads", action="store_true",
+                        help="also print each column's lead of SAE over its SO in every calibration read")
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
@@ -119,6 +139,14 @@ def main(argv=None):
         operations = read_expect(args.expect) if args.expect else []
         first = min(edge for _, edge, _, _ in operations) if operations else None
         figures, reads = check(vectors, vdd, first)
+        leads = []
+        if args.leads:
+            edges = crossings(vectors["time"], vectors["v(clk)"], vdd / 2, rising=True)
+            for edge, _, _ in reads:
+                later = edges[edges > edge + 1e-9]
+                if len(later) == 0:
+                    raise CheckError(f"the run ends in the calibration read at {edge * 1e9:.2f} ns")
+                leads.append(column_leads(vectors, edge, later[0], vdd))
         if operations:
             try:
                 figures["cal_ready_low_ops"] = ready_low(vectors, vdd, [edge for _, edge, _, _ in operations])
@@ -134,6 +162,15 @@ def main(argv=None):
             print(f"cal_read{number}_ns = {edge * 1e9:.2f}")
             print(f"cal_read{number}_code = {code}")
             print(f"cal_read{number}_q = {word}")
+    for number, columns in enumerate(leads):
+        switched = [lead for lead in columns if lead is not None]
+        print(f"cal_read{number}_so_late = {len(columns) - len(switched)}")
+        if switched:
+            print(f"cal_read{number}_lead_min_ps = {min(switched) * 1e12:.2f}")
+            print(f"cal_read{number}_lead_max_ps = {max(switched) * 1e12:.2f}")
+        for column, lead in enumerate(columns):
+            if lead is not None:
+                print(f"cal_read{number}_lead{column}_ps = {lead * 1e12:.2f}")
     return 0
 
 

@@ -18,6 +18,10 @@
 .save v(vdd) v(vdda) i(vvdd) i(vvdda) v(xcore.xreplica.rbl)
 .save v(clk) v(in_rst_n) v(ready) v(fault) v(clamp) v(cen) v(wen) v(calsel) v(code0) v(code1) v(code2)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* device bypass: a device whose terminal voltages moved less than the tolerances keeps its last
+* evaluation; a fifth off the transient, figures within 0.3 mV and 2 ps (design notes, "Device
+* bypass on the whole-core benches"). The leak bench runs without it.
+.options bypass=1
 .tran 0.5n {t_end}
 .control
 run

@@ -1,8 +1,11 @@
 """Block runs that give the model its parameters: decks, their figures and the fits."""
 
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -29,6 +32,8 @@ CODES = 8
 BLOCK_JOBS = 2
 IDLE_BLOCK_JOBS = 6
 BLOCK_RUN_BYTES = 1.2e9
+# finished block runs by the hash of their deck and every file it includes (see run)
+STORE = ROOT / "build" / "blocks"
 REPLICA_N0 = 6
 REPLICA_GROUPS = [1, 2, 4]
 SAMPLES = 40
@@ -93,19 +98,105 @@ def render(template, header, netlist, values, includes=(), samples=0, mismatch=F
     return "\n".join(deck) + "\n"
 
 
-def run(directory, name, text):
-    """Run one deck in ngspice; returns its output, or raises BlockError on any error."""
+def run(directory, name, text, store=STORE):
+    """Run one deck in ngspice; returns its output, or raises BlockError on any error.
+
+    A deck whose text and included files equal those of a run already finished under `store` is
+    not run again: its output and the files that it writes are copied from there. The model and
+    draws benches run the same block decks at a corner, so the second of them takes the first's
+    runs. A lock on the deck's hash makes the second wait while the first runs it. store=None
+    always runs the deck."""
     directory = pathlib.Path(directory)
     deck = directory / f"{name}.sp"
     deck.write_text(text)
+    if store is None:
+        return _checked(directory, name, *_simulate(directory, deck))
+    key = deck_key(directory, text)
+    store = pathlib.Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    written = _written(text)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = store / key
+        if not kept.is_dir():
+            output, code = _simulate(directory, deck)
+            _checked(directory, name, output, code)
+            partial = store / f"{key}.partial"
+            shutil.rmtree(partial, ignore_errors=True)
+            partial.mkdir()
+            (partial / "output.txt").write_text(output)
+            for file in written:
+                shutil.copyfile(directory / file, partial / file)
+            os.replace(partial, kept)
+            return output
+    output = (kept / "output.txt").read_text()
+    for file in written:
+        shutil.copyfile(kept / file, directory / file)
+    taken.append(name)
+    return _checked(directory, name, output, 0)
+
+
+def _simulate(directory, deck):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (directory / f"{name}.log").write_text(output)
+    return done.stdout + done.stderr, done.returncode
+
+
+def _checked(directory, name, output, code):
+    (pathlib.Path(directory) / f"{name}.log").write_text(output)
     problems = errors(output)
-    if done.returncode != 0 or problems:
-        detail = "; ".join(problems[:3]) or f"exit code {done.returncode}"
+    if code != 0 or problems:
+        detail = "; ".join(problems[:3]) or f"exit code {code}"
         raise BlockError(f"ngspice failed on {name}: {detail} (see {name}.log)")
     return output
+
+
+_INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", re.I | re.M)
+_WRITE = re.compile(r"^\s*write\s+(\S+)", re.I | re.M)
+_hashes = {}
+# names of the decks taken from the store by this process
+taken = []
+
+
+def _written(text):
+    """Files that a deck's control section writes, as named there."""
+    files = _WRITE.findall(text)
+    for file in files:
+        if "/" in file or file.startswith("."):
+            raise BlockError(f"the deck writes {file}, outside its own folder")
+    return files
+
+
+def file_key(path):
+    """Hash of an included file's text without its whole-line comments, which ngspice skips, and
+    with each include replaced by that file's own hash, so that two copies of a netlist in two
+    folders hash alike (signoff heads each bench's copy with a comment that names the bench) and a
+    changed include changes the hash."""
+    path = pathlib.Path(path).resolve()
+    try:
+        stat = path.stat()
+    except OSError as error:
+        raise BlockError(f"can't read the included {path}: {error}") from error
+    memo = (path, stat.st_mtime_ns, stat.st_size)
+    if memo not in _hashes:
+        text = "".join(line for line in path.read_text(errors="replace").splitlines(keepends=True)
+                       if not line.lstrip().startswith("*"))
+        _hashes[memo] = hashlib.sha256(_resolved(path.parent, text).encode()).hexdigest()
+    return _hashes[memo]
+
+
+def _resolved(directory, text):
+    return _INCLUDE.sub(lambda match: ".include " + file_key(pathlib.Path(directory) / match.group(1)), text)
+
+
+def deck_key(directory, text):
+    """Hash of a deck as run in `directory`: its text, every file that it includes (deeply), and the
+    ngspice that runs it."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise BlockError("ngspice is not on PATH")
+    binary = pathlib.Path(ngspice).resolve().stat()
+    identity = f"{ngspice} {binary.st_size} {binary.st_mtime_ns}\n"
+    return hashlib.sha256((identity + _resolved(directory, text)).encode()).hexdigest()
 
 
 def errors(output):
@@ -545,27 +636,47 @@ def _available_bytes(meminfo=pathlib.Path("/proc/meminfo")):
 
 
 def block_jobs(processes=None, cores=None, available=None, me=None):
-    """ngspice runs at a time for the block runs. Beside any other simulation (a whole-core run
-    grows to 3.8 GB after it starts, so free memory at this moment says little) or another model
-    run, two; on an otherwise idle machine, as many as the cores and memory take, up to six."""
+    """ngspice runs at a time for the block runs. Beside any other simulation that is not a model
+    run's block run (a whole-core run grows to 3.8 GB after it starts, so free memory at this
+    moment says little), two. Beside other model runs alone, this run's share of the cores and
+    memory, and at least two. On an otherwise idle machine, as many as the cores and memory take,
+    up to six."""
     me = os.getpid() if me is None else me
     processes = _processes() if processes is None else processes
 
     # this run, the shell and signoff above it, and the decks below it are not others
     parents = {pid: parent for pid, parent, _ in processes}
+    commands = {pid: command for pid, _, command in processes}
     own = {me}
     step = parents.get(me)
     while step and step not in own:
         own.add(step)
         step = parents.get(step)
-    busy = [command for pid, parent, command in processes
-            if pid not in own and parent != me
-            and (command.split(" ", 1)[0].endswith("ngspice") or "errormodel.py" in command)]
-    if busy:
+
+    def model_run(command):
+        return "errormodel.py" in command
+
+    def under_model_run(pid):
+        seen = set()
+        step = parents.get(pid)
+        while step and step not in seen:
+            if model_run(commands.get(step, "")):
+                return True
+            seen.add(step)
+            step = parents.get(step)
+        return False
+
+    others = [(pid, command) for pid, parent, command in processes if pid not in own and parent != me]
+    models = [pid for pid, command in others if model_run(command)]
+    simulations = [pid for pid, command in others
+                   if command.split(" ", 1)[0].endswith("ngspice") and not under_model_run(pid)]
+    if simulations:
         return BLOCK_JOBS
     cores = len(os.sched_getaffinity(0)) if cores is None else cores
     available = _available_bytes() if available is None else available
-    return max(1, min(IDLE_BLOCK_JOBS, cores, int(available // BLOCK_RUN_BYTES)))
+    runs = len(models) + 1
+    jobs = min(IDLE_BLOCK_JOBS, cores // runs, int(available // BLOCK_RUN_BYTES) // runs)
+    return max(BLOCK_JOBS if models else 1, jobs)
 
 
 def parameters(corner, name, process, temp):
@@ -587,6 +698,9 @@ def parameters(corner, name, process, temp):
         sense, access, spread, capture = (sense_runs.result(), access_runs.result(), spread_run.result(),
                                           capture_runs.result())
     corner.pool = None
+    if taken:
+        print(f"block runs taken from an earlier run of the same deck and includes ({STORE}): "
+              f"{len(taken)}, {', '.join(sorted(taken))}")
 
     cells = [REPLICA_N0 + sum(size for bit, size in enumerate(REPLICA_GROUPS) if (code >> bit) & 1)
              for code in range(CODES)]

@@ -3,7 +3,9 @@
 
 Reads each die's post.log (the macro bench's readcheck and calcheck --reads figures) under
 RUN/spec/macro/CORNER_sample_K and prints one row a die: first failing code, chosen code,
-access, bitline margin and errors. With --params (the model bench's params.json at the same
+access, bitline margin, errors and, where the bench printed them (calcheck --leads), the least
+lead of SAE over a column's sense inverter in the last passing and the first failing calibration
+read. With --params (the model bench's params.json at the same
 corner) the model's 1000 draws give the share of their chosen codes at each code that the dies
 chose, once with each draw at its own ripple phase and once at the dies' phase. With
 --default-tolerance, die 1 of a second run at ngspice's default truncation tolerance is set beside
@@ -68,6 +70,9 @@ def die_row(found, source):
     if not words or words[0] != WORD_ONES:
         raise DieError(f"{source}: the first calibration read is not the row's 1s")
     first_fail = next((code for code, word in zip(codes[1:], words[1:]) if word), None)
+    # the reads around the first failure: its own and the last read of 0s that passed
+    failing = None if first_fail is None else codes.index(first_fail, 1)
+    passing = (reads - 1 if failing is None else failing - 1)
     return {
         "first_fail": first_fail,
         "chosen": int(found["cal_code"]),
@@ -78,6 +83,8 @@ def die_row(found, source):
         "errors": int(found["errors"]),
         "failing_columns": None if first_fail is None else bin(words[codes.index(first_fail, 1)]).count("1"),
         "first_read_ns": found.get("cal_read1_ns"),
+        "lead_pass_ps": found.get(f"cal_read{passing}_lead_min_ps") if passing >= 1 else None,
+        "lead_fail_ps": None if failing is None else found.get(f"cal_read{failing}_lead_min_ps"),
     }
 
 
@@ -128,19 +135,26 @@ def model_shares(params, rows, rise_s=None):
     return shares
 
 
-COLUMNS = "first failing code | chosen code | failing columns | access (ns) | bitline margin (mV) | errors |"
+COLUMNS = ("first failing code | chosen code | failing columns | access (ns) | bitline margin (mV) | errors | "
+           "least SAE lead over SO, last passing read (ps) | the same, first failing read (ps) |")
+RULE = "|---" * 9 + "|"
+
+
+def lead(value):
+    return "-" if value is None else f"{value:.1f}"
 
 
 def table_line(name, row):
     first = "none" if row["first_fail"] is None else row["first_fail"]
     columns = "-" if row["failing_columns"] is None else row["failing_columns"]
     return (f"| {name} | {first} | {row['chosen']} | {columns} | {row['access_ns']:.3f} | "
-            f"{row['margin_mv']:.1f} | {row['errors']} |")
+            f"{row['margin_mv']:.1f} | {row['errors']} | {lead(row.get('lead_pass_ps'))} | "
+            f"{lead(row.get('lead_fail_ps'))} |")
 
 
 def table(corner, rows, shares=None):
     lines = [f"# make dies at {corner}: {len(rows)} whole-core dies with mismatch (transistors)",
-             "| die | " + COLUMNS, "|---|---|---|---|---|---|---|"]
+             "| die | " + COLUMNS, RULE]
     lines += [table_line(number, row) for number, row in enumerate(rows, 1)]
     access = [row["access_ns"] for row in rows]
     lines.append(f"access {min(access):.3f}-{max(access):.3f} ns, least margin "
@@ -160,11 +174,16 @@ def tolerance_lines(rows, default):
     """Die 1 at trtol=1 and again at the default tolerance, and what moved."""
     same = rows[0]
     lines = ["die 1 at the default truncation tolerance against trtol=1:",
-             "| tolerance | " + COLUMNS, "|---|---|---|---|---|---|---|",
+             "| tolerance | " + COLUMNS, RULE,
              table_line("trtol=1", same), table_line("default", default)]
     moved = [name for name in ("first_fail", "chosen", "failing_columns", "errors") if same[name] != default[name]]
+    shifts = [f"{words} by {default[name] - same[name]:+.1f} ps"
+              for name, words in (("lead_pass_ps", "least lead in the last passing read"),
+                                  ("lead_fail_ps", "least lead in the first failing read"))
+              if same.get(name) is not None and default.get(name) is not None]
     lines.append("moved: " + (", ".join(moved) if moved else "no code, column count or error") +
-                 f"; access by {1e3 * (default['access_ns'] - same['access_ns']):+.1f} ps")
+                 f"; access by {1e3 * (default['access_ns'] - same['access_ns']):+.1f} ps" +
+                 "".join(f"; {shift}" for shift in shifts))
     return lines
 
 

@@ -174,3 +174,62 @@ def test_operations_after_ready_find_it_high(tmp_path, capsys):
                         ["--expect", str(tmp_path / "t.expect")])
     assert code == 0
     assert figures["cal_ready_low_ops"] == 0
+
+
+def with_sense(vectors, reads, so_delays, sae_delay=1.5e-9):
+    """Adds SAE, rising sae_delay after every read's edge, and each column's SO, rising
+    so_delays[column] after the edge (None: it stays low) and falling at the next edge."""
+    time = vectors["time"]
+    sae = np.zeros_like(time)
+    so = {column: np.zeros_like(time) for column in range(16)}
+    for number, _, _ in reads:
+        edge = edge_time(number)
+        sae = np.where((time >= edge + sae_delay) & (time < edge + 5e-9), VDD, sae)
+        for column, delay in enumerate(so_delays):
+            if delay is not None:
+                so[column] = np.where((time >= edge + delay) & (time < edge + 20e-9), VDD, so[column])
+    vectors["v(xcore.sae)"] = sae
+    for column in range(16):
+        vectors[f"v(xcore.xcol{column}.so)"] = so[column]
+    return vectors
+
+
+def test_column_leads_known_values(tmp_path, capsys):
+    reads = zeros_reads(6)
+    # column 3 switches 200 ps after SAE, column 9 never, column 12 earliest; the rest 500 ps ahead
+    delays = [1.0e-9] * 16
+    delays[3], delays[9], delays[12] = 1.7e-9, None, 0.4e-9
+    vectors = with_sense(bench(reads, code=4, ready_edge=13), reads, delays)
+    code, figures = run(tmp_path, capsys, vectors, ["--reads", "--leads"])
+    assert code == 0
+    for number in range(len(reads)):
+        assert figures[f"cal_read{number}_lead0_ps"] == pytest.approx(500, abs=STEP * 1e12)
+        assert figures[f"cal_read{number}_lead3_ps"] == pytest.approx(-200, abs=STEP * 1e12)
+        assert figures[f"cal_read{number}_lead_min_ps"] == pytest.approx(-200, abs=STEP * 1e12)
+        assert figures[f"cal_read{number}_lead_max_ps"] == pytest.approx(1100, abs=STEP * 1e12)
+        assert f"cal_read{number}_lead9_ps" not in figures
+        assert figures[f"cal_read{number}_so_late"] == 1
+
+
+def test_column_leads_least_and_most_in_either_column_order(tmp_path, capsys):
+    reads = zeros_reads(6)
+    for early, late in ((2, 14), (14, 2)):
+        delays = [1.0e-9] * 16
+        delays[early], delays[late] = 0.3e-9, 1.45e-9
+        vectors = with_sense(bench(reads, code=4, ready_edge=13), reads, delays)
+        code, figures = run(tmp_path, capsys, vectors, ["--leads"])
+        assert code == 0
+        assert figures["cal_read2_lead_min_ps"] == pytest.approx(50, abs=STEP * 1e12)
+        assert figures["cal_read2_lead_max_ps"] == pytest.approx(1200, abs=STEP * 1e12)
+
+
+def test_column_leads_need_the_sense_vectors(tmp_path, capsys):
+    reads = zeros_reads(6)
+    vectors = with_sense(bench(reads, code=4, ready_edge=13), reads, [1.0e-9] * 16)
+    del vectors["v(xcore.xcol7.so)"]
+    code, figures = run(tmp_path, capsys, vectors, ["--leads"])
+    assert code != 0 and figures == {}
+    vectors = with_sense(bench(reads, code=4, ready_edge=13), reads, [1.0e-9] * 16)
+    vectors["v(xcore.sae)"] = np.zeros_like(vectors["time"])
+    code, figures = run(tmp_path, capsys, vectors, ["--leads"])
+    assert code != 0 and figures == {}

@@ -185,3 +185,33 @@ def test_default_tolerance_run_missing_fails(tmp_path, capsys):
     assert dies.main(["--run", str(run), "--corner", "sf", "--dies", "1", "--default-tolerance",
                       str(tmp_path / "none"), "--commit", "abc1234"]) == 1
     assert "die 1" in capsys.readouterr().err
+
+
+# the least SAE lead over SO around the first failure (calcheck --leads)
+
+def with_leads(text, leads):
+    """A post.log with each read's least lead (ps) added, None leaving that read without one."""
+    return text + "".join(f"cal_read{number}_lead_min_ps = {value}\n"
+                          for number, value in enumerate(leads) if value is not None)
+
+
+def test_leads_of_the_last_passing_and_first_failing_reads():
+    # reads: 1s, codes 0-3 passing, code 4 failing, code 5; leads fall as the code rises
+    text = with_leads(post_log(calibration(4), 2), [None, 410.0, 300.5, 190.0, 95.25, -12.5, -80.0])
+    row = dies.die_row(dies.figures(text, "x"), "x")
+    assert row["lead_pass_ps"] == 95.25 and row["lead_fail_ps"] == -12.5
+    assert dies.table_line("1", row).endswith("| 95.2 | -12.5 |")
+
+
+def test_leads_absent_from_an_older_log():
+    row = dies.die_row(dies.figures(post_log(calibration(4), 2), "x"), "x")
+    assert row["lead_pass_ps"] is None and row["lead_fail_ps"] is None
+    assert dies.table_line("1", row).endswith("| - | - |")
+
+
+def test_leads_moved_by_the_default_tolerance():
+    same = dies.die_row(dies.figures(with_leads(post_log(calibration(4), 2), [None, 1, 2, 3, 40.0, -5.0]), "x"), "x")
+    default = dies.die_row(dies.figures(with_leads(post_log(calibration(4), 2), [None, 1, 2, 3, 52.5, -1.0]), "x"), "x")
+    assert dies.tolerance_lines([same], default)[-1] == (
+        "moved: no code, column count or error; access by +0.0 ps; least lead in the last passing read by +12.5 ps; "
+        "least lead in the first failing read by +4.0 ps")

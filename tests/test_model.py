@@ -698,11 +698,28 @@ def test_block_jobs_idle_machine_takes_cores_and_memory():
     assert blocks.block_jobs(processes, cores=8, available=0.5e9, me=101) == 1
 
 
-@pytest.mark.parametrize("other", ["ngspice -b run.sp", "/usr/bin/ngspice -b macro.sp",
-                                   ".venv/bin/python benches/errormodel.py"])
+@pytest.mark.parametrize("other", ["ngspice -b run.sp", "/usr/bin/ngspice -b macro.sp"])
 def test_block_jobs_beside_another_simulation(other):
-    processes = [(101, 1, ".venv/bin/python benches/errormodel.py --no-read"), (200, 1, other)]
+    processes = [(101, 1, ".venv/bin/python benches/errormodel.py --no-read"), (200, 1, other),
+                 (300, 1, ".venv/bin/python benches/errormodel.py")]
     assert blocks.block_jobs(processes, cores=8, available=20e9, me=101) == blocks.BLOCK_JOBS
+
+
+def test_block_jobs_beside_other_model_runs_share_the_machine():
+    me = [(101, 1, ".venv/bin/python benches/errormodel.py --no-read")]
+    # another model run and its own block run: half the cores each
+    other = [(300, 1, ".venv/bin/python benches/errormodel.py --no-read"), (301, 300, "ngspice -b sense_s0.sp")]
+    assert blocks.block_jobs(me + other, cores=8, available=20e9, me=101) == 4
+    # two others: a third of the cores, and never fewer than two
+    third = [(400, 1, ".venv/bin/python benches/errormodel.py")]
+    assert blocks.block_jobs(me + other + third, cores=8, available=20e9, me=101) == 2
+    assert blocks.block_jobs(me + other + third, cores=12, available=20e9, me=101) == 4
+    # the memory's share binds before the cores'
+    assert blocks.block_jobs(me + other, cores=8, available=6e9, me=101) == 2
+    assert blocks.block_jobs(me + other, cores=8, available=8e9, me=101) == 3
+    # an ngspice run that is no model run's block run still means two
+    whole = [(500, 1, "ngspice -b macro.sp")]
+    assert blocks.block_jobs(me + other + whole, cores=8, available=20e9, me=101) == blocks.BLOCK_JOBS
 
 
 def test_block_jobs_reads_this_machine():
@@ -716,3 +733,84 @@ def test_available_memory_needs_its_line(tmp_path):
         blocks._available_bytes(meminfo)
     meminfo.write_text("MemTotal: 100 kB\nMemAvailable: 2048 kB\n")
     assert blocks._available_bytes(meminfo) == 2048 * 1024
+
+
+# the store of finished block runs
+
+class FakeSpice:
+    """Stands in for ngspice: writes the deck's raw file and prints a measure, or fails."""
+
+    def __init__(self, output="t_sae = 1.5e-09\n", code=0):
+        self.calls, self.output, self.code = 0, output, code
+
+    def __call__(self, directory, deck):
+        self.calls += 1
+        (pathlib.Path(directory) / "cells.raw").write_text(f"raw of run {self.calls}")
+        return self.output, self.code
+
+
+def _deck_in(folder, include_text):
+    folder.mkdir()
+    (folder / "part.spice").write_text(include_text)
+    return f"title\n.include {folder / 'part.spice'}\n.control\nrun\nwrite cells.raw\n.endc\n.end\n"
+
+
+def test_store_runs_a_deck_once_and_copies_its_files(tmp_path, monkeypatch):
+    spice = FakeSpice()
+    monkeypatch.setattr(blocks, "_simulate", spice)
+    store = tmp_path / "store"
+    first = blocks.run(tmp_path / "a", "cells_s0", _deck_in(tmp_path / "a", "r1 a 0 1k\n"), store=store)
+    # the same deck with the same include, both in another folder: taken from the store
+    second = blocks.run(tmp_path / "b", "cells_s0", _deck_in(tmp_path / "b", "r1 a 0 1k\n"), store=store)
+    assert spice.calls == 1
+    assert first == second == "t_sae = 1.5e-09\n"
+    assert (tmp_path / "b" / "cells.raw").read_text() == "raw of run 1"
+    assert (tmp_path / "b" / "cells_s0.log").read_text() == first
+    assert blocks.measures(second, ["t_sae"]) == {"t_sae": 1.5e-9}
+
+
+def test_store_skips_comment_lines_of_an_include(tmp_path, monkeypatch):
+    spice = FakeSpice()
+    monkeypatch.setattr(blocks, "_simulate", spice)
+    store = tmp_path / "store"
+    blocks.run(tmp_path / "a", "cells_s0", _deck_in(tmp_path / "a", "* The cells of bench model\nr1 a 0 1k\n"),
+               store=store)
+    blocks.run(tmp_path / "b", "cells_s0", _deck_in(tmp_path / "b", "* The cells of bench draws\nr1 a 0 1k\n"),
+               store=store)
+    assert spice.calls == 1
+
+
+def test_store_runs_again_when_an_include_changed(tmp_path, monkeypatch):
+    spice = FakeSpice()
+    monkeypatch.setattr(blocks, "_simulate", spice)
+    store = tmp_path / "store"
+    blocks.run(tmp_path / "a", "cells_s0", _deck_in(tmp_path / "a", "r1 a 0 1k\n"), store=store)
+    blocks.run(tmp_path / "b", "cells_s0", _deck_in(tmp_path / "b", "r1 a 0 2k\n"), store=store)
+    assert spice.calls == 2
+    assert (tmp_path / "b" / "cells.raw").read_text() == "raw of run 2"
+
+
+def test_store_keeps_no_failed_run(tmp_path, monkeypatch):
+    spice = FakeSpice(output="Error: unknown subckt tulse_cell\n", code=1)
+    monkeypatch.setattr(blocks, "_simulate", spice)
+    store = tmp_path / "store"
+    text = _deck_in(tmp_path / "a", "r1 a 0 1k\n")
+    for _ in range(2):
+        with pytest.raises(blocks.BlockError, match="ngspice failed on cells_s0"):
+            blocks.run(tmp_path / "a", "cells_s0", text, store=store)
+    assert spice.calls == 2
+
+
+def test_store_needs_every_include(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "_simulate", FakeSpice())
+    (tmp_path / "a").mkdir()
+    text = f"title\n.include {tmp_path / 'a' / 'missing.spice'}\n.end\n"
+    with pytest.raises(blocks.BlockError, match="missing.spice"):
+        blocks.run(tmp_path / "a", "cells_s0", text, store=tmp_path / "store")
+
+
+def test_store_refuses_a_deck_that_writes_elsewhere(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "_simulate", FakeSpice())
+    text = _deck_in(tmp_path / "a", "r1 a 0 1k\n").replace("write cells.raw", "write ../cells.raw")
+    with pytest.raises(blocks.BlockError, match="outside its own folder"):
+        blocks.run(tmp_path / "a", "cells_s0", text, store=tmp_path / "store")

@@ -1992,3 +1992,57 @@ less than 0.3 mV, 2 ps or 0.05 %, as the macro run at tt did on ac6dc18
 whole-core deck needs a CI run of its own. It is the first lever for
 the next CI run, on every whole-core bench except the leak bench, whose
 figures it moved by up to 4 %.
+
+### CI time after the run of 3cd2939
+
+The CI run of 3cd2939 took 126 minutes here, and the project's own CI
+run of the same tree was cut at 120 minutes. Three changes take CPU time
+out of the spec and faults steps without changing a circuit.
+
+- **Device bypass on the whole-core benches.** `.options bypass=1` now
+  stands in the sim, macro, power, ripple-window and calibration decks
+  and in the model's whole-core read, but not in the leak bench, whose
+  figures it moved by up to 4 % (section "Levers tried for the CI
+  time"). On the decks that keep it, it moved no figure by more than
+  0.3 mV or 2 ps in the runs of the section above.
+- **The draws bench takes the model bench's block runs.** Both benches
+  run the same 21 block decks at a corner, and the draws bench ran them
+  again after the model bench had. `model/blocks.py` now keeps every
+  finished block run under `build/blocks`, named by a hash of its deck
+  with each included file replaced by that file's own hash (whole-line
+  comments left out, since signoff heads each bench's copy of the netlist
+  with a comment naming the bench) and of the ngspice binary. A deck with
+  the same hash is not run again: its log and the files it writes are
+  copied from the store, and a lock on the hash makes a second bench wait
+  while the first runs it. A failed run is not kept. `make test` empties
+  the store first, so every block run of a CI run is made in that run.
+  The bench prints which decks it took.
+- **Block runs share the machine with other model runs.** Beside a
+  whole-core run or any other ngspice run the model still takes two
+  block runs at a time. Beside other model runs alone (the faults step,
+  where the calibration-row fault runs the draws bench at two corners at
+  once), it takes its share of the cores and memory, at least two.
+
+One corner of each, on the working tree before commit:
+
+| run | figures against the CI run of 3cd2939 | wall |
+|---|---|---|
+| macro bench at ss with bypass | 0 errors, code 4, access 3.95309 ns, bl_margin 629.45 mV against 3.95319 ns and 630.16 mV | 35 min, with the run below and up to two block runs beside it |
+| macro bench at ss and 1.5 V with bypass | 0 errors, code 3, access 5.5651 ns, bl_margin 620.6 mV against 5.5726 ns and 621.2 mV | the same |
+| draws bench at tt, first run (every block run made) | every printed figure equal (timing margin 22.3541 %, 130.47 ps, codes 2 and 4) | 312 s beside two whole-core runs |
+| model bench at tt, store empty | the model's figures equal; the read with bypass 2.3785 ns and 771.04 mV against 2.37818 ns and 770.911 mV | 724 s |
+| draws bench at tt after the model bench | every figure equal, 21 of 21 block runs taken from the store | 1.7 s |
+
+Bypass moved the macro run at ss and 1.5 V by 7.5 ps (0.13 %), more than
+the runs above, with the same code and no error; the stretch row at ss
+keeps 3.953 ns against its 4 ns.
+
+The macro bench now also saves each column's sense inverter output, and
+`benches/calcheck.py --leads` prints, for every calibration read, each
+column's lead of SAE over its SO (SAE's rise less SO's, through half the
+supply) and how many SO had not switched by the next edge. `make dies`
+runs with it, and `scripts/dies.py` sets each die's least lead in its last
+passing and its first failing read beside its codes, and compares them
+for die 1 at the two tolerances. The dies' post-processing is the only
+user; the CI rows read none of it. A 1 ns run of the macro deck of the
+CI run of 3cd2939 with the new saves wrote all sixteen SO vectors.
