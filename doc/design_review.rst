@@ -154,7 +154,14 @@ First review
        took 122 min (spec step 97 min, faults 15 min, 624 CPU min), two
        minutes over the cut, on a day when the same sim run took about a
        quarter longer; the sense register of its own added about 3 % to a
-       whole-core run (design notes, "CI run of 1187266").
+       whole-core run (design notes, "CI run of 1187266"). The CI run of
+       3cd2939 took 126 min (730 CPU min). Device bypass on every
+       whole-core bench but the leak bench, and a store of finished block
+       runs from which the draws bench takes the model bench's, brought
+       the CI run of 7ee6c45 to 669 CPU min but only to 123 min, still over
+       the cut, on a day when the leak bench without bypass ran 13 % slower:
+       the sf macro run at 1.5 V starts when the first macro run ends and
+       sets the spec step at 94 min (design notes, "CI run of 7ee6c45").
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor

@@ -2046,3 +2046,92 @@ passing and its first failing read beside its codes, and compares them
 for die 1 at the two tolerances. The dies' post-processing is the only
 user; the CI rows read none of it. A 1 ns run of the macro deck of the
 CI run of 3cd2939 with the new saves wrote all sixteen SO vectors.
+
+### CI run of 7ee6c45: exit 0 in 123 minutes, over the cut
+
+`.ci/run` on a clean clone of 7ee6c45, empty HOME, under /usr/bin/time,
+started 06:18 on 2026-12-28: exit 0 in 7397 s (123 minutes), 39779 s user
+and 372 s system time (669 CPU minutes, against 730 for 3cd2939), with
+`signoff run -j 6` on each configuration on the machine of 8 cores and 24
+GB. Beside it ran only Python unit tests and a one-core draws and model run
+at tt in its first ten minutes. The array and replica configurations ended
+SIGNOFF PASS and `signoff/tulse.toml` SIGNOFF OPEN with the same two open
+rows. The spec step took 5612 s (94 minutes, 5718 s before) and the faults
+step 1114 s (19 minutes, 1247 s before); set-up and the two small
+configurations took 11 minutes.
+
+| run | CI run of 3cd2939 (s) | CI run of 7ee6c45 (s) | start and end (7ee6c45) |
+|---|---|---|---|
+| sim tt | 1074 | 1190 | 06:29-06:49 |
+| macro tt / ss / ff / sf / fs | 2350 / 2610 / 2287 / 2596 / 2289 | 2565 / 2639 / 2381 / 2723 / 2288 | 06:29-07:07 to 07:14 |
+| macro ss at 1.5 V | 2958 | 3001 | 06:49-07:39 |
+| macro sf at 1.5 V | 3116 | 2726 | 07:07-07:53 |
+| leak ff (no bypass) | 1259 | 1418 | 07:15-07:38 |
+| power tt | 1479 | 1474 | 07:15-07:39 |
+| model, five corners | 705-1069 | 864-1043 | 07:15-07:53 |
+| ripple window ss / sf | 1501 / 1565 | 1338 / 1274 | 07:39-08:02 |
+| draws, five corners | 457-573 | 3 each, every block run from the store | 07:48 |
+| capture, five corners | 73-102 | 77-104 | 07:48-07:53 |
+
+- **Bypass bought about what the machine lost.** The leak bench, which
+  runs without bypass, took 13 % longer than in the run of 3cd2939, and
+  the whole-core runs with bypass took about as long as before (sim 11 %
+  longer, macro 0-9 % longer, the sf run at 1.5 V 13 % shorter, the
+  ripple window's runs 15 % shorter). Under six concurrent runs the fifth
+  that bypass took off a run alone shows as about a tenth.
+- **The draws bench no longer costs anything in the spec step**: its five
+  runs took 3 s each, with all 21 block runs from the model bench's store.
+- **The faults step** took 19 minutes. The calibration-row fault ran its
+  draws bench two corners at a time (tt with ss, then ff, sf and fs as
+  the earlier ones ended), 5-7 minutes each. tt printed two block runs at
+  a time (the other fault's wm1 runs were going) and the other four six,
+  although each of ff, sf and fs started beside another draws run, where
+  the rule gives four. Why the rule did not see the other model run in
+  the fault runs is not found yet; on the working tree it does (a second
+  process named errormodel.py beside a draws run gave two).
+- **Every figure** of the rows moved by at most 1 ps or 1 mV from the run
+  of 3cd2939, except the sf macro run: access 3.374 ns against 3.380 ns,
+  WL to SAE 0.922 against 0.912 ns and SAE to Q 0.539 against 0.550 ns,
+  the same code and no error. The model's rows moved only through their
+  transistor read (model_access 1.36-3.20 % against 1.33-3.13 %).
+
+The run is 3 minutes over the 120 at which CI is cut. What sets it:
+
+- The seven macro runs and the sim run are the first eight runs of the
+  locked rows, and six fit in memory (3.25 GiB each at their end in this
+  run). The sf run at 1.5 V starts only when the first macro run ends (38
+  minutes) and takes 45-52 minutes, so the spec step cannot end before
+  about 85-90 minutes, whatever the project's own rows do. The two runs at
+  1.5 V are the stretch row pattern_errors_1v5, which gates nothing.
+- The ripple window's two runs, each a search run and a judged run in
+  series, are dispatched after every locked row's runs, 70 minutes into
+  the step, and end it 8 minutes after the last macro run.
+- The faults step runs after the spec step: about 18 minutes of the
+  calibration-row fault's five draws runs, 15 CPU minutes each.
+
+Levers seen and not taken in this round, because each needs its own CI run
+and the session had no room for a second one:
+
+- Stopping the ripple window's search run 15 ns after the read it times
+  (365 instead of 430 ns) gives the same window, since the first 365 ns of
+  the run are the same steps, and takes about 2 minutes off the step's end.
+- Running the array and replica configurations at once (10 small runs on
+  8 cores) would take about 3 minutes off the set-up.
+- The 16 kit flops that stand for Q's loads carry 384 of the whole core's
+  4,800 transistors. Their D-pin capacitance instead would make a
+  whole-core run about 8 % smaller and shorter, but it changes a bench
+  that every access figure rests on.
+- Only moving the two stretch runs at 1.5 V out of the CI run (they gate
+  nothing) breaks the two waves of whole-core runs; they are locked rows.
+
+### The code range at the five corners
+
+The range rule of the plan's section on the code range under mismatch,
+read from the CI run of 7ee6c45: the nominal dies' first failing codes are
+5, 6, 5, 4 and 5 at tt, ss, ff, sf and fs (macro bench, transistors), so
+the highest is 6. The model's 1000 dies at each corner (draws bench) fail
+first at a median code of 4 (tt, ff, sf, fs) and 5 (ss), and at k <= 2 on
+0, 0, 0, 1 and 0 dies of 1000. The cross ends were last judged on the
+model on 9575bb3 (section "The model at the cross ends" above), and
+`make cross` has not been run with the register that captures from one
+state.
