@@ -2135,3 +2135,29 @@ first at a median code of 4 (tt, ff, sf, fs) and 5 (ss), and at k <= 2 on
 model on 9575bb3 (section "The model at the cross ends" above), and
 `make cross` has not been run with the register that captures from one
 state.
+
+### Two more levers, measured
+
+After the CI run of 7ee6c45, the macro bench at ss (one run each, `signoff
+sim ... macro --corner ss --at vdd=1.62 -j 1`) ran four times at once on
+scratch work trees of de78f73, started 08:36 on the otherwise idle
+machine: as committed, with `.options method=gear` beside bypass, with
+each Q load's kit flop replaced by the flop's D-pin capacitance (1.68 fF,
+the kit's Liberty at tt) beside the same 10 fF of wire, and with both.
+
+| variant | wall | largest RSS | access, CLK to WL, SAE to Q (ns) | bl_margin (mV) |
+|---|---|---|---|---|
+| as committed | 42.9 min | 3.27 GiB | 3.9531, 2.1983, 0.6821 | 629.45 |
+| Q loads as their D-pin capacitance | 39.0 min | 3.08 GiB | 3.9310, 2.1675, 0.6907 | 629.74 |
+| gear integration | not finished at 47.6 min, stopped | | | |
+| gear and the Q-load capacitance | not finished at 47.3 min, stopped | | | |
+
+- Gear integration is slower than the trapezoidal rule here, so it is no
+  lever.
+- The Q loads as capacitance make a whole-core run 9 % shorter and 6 %
+  smaller, with the same code and errors. They move the access by 22 ps,
+  mostly because the clock buffer no longer drives sixteen flop clock
+  pins (CLK to WL 31 ps earlier), so that change belongs to the bench's
+  surroundings, not only to Q's load. At 3.08 GiB seven whole-core runs
+  would still not fit beside the model's block runs in 24 GB, so the two
+  waves stay, and the spec step would shorten by about a tenth.
