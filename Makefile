@@ -200,15 +200,20 @@ cross: netlists venv layout lumped $(COSIM)
 
 # whole-core dies with mismatch in every transistor through the macro bench, outside CI, beside the
 # model's draws at the same corner, for example make dies CORNER=sf N=5 (scripts/dies.py). The dies
-# run at trtol=1, and die 1 runs again at the default tolerance in the same wave.
+# run at trtol=1, and dies 1 and 2 run again at the default tolerance, one after the other beside
+# them (signoff sim takes no single sample); scripts/dies.py compares die 1.
 N ?= 5
 DIES_RUN = build/dies/$(CORNER)
 DIES_JOBS = $(shell n=$$(( $(SIGNOFF_JOBS) - 1 )); [ $$n -lt 1 ] && n=1; echo $$n)
+# A draws row that misses its limit (timing_margin_model at sf, in signoff/pending) still leaves the
+# parameters that the dies are judged against, so only a missing params.json stops the dies.
 dies: check-corner check-dies netlists venv layout lumped $(COSIM)
-	signoff sim $(CONFIG) draws --corner $(CORNER) -j 1 --out $(DIES_RUN)/model
 	@status=0; \
+	  signoff sim $(CONFIG) draws --corner $(CORNER) -j 1 --out $(DIES_RUN)/model || status=$$?; \
+	  test -f $(DIES_RUN)/model/spec/draws/$(CORNER)/params.json || \
+	    { echo "the draws bench left no $(DIES_RUN)/model/spec/draws/$(CORNER)/params.json"; exit 1; }; \
 	  signoff sim dies/dies.toml macro --corner $(CORNER) --samples $(N) -j $(DIES_JOBS) --out $(DIES_RUN)/dies & dies=$$!; \
-	  signoff sim dies/dies_default_tolerance.toml macro --corner $(CORNER) --samples 1 -j 1 --out $(DIES_RUN)/default & default=$$!; \
+	  signoff sim dies/dies_default_tolerance.toml macro --corner $(CORNER) --samples 2 -j 1 --out $(DIES_RUN)/default & default=$$!; \
 	  wait $$dies || status=$$?; wait $$default || status=$$?; \
 	  $(PYTHON) scripts/dies.py --run $(DIES_RUN)/dies --corner $(CORNER) --dies $(N) \
 	    --default-tolerance $(DIES_RUN)/default \

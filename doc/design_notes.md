@@ -2161,3 +2161,17 @@ the kit's Liberty at tt) beside the same 10 fF of wire, and with both.
   surroundings, not only to Q's load. At 3.08 GiB seven whole-core runs
   would still not fit beside the model's block runs in 24 GB, so the two
   waves stay, and the spec step would shorten by about a tenth.
+
+### Failures met in `make dies`
+
+- **The draws step stopped the dies.** `make dies CORNER=sf` ran the
+  draws bench and stopped there with make's error, because signoff sim
+  exits non-zero when a row misses, and timing_margin_model misses at sf
+  (6.0 %, pending). The target now goes on to the dies when the draws
+  bench has left its params.json, and carries the draws run's status to
+  its own exit.
+- **The default-tolerance die was never run.** `signoff sim --samples 1`
+  is refused ("--samples 0, or 2 or more"), so the second run of the wave
+  that e41f48a added stopped at once. It now runs dies 1 and 2 at the
+  default tolerance with `-j 1`, so the wave stays at six runs and the
+  target takes about two die runs; `scripts/dies.py` still compares die 1.
