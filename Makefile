@@ -6,7 +6,8 @@ TEMP ?= 25
 CODE ?= 3
 # signoff's job count from the machine: at most one a core, and one for every 3.8 GB of memory,
 # the most that a whole-core ngspice run held (3.75 GB; every transistor instance carries its own
-# copy of the kit's binned models). make test runs one configuration at a time.
+# copy of the kit's binned models). make test runs the configurations one after another, and those
+# in BESIDE beside them.
 CORES := $(shell nproc 2>/dev/null || echo 1)
 MEMORY_MB := $(shell awk '/^MemTotal:/ {print int($$2 / 1024)}' /proc/meminfo 2>/dev/null || echo 0)
 RUN_MB := 3800
@@ -240,7 +241,7 @@ cellread: check-corner netlists
 	signoff sim $(CONFIG) cellread --corner $(CORNER)
 
 # a read of '0' after calibration with the ripple's falling edge stepped from 0.5 to 3.5 ns after the clock edge
-RIPPLE_STEPS := 350.5n,351n,351.5n,352n,352.5n,353n,353.5n
+RIPPLE_STEPS := 370.5n,371n,371.5n,372n,372.5n,373n,373.5n
 ripple-window: check-corner netlists venv layout lumped $(COSIM)
 	signoff sim $(CONFIG) ripplewin --corner $(CORNER) -j 4 --at find_window=0 --at ripple_delay=$(RIPPLE_STEPS)
 
@@ -263,27 +264,51 @@ plot: netlists venv layout lumped
 unit: netlists venv lint $(COSIM)
 	$(PYTHON) -m pytest -q tests
 
-# the model's store of finished block runs starts empty, so that every block run of a test was
-# made by it (model/blocks.py, run)
+# The model's store of finished block runs starts empty, so that every block run of a test was made
+# by it (model/blocks.py, run). A configuration in BESIDE runs beside the others on the cores and the
+# memory that their whole-core runs leave (a replica run holds 0.45 GB); on a machine with none
+# left it runs after them.
+BESIDE := signoff/replica.toml
+BESIDE_MB := 600
+BESIDE_JOBS := $(shell n=$$(( ($(MEMORY_MB) - $(SIGNOFF_JOBS) * $(RUN_MB)) / $(BESIDE_MB) )); \
+  c=$$(( $(CORES) - $(SIGNOFF_JOBS) )); [ $$n -gt $$c ] && n=$$c; [ $$n -gt 2 ] && n=2; [ $$n -lt 0 ] && n=0; echo $$n)
+
 test: unit layout lumped
 	@mkdir -p build
 	@rm -rf build/blocks
-	@echo "== signoff runs $(SIGNOFF_JOBS) jobs at once ($(CORES) cores, $(MEMORY_MB) MB)"
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; \
+	@echo "== signoff runs $(SIGNOFF_JOBS) jobs at once ($(CORES) cores, $(MEMORY_MB) MB), $(BESIDE_JOBS) beside for $(BESIDE)"
+	@run() { \
+	  config=$$1; jobs=$$2; name=$$(basename $$config .toml); \
 	  commit=$$(git rev-parse HEAD 2>/dev/null || echo none); \
 	  tree=clean; git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && tree=modified; \
 	  rm -f build/signoff/$$name.run; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/$$name.signoff.log; \
+	  if [ "$$3" = shown ]; then signoff run -j $$jobs $$config 2>&1 | tee build/$$name.signoff.log; \
+	  else signoff run -j $$jobs $$config > build/$$name.signoff.log 2>&1; fi; \
 	  last=$$(tail -n 1 build/$$name.signoff.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	  [ "$$(git rev-parse HEAD 2>/dev/null || echo none)" = "$$commit" ] || tree=modified; \
 	  git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && tree=modified; \
 	  if [ -f build/signoff/$$name/report.json ]; then \
 	    printf 'commit %s\ntree %s\nreport %s\n' $$commit $$tree \
 	      $$(sha256sum build/signoff/$$name/report.json | cut -d' ' -f1) > build/signoff/$$name.run; \
 	  fi; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) return 0;; *) return 1;; esac; \
+	}; \
+	status=0; beside=""; \
+	if [ $(BESIDE_JOBS) -gt 0 ]; then \
+	  for config in $(BESIDE); do \
+	    echo "== signoff run $$config, beside the others"; \
+	    run $$config $(BESIDE_JOBS) & beside="$$beside $$!:$$config"; \
+	  done; \
+	fi; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  case " $(BESIDE) " in *" $$config "*) [ $(BESIDE_JOBS) -gt 0 ] && continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  run $$config $(SIGNOFF_JOBS) shown || status=1; \
+	done; \
+	for entry in $$beside; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "== signoff run $${entry#*:} (ran beside the others)"; \
+	  cat build/$$(basename $${entry#*:} .toml).signoff.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

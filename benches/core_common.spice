@@ -23,38 +23,50 @@ xcore clk cen wen a0 a1 a2 a3 calsel code0 code1 code2
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd vdda 0 tulse_core
 
-* each output drives a kit flop and some wire
-xload0 clk q0 0 0 vddx vddx qload0 sky130_fd_sc_hd__dfxtp_1
+* The system's flop on each output, as the kit's sky130_fd_sc_hd__dfxtp_1 presents it: its D pin and
+* its CLK pin each enter one inverter, sized as in the cell, and the rest of the flop sits behind
+* those two. The two input stages give the pins' loads at a sixth of the flop's transistors.
+.subckt qload clk d vgnd vpwr
+xdn dn d vgnd vgnd sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ D input, as X21
+xdp dn d vpwr vpwr sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ D input, as X5
+xcn cn clk vgnd vgnd sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ CLK input, as X18
+xcp cn clk vpwr vpwr sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ CLK input, as X19
+cdn dn vgnd 1f $ the master's pass gates behind the D inverter
+ccn cn vgnd 4f $ the six gates that the cell's clock inverter drives
+.ends qload
+
+* each output drives the system's flop and some wire
+xload0 clk q0 0 vddx qload
 cw_q0 q0 0 10f
-xload1 clk q1 0 0 vddx vddx qload1 sky130_fd_sc_hd__dfxtp_1
+xload1 clk q1 0 vddx qload
 cw_q1 q1 0 10f
-xload2 clk q2 0 0 vddx vddx qload2 sky130_fd_sc_hd__dfxtp_1
+xload2 clk q2 0 vddx qload
 cw_q2 q2 0 10f
-xload3 clk q3 0 0 vddx vddx qload3 sky130_fd_sc_hd__dfxtp_1
+xload3 clk q3 0 vddx qload
 cw_q3 q3 0 10f
-xload4 clk q4 0 0 vddx vddx qload4 sky130_fd_sc_hd__dfxtp_1
+xload4 clk q4 0 vddx qload
 cw_q4 q4 0 10f
-xload5 clk q5 0 0 vddx vddx qload5 sky130_fd_sc_hd__dfxtp_1
+xload5 clk q5 0 vddx qload
 cw_q5 q5 0 10f
-xload6 clk q6 0 0 vddx vddx qload6 sky130_fd_sc_hd__dfxtp_1
+xload6 clk q6 0 vddx qload
 cw_q6 q6 0 10f
-xload7 clk q7 0 0 vddx vddx qload7 sky130_fd_sc_hd__dfxtp_1
+xload7 clk q7 0 vddx qload
 cw_q7 q7 0 10f
-xload8 clk q8 0 0 vddx vddx qload8 sky130_fd_sc_hd__dfxtp_1
+xload8 clk q8 0 vddx qload
 cw_q8 q8 0 10f
-xload9 clk q9 0 0 vddx vddx qload9 sky130_fd_sc_hd__dfxtp_1
+xload9 clk q9 0 vddx qload
 cw_q9 q9 0 10f
-xload10 clk q10 0 0 vddx vddx qload10 sky130_fd_sc_hd__dfxtp_1
+xload10 clk q10 0 vddx qload
 cw_q10 q10 0 10f
-xload11 clk q11 0 0 vddx vddx qload11 sky130_fd_sc_hd__dfxtp_1
+xload11 clk q11 0 vddx qload
 cw_q11 q11 0 10f
-xload12 clk q12 0 0 vddx vddx qload12 sky130_fd_sc_hd__dfxtp_1
+xload12 clk q12 0 vddx qload
 cw_q12 q12 0 10f
-xload13 clk q13 0 0 vddx vddx qload13 sky130_fd_sc_hd__dfxtp_1
+xload13 clk q13 0 vddx qload
 cw_q13 q13 0 10f
-xload14 clk q14 0 0 vddx vddx qload14 sky130_fd_sc_hd__dfxtp_1
+xload14 clk q14 0 vddx qload
 cw_q14 q14 0 10f
-xload15 clk q15 0 0 vddx vddx qload15 sky130_fd_sc_hd__dfxtp_1
+xload15 clk q15 0 vddx qload
 cw_q15 q15 0 10f
 
 * sense trip reference: the column's skewed inverter on steady supplies at both ripple levels,

@@ -1,9 +1,9 @@
 * TULSE ripplewin: calibration from reset, then a read of 0 with the ripple's falling edge inside the
-* window between the replica bitline's fall through VDD/2 and SAE. A first run keeps the supply at its
-* high level through the calibration and the read (falling edge 10 ns after the read) and finds the
-* window; the second puts the middle of the 200 ps edge at the middle of that window and prints where
-* the window lies in the run that is judged. Both runs calibrate at the steady high supply, so they
-* read at the same code. With find_window=0 the edge stays at ripple_delay (make ripple-window steps it).
+* window between the replica bitline's fall through VDD/2 and SAE. The supply stays at its high level
+* through the calibration and a first read at the calibrated code, whose window sets the edge: the run
+* stops after that read, moves the edge to the middle of the same window in the read two cycles
+* later, and goes on. The judged read's own window is printed beside the edge. With find_window=0
+* the edge stays at ripple_delay (make ripple-window steps it).
 .include $ROOT/netlist/tulse_gates.spice
 .include $ROOT/netlist/tulse_ctrl.spice
 .include $ROOT/netlist/tulse_rowdec.spice
@@ -15,7 +15,7 @@
 .include $ROOT/benches/core_cal.spice
 .include $ROOT/benches/stim/ripple.spice
 .include $ROOT/benches/stim/init.spice
-.param t_read={t_first_edge+40n}
+.param t_probe={t_first_edge+20n} t_read={t_first_edge+60n}
 .param ripple_delay={t_read+10n} find_window=1
 
 .save v(clk) v(vdd) v(xcore.sae) v(trip_in) v(trip_out_low) v(trip_out_high) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.bl0) v(xcore.bl1) v(xcore.bl2) v(xcore.bl3) v(xcore.bl4) v(xcore.bl5) v(xcore.bl6) v(xcore.bl7) v(xcore.bl8) v(xcore.bl9) v(xcore.bl10) v(xcore.bl11) v(xcore.bl12) v(xcore.bl13) v(xcore.bl14) v(xcore.bl15)
@@ -28,20 +28,26 @@
 .tran 0.5n {t_end}
 
 .csparam given_delay={ripple_delay} find={find_window} half={vdd/2} read_at={t_read}
+.csparam probe_at={t_probe} probe_end={t_probe+15n}
+.csparam high={vdd+ripple/2} low={vdd-ripple/2} width={ripple_period/2-200p} period={ripple_period}
 
 .control
 set filetype=binary
-run
 if find > 0
-  meas tran t_rbl when v(xcore.xreplica.rbl)=$&half fall=1 td=$&read_at
-  meas tran t_sae when v(xcore.sae)=$&half rise=1 td=$&read_at
-  let edge = (t_rbl + t_sae) / 2 - 100p
+  stop when time > $&probe_end
+  run
+  meas tran t_rbl_probe when v(xcore.xreplica.rbl)=$&half fall=1 td=$&probe_at
+  meas tran t_sae_probe when v(xcore.sae)=$&half rise=1 td=$&probe_at
+  let edge = (t_rbl_probe + t_sae_probe) / 2 - 100p + read_at - probe_at
   let edge_ns = edge * 1e9
   set edge_ns = "$&edge_ns"
-  alterparam ripple_delay = $&edge
-  reset
-  run
+  alter @vvdd[pulse] = [ $&high $&low $&edge 200p 200p $&width $&period ]
+  alter @vvdda[pulse] = [ $&high $&low $&edge 200p 200p $&width $&period ]
+  alter @vvddx[pulse] = [ $&high $&low $&edge 200p 200p $&width $&period ]
+  delete all
+  resume
 else
+  run
   let edge_ns = given_delay * 1e9
   set edge_ns = "$&edge_ns"
 end

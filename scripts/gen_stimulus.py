@@ -72,9 +72,9 @@ def sequence_model():
 
 
 def sequence_ripple():
-    # the first read, two cycles after the first user edge, is the one whose window the ripple edge
-    # is stepped through
-    return [("write", 0, 0x0000), ("write", 1, 0xFFFF),
+    # the read one cycle after the first user edge finds the window on a steady supply, and the read
+    # two cycles later, after a write of 1s, is the one whose window the ripple edge is put in
+    return [("write", 0, 0x0000), ("read", 0, 0x0000), ("write", 1, 0xFFFF),
             ("read", 0, 0x0000), ("read", 1, 0xFFFF), ("read", 0, 0x0000)]
 
 

@@ -244,7 +244,9 @@ make test                # own tests, then signoff run on every configuration
 `make test` is the test command that CI runs. It gives `signoff run` one job
 for each core and for each 3.8 GB of memory, whichever is fewer (six on a
 machine of 8 cores and 24 GB, two on one of 2 cores), because a whole-core
-ngspice run holds up to 3.75 GB. It needs the `signoff` sign-off command
+ngspice run holds up to 3.75 GB. The replica configuration, whose runs hold
+0.45 GB, runs beside the others on up to two of the cores and the memory
+that those leave, and after them on a machine that has none left. It needs the `signoff` sign-off command
 installed on the machine, with ngspice 45 (and its vlnggen), Verilator, Icarus
 Verilog 13, xschem, Magic, netgen, KLayout, the OpenROAD flow scripts under
 `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. The Python packages go into

@@ -2175,3 +2175,43 @@ the kit's Liberty at tt) beside the same 10 fF of wire, and with both.
   that e41f48a added stopped at once. It now runs dies 1 and 2 at the
   default tolerance with `-j 1`, so the wave stays at six runs and the
   target takes about two die runs; `scripts/dies.py` still compares die 1.
+
+### `make dies` at sf on 26e7adc
+
+`make dies CORNER=sf N=5` ran on 26e7adc from 09:37 on 2026-12-28 on the
+otherwise idle machine: the draws bench first, then five whole-core dies
+at `.options trtol=1` in one wave (43-51 minutes each), with dies 1 and 2
+at the default tolerance running one after the other beside them. The
+figures are from the macro bench with mismatch in every transistor
+(schematic periphery, extracted replica path and lumped array extraction).
+
+| die | first failing code | chosen code | failing columns | access (ns) | bitline margin (mV) | errors | least SAE lead over SO, last passing read (ps) | the same, first failing read (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 4 | 2 | 13 | 3.473 | 617.1 | 0 | 24.1 | -66.2 |
+| 2 | 3 | 1 | 2 | 3.470 | 613.4 | 0 | 88.4 | -8.3 |
+| 3 | 3 | 1 | 2 | 3.599 | 614.6 | 0 | 78.9 | -12.3 |
+| 4 | 3 | 1 | 2 | 3.507 | 634.5 | 0 | 97.4 | -0.3 |
+| 5 | 3 | 1 | 1 | 3.425 | 607.1 | 0 | 116.4 | 19.3 |
+
+- Every die read its pattern with zero errors, none ended with FAULT or
+  CLAMP, and the access stayed within 3.425-3.599 ns against the nominal
+  die's 3.374 ns (CI run of 7ee6c45).
+- The nominal die at sf fails first at code 4. One die fails first at 4
+  and four at 3, so the dies sit up to one code below the nominal die.
+  With the first sense register and the smaller code step the six dies at
+  sf of the run on bf1381c failed first at 2 and 3 (section "Calibration
+  against transistor dies"), and chose 0 and 1 where these choose 1 and 2.
+- In the last passing read every die kept SAE at least 24 ps ahead of
+  each column's sense inverter. In the first failing read the least lead
+  was -66 to +19 ps. Die 5 failed with every lead positive, so a lead of
+  19 ps was too little for its slowest register to capture, which the
+  model's capture spread should cover.
+- The model, 1000 draws at sf, chooses code 2 for 99.1 % of its dies and
+  code 1 for 0.3 %, while four of the five dies chose code 1. The model
+  therefore still places the dies one code higher than the transistors
+  do, and `model_code_spread` stays in `signoff/pending`.
+- The default-tolerance comparison is missing. Die 1 at the default
+  tolerance finished its simulation at 10:26 (49 minutes), but the run was
+  stopped before signoff ran its post-processing, and signoff removed the
+  raw file, so neither its codes nor its leads were read. Die 2 at the
+  default tolerance was stopped unfinished. Neither was run again.
