@@ -162,6 +162,11 @@ First review
        the cut, on a day when the leak bench without bypass ran 13 % slower:
        the sf macro run at 1.5 V starts when the first macro run ends and
        sets the spec step at 94 min (design notes, "CI run of 7ee6c45").
+       The CI run of beece24, with the replica configuration beside the
+       array's, the ripple window in one run and lighter Q loads, took
+       90 min (498 CPU min), but on a faster day: at the speed of the run
+       of 7ee6c45 it would take about 120 min (design notes, "CI run of
+       beece24").
    * - 9
      - A read that never reaches Q passes: Q keeps its old value.
      - minor
@@ -202,9 +207,10 @@ Second reading of the plan
        fixed, and no bench or model covers that window.
      - serious
      - A short transistor read with the falling ripple edge inside the
-       window (bench ripplewin): a first run finds the window between the
-       replica bitline's fall and SAE at each corner, the second puts the
-       edge there. It is the project's own row bl_margin_ripple_window. The
+       window (bench ripplewin): a first read at the calibrated code on
+       the steady supply finds the window between the replica bitline's
+       fall and SAE at each corner, and the run, stopped after it, puts
+       the edge there in the read two cycles later. It is the project's own row bl_margin_ripple_window. The
        model is to take the supply at the RBL crossing and at SAE apart.
      - ripplewin after calibration, with the edge inside the window and
        VDD at SAE at the ripple's low level: 684 (tt), 627 (ss), 721 (ff),

@@ -72,7 +72,7 @@ touched. Once READY rises, the user port is passed straight through.
 A calibration that stops at its first failing code takes 11 to 13 clock cycles
 after reset in the benches, and 14 when no code fails, so the benches that
 calibrate wait 14 cycles before their first user edge. The codes below come
-from the macro bench in the CI run of 7ee6c45 (whole core with the drawn array
+from the macro bench in the CI run of beece24 (whole core with the drawn array
 and replica extracted, 100 mV ripple running through the calibration).
 
 | corner | tt | ss | ff | sf | fs |
@@ -83,8 +83,8 @@ and replica extracted, 100 mV ripple running through the calibration).
 ## Results
 
 Unless a line says otherwise, every figure here comes from the CI run of
-7ee6c45 (`.ci/run` on a clean clone, `signoff run -j 6` on each configuration,
-a machine of 8 cores and 24 GB), which exited 0 in 123 minutes. The array and
+beece24 (`.ci/run` on a clean clone, `signoff run -j 6` on each configuration,
+a machine of 8 cores and 24 GB), which exited 0 in 90 minutes. The array and
 replica configurations ended SIGNOFF PASS, and `signoff/tulse.toml` ended
 SIGNOFF OPEN, with its two open rows (capture_held_difference and
 timing_margin_model) in `signoff/pending`. The whole-core benches simulate the transistors
@@ -102,17 +102,17 @@ row at every corner (`make datasheet`).
 | cal_clamp (own row) | 0 | 0 | 0 at all five | whole core, extracted, with tulse_cal |
 | read_access | 6 ns | 3.95 ns (ss) | 1.68-3.95 ns | whole core, extracted |
 | read_access_stretch | 4 ns | 3.95 ns (ss), met | 1.68-3.95 ns | whole core, extracted |
-| bl_margin | 150 mV | 615 mV (sf) | 615-801 mV | whole core, extracted |
+| bl_margin | 150 mV | 615 mV (sf) | 615-802 mV | whole core, extracted |
 | timing_margin_model (own row) | 10 % of WL to SAE | 6.0 % (sf, 39.5 ps), missed | 6.0-22.4 % | model, 1000 dies with mismatch and ripple |
 | capture_held_difference (own row) | 5 ps | 16.4 ps (ss), missed | 3.1-16.4 ps | one column's sense path, schematic |
-| pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.57 ns at ss | whole core, extracted |
+| pattern_errors_1v5 (stretch) | 0 bits | 0, met | ss and sf at 1.5 V, access 5.58 ns at ss | whole core, extracted |
 | bl_margin_ripple_window (own row) | 150 mV | 624 mV (sf) | 624-645 mV, ss and sf | whole core, extracted |
 | rsnm | 220 mV | 303 mV (sf) | 303-396 mV | cell schematic |
 | rsnm_mc (3 sigma, 40 samples) | 150 mV | 218 mV (sf) | | cell schematic |
 | wm1_mc (3 sigma, 40 samples) | 100 mV | 121 mV (ss) | | cell schematic |
-| leakage (array) | 1 uA | 0.033 uA (ff, 85 C) | ff only, periphery 0.039 uA beside it | whole core, extracted |
-| active_power | 0.5 mW | 0.313 mW (tt) | tt only | whole core, extracted |
-| model_access | 10 % | 3.2 % (fs) | 1.4-3.2 % | model against the model bench's own transistor read |
+| leakage (array) | 1 uA | 0.033 uA (ff, 85 C) | ff only, periphery 0.043 uA beside it | whole core, extracted |
+| active_power | 0.5 mW | 0.312 mW (tt) | tt only | whole core, extracted |
+| model_access | 10 % | 3.6 % (ss) | 2.0-3.6 % | model against the model bench's own transistor read |
 | bl_margin_model | 150 mV | 567 mV (sf) | 567-738 mV | model, 1000 dies with mismatch and ripple |
 | cal_clamp_model (own row) | 0 dies | 0 | 0 at all five | model, 1000 dies |
 | cal_bench | 0 tests | 0 of 14 cases missed | no corner | logic bench, Icarus |
@@ -155,14 +155,14 @@ The leak bench stops the clock after calibration and averages the supply
 currents over two ripple periods (274 ns), with every cell at 0 and then at 1.
 An ECG patch writes a sample every 2-4 ms and idles in between, so the last
 column sets standby power against 500 writes a second at 6.25 pJ (3.13 nW). The
-ff rows come from the CI run of 7ee6c45 (extracted), the tt rows from `make
+ff rows come from the CI run of beece24 (extracted), the tt rows from `make
 leak CORNER=tt TEMP=37` on 214e700 (schematic array with estimated wire, 12 x
 12 um MIM).
 
 | corner | data | array (nA) | periphery (nA) | macro (nA) | standby power (nW) | standby / 500 writes a second |
 |---|---|---|---|---|---|---|
-| ff, 1.98 V, 85 C | 0s | 33.1 | 38.6 | 71.7 | 142 | 45 |
-| ff, 1.98 V, 85 C | 1s | 12.8 | 38.6 | 51.4 | 102 | 33 |
+| ff, 1.98 V, 85 C | 0s | 33.1 | 43.2 | 76.3 | 151 | 48 |
+| ff, 1.98 V, 85 C | 1s | 12.7 | 43.2 | 55.9 | 111 | 35 |
 | tt, 1.8 V, 37 C | 0s | 4.6 | 3.8 | 8.5 | 15.2 | 4.9 |
 | tt, 1.8 V, 37 C | 1s | 5.5 | 8.6 | 14.1 | 25.3 | 8.1 |
 
@@ -177,10 +177,10 @@ leakage at tt at all (design notes, "Whole core").
 
 | item | best figure | source |
 |---|---|---|
-| capture_held_difference | the sense register's least lead of SAE with 1 held and with 0 held differ by 16.4 ps at ss (3.1-16.4 ps over the corners) against 5 ps, down from 24-54 ps with the first register | capture bench, schematic, CI runs of 3cd2939 and 7ee6c45 |
-| timing_margin_model | the weakest read of the model's 1000 dies at sf keeps 39.5 ps, 6.0 % of its WL to SAE, against the 10 % aim (11.9-22.4 % at the other corners) | model, draws bench, CI runs of 3cd2939 and 7ee6c45 |
+| capture_held_difference | the sense register's least lead of SAE with 1 held and with 0 held differ by 16.4 ps at ss (3.1-16.4 ps over the corners) against 5 ps, down from 24-54 ps with the first register | capture bench, schematic, CI runs of 3cd2939, 7ee6c45 and beece24 |
+| timing_margin_model | the weakest read of the model's 1000 dies at sf keeps 39.5 ps, 6.0 % of its WL to SAE, against the 10 % aim (11.9-22.4 % at the other corners) | model, draws bench, CI runs of 3cd2939, 7ee6c45 and beece24 |
 | model_code_spread | one of six sf transistor dies of the first register chose code 0, which the model then gave 0.3 % of its draws, and the model's nominal first failing code at fs was 4 against the macro bench's 5 | model against `make dies` on bf1381c and the CI run of 1187266 |
-| calibration_row_normal_margin | under the planted calibration-row fault the model's least margin stays 195-352 mV, above the 150 mV of bl_margin_model, so that row misses the fault | model, draws bench, CI runs of 3cd2939 and 7ee6c45 |
+| calibration_row_normal_margin | under the planted calibration-row fault the model's least margin stays 195-352 mV, above the 150 mV of bl_margin_model, so that row misses the fault | model, draws bench, CI runs of 3cd2939, 7ee6c45 and beece24 |
 
 The model's timing margin (how much earlier SAE could fire before the weakest
 normal cell fails) is the figure to watch, because a read fails on the sense
@@ -193,15 +193,16 @@ without an error and with at least 591.4 mV of margin, six at sf (bf1381c), six
 at ss (064156e) and four at tt (927433a), all with the first sense register.
 
 The calibration-row fault is caught by cal_clamp_model (CLAMP on 41 to 992 of
-1000 dies by corner, CI runs of 3cd2939 and 7ee6c45). Its entry on bl_margin_model runs only
+1000 dies by corner, CI runs of 3cd2939, 7ee6c45 and beece24). Its entry on bl_margin_model runs only
 with `make release`, which was not run. The ss dies of the first register read
 in 3.990-4.082 ns, and the model's slowest ss die now in 4.18 ns, over the 4 ns
-stretch that the nominal die meets with 3.95 ns. The CI run of 7ee6c45 took 123
-minutes (669 CPU minutes), over the 120 at which CI is cut, although device
-bypass on the whole-core benches and the draws bench's reuse of the model
-bench's block runs took 61 CPU minutes out: six whole-core runs fit in memory,
-so the locked rows' eight first runs make two waves (design notes, "CI run of
-7ee6c45").
+stretch that the nominal die meets with 3.95 ns. The CI run of beece24 took 90
+minutes (498 CPU minutes), against 123 for that of 7ee6c45. The replica
+configuration now runs beside the array's, the ripple window in one run, and
+each Q load as the system flop's two input stages, but most of the gain was a
+faster machine on the day: at the speed of the run of 7ee6c45 it would take
+about 120 minutes, because six whole-core runs fit in memory and the locked
+rows' first eight runs make two waves (design notes, "CI run of beece24").
 The leak bench does not resolve the drawn array's standby leakage at tt.
 
 ## Files

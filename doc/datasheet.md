@@ -45,33 +45,33 @@ Read access runs from the rising edge of CLK at the core to the last Q bit cross
 
 | corner | CLK to Q (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | calibration (cycles) |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 2.32 | 1.27 | 0.666 | 0.375 | 12 |
-| ss, 1.62 V, -20 C | 3.95 | 2.2 | 1.07 | 0.682 | 13 |
-| ff, 1.98 V, 85 C | 1.68 | 0.964 | 0.451 | 0.266 | 12 |
-| sf, 1.62 V, -20 C | 3.37 | 1.91 | 0.922 | 0.539 | 11 |
-| fs, 1.62 V, 85 C | 2.98 | 1.57 | 0.933 | 0.476 | 12 |
+| tt, 1.80 V, 25 C | 2.31 | 1.27 | 0.665 | 0.373 | 12 |
+| ss, 1.62 V, -20 C | 3.95 | 2.19 | 1.07 | 0.683 | 13 |
+| ff, 1.98 V, 85 C | 1.68 | 0.967 | 0.45 | 0.263 | 12 |
+| sf, 1.62 V, -20 C | 3.37 | 1.91 | 0.917 | 0.544 | 11 |
+| fs, 1.62 V, 85 C | 2.98 | 1.56 | 0.937 | 0.478 | 12 |
 
-Source: macro bench, transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted (signoff run signoff/tulse.toml on 7ee6c45).
+Source: macro bench, transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted (signoff run signoff/tulse.toml on beece24).
 
 ## Results
 
-The table gives every row at each corner (signoff run signoff/tulse.toml on 7ee6c45). Limits marked (project) are the project's own, and an empty cell is a corner the row does not name. Signoff writes "met on the schematic" even for the whole-core rows, because only the replica path and the array are simulated from their extractions.
+The table gives every row at each corner (signoff run signoff/tulse.toml on beece24). Limits marked (project) are the project's own, and an empty cell is a corner the row does not name. Signoff writes "met on the schematic" even for the whole-core rows, because only the replica path and the array are simulated from their extractions.
 
 | row | limit | tt | ss | ff | sf | fs | worst | signoff status | source |
 |---|---|---|---|---|---|---|---|---|---|
 | func_typ_errors | at most 0 bits | 0 |  |  |  |  | 0 (tt) | met on the schematic | transistors, whole core, tulse_array and tulse_replica extracted |
 | pattern_errors | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
 | cal_startup | at most 0 flag | 0 | 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
-| read_access | at most 6 ns | 2.315 | 3.953 | 1.681 | 3.374 | 2.982 | 3.953 (ss) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
-| read_access_stretch | at most 4 ns (stretch) | 2.315 | 3.953 | 1.681 | 3.374 | 2.982 | 3.953 (ss) | met on the schematic (stretch) | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
-| bl_margin | at least 150 mV | 720.3 | 629.4 | 800.7 | 615.5 | 688.7 | 615.5 (sf) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
+| read_access | at most 6 ns | 2.308 | 3.946 | 1.68 | 3.368 | 2.979 | 3.946 (ss) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
+| read_access_stretch | at most 4 ns (stretch) | 2.308 | 3.946 | 1.68 | 3.368 | 2.979 | 3.946 (ss) | met on the schematic (stretch) | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
+| bl_margin | at least 150 mV | 722.4 | 630 | 801.7 | 615.4 | 689.1 | 615.4 (sf) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
 | pattern_errors_1v5 at vdd=1.5 | at most 0 bits (stretch) |  | 0 |  | 0 |  | 0 (ss) | met on the schematic (stretch) | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
 | rsnm | at least 220 mV | 372.5 | 384.2 | 340.1 | 303.3 | 396.3 | 303.3 (sf) | met on the schematic | schematic, one cell |
 | rsnm_mc, mean minus 3 sigma of 40 samples | at least 150 mV | 271.8 | 297.1 | 234.6 | 217.7 | 295.8 | 217.7 (sf) | met on the schematic | schematic, one cell |
 | wm1_mc, mean minus 3 sigma of 40 samples | at least 100 mV | 510.1 | 121.1 | 868.3 | 446.2 | 311.2 | 121.1 (ss) | met on the schematic | schematic, one cell |
-| leakage | at most 1 uA |  |  | 0.03315 |  |  | 0.03315 (ff) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
-| active_power | at most 0.5 mW | 0.3126 |  |  |  |  | 0.3126 (tt) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
-| model_access | at most 10 % | 2.918 | 3.033 | 2.065 | 1.357 | 3.204 | 3.204 (fs) | met on the schematic | model |
+| leakage | at most 1 uA |  |  | 0.03311 |  |  | 0.03311 (ff) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
+| active_power | at most 0.5 mW | 0.3122 |  |  |  |  | 0.3122 (tt) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
+| model_access | at most 10 % | 2.049 | 3.589 | 2.1 | 2.189 | 3.149 | 3.589 (ss) | met on the schematic | model |
 | bl_margin_model | at least 150 mV | 716.9 | 599.8 | 738.5 | 566.5 | 642.2 | 566.5 (sf) | met on the schematic | model |
 | cal_bench | at most 0 tests | 0 |  |  |  |  | 0 (tt) | met | schematic, caltb |
 | cal_reset | at most 0 outputs | 0 |  |  |  |  | 0 (tt) | met | schematic, caltb |
@@ -79,7 +79,7 @@ The table gives every row at each corner (signoff run signoff/tulse.toml on 7ee6
 | flow_setup_slack | at least 0 ns | 2.319 |  |  |  |  | 2.319 (tt) | met | schematic, flow |
 | flow_hold_slack | at least 0 ns | 0.1129 |  |  |  |  | 0.1129 (tt) | met | schematic, flow |
 | cal_clamp | at most 0 flag (project) | 0 | 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
-| bl_margin_ripple_window | at least 150 mV (project) |  | 645.4 |  | 623.7 |  | 623.7 (sf) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
+| bl_margin_ripple_window | at least 150 mV (project) |  | 644.6 |  | 623.6 |  | 623.6 (sf) | met on the schematic | transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted |
 | timing_margin_model | at least 10 % (project) | 22.35 | 11.94 | 20.06 | 6.041 | 21.36 | 6.041 (sf) | open: the model's weakest read at sf keeps 39.5 ps, 6.0 % of its WL to SAE, against the 10 % aim (draws bench, CI run of 3cd2939; tt 22.4 %, ss 11.9 %, ff 20.1 %, fs 21.4 %). The two-code back-off is already 20.7-27.9 % of WL to SAE at the five corners (model's replica runs), so the code step is not what limits it: the falling ripple edge that the model draws across every read takes about 190 ps of the sf margin (28.0 % without it, model rerun on the same parameters), and the read's tracking of the supply's edge is the open work | model |
 | cal_clamp_model | at most 0 dies (project) | 0 | 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | model |
 | capture_held_difference | at most 5 ps (project) | 7.04 | 16.41 | 3.12 | 10.95 | 12.5 | 16.41 (ss) | open: after four recorded attempts the sense register's least lead with 1 held and with 0 held still differ by 3.1 (ff) to 16.4 ps (ss), against at most 5 ps, down from 24-54 ps (capture bench at the five corners, schematic, CI run of 3cd2939; the earlier figures from scratch runs of the first register on 9575bb3). The slave now opens on a clock derived after CK; a separate keeper input, a slave keeper on the master's clock and a stronger master keeper gave 7.8-19.5 ps at ss and sf. Near the limit the master is still resolving when the slave opens one gate after CK, and a held 1 delays Q past 1.1 times the nominal SAE to Q | schematic, capture |
@@ -103,13 +103,13 @@ These rows are judged at fewer corners:
 | flow_hold_slack | tt | the flow script times the slow and fast corners itself, with a 5% derate |
 | bl_margin_ripple_window | ss, sf | the window margin is least at sf and ss (617 and 627 mV, against 660-721 mV at fs, tt and ff, signoff run of 2d6436b at all five corners, extracted replica); make ripple-window runs any corner |
 
-The replica configuration's own rows (signoff run signoff/replica.toml on 7ee6c45):
+The replica configuration's own rows (signoff run signoff/replica.toml on beece24):
 
 | row | limit | tt | ss | ff | sf | fs | worst | signoff status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| code_step | at least 2 % (project) | 3.758 | 3.746 | 3.194 | 2.856 | 4.151 | 2.856 (sf) | met | transistors, replica path alone, tulse_replica extracted |
+| code_step | at least 2 % (project) | 3.757 | 3.746 | 3.194 | 2.856 | 4.152 | 2.856 (sf) | met | transistors, replica path alone, tulse_replica extracted |
 
-The array configuration times the far read of a 0 from the calibration row (row 16, column 0) at each corner (signoff run signoff/array.toml on 7ee6c45), from WL16 at half the supply until BL0 is 150 mV below the sense trip, with the column's other cells at 1. The limits are the WL to SAE budgets of the CI run of a291ea8, which assumed the estimated bitline wire and are therefore tighter than the timing table's. The last line is a normal cell's read (row 15 into BL1), which no row judges.
+The array configuration times the far read of a 0 from the calibration row (row 16, column 0) at each corner (signoff run signoff/array.toml on beece24), from WL16 at half the supply until BL0 is 150 mV below the sense trip, with the column's other cells at 1. The limits are the WL to SAE budgets of the CI run of a291ea8, which assumed the estimated bitline wire and are therefore tighter than the timing table's. The last line is a normal cell's read (row 15 into BL1), which no row judges.
 
 | row | limit | tt | ss | ff | sf | fs | worst | signoff status | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -140,9 +140,9 @@ After reset the calibration writes 1s into the weak calibration row and reads th
 | sf, 1.62 V, -20 C | 2 | 4 | 0 | 0 | 11 |
 | fs, 1.62 V, 85 C | 3 | 5 | 0 | 0 | 12 |
 
-Source: macro bench, transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted, with the 100 mV ripple running through the calibration (signoff run signoff/tulse.toml on 7ee6c45).
+Source: macro bench, transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted, with the 100 mV ripple running through the calibration (signoff run signoff/tulse.toml on beece24).
 
-The model's mismatch draws give these counts by chosen code, and by first failing code from 0 to 7 followed by the draws on which no code failed (model, bench model, signoff run signoff/tulse.toml on 7ee6c45).
+The model's mismatch draws give these counts by chosen code, and by first failing code from 0 to 7 followed by the draws on which no code failed (model, bench model, signoff run signoff/tulse.toml on beece24).
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | first failing code 0..7, none |
 |---|---|---|---|---|---|---|---|---|---|
@@ -160,25 +160,25 @@ Each code switches more replica cells onto the replica bitline, so sense enable 
 
 | corner | code 0 (ns) | code 1 (ns) | code 2 (ns) | code 3 (ns) | code 4 (ns) | code 5 (ns) | code 6 (ns) | code 7 (ns) | CLK to Q (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.35 | 1.25 | 1.17 | 1.1 | 1.03 | 0.992 | 0.955 | 0.918 | 2.32 at code 3 |
+| tt | 1.35 | 1.25 | 1.17 | 1.1 | 1.03 | 0.992 | 0.955 | 0.918 | 2.31 at code 3 |
 | ss | 2.34 | 2.16 | 2.03 | 1.89 | 1.76 | 1.69 | 1.63 | 1.57 | 3.95 at code 4 |
 | ff | 0.962 | 0.892 | 0.846 | 0.795 | 0.761 | 0.732 | 0.709 | 0.683 | 1.68 at code 3 |
 | sf | 1.74 | 1.63 | 1.54 | 1.45 | 1.36 | 1.32 | 1.28 | 1.24 | 3.37 at code 2 |
 | fs | 1.8 | 1.65 | 1.54 | 1.43 | 1.35 | 1.29 | 1.23 | 1.18 | 2.98 at code 3 |
 
-Source: replica bench, transistors, replica path alone, tulse_replica extracted, capacitance only, loaded by 16 sense registers (signoff run signoff/replica.toml on 7ee6c45). CLK to Q from the macro bench, transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted (signoff run signoff/tulse.toml on 7ee6c45).
+Source: replica bench, transistors, replica path alone, tulse_replica extracted, capacitance only, loaded by 16 sense registers (signoff run signoff/replica.toml on beece24). CLK to Q from the macro bench, transistors, whole core with tulse_cal, tulse_array and tulse_replica extracted (signoff run signoff/tulse.toml on beece24).
 
 ### Model against transistors
 
-The model's read access is set beside the model bench's own short transistor read at the model's code (model, bench model, signoff run signoff/tulse.toml on 7ee6c45). The margins are the least over the draws for a read of 0, and the access over dies is each draw's access at its own chosen code at the ripple's low level.
+The model's read access is set beside the model bench's own short transistor read at the model's code (model, bench model, signoff run signoff/tulse.toml on beece24). The margins are the least over the draws for a read of 0, and the access over dies is each draw's access at its own chosen code at the ripple's low level.
 
 | corner | model access (ns) | transistor access (ns) | difference (%) | least margin (mV) | bit-error rate | timing margin (ps) | access over dies, least / median / greatest (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.31 | 2.38 | 2.92 | 717 | 0 | 130 | 2.22 / 2.31 / 2.39 |
-| ss | 3.89 | 4.01 | 3.03 | 600 | 0 | 102 | 3.74 / 3.89 / 4.18 |
-| ff | 1.68 | 1.72 | 2.07 | 738 | 0 | 82.2 | 1.62 / 1.68 / 1.73 |
-| sf | 3.23 | 3.28 | 1.36 | 567 | 0 | 39.5 | 3.13 / 3.23 / 3.45 |
-| fs | 2.99 | 3.08 | 3.2 | 642 | 0 | 171 | 2.86 / 2.99 / 3.14 |
+| tt | 2.31 | 2.36 | 2.05 | 717 | 0 | 130 | 2.22 / 2.31 / 2.39 |
+| ss | 3.89 | 4.03 | 3.59 | 600 | 0 | 102 | 3.74 / 3.89 / 4.18 |
+| ff | 1.68 | 1.72 | 2.1 | 738 | 0 | 82.2 | 1.62 / 1.68 / 1.73 |
+| sf | 3.23 | 3.3 | 2.19 | 567 | 0 | 39.5 | 3.13 / 3.23 / 3.45 |
+| fs | 2.99 | 3.08 | 3.15 | 642 | 0 | 171 | 2.86 / 2.99 / 3.14 |
 
 ### Transistor dies
 
@@ -204,7 +204,7 @@ These rates come from the model at tt, where every read of a draw takes one ripp
 | 75 | 0 |
 | 100 | 0 |
 
-Source: model (`python -m model`, code of 7ee6c45) with 1000 draws and seed 1 at each ripple, on the parameters of the model bench (signoff run signoff/tulse.toml on 7ee6c45).
+Source: model (`python -m model`, code of beece24) with 1000 draws and seed 1 at each ripple, on the parameters of the model bench (signoff run signoff/tulse.toml on beece24).
 
 ## Read stability
 
@@ -220,7 +220,7 @@ The plot shows the butterfly curves of one cell in the read condition (supply, w
 | sf | 303.3 | 555.4 | 303.3 |
 | fs | 396.3 | 682.7 | 396.3 |
 
-Source: snm bench, schematic, one cell, nominal devices (signoff run signoff/tulse.toml on 7ee6c45). The mismatch figures are in the results (rsnm_mc).
+Source: snm bench, schematic, one cell, nominal devices (signoff run signoff/tulse.toml on beece24). The mismatch figures are in the results (rsnm_mc).
 
 ## Replica path layout
 
@@ -235,7 +235,7 @@ The replica path (replica cells in binary groups, load, code switches, detector 
 | DRC | pass |
 | LVS | pass |
 
-Source: extracted layout, signoff run signoff/replica.toml on 7ee6c45. The picture (`make layout-png`) was committed in 8153de5, before the layout script's last change (a251eea), so it may not show the layout that was run.
+Source: extracted layout, signoff run signoff/replica.toml on beece24. The picture (`make layout-png`) was committed in 8153de5, before the layout script's last change (a251eea), so it may not show the layout that was run.
 
 ## Array layout
 
@@ -253,15 +253,15 @@ The array is drawn in Magic from the kit's device generators as 16 columns by 17
 | DRC | pass |
 | LVS | pass |
 
-Source: extracted layout, signoff run signoff/array.toml on 7ee6c45. The line wirings are summed by the draws bench at tt from the lumped extraction that the whole-core benches simulate (signoff run signoff/tulse.toml on 7ee6c45). The picture (`make layout-png`) was committed in 1e142f9, before the layout script's last change (a251eea), so it may not show the layout that was run.
+Source: extracted layout, signoff run signoff/array.toml on beece24. The line wirings are summed by the draws bench at tt from the lumped extraction that the whole-core benches simulate (signoff run signoff/tulse.toml on beece24). The picture (`make layout-png`) was committed in 1e142f9, before the layout script's last change (a251eea), so it may not show the layout that was run.
 
 ## Runs
 
 | run | verdict | commit known from | simulated |
 |---|---|---|---|
-| signoff run signoff/tulse.toml on 7ee6c45 | OPEN; spec open (timing_margin_model fail, capture_held_difference fail) | recorded by make test | transistors with tulse_array and tulse_replica extracted, schematic, model |
-| signoff run signoff/replica.toml on 7ee6c45 | PASS | recorded by make test | transistors with tulse_replica extracted |
-| signoff run signoff/array.toml on 7ee6c45 | PASS | recorded by make test | transistors with tulse_array extracted |
+| signoff run signoff/tulse.toml on beece24 | OPEN; spec open (timing_margin_model fail, capture_held_difference fail) | recorded by make test | transistors with tulse_array and tulse_replica extracted, schematic, model |
+| signoff run signoff/replica.toml on beece24 | PASS | recorded by make test | transistors with tulse_replica extracted |
+| signoff run signoff/array.toml on beece24 | PASS | recorded by make test | transistors with tulse_array extracted |
 
 A run's commit comes from the record that `make test` writes beside its report (`build/signoff/NAME.run`), or from `make datasheet RUN=COMMIT`. The configurations were read at that commit, and the 36 inputs that the reports hash and git tracks equal its files. The built inputs are not in git and were not compared: `build/cells/tulse_ccell.spice`, `build/cells/tulse_cell.spice`, `build/cells/tulse_rcell.spice`, `build/layout/tulse_array.mag`, `build/layout/tulse_array.spice`, `build/layout/tulse_replica.mag`, `build/layout/tulse_replica.spice`, `build/lumped/tulse_array.spice`.
 

@@ -2215,3 +2215,112 @@ figures are from the macro bench with mismatch in every transistor
   stopped before signoff ran its post-processing, and signoff removed the
   raw file, so neither its codes nor its leads were read. Die 2 at the
   default tolerance was stopped unfinished. Neither was run again.
+
+### Three bench changes for the CI time
+
+The CI run of 7ee6c45 took 123 minutes, over the 120 at which CI is cut.
+Three changes to the benches take time out of it without touching the
+circuit. Each was run at one corner on the working tree before commit,
+with up to three other runs beside it on the 8-core machine.
+
+| change | run | before | after |
+|---|---|---|---|
+| replica bench: one copy of the replica path a run, the code stepped in the control section, against eight copies side by side | replica at tt | 302 s, 3.3 GB; least step 3.75786 %, 36.583 ps; code 7 918.24 ps | 117 s, 0.43 GB; 3.75667 %, 36.588 ps; 918.25 ps |
+| ripple window in one run: a read at the calibrated code on the steady supply sets the edge, the run stops after it, moves the edge into the same window two cycles later and goes on | ripplewin at ss | two runs, 1338 s in the CI run of 7ee6c45; edge 352.54 ns in the window 352.27-353.11 ns, margin 645.38 mV | 590 s, 3.24 GB; edge 372.53 ns in the window 372.26-373.11 ns, margin 644.58 mV, code 4, no error |
+| each Q load as the system flop's two input stages (the D pin's and the CLK pin's inverters of sky130_fd_sc_hd__dfxtp_1, sized as in the cell) against the whole kit flop | macro at ss, 1.62 V, both at once | 1970 s, 3.27 GiB; access 3.9531 ns, margin 629.45 mV | 1877 s, 3.12 GiB; access 3.9455 ns, margin 630.03 mV, code 4, no error |
+
+- **The replica configuration now runs beside the others.** At 0.43 GB a
+  run it fits beside six whole-core runs, so `make test` starts it with
+  up to two jobs on the cores and memory that those leave, and prints its
+  log when the others have ended. The earlier attempt at this ran out of
+  memory, with replica runs of 2.8 GB (section "CI run of 1d3ded9: over the
+  CI time, and a fault not caught"). On
+  a machine with no core or memory left over, it runs after the others.
+- **The ripple window's edge comes from a read of its own.** The added
+  read of row 0 after the first write moves the judged read by one cycle
+  (to 370 ns) and the run by 20 ns. Its window relative to the clock edge
+  is the judged read's on the steady supply: 2.27 to 2.99 ns at ss, where
+  the old search run found 2.26 to 2.99 ns. The edge is set by `alter` on
+  the three supply sources while the transient is stopped, and the judged
+  read's own window is printed beside it, as before. `make ripple-window`
+  steps the edge from 370.5 to 373.5 ns.
+- **The Q loads keep the input stage of the flop.** The D pin of the kit
+  flop enters one inverter and its CLK pin another; the rest of the cell
+  sits behind them, so the load that Q and the clock buffer see is kept
+  while 20 of each load's 24 transistors go. The access moved by 7.6 ps.
+  The capacitance-only Q load of the section "Two more levers, measured"
+  also dropped the clock pins and moved the access by 22 ps.
+- **Tried and not kept: block-run keys scoped to the cells a deck uses.**
+  The faults step is set by the calibration-row fault, whose draws bench
+  runs its 21 block decks at the five corners one after another. With a
+  deck's key made from only the subcircuits that it reaches, the draws
+  bench at ss under the fault's patch took 5 of its 21 decks from the
+  store (the three access decks and two replica decks), and the fault was
+  caught as in CI (992 dies of 1000 with CLAMP). The sense and capture
+  decks, which set a corner's time, depend on the calibration cell and on
+  the column run, so they ran again, and the corner took as long
+  (317 s with two decks at a time). The change was not kept.
+
+### CI run of beece24: exit 0 in 90 minutes
+
+`.ci/run` on a clean clone of beece24 (the three changes above), empty
+HOME, under `/usr/bin/time`, started 16:06 on 2026-12-28 with nothing
+else running: exit 0 in 5388 s (89.8 min), 29,550 s of user and 348 s of
+system time (498 CPU minutes). The array and replica configurations
+ended SIGNOFF PASS, and `signoff/tulse.toml` SIGNOFF OPEN with the same
+two open rows as before (timing_margin_model 6.04 % at sf,
+capture_held_difference 16.41 ps at ss).
+
+| step | wall | the run of 7ee6c45 |
+|---|---|---|
+| set-up, unit tests, layouts, lumped extraction, array configuration (replica beside it) | 8 min | 11.5 min, with the replica after the array |
+| spec step of `signoff/tulse.toml` | 64.5 min (3868 s) | 94 min |
+| faults step | 17.7 min (1062 s) | 18.6 min |
+
+| run | s | in the run of 7ee6c45 |
+|---|---|---|
+| sim, tt | 874 | 1190 |
+| macro tt, ss, ff, sf, fs | 1775, 1938, 1708, 2142, 1743 | 2565, 2639, 2381, 2723, 2288 |
+| macro ss and sf at 1.5 V | 2051, 2097 | 3001, 2726 |
+| leak, ff | 935 | 1418 |
+| power, tt | 959 | 1474 |
+| model, five corners | 591-786 | 864-1043 |
+| ripplewin ss, sf | 691, 767 | 1338, 1274 |
+
+- **Most of the gain is the machine.** The leak bench, which the changes
+  touch only through the Q loads on the buffers' supply, ran in 935 s
+  against 1418 s, and the whole-core runs took 0.65-0.79 of their time in
+  the run of 7ee6c45, where the Q loads account for about 0.05. The
+  faults step, which holds no whole-core run, took about as long. At the
+  speed of the day of 7ee6c45 this run would take roughly 8/0.7 + 64.5/0.7
+  + 18, about 120 minutes, so CI is still not safely under its cut on a
+  slow day.
+- **What the changes did.** The ripple window no longer ends the spec
+  step: its single runs ended at 17:15 and 17:18, with the sf macro run at
+  1.5 V ending at 17:17, and that run (started when the first macro run
+  ended, 28.5 minutes in) now sets the step. The replica configuration
+  ran beside the array's and ended with it, taking 3.5 minutes off the
+  start; the array's five runs took 360 s beside it against 218 s alone.
+- **Figures.** Access 1.680-3.946 ns (ss), the stretch row met with
+  3.946 ns, and 4.601 and 5.583 ns at 1.5 V (sf, ss) with no error; bit
+  line margin 615.4-801.7 mV; leakage 33.1 nA at ff; power 0.3122 mW;
+  ripple window 623.6 (sf) and 644.6 mV (ss); model access error
+  2.05-3.59 %. The model's draws and the capture bench, which the changes
+  do not touch, gave the figures of the run of 7ee6c45.
+- **The periphery's standby current moved.** The leak bench at ff gave
+  43.2 nA from VDD against 38.6 nA, while the array's stayed at 33.1 nA.
+  The Q loads sit on the buffers' own supply, so no current of theirs is
+  in that figure. The window holds only 11.8 fC of VDD charge, and the
+  changed Q loads change the bench's time steps, which is the likely
+  cause; it was not run down further.
+- **Faults.** calibration_row_normal_clamp was caught with CLAMP on 933
+  (tt), 992 (ss), 835 (ff), 41 (sf) and 908 (fs) of 1000 dies, least model
+  margin 195-352 mV. backoff_one and n5_drain_vdd were caught as before.
+- **Levers left.** Starting the replica configuration with the tulse
+  configuration instead of the array's would take another 2-3 minutes off
+  the start. In a macro run 1972 of its 17,037 time steps sit at the
+  0.5 ns largest step and cover 986 of its 1610 ns (tt, this run), so a
+  larger largest step would save at most about a tenth of the steps; it
+  was not tried. The sf run at 1.5 V still starts only when the first
+  macro run ends, and the two 1.5 V runs of the stretch row
+  pattern_errors_1v5 are what make two waves.
