@@ -2261,6 +2261,13 @@ with up to three other runs beside it on the 8-core machine.
   the column run, so they ran again, and the corner took as long
   (317 s with two decks at a time). The change was not kept.
 
+- **`stop at 30n` did not stop the run.** ngspice 45 answered "Syntax
+  error parsing breakpoint specification" and ran the transient to its
+  end, so a source altered afterwards applied to a fresh run. `stop when
+  time > T` stops it, but the condition stays true after `resume` and
+  stops the run again at once; the ripple deck deletes it (`delete all`)
+  before it resumes. Both were found on a small RC deck before the change.
+
 ### CI run of beece24: exit 0 in 90 minutes
 
 `.ci/run` on a clean clone of beece24 (the three changes above), empty
