@@ -2210,11 +2210,25 @@ figures are from the macro bench with mismatch in every transistor
   code 1 for 0.3 %, while four of the five dies chose code 1. The model
   therefore still places the dies one code higher than the transistors
   do, and `model_code_spread` stays in `signoff/pending`.
-- The default-tolerance comparison is missing. Die 1 at the default
-  tolerance finished its simulation at 10:26 (49 minutes), but the run was
-  stopped before signoff ran its post-processing, and signoff removed the
-  raw file, so neither its codes nor its leads were read. Die 2 at the
-  default tolerance was stopped unfinished. Neither was run again.
+- The default-tolerance die of that run was stopped before signoff ran
+  its post-processing, so it was run again on a scratch work tree of
+  26e7adc from 18:06 (`signoff sim dies/dies_default_tolerance.toml macro
+  --corner sf --samples 2 -j 2`, 35 minutes, 3.3 GB each) and compared with
+  `scripts/dies.py`. Die 1 gave the trtol=1 run's figures in every digit:
+  codes 4 and 2, 13 failing columns, 3.473 ns, 617.1 mV, leads 24.1 and
+  -66.2 ps.
+- **The default-tolerance die compares trtol=1 with itself.** Its log
+  says "Reducing trtol to 1 for xspice 'A' devices": ngspice sets trtol to
+  1 in any deck with an XSPICE device, and the macro bench holds tulse_cal
+  through d_cosim. Every calibrated bench (macro, leak, power, ripplewin,
+  cal) and every die of `make dies` therefore runs at trtol=1 whatever its
+  options say. The section "Cross runs" says that the macro, leak, power
+  and ripple-window benches keep the default tolerance, which holds for
+  their options only, and the steps of 130-200 ps across SAE that it
+  found were in the sim bench, which drives the core without the logic. The ngspice control variable `xtrtol` overrides the
+  reduction. The default-tolerance half of `make dies` shows nothing as it
+  stands, and is to be set with `xtrtol` or dropped; it was left as it is
+  here.
 
 ### Three bench changes for the CI time
 
