@@ -238,7 +238,7 @@ make flow                # tulse_cal through the stock OpenROAD flow (about 80 s
 make datasheet           # doc/datasheet.md from the signoff runs of make test (RUN=COMMIT names a run made otherwise)
 make release             # signoff run --release: the release bars, and the fault entries too long for CI
 make model CORNER=ss ARGS='--ripple 0.1 --draws 1000'   # model bench, then the model again with these ripple and draw counts
-make dies CORNER=sf N=5  # draws bench, then five whole-core dies with mismatch at trtol=1 and die 1 again at the default tolerance (about an hour on 8 cores)
+make dies CORNER=sf N=5  # draws bench, then five whole-core dies with mismatch at trtol=1 and die 1 again without the option, which ngspice also runs at trtol=1 because of the logic's XSPICE devices (about an hour on 8 cores)
 make test                # own tests, then signoff run on every configuration
 ```
 
