@@ -1,4 +1,4 @@
-* TULSE core in its bench surroundings: supplies with ripple, clock buffer, kit flop loads, trip reference
+* TULSE core in its bench surroundings: supplies with ripple, clock buffer, Q loads, trip reference
 
 * solver options of every whole-core run: KLU for the large sparse matrix; noopiter sends the
 * operating point straight to gmin stepping, where the first Newton attempt failed anyway (same
